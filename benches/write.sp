@@ -1,0 +1,176 @@
+* write: writing '1' over '0' and '0' over '1' in one full row of Bidport, 1 cell under test
+* The row (write_row.inc): 16 bp_cell on one VSL with its bp_srcctl, 16 bp_wdrv and bitlines.
+* Its drive (write_drive.inc): the macro's own bp_ctrl, write bp_dec4to16 and 16 bp_dio, so
+* W1 and W2 are as wide as in the macro at this corner. write_stim.inc holds ideal sources
+* for the same nodes, to be included in place of write_drive.inc while a block is broken.
+* Start (.ic, no uic): the cell under test (x0) holds '0', the other 15 hold '1'.
+* Cycle 1 (CLK rising at 0, 20 ns period) writes 0xFFFF: x0 is written '1' over '0' in W1 while
+* the other 15 hold '1', the weakest lift of VSL. Cycle 2 writes x0 '0' (W2), the others '1'.
+* assist = 0 holds W1 low at the source control's input (VSL stays grounded).
+* Figures (judged after WWL falls; a time whose event never happens prints 99):
+*   t_write_ns   WWL 50 % rising to x0's B falling through vdd/2, cycle 1
+*   failed       1 if x0 does not hold '1' at 19.5 ns (after WWL fell, before cycle 2)
+*   t_write0_ns  x0's WBL 50 % falling (start of its W2) to B rising through vdd/2, cycle 2
+*   failed0      1 if x0 does not hold '0' at 39.8 ns
+*   vsl_peak_mv  VSL's peak in cycle 1 (W1)
+*   w2_width_ns  time W2 is above vdd/2 in cycle 2
+*   pattern_errors  cells of the row that end wrong (x0 '0', x1..x15 '1') at 39.8 ns
+*   plateau_mv   A's W1 plateau, DC, same instance: WWL and the source control's W1 input
+*                forced to vdd, B of x0 forced to vdd (MP1 off, MN1 on), the other 15 holding
+*                '1': A where MA's pull-up meets MN1 and the row's diode
+*   trip_mv      INV2's trip, DC, same instance: A forced and swept, A where B = A
+*   margin_mv    plateau - trip (DC write margin)
+* Probes that must cross are built to cross: past the judging time an offset pushes them
+* through the level, and a crossing found there prints 99. DC forcing is by switched
+* transconductances (1 kS when on, 0 in the transient).
+.param vdd=1.8 assist=1
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+.include write_row.inc
+.include write_stim.inc
+* the assist switch: the source control sees W1 only when assist = 1; spl = 1 forces it for the plateau
+vpl spl 0 0
+bw1 w1s 0 v = {assist}*v(w1)*(1-v(spl)) + {vdd}*v(spl)
+gwl 0 wwl cur = v(spl)*({vdd} - v(wwl))*1000
+gpb 0 x0.b cur = v(spl)*({vdd} - v(x0.b))*1000
+vtr strp 0 0
+* tra: A's forced level for the trip sweep, in units of vdd
+vta tra 0 0
+gfa 0 x0.a cur = v(strp)*({vdd}*v(tra) - v(x0.a))*1000
+bdt dt 0 v = v(x0.b) - v(x0.a)
+* crossing probes
+voff1 off1 0 pwl(0 0 19.5n 0 19.6n 1)
+voff2 off2 0 pwl(0 0 39.5n 0 39.6n 1)
+bwx wwlx 0 v = v(wwl) + {vdd}*v(off1)
+bbx bx 0 v = v(x0.b) - {vdd}*v(off1)
+bwb wblx 0 v = v(wbl0) - {vdd}*v(off2)
+bb2 bx2 0 v = v(x0.b) + {vdd}*v(off2)
+bw2h w2h 0 v = u(v(w2) - {vdd}/2)
+.ic v(x0.a)=0 v(x0.b)={vdd} v(x1.a)={vdd} v(x1.b)=0 v(x2.a)={vdd} v(x2.b)=0 v(x3.a)={vdd} v(x3.b)=0 v(x4.a)={vdd} v(x4.b)=0 v(x5.a)={vdd} v(x5.b)=0 v(x6.a)={vdd} v(x6.b)=0 v(x7.a)={vdd} v(x7.b)=0 v(x8.a)={vdd} v(x8.b)=0 v(x9.a)={vdd} v(x9.b)=0 v(x10.a)={vdd} v(x10.b)=0 v(x11.a)={vdd} v(x11.b)=0 v(x12.a)={vdd} v(x12.b)=0 v(x13.a)={vdd} v(x13.b)=0 v(x14.a)={vdd} v(x14.b)=0 v(x15.a)={vdd} v(x15.b)=0
+.nodeset v(x1.a)={vdd} v(x1.b)=0 v(x2.a)={vdd} v(x2.b)=0 v(x3.a)={vdd} v(x3.b)=0 v(x4.a)={vdd} v(x4.b)=0 v(x5.a)={vdd} v(x5.b)=0 v(x6.a)={vdd} v(x6.b)=0 v(x7.a)={vdd} v(x7.b)=0 v(x8.a)={vdd} v(x8.b)=0 v(x9.a)={vdd} v(x9.b)=0 v(x10.a)={vdd} v(x10.b)=0 v(x11.a)={vdd} v(x11.b)=0 v(x12.a)={vdd} v(x12.b)=0 v(x13.a)={vdd} v(x13.b)=0 v(x14.a)={vdd} v(x14.b)=0 v(x15.a)={vdd} v(x15.b)=0
+.control
+tran 50p 40n
+let vd = v(vsup)[0]
+let half = vd/2
+meas tran tw when v(wwlx)=$&half rise=1
+meas tran tb when v(bx)=$&half fall=1
+meas tran a1 find v(x0.a) at=19.5n
+meas tran b1 find v(x0.b) at=19.5n
+meas tran tw0 when v(wblx)=$&half fall=1 td=20n
+meas tran tb0 when v(bx2)=$&half rise=1 td=20n
+meas tran a2 find v(x0.a) at=39.8n
+meas tran b2 find v(x0.b) at=39.8n
+meas tran vslpk max v(vsl) from=0 to=20n
+meas tran w2w integ v(w2h) from=20n to=40n
+let t_write_ns = 99
+if tb < 19.5e-9
+  if tw < 19.5e-9
+    let t_write_ns = (tb - tw)*1e9
+  end
+end
+let failed = 0
+if a1 < half
+  let failed = 1
+end
+if b1 > half
+  let failed = 1
+end
+let t_write0_ns = 99
+if tb0 < 39.5e-9
+  if tw0 < 39.5e-9
+    let t_write0_ns = (tb0 - tw0)*1e9
+  end
+end
+let failed0 = 0
+if a2 > half
+  let failed0 = 1
+end
+if b2 < half
+  let failed0 = 1
+end
+let perr = failed0
+meas tran ea1 find v(x1.a) at=39.8n
+if ea1 < half
+  let perr = perr + 1
+end
+meas tran ea2 find v(x2.a) at=39.8n
+if ea2 < half
+  let perr = perr + 1
+end
+meas tran ea3 find v(x3.a) at=39.8n
+if ea3 < half
+  let perr = perr + 1
+end
+meas tran ea4 find v(x4.a) at=39.8n
+if ea4 < half
+  let perr = perr + 1
+end
+meas tran ea5 find v(x5.a) at=39.8n
+if ea5 < half
+  let perr = perr + 1
+end
+meas tran ea6 find v(x6.a) at=39.8n
+if ea6 < half
+  let perr = perr + 1
+end
+meas tran ea7 find v(x7.a) at=39.8n
+if ea7 < half
+  let perr = perr + 1
+end
+meas tran ea8 find v(x8.a) at=39.8n
+if ea8 < half
+  let perr = perr + 1
+end
+meas tran ea9 find v(x9.a) at=39.8n
+if ea9 < half
+  let perr = perr + 1
+end
+meas tran ea10 find v(x10.a) at=39.8n
+if ea10 < half
+  let perr = perr + 1
+end
+meas tran ea11 find v(x11.a) at=39.8n
+if ea11 < half
+  let perr = perr + 1
+end
+meas tran ea12 find v(x12.a) at=39.8n
+if ea12 < half
+  let perr = perr + 1
+end
+meas tran ea13 find v(x13.a) at=39.8n
+if ea13 < half
+  let perr = perr + 1
+end
+meas tran ea14 find v(x14.a) at=39.8n
+if ea14 < half
+  let perr = perr + 1
+end
+meas tran ea15 find v(x15.a) at=39.8n
+if ea15 < half
+  let perr = perr + 1
+end
+let vsl_peak_mv = vslpk*1000
+let w2_width_ns = w2w*1e9
+echo "t_write_ns = $&t_write_ns"
+echo "failed = $&failed"
+echo "t_write0_ns = $&t_write0_ns"
+echo "failed0 = $&failed0"
+echo "vsl_peak_mv = $&vsl_peak_mv"
+echo "w2_width_ns = $&w2_width_ns"
+echo "pattern_errors = $&perr"
+* DC figures on the same instances
+alter vpl dc = 1
+op
+let plateau_mv = v(x0.a)*1000
+echo "plateau_mv = $&plateau_mv"
+set plat = "$&plateau_mv"
+alter vpl dc = 0
+alter vtr dc = 1
+dc vta 0 1 0.004
+meas dc trip when v(dt)=0
+let trip_mv = trip*1000
+let margin_mv = $plat - trip_mv
+echo "trip_mv = $&trip_mv"
+echo "margin_mv = $&margin_mv"
+.endc
+.end

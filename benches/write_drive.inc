@@ -1,0 +1,75 @@
+* write_drive.inc: the write row's drive through the macro's own blocks: bp_ctrl (phases),
+* the write bp_dec4to16 (WWL of row 0) and column 0's bp_dio (D register, WDB = W2 and not Dq),
+* at the macro's loads. Each input is driven through 1 kOhm with 0.2 ns edges.
+* Cycle 1 (CLK rising at 0): WE = 1, WA = 0, D = 0xFFFF. Cycle 2 (CLK rising at 20 ns):
+* WE = 1, WA = 0, D0 = 0 and D1..D15 = 1. Reads off (RE = 0).
+* Provides: wwl, w1 (bp_ctrl's W1, before the assist switch), w2, wdb0..wdb15.
+vsclk sclk 0 pwl(0 0 0.2n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0)
+rclk sclk clk 1k
+vswe swe 0 {vdd}
+rwe swe we 1k
+vsre sre 0 0
+rre sre re 1k
+vsa sa 0 0
+rwa0 sa wa0 1k
+rwa1 sa wa1 1k
+rwa2 sa wa2 1k
+rwa3 sa wa3 1k
+rra0 sa ra0 1k
+rra1 sa ra1 1k
+rra2 sa ra2 1k
+rra3 sa ra3 1k
+* D0: '1' in cycle 1, '0' in cycle 2 (changes at 10 ns, mid-cycle)
+vsd0 sd0 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
+rd0 sd0 d0 1k
+xctrl clk we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 waq0 waq1 waq2 waq3 raq0 raq1 raq2 raq3 wen ren w1 w2 lat pchb vdd 0 bp_ctrl
+xdec waq0 waq1 waq2 waq3 wen wwl wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 bp_dec4to16
+* the other 15 word lines: 16 cell gates and 45 um of wire each (about 25 fF)
+cwl1 wl1 0 25f
+cwl2 wl2 0 25f
+cwl3 wl3 0 25f
+cwl4 wl4 0 25f
+cwl5 wl5 0 25f
+cwl6 wl6 0 25f
+cwl7 wl7 0 25f
+cwl8 wl8 0 25f
+cwl9 wl9 0 25f
+cwl10 wl10 0 25f
+cwl11 wl11 0 25f
+cwl12 wl12 0 25f
+cwl13 wl13 0 25f
+cwl14 wl14 0 25f
+cwl15 wl15 0 25f
+* phase loads in the macro: W1 to 15 more bp_srcctl and wire; W2's wire (its 16 bp_dio are here);
+* REN to the read decoder's 16 NAND3 inputs; LAT to 16 latch gates; PCHB to 16 precharge PMOS
+cw1 w1 0 35f
+cw2 w2 0 10f
+cren ren 0 80f
+clat lat 0 40f
+cpchb pchb 0 100f
+* Column 0's bp_dio is on transistors. Columns 1..15 write '1' in both cycles, so their
+* bp_dio hold WDB = W2 and not 1 = 0: WDB1..15 are grounded here, and their 15 bp_dio
+* are loads on CLK (dfxbp clock pin, about 2 fF each) and W2 (and2 input, about 1.5 fF).
+* (All 16 bp_dio on transistors made the deck load in about 40 s: netlist expansion
+* grows with the square of the device count.)
+cclkd clk 0 30f
+cw2d w2 0 23f
+vwdb1 wdb1 0 0
+vwdb2 wdb2 0 0
+vwdb3 wdb3 0 0
+vwdb4 wdb4 0 0
+vwdb5 wdb5 0 0
+vwdb6 wdb6 0 0
+vwdb7 wdb7 0 0
+vwdb8 wdb8 0 0
+vwdb9 wdb9 0 0
+vwdb10 wdb10 0 0
+vwdb11 wdb11 0 0
+vwdb12 wdb12 0 0
+vwdb13 wdb13 0 0
+vwdb14 wdb14 0 0
+vwdb15 wdb15 0 0
+* SO low (RBL precharged), Q at 20 fF
+vso so 0 0
+xdio0 clk d0 w2 so lat wdb0 q0 vdd 0 bp_dio
+cq0 q0 0 20f

@@ -1,0 +1,30 @@
+* bp_cell: 5T single-ended write core with a 2T read buffer.
+* Stored bit = A. Write through MA from WBL; INV1 (MP1/MN1) drives A from B with
+* MN1's source on the row's VSL; INV2 (MP2/MN2) drives B from A, trip skewed low.
+* Read: RBL falls through MR1 (gate RWL) and MR2 (gate B) when A = 0.
+* The write of '1' over '0' (W1, VSL lifted): MA lifts A to a plateau near VDD minus its
+* threshold with body effect (about 0.75 V at 1.5 V, fs, 0 C, DC); INV2's trip must sit well
+* below it (DC write margin >= 100 mV in the worst of 200 samples), so INV2 is skewed low:
+* wide lvt MN2 against a long, weak MP2. The hold lobe of '0' is about the trip, with
+* 250 mV or more to spare, so the skew is bound by the '0' write's B rise (MP2) and the
+* standby leakage of MN2, not by hold.
+* Junctions: 0.29 um of diffusion beside each gate (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+.subckt bp_cell WWL WBL RWL RBL VSL VDD VSS
+* MA: access, 0.8/0.15: wider than minimum for sigma Vt, and a higher W1 plateau against
+* MN1 and the row's diode; in W2 it pulls A below INV2's trip against MP1.
+XMA  A   WWL WBL VSS sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* MN1: A's pull-down, source on VSL (lifted in W1); 0.55/0.15 for sigma Vt.
+XMN1 A   B   VSL VSS sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* MP1: A's pull-up, long so that MA wins the '0' write in W2 and it leaks little when off.
+XMP1 A   B   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MN2: B's pull-down, lvt and wide (4/0.15): skews INV2's trip low (about 0.55 V at fs, 0 C,
+* 1.5 V) and cuts its sigma; off when A = 0, about 3.8 nA at ff, 85 C, 1.95 V.
+XMN2 B   A   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MP2: B's pull-up, 0.42/0.5: weak against MN2 for the low trip, yet it raises B within
+* about 0.9 ns when A is written '0' in W2 (ss, 0 C, 1.5 V); the trip moves only about 30 mV
+* a doubling of MP2 (MN2 is below threshold there). L = 0.5 leaks 0.003 nA off (ff, 85 C).
+XMP2 B   A   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MR1/MR2: read stack, 0.55/0.15 each, wider than minimum, to pull RBL down within the read budget.
+XMR1 RBL RWL R   VSS sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XMR2 R   B   VSS VSS sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+.ends bp_cell
