@@ -30,9 +30,9 @@ TIMED = write hnm vmin read macro lone1
 timing:
 	@for b in $(TIMED); do \
 	  start=$$(date +%s.%N); \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 1 --at vdd=1.5 --at temp=27 -j 1 --out build/timing/$$b > build/timing.$$b.log 2>&1; rc=$$?; \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 2 --at vdd=1.5 --at temp=27 -j 1 --out build/timing/$$b > build/timing.$$b.log 2>&1; rc=$$?; \
 	  end=$$(date +%s.%N); \
-	  echo "timing: $$b at tt, 1.5 V, 27 C, one sample, one core: $$(echo "$$end - $$start" | bc) s for $$(grep -c "^$$b " build/timing.$$b.log) printed run(s) (exit $$rc)"; \
+	  echo "timing: $$b at tt, 1.5 V, 27 C, two samples, one core: $$(echo "$$end - $$start" | bc) s for $$(grep -c "^$$b " build/timing.$$b.log) printed run(s) (exit $$rc)"; \
 	  [ $$rc -eq 0 ] || { cat build/timing.$$b.log; exit 1; }; \
 	done
 

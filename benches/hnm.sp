@@ -12,6 +12,11 @@
 * rail offset (a few mV), so each lobe is the largest side of its sign.
 * Both forcings act on the same instance through a switched transconductance
 * (1 kS when on, 0 when off), so one mismatch draw serves both curves.
+* Step: 0.02 of vdd (101 points a sweep). Under the sign-off's HSPICE compatibility each
+* DC point costs some 14 Newton iterations however close it is to the last, so the point
+* count sets the run time. The side is smooth near each lobe's peak (it falls about 0.3 mV
+* 0.01 of vdd away from it), so the peak is refined by a parabola through the largest
+* point and its two neighbours: within 0.1 mV of a 0.001 sweep.
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vwbl wbl 0 {vdd}
@@ -27,19 +32,46 @@ vs2 s2 0 0
 ga 0 xc.a cur = {1e3}*v(s1)*(v(xc.b) - {vdd}*v(c) - v(xc.a))
 gb 0 xc.b cur = {1e3}*v(s2)*(v(xc.a) + {vdd}*v(c) - v(xc.b))
 .control
-dc vc -1 1 0.001
+dc vc -1 1 0.02
 let x1 = v(xc.a)
 alter vs1 dc = 0
 alter vs2 dc = 1
-dc vc -1 1 0.001
+dc vc -1 1 0.02
 let side = dc1.x1 - v(xc.a)
-let lobe0 = vecmax(side)
-let lobe1 = vecmax(-side)
+* k0, k1: the points of the largest positive and negative side
+let n = length(side)
+let k0 = 0
+let k1 = 0
+let i = 1
+while i lt n
+  if side[i] gt side[k0]
+    let k0 = i
+  end
+  if side[i] lt side[k1]
+    let k1 = i
+  end
+  let i = i + 1
+end
+* parabola through the peak and its neighbours: peak = y1 - (y2 - y0)^2 / (8 (y0 - 2 y1 + y2))
+let lobe0 = side[k0]
+if (k0 gt 0) and (k0 lt n - 1)
+  let den = side[k0 - 1] - 2*side[k0] + side[k0 + 1]
+  if den lt 0
+    let lobe0 = side[k0] - (side[k0 + 1] - side[k0 - 1])^2/(8*den)
+  end
+end
+let lobe1 = -side[k1]
+if (k1 gt 0) and (k1 lt n - 1)
+  let den = -side[k1 - 1] + 2*side[k1] - side[k1 + 1]
+  if den lt 0
+    let lobe1 = -side[k1] - (side[k1 + 1] - side[k1 - 1])^2/(8*den)
+  end
+end
 let hnm = lobe0
-if lobe1 < lobe0
+if lobe1 lt lobe0
   let hnm = lobe1
 end
-if hnm < 0
+if hnm lt 0
   let hnm = 0
 end
 let hnm_mv = hnm*1000

@@ -10,9 +10,15 @@
 * PCHB opens) minus trip_mv, the sense trip: the RBL at which SO crosses vdd/2 in a DC sweep
 * of RBL on this same bp_rsense, forced through a switch that is closed for the sweep (run
 * first) and open (1e13 Ohm) in the transient. The phases are ideal sources here, timed as
-* bp_ctrl times them (CLK rising at 0 of each 20 ns cycle); WDB comes from
-* Edges 0.2 ns. Measures are guarded: a time whose event never happens prints 99, a trip
-* that cannot be found prints 99 V (99000 mV), which fails the margin rather than voiding it.
+* bp_ctrl times them (CLK rising at 5 ns of each 20 ns cycle); WDB comes from the bp_dio
+* bit (W2 and not D). Edges 0.2 ns.
+* Run time: the transient's step stays 0.05 ns (at 0.1 ns the trapezoidal rule rings on SO's
+* read edge, 90 mV over VDD at ff_hot). The trip is found in two sweeps: 0.05 V
+* steps over 0..2 V, then 0.002 V steps over the 0.1 V around the coarse crossing (SO falls
+* monotonically with the forced RBL), as each DC point of this circuit costs some 37 Newton
+* iterations under the sign-off's HSPICE compatibility.
+* Measures are guarded: a time whose event never happens prints 99, a trip that cannot be
+* found prints 99 V (99000 mV), which fails the margin rather than voiding it.
 .param vdd=1.8
 vvdd vdd 0 {vdd}
 * Column under test; its own bp_srcctl serves row 0, as in the macro
@@ -99,13 +105,27 @@ vforce nforce 0 0
 vctl nctl 0 1
 .control
 save v(vdd) v(xcol.rbl) v(so) v(rwl0) v(rwl15) v(q) v(xcol.xc0.a) v(xcol.xc1.a) v(xcol.xc2.a) v(xcol.xc3.a) v(xcol.xc4.a) v(xcol.xc5.a) v(xcol.xc6.a) v(xcol.xc7.a) v(xcol.xc8.a) v(xcol.xc9.a) v(xcol.xc10.a) v(xcol.xc11.a) v(xcol.xc12.a) v(xcol.xc13.a) v(xcol.xc14.a) v(xcol.xc15.a)
-* trip first: RBL forced through the closed switch, DC sweep over 0..2 V; then the switch opens
-dc vforce 0 2 0.005
+* trip first: RBL forced through the closed switch, coarse sweep over 0..2 V; then the switch opens
+dc vforce 0 2 0.05
 let vhd = v(vdd)[0]/2
 * SO is high at RBL = 0 and low at 2 V (checked: else trip 99 V, margin void)
 let trip = 99
 if ((v(so)[0] gt vhd) and (v(so)[length(v(so))-1] lt vhd))
-  meas dc trip when v(so)=vhd fall=1
+  meas dc tripc when v(so)=vhd fall=1
+  let trip = tripc
+* fine sweep over the coarse step that holds the crossing (plot dc2), kept if it straddles it
+  let tlo = tripc - 0.05
+  let thi = tripc + 0.05
+  dc vforce $&tlo $&thi 0.002
+  let vhd = v(vdd)[0]/2
+  let tripf = 99
+  if ((v(so)[0] gt vhd) and (v(so)[length(v(so))-1] lt vhd))
+    meas dc tripf when v(so)=vhd fall=1
+  end
+  setplot dc1
+  if dc2.tripf lt 99
+    let trip = dc2.tripf
+  end
 end
 let trip_mv = trip*1000
 echo "trip_mv = $&trip_mv"

@@ -1,19 +1,20 @@
 * power: supply power of the whole macro at 50 MHz with one write and one read a
 * cycle, data alternating 0x5555 and 0xAAAA (benches/stimulus.py, power).
 * p_uw: vdd times the mean current of the ideal supply source (ahead of its 10 Ohm)
-* over cycles 8 to 23, 320 ns, after every word read has been written.
+* over cycles 1 to 16, 320 ns (cycle 0 leaves the operating point behind; the words start
+* as the checkerboard, so every read finds alternating data).
 * errors: words read wrong at the check time of each read cycle (the pattern check).
 .include rf16x16_top.inc
 .include stim/power.inc
 .save v(vdd_s) i(vsup) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 26 cycles end at 530 ns; 1 ns steps at most, and the check grid is 1 ns.
-.tran 1n 530n
+* 18 cycles end at 370 ns; 1 ns steps at most, and the check grid is 1 ns.
+.tran 1n 370n
 .control
 run
 let full = vecmax(v(vdd_s))
 let vh = full/2
-meas tran isup avg i(vsup) from=170n to=490n
+meas tran isup avg i(vsup) from=30n to=350n
 let p_uw = -isup*full*1e6
 echo "p_uw = $&p_uw"
 linearize v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)

@@ -1,7 +1,7 @@
 * read: read access and Q's hold time of the whole macro (benches/stimulus.py, read).
 * Word 15, the farthest, is read on both data edges of Q, and each read overlaps a
-* write of the opposite data to another word (design-review finding 7); cycles 4
-* to 7 are measured (0 after 0, 1 after 0, 1 after 1, 0 after 1).
+* write of the opposite data to another word (design-review finding 7); cycles 1
+* to 4 are measured (0 after 0, 1 after 0, 1 after 1, 0 after 1).
 * t_access_ns: CLK at 50 % to the last crossing of Q's 50 % level after which Q
 * stays right, worst bit and cycle. t_q_min_ns: CLK at 50 % to the first change
 * of any Q in a read cycle (Q's hold time, design-review finding 6).
@@ -10,8 +10,8 @@
 .include stim/read.inc
 .save v(clk) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 9 cycles end at 190 ns; the check grid is 10 ps, steps at most 0.2 ns.
-.tran 0.01n 190n 0 0.2n
+* 6 cycles end at 130 ns; the check grid is 10 ps, steps at most 0.2 ns.
+.tran 0.01n 130n 0 0.2n
 .control
 run
 let full = vecmax(v(vdd_s))
@@ -23,7 +23,7 @@ let vh = full/2
 let dt = 0.01e-9
 let t_access = 0
 let t_q_min = 99e-9
-foreach c 4 5 6 7
+foreach c 1 2 3 4
 * window: 1 ns before CLK rises to the check time, 18 ns after
   let i0 = (10e-9 + $c*20e-9 - 1e-9)/dt
   let i1 = (10e-9 + $c*20e-9 + 18e-9)/dt
@@ -51,10 +51,10 @@ foreach c 4 5 6 7
     end
   end
 end
-* Pattern check at the check time of each read cycle (3 to 7), where strobe is high.
+* Pattern check at the check time of each read cycle (0 to 4), where strobe is high.
 let errors = 0
 let reads = 0
-foreach c 3 4 5 6 7
+foreach c 0 1 2 3 4
   let i = (10e-9 + $c*20e-9 + 18e-9)/dt
   let reads = reads + (v(strobe)[i] gt vh)
   let wrong = 0

@@ -44,9 +44,9 @@ def macro():
 
 def read():
     """Reads of the farthest word (15) on both data edges of Q, each with a write of the opposite
-    data to another word in the same cycle; cycles 4 to 7 are measured."""
-    return [Cycle(write=(15, 0x0000)), Cycle(write=(14, 0x0000)), Cycle(write=(13, 0xFFFF)),
-            Cycle(write=(0, 0xFFFF), read=(15, True)),   # warm-up: Q becomes 0x0000
+    data to another word in the same cycle; cycles 1 to 4 are measured. Words 13, 14 and 15
+    start as 0xFFFF, 0x0000 and 0x0000 (.ic, see INITIAL)."""
+    return [Cycle(write=(0, 0xFFFF), read=(15, True)),   # warm-up: Q becomes 0x0000
             Cycle(write=(15, 0xFFFF), read=(14, True)),  # 0 after 0 (Q's glitch shows t_q_min)
             Cycle(write=(0, 0x0000), read=(15, True)),   # 1 after 0: rising edge
             Cycle(write=(15, 0x0000), read=(13, True)),  # 1 after 1
@@ -55,22 +55,25 @@ def read():
 
 
 def power():
-    """One write and one read a cycle, data alternating 0x5555 and 0xAAAA; from cycle 8 on, each
-    read finds a word written 8 cycles before."""
-    return [Cycle(write=(c % 16, 0x5555 if c % 2 == 0 else 0xAAAA), read=((c + 8) % 16, c >= 8)) for c in range(26)]
+    """One write and one read a cycle, data alternating 0x5555 and 0xAAAA; the words start as the
+    checkerboard (.ic, see INITIAL), so each read finds alternating data from the first cycle:
+    word c + 8 is read while word c is written."""
+    return [Cycle(write=(c % 16, 0x5555 if c % 2 == 0 else 0xAAAA), read=((c + 8) % 16, True)) for c in range(18)]
 
 
 def standby():
-    """All zeros written, clock stopped (the deck holds it low for 400 ns); then all ones, the same."""
-    return [Cycle(write=(j, 0x0000)) for j in range(16)] + [Cycle()] * 20 + \
-           [Cycle(write=(j, 0xFFFF)) for j in range(16)] + [Cycle()] * 20
+    """All zeros (.ic, see INITIAL) with the clock stopped for 400 ns; then all ones written
+    through the ports, and the clock stopped again for 400 ns."""
+    return [Cycle()] * 20 + [Cycle(write=(j, 0xFFFF)) for j in range(16)] + [Cycle()] * 20
 
 
 # Words set by .ic (never uic) on each cell's A and B before the first cycle, in place of
-# write cycles: the macro bench starts from the checkerboard to save 16 of its cycles.
-INITIAL = {"macro": CB}
+# write cycles, to save cycles of a whole-macro transient: the macro and power benches start
+# from the checkerboard, the standby bench from all zeros (its ones are written), the read
+# bench from the checkerboard with words 13 to 15 as its reads need them.
+INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
 BENCHES = {"macro": macro, "read": read, "power": power, "standby": standby}
-STOPPED = {"standby": [(16, 36), (52, 72)]}  # cycles in which CLK stays low
+STOPPED = {"standby": [(0, 20), (36, 56)]}  # cycles in which CLK stays low
 
 
 def pwl(name, node, points):

@@ -27,7 +27,7 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd 10
 .include write_row.inc
-.include write_stim.inc
+.include write_drive.inc
 * the assist switch: the source control sees W1 only when assist = 1; spl = 1 forces it for the plateau
 vpl spl 0 0
 bw1 w1s 0 v = {assist}*v(w1)*(1-v(spl)) + {vdd}*v(spl)

@@ -5,7 +5,7 @@
 *   CK   buffered CLK.
 *   CKD  CK delayed by t_en: the write address is settled at the predecoder by then (flop
 *        clock-to-Q and two predecode stages), at every corner: WEN and W1 start from it.
-*   PCH  = not (CK or CKD): high from t_en after CLK falls (RWL is then low) to CLK rise.
+*   PCH  = not (CLK or CKD): high from t_en after CLK falls (RWL is then low) to CLK rise.
 *        Gate of the read-port latches (transparent while PCH is high); inverted, it is PCHB.
 *   CKW  CK delayed by t_W2: THE W2 DELAY ELEMENT; WEN (so WWL) ends when it falls.
 *   WENX WEN delayed by t_x: W2 ends when it falls, after the decoder has pulled WWL below
@@ -14,7 +14,7 @@
 * Phases:
 *   REN  = REQ and CK               RWL of the read row from CLK rise to CLK fall.
 *   LAT  = REQ and CK               Q latch open only in read cycles, closes at CLK fall.
-*   PCHB = CK or CKD                precharge off while CLK is high (off before RWL rises), on
+*   PCHB = CLK or CKD               precharge off while CLK is high (off before RWL rises), on
 *                                   t_en after CLK falls (RWL low, LAT closed) and in standby.
 *   WEN  = WEQ and (CKD or CKW)     WWL from t_en to 10 ns + t_W2.
 *   W1   = WEQ and CK and CKD       all WBL high, row's VSL lifted, t_en to 10 ns.
@@ -25,7 +25,7 @@
 * address is at the predecoder before CLK rises, so REN can follow CLK directly (the read
 * access budget); PCH opens them only t_en after CLK falls, when REN and LAT are already low.
 * Their outputs hold the value at the CLK rise for as long as the read port uses it (setup as
-* a flop; hold until CLK rise plus the clock buffer and NOR2).
+* a flop; hold until CLK rise plus one NOR2).
 .subckt bp_ctrl CLK WE RE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 WAQ0 WAQ1 WAQ2 WAQ3 RAQ0 RAQ1 RAQ2 RAQ3 WEN REN W1 W2 LAT PCHB VDD VSS
 * ---- clock buffer: CLK pin sees one clkbuf input; CK feeds 5 flops, 5 latch gates, the phase gates
 XCB  CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4
@@ -47,21 +47,27 @@ XDE1 CK  VSS VSS VDD VDD CE1 sky130_fd_sc_hd__clkbuf_1
 XDE2 CE1 VSS VSS VDD VDD CE2 sky130_fd_sc_hd__clkbuf_1
 XDE3 CE2 VSS VSS VDD VDD CE3 sky130_fd_sc_hd__clkbuf_1
 XDE4 CE3 VSS VSS VDD VDD CE4 sky130_fd_sc_hd__clkbuf_1
-XDE5 CE4 VSS VSS VDD VDD CKD sky130_fd_sc_hd__clkbuf_1
-* PCH: NOR2 straight from CK, so that PCHB turns the precharge off two stages after CK, ahead of
-* RWL (four stages after CK); nor2_2 drives the five latch gates and PCHB's inverter
-XOL  CK CKD VSS VSS VDD VDD PCH sky130_fd_sc_hd__nor2_2
+XDE5 CE4 VSS VSS VDD VDD CE5 sky130_fd_sc_hd__clkbuf_1
+XDE6 CE5 VSS VSS VDD VDD CKD sky130_fd_sc_hd__clkbuf_1
+* PCH: NOR2 straight from the CLK pin, so that PCHB turns the precharge off two stages after
+* CLK, ahead of RWL (six stages after CLK); nor2_4 drives the five latch gates and inv_16
+XOL  CLK CKD VSS VSS VDD VDD PCH sky130_fd_sc_hd__nor2_4
 * ---- t_W2, THE W2 DELAY ELEMENT: W2's width is about t_W2 + t_x - t_en, about t_W2. Each
-* dlygate4sd3_1 adds about 0.55 ns at tt 1.8 V: add or remove stages here (the write core's).
+* dlygate4sd3_1 adds about 0.4 ns at tt 1.8 V and 0.65 ns at ss_cold 1.5 V: add or remove
+* stages here (the write core's). Seven stages: W2 about 3.5 ns at ss_cold 1.5 V.
 XDW1 CK  VSS VSS VDD VDD CW1 sky130_fd_sc_hd__dlygate4sd3_1
 XDW2 CW1 VSS VSS VDD VDD CW2 sky130_fd_sc_hd__dlygate4sd3_1
 XDW3 CW2 VSS VSS VDD VDD CW3 sky130_fd_sc_hd__dlygate4sd3_1
-XDW4 CW3 VSS VSS VDD VDD CKW sky130_fd_sc_hd__dlygate4sd3_1
+XDW4 CW3 VSS VSS VDD VDD CW4 sky130_fd_sc_hd__dlygate4sd3_1
+XDW5 CW4 VSS VSS VDD VDD CW5 sky130_fd_sc_hd__dlygate4sd3_1
+XDW6 CW5 VSS VSS VDD VDD CW6 sky130_fd_sc_hd__dlygate4sd3_1
+XDW7 CW6 VSS VSS VDD VDD CKW sky130_fd_sc_hd__dlygate4sd3_1
 * ---- t_x: from WEN, the decoder takes NAND3 and driver to pull WWL below threshold; W2 waits
-* three stages more here (plus its own NAND2 and inverter) before any WBL may rise
+* four stages more here (plus its own NAND2 and inverter) before any WBL may rise
 XDX1 WEN VSS VSS VDD VDD CX1 sky130_fd_sc_hd__clkbuf_1
 XDX2 CX1 VSS VSS VDD VDD CX2 sky130_fd_sc_hd__clkbuf_1
-XDX3 CX2 VSS VSS VDD VDD WENX sky130_fd_sc_hd__clkbuf_1
+XDX3 CX2 VSS VSS VDD VDD CX3 sky130_fd_sc_hd__clkbuf_1
+XDX4 CX3 VSS VSS VDD VDD WENX sky130_fd_sc_hd__clkbuf_1
 XIDB CKD VSS VSS VDD VDD CKDB sky130_fd_sc_hd__inv_1
 * ---- REN: nand + inv_4 drives 16 NAND3 inputs of the read decoder (about 80 fF with wire)
 XGRN REQ CK VSS VSS VDD VDD RENB sky130_fd_sc_hd__nand2_2
@@ -69,8 +75,9 @@ XBRN RENB VSS VSS VDD VDD REN sky130_fd_sc_hd__inv_4
 * ---- LAT: its own gate, drives 16 bp_dio latch gates (about 40 fF with wire)
 XGLT REQ CK VSS VSS VDD VDD LATB sky130_fd_sc_hd__nand2_1
 XBLT LATB VSS VSS VDD VDD LAT sky130_fd_sc_hd__inv_4
-* ---- PCHB: inverter of PCH to 16 precharge PMOS gates (about 100 fF with wire)
-XBPC PCH VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_8
+* ---- PCHB: inverter of PCH to 16 precharge PMOS gates (about 100 fF with wire); inv_16 so
+* that the precharge PMOS are fully off before RWL reaches threshold
+XBPC PCH VSS VSS VDD VDD PCHB sky130_fd_sc_hd__inv_16
 * ---- WEN: o21ai + inv_4 drives 16 NAND3 inputs of the write decoder
 XGWN CKD CKW WEQ VSS VSS VDD VDD WENB sky130_fd_sc_hd__o21ai_2
 XBWN WENB VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4

@@ -8,6 +8,7 @@ XFD  CLK D VSS VSS VDD VDD DQ DQN sky130_fd_sc_hd__dfxbp_1
 XGW  W2 DQN VSS VSS VDD VDD WDB sky130_fd_sc_hd__and2_1
 * latch: holds SO's value while LAT is low
 XLQ  SO LAT VSS VSS VDD VDD QL sky130_fd_sc_hd__dlxtp_1
-* output buffer: inv_2 drives 20 fF within the 0.8 ns SO-to-Q budget
-XBQ  QL VSS VSS VDD VDD Q sky130_fd_sc_hd__inv_2
+* output buffer: inv_4 drives 20 fF within the 0.8 ns SO-to-Q budget (inv_2 gave 0.68 ns at
+* ss_cold 1.5 V, too close)
+XBQ  QL VSS VSS VDD VDD Q sky130_fd_sc_hd__inv_4
 .ends bp_dio
