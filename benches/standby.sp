@@ -3,7 +3,7 @@
 * array (.ic) while the clock stays low for 400 ns; then all ones are written through the
 * ports, and the clock stops for 400 ns again.
 * i_zeros_ua and i_ones_ua: mean current of the ideal supply source over the last
-* 200 ns of each stop; i_standby_ua: the larger. drift_pct: the larger change
+* 200 ns of each stop, ending before the inputs of the next cycle move (5 ns ahead of CLK); i_standby_ua: the larger. drift_pct: the larger change
 * between the two halves of a window (the current must be flat).
 * pattern_errors: cells whose node A is not the data written, at the end of each stop.
 .include rf16x16_top.inc
@@ -16,9 +16,9 @@
 run
 let full = vecmax(v(vdd_s))
 let vh = full/2
-meas tran iz avg i(vsup) from=210n to=410n
-meas tran iz1 avg i(vsup) from=210n to=310n
-meas tran iz2 avg i(vsup) from=310n to=410n
+meas tran iz avg i(vsup) from=200n to=400n
+meas tran iz1 avg i(vsup) from=200n to=300n
+meas tran iz2 avg i(vsup) from=300n to=400n
 meas tran io avg i(vsup) from=930n to=1130n
 meas tran io1 avg i(vsup) from=930n to=1030n
 meas tran io2 avg i(vsup) from=1030n to=1130n
@@ -43,7 +43,7 @@ linearize v(vdd_s) v(xrf.xcol0.xc0.a) v(xrf.xcol0.xc1.a) v(xrf.xcol0.xc2.a) v(xr
 let full = vecmax(v(vdd_s))
 let vh = full/2
 let pattern_errors = 0
-let iz_end = 409
+let iz_end = 400
 let io_end = 1129
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -13,31 +13,39 @@
 *   t_write0_ns  x0's WBL 50 % falling (start of its W2) to B rising through vdd/2, cycle 2
 *   failed0      1 if x0 does not hold '0' at 39.8 ns
 *   vsl_peak_mv  VSL's peak in cycle 1 (W1)
-*   w2_width_ns  time W2 is above vdd/2 in cycle 2
+*   w2_width_ns  W2's width in cycle 2, as its area over vdd (its width at vdd/2 for like edges)
 *   pattern_errors  cells of the row that end wrong (x0 '0', x1..x15 '1') at 39.8 ns
-*   plateau_mv   A's W1 plateau, DC, same instance: WWL and the source control's W1 input
-*                forced to vdd, B of x0 forced to vdd (MP1 off, MN1 on), the other 15 holding
-*                '1': A where MA's pull-up meets MN1 and the row's diode
-*   trip_mv      INV2's trip, DC, same instance: A forced and swept, A where B = A
+*   plateau_mv   A's W1 plateau (DC), same instances, 40 to 64 ns: WWL and the source control's
+*                W1 input forced to vdd, B of x0 forced to vdd (MP1 off, MN1 on), the other 15
+*                holding '1': A where MA's pull-up meets MN1 and the row's diode. VSL creeps up
+*                the diode's exponential tail (time constant about 4 ns at fs_cold): A at 63.9 ns
+*                is within 1 mV of the DC operating point
+*   trip_mv      INV2's trip (DC), same instance, 64 to 66 ns (WWL low, VSL grounded): A forced
+*                to follow B, so INV2 biases itself where B = A (a stable loop: B falls as A
+*                rises; settled well within 1 ns); A at 65.9 ns
 *   margin_mv    plateau - trip (DC write margin)
 * Probes that must cross are built to cross: past the judging time an offset pushes them
-* through the level, and a crossing found there prints 99. DC forcing is by switched
-* transconductances (1 kS when on, 0 in the transient).
+* through the level, and a crossing found there prints 99. Forcing is by switched
+* transconductances (1 kS when on, 0 until 40 ns).
+* Steps: 1 ns at most; trtol = 4 (7 by default) resolves the logic's edges better for about
+* 13 % more iterations; xmu = 0.4 damps the trapezoidal rule's ringing of the self-biased INV2 (a
+* stiff node). Against a 10 ps run (tt and fs_cold, 1.5 V): t_write_ns, t_write0_ns and
+* vsl_peak_mv within about 3 %, plateau and trip within 1 mV, w2_width_ns about 8 % short.
+* noopiter: the start's operating point goes straight to gmin stepping (plain Newton fails here
+* after its 100 iterations); about half the iterations, the same point.
 .param vdd=1.8 assist=1
 vsup vsup 0 {vdd}
 rsup vsup vdd 10
 .include write_row.inc
 .include write_drive.inc
 * the assist switch: the source control sees W1 only when assist = 1; spl = 1 forces it for the plateau
-vpl spl 0 0
+vpl spl 0 pwl(0 0 40n 0 40.2n 1 64n 1 64.2n 0)
 bw1 w1s 0 v = {assist}*v(w1)*(1-v(spl)) + {vdd}*v(spl)
 gwl 0 wwl cur = v(spl)*({vdd} - v(wwl))*1000
 gpb 0 x0.b cur = v(spl)*({vdd} - v(x0.b))*1000
-vtr strp 0 0
-* tra: A's forced level for the trip sweep, in units of vdd
-vta tra 0 0
-gfa 0 x0.a cur = v(strp)*({vdd}*v(tra) - v(x0.a))*1000
-bdt dt 0 v = v(x0.b) - v(x0.a)
+* strp = 1: A of x0 follows B, for INV2's trip
+vtr strp 0 pwl(0 0 64n 0 64.2n 1)
+gfa 0 x0.a cur = v(strp)*(v(x0.b) - v(x0.a))*1000
 * crossing probes
 voff1 off1 0 pwl(0 0 19.5n 0 19.6n 1)
 voff2 off2 0 pwl(0 0 39.5n 0 39.6n 1)
@@ -45,11 +53,11 @@ bwx wwlx 0 v = v(wwl) + {vdd}*v(off1)
 bbx bx 0 v = v(x0.b) - {vdd}*v(off1)
 bwb wblx 0 v = v(wbl0) - {vdd}*v(off2)
 bb2 bx2 0 v = v(x0.b) + {vdd}*v(off2)
-bw2h w2h 0 v = u(v(w2) - {vdd}/2)
 .ic v(x0.a)=0 v(x0.b)={vdd} v(x1.a)={vdd} v(x1.b)=0 v(x2.a)={vdd} v(x2.b)=0 v(x3.a)={vdd} v(x3.b)=0 v(x4.a)={vdd} v(x4.b)=0 v(x5.a)={vdd} v(x5.b)=0 v(x6.a)={vdd} v(x6.b)=0 v(x7.a)={vdd} v(x7.b)=0 v(x8.a)={vdd} v(x8.b)=0 v(x9.a)={vdd} v(x9.b)=0 v(x10.a)={vdd} v(x10.b)=0 v(x11.a)={vdd} v(x11.b)=0 v(x12.a)={vdd} v(x12.b)=0 v(x13.a)={vdd} v(x13.b)=0 v(x14.a)={vdd} v(x14.b)=0 v(x15.a)={vdd} v(x15.b)=0
 .nodeset v(x1.a)={vdd} v(x1.b)=0 v(x2.a)={vdd} v(x2.b)=0 v(x3.a)={vdd} v(x3.b)=0 v(x4.a)={vdd} v(x4.b)=0 v(x5.a)={vdd} v(x5.b)=0 v(x6.a)={vdd} v(x6.b)=0 v(x7.a)={vdd} v(x7.b)=0 v(x8.a)={vdd} v(x8.b)=0 v(x9.a)={vdd} v(x9.b)=0 v(x10.a)={vdd} v(x10.b)=0 v(x11.a)={vdd} v(x11.b)=0 v(x12.a)={vdd} v(x12.b)=0 v(x13.a)={vdd} v(x13.b)=0 v(x14.a)={vdd} v(x14.b)=0 v(x15.a)={vdd} v(x15.b)=0
+.options trtol=4 xmu=0.4 noopiter
 .control
-tran 50p 40n
+tran 1n 66n
 let vd = v(vsup)[0]
 let half = vd/2
 meas tran tw when v(wwlx)=$&half rise=1
@@ -61,7 +69,7 @@ meas tran tb0 when v(bx2)=$&half rise=1 td=20n
 meas tran a2 find v(x0.a) at=39.8n
 meas tran b2 find v(x0.b) at=39.8n
 meas tran vslpk max v(vsl) from=0 to=20n
-meas tran w2w integ v(w2h) from=20n to=40n
+meas tran w2w integ v(w2) from=20n to=40n
 let t_write_ns = 99
 if tb < 19.5e-9
   if tw < 19.5e-9
@@ -150,7 +158,7 @@ if ea15 < half
   let perr = perr + 1
 end
 let vsl_peak_mv = vslpk*1000
-let w2_width_ns = w2w*1e9
+let w2_width_ns = w2w/vd*1e9
 echo "t_write_ns = $&t_write_ns"
 echo "failed = $&failed"
 echo "t_write0_ns = $&t_write0_ns"
@@ -158,18 +166,13 @@ echo "failed0 = $&failed0"
 echo "vsl_peak_mv = $&vsl_peak_mv"
 echo "w2_width_ns = $&w2_width_ns"
 echo "pattern_errors = $&perr"
-* DC figures on the same instances
-alter vpl dc = 1
-op
-let plateau_mv = v(x0.a)*1000
+* DC figures, settled, on the same instances
+meas tran apl find v(x0.a) at=63.9n
+meas tran atr find v(x0.a) at=65.9n
+let plateau_mv = apl*1000
+let trip_mv = atr*1000
+let margin_mv = plateau_mv - trip_mv
 echo "plateau_mv = $&plateau_mv"
-set plat = "$&plateau_mv"
-alter vpl dc = 0
-alter vtr dc = 1
-dc vta 0 1 0.004
-meas dc trip when v(dt)=0
-let trip_mv = trip*1000
-let margin_mv = $plat - trip_mv
 echo "trip_mv = $&trip_mv"
 echo "margin_mv = $&margin_mv"
 .endc

@@ -1,0 +1,69 @@
+* write_1phase: the write row with the lift on for the whole write (design-review finding 0)
+* The row of write.sp (write_row.inc) on ideal phases: one write, WWL high from 1 to 13 ns
+* (through 300 Ohm, as in write_stim.inc), the source control's W1 high all through it, and the
+* data on every WBL at once: cell 0 is written '1' over '0' (WBL0 high) while cells 1..15, which
+* hold '0', are written '0' (WBL at 0 V). Each of those 15 ties VSL to ground through its on MN1
+* and MA, so the lift collapses: this is what the two-phase write (W1 then W2) avoids.
+* Start (.ic, no uic): all 16 cells hold '0'.
+* Figures (judged after WWL falls; a time whose event never happens prints 99):
+*   vsl_peak_mv  VSL's peak while WWL and W1 are high
+*   t_write_ns   WWL 50 % rising to cell 0's B falling through vdd/2
+*   failed       1 if cell 0 does not hold '1' at 19.5 ns
+.param vdd=1.8
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+.include write_row.inc
+rwwl swwl wwl 300
+vwwl swwl 0 pwl(0 0 1n 0 1.2n {vdd} 13n {vdd} 13.2n 0)
+vw1 w1s 0 pwl(0 0 0.8n 0 1n {vdd} 13.2n {vdd} 13.4n 0)
+* WDB = not data: WDB0 low ('1'), WDB1..15 high ('0') from before WWL rises to after it falls
+vwdb0 wdb0 0 0
+vwz wz 0 pwl(0 0 0.6n 0 0.8n {vdd} 13.6n {vdd} 13.8n 0)
+bwdb1 wdb1 0 v = v(wz)
+bwdb2 wdb2 0 v = v(wz)
+bwdb3 wdb3 0 v = v(wz)
+bwdb4 wdb4 0 v = v(wz)
+bwdb5 wdb5 0 v = v(wz)
+bwdb6 wdb6 0 v = v(wz)
+bwdb7 wdb7 0 v = v(wz)
+bwdb8 wdb8 0 v = v(wz)
+bwdb9 wdb9 0 v = v(wz)
+bwdb10 wdb10 0 v = v(wz)
+bwdb11 wdb11 0 v = v(wz)
+bwdb12 wdb12 0 v = v(wz)
+bwdb13 wdb13 0 v = v(wz)
+bwdb14 wdb14 0 v = v(wz)
+bwdb15 wdb15 0 v = v(wz)
+* crossing probes: past 19.5 ns an offset pushes them through the level (a crossing there prints 99)
+voff1 off1 0 pwl(0 0 19.5n 0 19.6n 1)
+bwx wwlx 0 v = v(wwl) + {vdd}*v(off1)
+bbx bx 0 v = v(x0.b) - {vdd}*v(off1)
+.ic v(x0.a)=0 v(x0.b)={vdd} v(x1.a)=0 v(x1.b)={vdd} v(x2.a)=0 v(x2.b)={vdd} v(x3.a)=0 v(x3.b)={vdd} v(x4.a)=0 v(x4.b)={vdd} v(x5.a)=0 v(x5.b)={vdd} v(x6.a)=0 v(x6.b)={vdd} v(x7.a)=0 v(x7.b)={vdd} v(x8.a)=0 v(x8.b)={vdd} v(x9.a)=0 v(x9.b)={vdd} v(x10.a)=0 v(x10.b)={vdd} v(x11.a)=0 v(x11.b)={vdd} v(x12.a)=0 v(x12.b)={vdd} v(x13.a)=0 v(x13.b)={vdd} v(x14.a)=0 v(x14.b)={vdd} v(x15.a)=0 v(x15.b)={vdd}
+.control
+tran 50p 20n
+let vd = v(vsup)[0]
+let half = vd/2
+meas tran tw when v(wwlx)=$&half rise=1
+meas tran tb when v(bx)=$&half fall=1
+meas tran a1 find v(x0.a) at=19.5n
+meas tran b1 find v(x0.b) at=19.5n
+meas tran vslpk max v(vsl) from=1n to=13n
+let t_write_ns = 99
+if tb < 19.5e-9
+  if tw < 19.5e-9
+    let t_write_ns = (tb - tw)*1e9
+  end
+end
+let failed = 0
+if a1 < half
+  let failed = 1
+end
+if b1 > half
+  let failed = 1
+end
+let vsl_peak_mv = vslpk*1000
+echo "vsl_peak_mv = $&vsl_peak_mv"
+echo "t_write_ns = $&t_write_ns"
+echo "failed = $&failed"
+.endc
+.end
