@@ -3,12 +3,14 @@
 #   make test   the tests: stimulus up to date, timed runs of the benches, and the
 #               whole sign-off (signoff run signoff/bidport.toml)
 #   make stim   writes benches/stim/*.inc again from benches/stimulus.py
+#   make plots  writes the PNG plots in docs/ again (docs/plots.py)
+#   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
 SHELL := /bin/bash
 CONFIG = signoff/bidport.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim check-stim timing runtimes test
+.PHONY: all function stim ctrl-deck plots check-stim timing runtimes test
 
 all: function
 
@@ -19,11 +21,21 @@ function:
 stim:
 	$(PYTHON) benches/stimulus.py benches/stim
 
-# The committed stimulus must be what its generator writes.
+ctrl-deck:
+	$(PYTHON) benches/ctrl_deck.py benches/ctrl.sp
+
+# The PNG plots in docs/ (needs matplotlib): docs/plots.py.
+plots:
+	$(PYTHON) docs/plots.py
+
+# The committed stimulus and control bench must be what their generators write.
 check-stim:
 	rm -rf build/stim && $(PYTHON) benches/stimulus.py build/stim
 	diff -r benches/stim build/stim
 	@echo "stimulus: benches/stim is what benches/stimulus.py writes"
+	$(PYTHON) benches/ctrl_deck.py build/ctrl.sp
+	diff benches/ctrl.sp build/ctrl.sp
+	@echo "ctrl deck: benches/ctrl.sp is what benches/ctrl_deck.py writes"
 
 # Timed runs for the run-time projection in README.md, each on one core, side by side:
 # two samples of each sampled bench (signoff takes 0 or at least 2) and one whole-macro

@@ -63,8 +63,10 @@ def power():
 
 def standby():
     """All zeros (.ic, see INITIAL) with the clock stopped for 400 ns; then all ones written
-    through the ports, and the clock stopped again for 400 ns."""
-    return [Cycle()] * 20 + [Cycle(write=(j, 0xFFFF)) for j in range(16)] + [Cycle()] * 20
+    through the ports, and the clock stopped again for 1,400 ns: the writes couple the read
+    stacks' middle nodes below ground, and they recover by leakage over microseconds
+    (docs/failures.md, entry 9)."""
+    return [Cycle()] * 20 + [Cycle(write=(j, 0xFFFF)) for j in range(16)] + [Cycle()] * 70
 
 
 # Words set by .ic (never uic) on each cell's A and B before the first cycle, in place of
@@ -73,7 +75,7 @@ def standby():
 # bench from the checkerboard with words 13 to 15 as its reads need them.
 INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
 BENCHES = {"macro": macro, "read": read, "power": power, "standby": standby}
-STOPPED = {"standby": [(0, 20), (36, 56)]}  # cycles in which CLK stays low
+STOPPED = {"standby": [(0, 20), (36, 106)]}  # cycles in which CLK stays low
 
 
 def pwl(name, node, points):

@@ -11,6 +11,7 @@
 *   t_write_ns   WWL 50 % rising to x0's B falling through vdd/2, cycle 1
 *   failed       1 if x0 does not hold '1' at 19.5 ns (after WWL fell, before cycle 2)
 *   t_write0_ns  x0's WBL 50 % falling (start of its W2) to B rising through vdd/2, cycle 2
+*                (99 also when B was already high before W2: cycle 1 left x0 at '0')
 *   failed0      1 if x0 does not hold '0' at 39.8 ns
 *   vsl_peak_mv  VSL's peak in cycle 1 (W1)
 *   w2_width_ns  W2's width in cycle 2, as its area over vdd (its width at vdd/2 for like edges)
@@ -52,7 +53,10 @@ voff2 off2 0 pwl(0 0 39.5n 0 39.6n 1)
 bwx wwlx 0 v = v(wwl) + {vdd}*v(off1)
 bbx bx 0 v = v(x0.b) - {vdd}*v(off1)
 bwb wblx 0 v = v(wbl0) - {vdd}*v(off2)
-bb2 bx2 0 v = v(x0.b) + {vdd}*v(off2)
+* x0's B as cycle 2 sees it: held at 0 until 20 ns, so that a B already high (the '1' of
+* cycle 1 never written) crosses at 20.05 ns, before W2, and prints 99 below
+varm2 arm2 0 pwl(0 0 20n 0 20.1n 1)
+bb2 bx2 0 v = v(x0.b)*v(arm2) + {vdd}*v(off2)
 .ic v(x0.a)=0 v(x0.b)={vdd} v(x1.a)={vdd} v(x1.b)=0 v(x2.a)={vdd} v(x2.b)=0 v(x3.a)={vdd} v(x3.b)=0 v(x4.a)={vdd} v(x4.b)=0 v(x5.a)={vdd} v(x5.b)=0 v(x6.a)={vdd} v(x6.b)=0 v(x7.a)={vdd} v(x7.b)=0 v(x8.a)={vdd} v(x8.b)=0 v(x9.a)={vdd} v(x9.b)=0 v(x10.a)={vdd} v(x10.b)=0 v(x11.a)={vdd} v(x11.b)=0 v(x12.a)={vdd} v(x12.b)=0 v(x13.a)={vdd} v(x13.b)=0 v(x14.a)={vdd} v(x14.b)=0 v(x15.a)={vdd} v(x15.b)=0
 .nodeset v(x1.a)={vdd} v(x1.b)=0 v(x2.a)={vdd} v(x2.b)=0 v(x3.a)={vdd} v(x3.b)=0 v(x4.a)={vdd} v(x4.b)=0 v(x5.a)={vdd} v(x5.b)=0 v(x6.a)={vdd} v(x6.b)=0 v(x7.a)={vdd} v(x7.b)=0 v(x8.a)={vdd} v(x8.b)=0 v(x9.a)={vdd} v(x9.b)=0 v(x10.a)={vdd} v(x10.b)=0 v(x11.a)={vdd} v(x11.b)=0 v(x12.a)={vdd} v(x12.b)=0 v(x13.a)={vdd} v(x13.b)=0 v(x14.a)={vdd} v(x14.b)=0 v(x15.a)={vdd} v(x15.b)=0
 .options trtol=4 xmu=0.4 noopiter
@@ -86,7 +90,9 @@ end
 let t_write0_ns = 99
 if tb0 < 39.5e-9
   if tw0 < 39.5e-9
-    let t_write0_ns = (tb0 - tw0)*1e9
+    if tb0 > tw0
+      let t_write0_ns = (tb0 - tw0)*1e9
+    end
   end
 end
 let failed0 = 0

@@ -61,7 +61,49 @@ each with cause and fix).
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole sign-off run of 2026-12-24 on this machine (`signoff run
+signoff/bidport.toml`, the run that `make test` makes; its table is
+`build/signoff/bidport/spec/table.md`), on the schematic with hand-added wire loads (bp_column
+is not drawn yet). "tt" is the nominal run at tt; "worst" is over every corner, temperature and
+sample that the row names. Two rows name a later run: their benches were mended after it
+(`docs/failures.md`, entries 8 and 9).
+
+| row (limit) | conditions | tt | worst (where) | status |
+|---|---|---|---|---|
+| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0.88 ns (worst sample, 0 C) | 2.48 ns (fs_cold, 0 C, sample 187) | met |
+| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | | 200 of 200 fail (`signoff sim signoff/bidport.toml write --corner fs_cold --at vdd=1.5 --at assist=0`, after the bench fix) | met in that run |
+| write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 in all 2,000 | met |
+| read_access (<= 6 ns; stretch <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 1.88 ns (0 C), 1.73 ns (85 C) | 2.33 ns (ss_cold, 0 C) | met |
+| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 462 mV (0 C), 440 mV (85 C) | 385 mV (sf_hot, 85 C) | met |
+| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV (0 C), 6.0 mV (85 C) | 6.3 mV (ss_cold, 0 C) | met |
+| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | | 359 mV | met |
+| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | | 1.00 uA (all zeros; all ones 0.033 uA) | met |
+| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V | | 939 mV (ff_hot); sf_hot 1020 mV | met |
+| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 327 uW | | met |
+| function_50mhz (0 words wrong) | every corner | 0 | 0 at all 5 corners | met |
+| function_50mhz_tt (project, 0 words wrong) | tt | 0 | | met |
+| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 0 | 2 (fs_cold, sample 122) | missed (stretch; `signoff/pending`) |
+| model_access_error, model_behaviour | timed model | | | not built (`signoff/pending`) |
+| bist_function, bist_setup_slack, bist_hold_slack, bist_route_violations | March C- controller | | | not built (`signoff/pending`) |
+
+The project's own rows (`signoff/bidport.toml`), same run:
+
+| row (limit) | conditions | tt | worst (where) | status |
+|---|---|---|---|---|
+| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | plateau 757, trip 488, margin 269 mV (1.5 V, 27 C, nominal) | 110 mV (sample 187) | met |
+| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 0.57 ns (0 C), 0.42 ns (85 C) | 1.26 ns (fs_cold, 0 C) | met |
+| write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | met |
+| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV (two-phase write: 499, 498 mV) | | met: the lift collapses with one phase |
+| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 4.4 mV, 3.6 mV | 7.9 mV, 6.5 mV (sf_hot) | met |
+| read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | met |
+| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.92 ns (1.5 V, 27 C) | 0.5 ns | met |
+| power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | met |
+| standby_flat (<= 2 %) | ff_hot, 1.95 V | | 1.14 % (`signoff sim signoff/bidport.toml standby --corner ff_hot --samples 0 --at vdd=1.95`, after the window fix; the run of 2026-12-24 read 9.9 %) | met in that run |
+| device_* (stretch, printed) | one device, each corner | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
+
+tt figures at 1.5 V and 27 C named "nominal" come from `signoff sim signoff/bidport.toml BENCH
+--corner tt --samples 0`. Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
+two-phase write at tt) and `docs/read_tt_1v5.png` (reads of both data edges at tt).
 
 ## Use
 
@@ -70,8 +112,8 @@ machine with ngspice and the SKY130 kit under `$PDK_ROOT`). Its last line is the
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list `signoff/pending`; that is where the first cut stands.
 
-- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 13
-  minutes on one core) and prints its pattern check (`errors = 0`).
+- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 10
+  minutes on one core: 600 s at tt in the sign-off run of 2026-12-24, with 8 runs sharing the machine) and prints its pattern check (`errors = 0`).
 - `make test` runs the tests, the same command that `.ci/run` calls: the stimulus files
   are what their generator writes, two timed samples of each sampled bench and one timed
   macro run, and the whole sign-off `signoff run signoff/bidport.toml`.
@@ -80,4 +122,27 @@ the pending list `signoff/pending`; that is where the first cut stands.
 
 ## Run time
 
-RUNTIME_TEXT
+Measured: the whole `signoff run signoff/bidport.toml` of 2026-12-24 took 71.5 minutes on this
+machine's 8 cores (spec 68.2 minutes, faults 3.2 minutes); a one-thread plot run shared the
+machine for its first 20 minutes. The budget is 60 minutes (CI has 120), so the run time is
+unmet and listed in `signoff/pending` (`signoff_runtime`).
+
+Where the time goes, from that run's folders (each run's deck written to its log last written,
+one thread each):
+
+| bench | runs | one run (median) | core time | budget a run |
+|---|---|---|---|---|
+| write | 2,210 | 10.9 s | 24,400 s | 2 s |
+| macro (function, glitches) | 5 | 566 s (tt: 600 s, at its budget) | 2,800 s | 10 min |
+| read | 11 | 182 s | 1,830 s | 10 min |
+| vmin | 1,000 | 1.2 s | 1,240 s | |
+| hnm | 2,000 | 0.3 s | 550 s | 0.5 s |
+| power, standby, lone1, devices, write_1phase | 11 | | 590 s | |
+| all | | | 31,400 s = 65 minutes on 8 cores | |
+
+The write deck is 78 % of it: its row of 16 cells with the macro's own bp_ctrl, decoder and
+bp_dio is about 800 kit transistors and some 2,000 Newton iterations a sample. At its 2 s budget
+the whole run would project to about 24 minutes. `make test` times one run of the sampled
+benches (two samples, which `signoff sim` needs at the least) and one whole-macro transient (the
+read bench) on one core before the sign-off, and prints each run's wall time after it
+(`make runtimes`); CI's log holds both.

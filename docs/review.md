@@ -14,15 +14,15 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 |---|---|---|---|---|
 | 0 | Single-phase lift collapses | `benches/write_1phase.sp` (same row, lift on for the whole write, 15 zeros written) against `benches/write.sp` (two phases, the other 15 cells holding '1') | see the figures below this table | shown |
 | 1 | The kit's sf and fs are swapped from their names | `benches/devices.sp` at every corner (`docs/devices.md`); write and hnm rows at fs_cold and sf_hot in signoff run | fs_cold: nfet 764 mV, pfet 693 mV (slow N, fast P); sf_hot: nfet 576 mV, pfet 690 mV (fast N, slow P) | shown |
-| 2 | The '0' write in W2 was never held over mismatch | write bench cycle 2 (`failed0`, `t_write0_ns`), locked row write_0_over_1 (200 samples, every corner, 0 and 85 C); W2's width printed (`w2_width_ns`) | tt, 1.5 V, 27 C, nominal: t_write0 0.72 ns, W2 4.48 ns (`signoff sim ... write --corner tt --samples 0 --at vdd=1.5 --at temp=27`); every corner and sample: signoff run | shown at tt; other corners as signoff run prints them, unmet ones in `signoff/pending` |
-| 3 | The write bench could pass a write that the macro fails | write bench driven by the macro's own bp_ctrl, write bp_dec4to16 and bp_dio (`benches/write_drive.inc`), judged after WWL falls, 99 ns when B never crosses, `assist = 0` holds W1 low at the source control; `[[fault]] srcctl_diode_short` (`tests/faults/srcctl_diode_short.patch`) | signoff run, check faults | as signoff run prints it |
-| 4 | INV2's trip has a window | write bench prints `plateau_mv`, `trip_mv`, `margin_mv`; project row write_margin (>= 100 mV, worst of 200 samples, fs_cold, 1.5 V, 0 C) | tt, 1.5 V, 27 C, nominal: plateau 757 mV, trip 324 mV, margin 432 mV (DC sweep version of the bench); fs_cold: signoff run | shown at tt; fs_cold as signoff run prints it |
-| 5 | Write and hold were never run slow and hot | the locked rows write_1_over_0, write_0_over_1 and hold_margin_* at 0 and 85 C on every corner | signoff run | the rows run; closing them at every corner is later work |
-| 6 | Q goes to all ones after every CLK rise | LAT open only in read cycles (bp_ctrl); read bench prints `t_q_min_ns`; project row q_hold_time (ff_hot, 1.95 V); ctrl bench checks that Q and LAT hold in idle cycles | tt, 1.5 V: t_q_min 0.92 ns; ctrl bench at tt: Q peak 0.14 mV in an idle cycle after a '0' read, LAT peak 0.83 mV in idle cycles; ff_hot: signoff run. The model half (model_tb) is later work | shown for the macro; model later |
+| 2 | The '0' write in W2 was never held over mismatch | write bench cycle 2 (`failed0`, `t_write0_ns`), locked row write_0_over_1 (200 samples, every corner, 0 and 85 C); W2's width printed (`w2_width_ns`) | tt, 1.5 V, 27 C, nominal: t_write0 0.73 ns, W2 4.18 ns as `w2_width_ns` reads it (`signoff sim ... write --corner tt --samples 0 --at vdd=1.5 --at temp=27`); every corner, 0 and 85 C, 200 samples each: failed0 = 0 in all 2,000 (signoff run of 2026-12-24) | shown on the schematic |
+| 3 | The write bench could pass a write that the macro fails | write bench driven by the macro's own bp_ctrl, write bp_dec4to16 and bp_dio (`benches/write_drive.inc`), judged after WWL falls, 99 ns when B never crosses, `assist = 0` holds W1 low at the source control; `[[fault]] srcctl_diode_short` (`tests/faults/srcctl_diode_short.patch`) | signoff run of 2026-12-24, check faults: the fault is caught (2 of 2 faults). The same run showed that a failed cycle 1 voided the run instead of failing it (write_unassisted_fails: 200 of 200 runs gave no value); after the fix of `docs/failures.md` entry 8, fs_cold, assist = 0, 200 samples: 200 fail with a value (`signoff sim ... write --corner fs_cold --at vdd=1.5 --at assist=0`) | shown |
+| 4 | INV2's trip has a window | write bench prints `plateau_mv`, `trip_mv`, `margin_mv`; project row write_margin (>= 100 mV, worst of 200 samples, fs_cold, 1.5 V, 0 C) | tt, 1.5 V, 27 C, nominal: plateau 757 mV, trip 488 mV, margin 269 mV; fs_cold, 1.5 V, 0 C, nominal: margin 192 mV (both `signoff sim signoff/bidport.toml write --samples 0`); fs_cold, worst of 200 samples: 110 mV (sample 187; signoff run of 2026-12-24) | shown on the schematic |
+| 5 | Write and hold were never run slow and hot | the locked rows write_1_over_0, write_0_over_1 and hold_margin_* at 0 and 85 C on every corner | signoff run of 2026-12-24, on the schematic: write_1_over_0 worst 2.48 ns (fs_cold, 0 C, sample 187), write_0_over_1 0 samples wrong, hold_margin_mean worst 385 mV (sf_hot, 85 C) | shown on the schematic; the extracted column is later work |
+| 6 | Q goes to all ones after every CLK rise | LAT open only in read cycles (bp_ctrl); read bench prints `t_q_min_ns`; project row q_hold_time (ff_hot, 1.95 V); ctrl bench checks that Q and LAT hold in idle cycles | tt, 1.5 V: t_q_min 0.92 ns; ctrl bench at tt: Q peak 0.14 mV in an idle cycle after a '0' read, LAT peak 0.83 mV in idle cycles; ff_hot, 1.95 V: 0.5 ns (signoff run of 2026-12-24). The model half (model_tb) is later work | shown for the macro; model later |
 | 7 | W2's falling WBLs couple into RBL while LAT is open | LAT closes before W2 pulls any WBL low (ctrl bench `t_lat_close_to_wbl_ns`); read bench reads with an opposite-data write in the same cycle, with 4 fF of WBL-RBL coupling in bp_column | ctrl bench at tt: LAT closes 0.76 ns before the first WBL falls; read bench at tt 1.5 V: 0 words wrong. On the extracted column: later (bp_column not drawn) | shown on the schematic; extracted later |
-| 8 | The function bench could not see a disturbed word, and WEN could glitch | WEN and REN rise after the address settles (bp_ctrl's t_en); macro bench reads every word after writes to the others and prints word-line peaks; project rows wwl_glitch and rwl_glitch (<= 200 mV) | macro at tt, 1.8 V: 0 of 48 reads wrong, WWL peak 4.4 mV, RWL peak 3.6 mV; other corners: signoff run | shown at tt |
-| 9 | Standby and lone '1' depend on data that nobody set | standby bench: all zeros by `.ic` (no `uic`), all ones written through the ports, pattern check; lone1: 15 zeros and a '1' written through the ports, pattern check; `[[fault]] standby_skip_writes` (`tests/faults/standby_skip_writes.patch`) | standby at ff_hot 1.95 V: 0 cells wrong; lone1 at ff_hot and sf_hot: 0 cells wrong; the fault: signoff run, check faults | shown |
-| 10 | Off PMOS leakage can break 6 uA on its own | `benches/devices.sp` at ff_hot (pfet_01v8 49 nA/um at L = 0.15, 0.0027 nA/um at L = 1); long cell PMOS; hvt PMOS in the decoders; standby of the periphery alone in the ctrl bench | standby of the whole macro at ff_hot, 1.95 V: all zeros 1.00 uA, all ones 0.045 uA (before the window fix of `docs/failures.md` entry 5: 1.50 uA); periphery (bp_ctrl, two decoders, one bp_dio) at tt: 0.009 uA | shown |
+| 8 | The function bench could not see a disturbed word, and WEN could glitch | WEN and REN rise after the address settles (bp_ctrl's t_en); macro bench reads every word after writes to the others and prints word-line peaks; project rows wwl_glitch and rwl_glitch (<= 200 mV) | macro at tt, 1.8 V: 0 of 48 reads wrong, WWL peak 4.4 mV, RWL peak 3.6 mV; every corner (signoff run of 2026-12-24): 0 words wrong, WWL peak at most 7.9 mV and RWL 6.5 mV (sf_hot) | shown on the schematic |
+| 9 | Standby and lone '1' depend on data that nobody set | standby bench: all zeros by `.ic` (no `uic`), all ones written through the ports, pattern check; lone1: 15 zeros and a '1' written through the ports, pattern check; `[[fault]] standby_skip_writes` (`tests/faults/standby_skip_writes.patch`) | standby at ff_hot 1.95 V: 0 cells wrong; lone1 at ff_hot and sf_hot: 0 cells wrong; the fault is caught (signoff run of 2026-12-24, check faults) | shown |
+| 10 | Off PMOS leakage can break 6 uA on its own | `benches/devices.sp` at ff_hot (pfet_01v8 49 nA/um at L = 0.15, 0.0027 nA/um at L = 1); long cell PMOS; hvt PMOS in the decoders; standby of the periphery alone in the ctrl bench | standby of the whole macro at ff_hot, 1.95 V: all zeros 1.00 uA, all ones 0.033 uA (`signoff sim ... standby --corner ff_hot --samples 0 --at vdd=1.95`; before the window fixes of `docs/failures.md` entries 5 and 9 the windows read all zeros 1.50 uA and all ones 0.046 uA); periphery (bp_ctrl, two decoders, one bp_dio) at tt: 0.009 uA | shown |
 | 11 | The self-test's overlapped schedule misses neighbour coupling faults | the March C- controller and its bench | not built | later (`signoff/pending`) |
 | 12 | The model's X voltage and timing were tied to nothing | the timed model and model_tb | not built | later (`signoff/pending`) |
 | 13 | Sign-off run time was not budgeted | `make timing` in CI times two samples of each sampled bench and one macro run; README projects the whole run | see README, "Run time" | shown |
@@ -36,4 +36,15 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 
 ## Figures of finding 0
 
-See the write_1phase rows in README's table of results.
+The same row at tt, 27 C, nominal, written two ways (runs:
+`signoff sim signoff/bidport.toml write_1phase --corner tt --samples 0` and
+`signoff sim signoff/bidport.toml write --corner tt --samples 0`, each at vdd 1.5 and 1.8):
+
+| supply | one phase, lift on for the whole write, 15 zeros written: VSL peak | two phases (write bench, `vsl_peak_mv`), the other 15 cells holding '1' | cells of the row still '1' after the two-phase write |
+|---|---|---|---|
+| 1.5 V | 33 mV | 499 mV | 15 of 15 |
+| 1.8 V | 45.5 mV | 498 mV | 15 of 15 |
+
+With one phase each of the 15 cells that ends at '0' ties VSL to ground through its on MN1
+and on MA while the lift is meant to hold it, and VSL stays within tens of mV of ground; with
+two phases only cells holding '1' share VSL in W1, and the diode holds it near 0.5 V.
