@@ -61,24 +61,24 @@ each with cause and fix).
 
 ## Results
 
-Figures from the whole sign-off run of 2026-12-24 on this machine (`signoff run
-signoff/bidport.toml`, the run that `make test` makes; its table is
+Figures from CI's whole sign-off run of 2026-12-24 (`bash .ci/run` on a clean clone of commit
+b998998, which runs `make test` and so `signoff run signoff/bidport.toml`; its table is
 `build/signoff/bidport/spec/table.md`), on the schematic with hand-added wire loads (bp_column
-is not drawn yet). "tt" is the nominal run at tt; "worst" is over every corner, temperature and
-sample that the row names. Two rows name a later run: their benches were mended after it
-(`docs/failures.md`, entries 8 and 9).
+is not drawn yet). "tt" is the nominal run at tt from `signoff sim signoff/bidport.toml BENCH
+--corner tt --samples 0` where the row holds no tt; "worst" is over every corner, temperature
+and sample that the row names.
 
 | row (limit) | conditions | tt | worst (where) | status |
 |---|---|---|---|---|
 | write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0.88 ns (worst sample, 0 C) | 2.48 ns (fs_cold, 0 C, sample 187) | met |
-| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | | 200 of 200 fail (`signoff sim signoff/bidport.toml write --corner fs_cold --at vdd=1.5 --at assist=0`, after the bench fix) | met in that run |
+| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | fails (t_write 99, 27 C, nominal) | 200 of 200 fail (share 1) | met |
 | write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 in all 2,000 | met |
 | read_access (<= 6 ns; stretch <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 1.88 ns (0 C), 1.73 ns (85 C) | 2.33 ns (ss_cold, 0 C) | met |
 | hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 462 mV (0 C), 440 mV (85 C) | 385 mV (sf_hot, 85 C) | met |
 | hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV (0 C), 6.0 mV (85 C) | 6.3 mV (ss_cold, 0 C) | met |
 | hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | | 359 mV | met |
-| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | | 1.00 uA (all zeros; all ones 0.033 uA) | met |
-| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V | | 939 mV (ff_hot); sf_hot 1020 mV | met |
+| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 0.016 uA (1.95 V, 27 C, nominal) | 1.00 uA (all zeros; all ones 0.033 uA) | met |
+| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V | 1009 mV (1.95 V, 27 C, nominal) | 939 mV (ff_hot); sf_hot 1020 mV | met |
 | power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 327 uW | | met |
 | function_50mhz (0 words wrong) | every corner | 0 | 0 at all 5 corners | met |
 | function_50mhz_tt (project, 0 words wrong) | tt | 0 | | met |
@@ -98,7 +98,7 @@ The project's own rows (`signoff/bidport.toml`), same run:
 | read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | met |
 | q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.92 ns (1.5 V, 27 C) | 0.5 ns | met |
 | power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | met |
-| standby_flat (<= 2 %) | ff_hot, 1.95 V | | 1.14 % (`signoff sim signoff/bidport.toml standby --corner ff_hot --samples 0 --at vdd=1.95`, after the window fix; the run of 2026-12-24 read 9.9 %) | met in that run |
+| standby_flat (<= 2 %) | ff_hot, 1.95 V | 2.4 % (1.95 V, 27 C, nominal: the all-ones window, 9.7 to 9.5 nA, recovers more slowly with less leakage; the row holds ff_hot only) | 1.14 % (an earlier run, before the window fix of `docs/failures.md` entry 9, read 9.9 %) | met |
 | device_* (stretch, printed) | one device, each corner | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
 
 tt figures at 1.5 V and 27 C named "nominal" come from `signoff sim signoff/bidport.toml BENCH
@@ -113,7 +113,8 @@ only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 the pending list `signoff/pending`; that is where the first cut stands.
 
 - `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 10
-  minutes on one core: 600 s at tt in the sign-off run of 2026-12-24, with 8 runs sharing the machine) and prints its pattern check (`errors = 0`).
+  minutes on one core: 519 s at tt in CI's sign-off run of 2026-12-24, with 8 runs sharing
+  the machine) and prints its pattern check (`errors = 0`).
 - `make test` runs the tests, the same command that `.ci/run` calls: the stimulus files
   are what their generator writes, two timed samples of each sampled bench and one timed
   macro run, and the whole sign-off `signoff run signoff/bidport.toml`.
@@ -122,27 +123,28 @@ the pending list `signoff/pending`; that is where the first cut stands.
 
 ## Run time
 
-Measured: the whole `signoff run signoff/bidport.toml` of 2026-12-24 took 71.5 minutes on this
-machine's 8 cores (spec 68.2 minutes, faults 3.2 minutes); a one-thread plot run shared the
-machine for its first 20 minutes. The budget is 60 minutes (CI has 120), so the run time is
-unmet and listed in `signoff/pending` (`signoff_runtime`).
+Measured in CI's run of 2026-12-24 on this machine's 8 cores: `make test` took 58 minutes, of
+which the whole `signoff run signoff/bidport.toml` took 56.3 minutes (spec 52.2, faults 4.1).
+The budget is 60 minutes (CI has 120): met, with under 4 minutes to spare. An earlier whole run,
+with one-thread plot and bench runs sharing the machine, took 71.5 minutes.
 
-Where the time goes, from that run's folders (each run's deck written to its log last written,
+Where the time goes, from the CI run's folders (each run's deck written to its log last written,
 one thread each):
 
 | bench | runs | one run (median) | core time | budget a run |
 |---|---|---|---|---|
-| write | 2,210 | 10.9 s | 24,400 s | 2 s |
-| macro (function, glitches) | 5 | 566 s (tt: 600 s, at its budget) | 2,800 s | 10 min |
-| read | 11 | 182 s | 1,830 s | 10 min |
-| vmin | 1,000 | 1.2 s | 1,240 s | |
-| hnm | 2,000 | 0.3 s | 550 s | 0.5 s |
-| power, standby, lone1, devices, write_1phase | 11 | | 590 s | |
-| all | | | 31,400 s = 65 minutes on 8 cores | |
+| write | 2,210 | 7.7 s | 17,560 s | 2 s (unmet, `signoff/pending`) |
+| macro (function, glitches) | 5 | 503 s (at most 519 s) | 2,490 s | 10 min |
+| read | 11 | 145 s | 1,460 s | 10 min |
+| vmin | 1,000 | 1.2 s | 1,200 s | |
+| hnm | 2,000 | 0.2 s | 480 s | 0.5 s |
+| power, standby, lone1, devices, write_1phase | 11 | | 540 s | |
+| all | | | 23,700 s = 49 minutes on 8 cores | |
 
-The write deck is 78 % of it: its row of 16 cells with the macro's own bp_ctrl, decoder and
+The write deck is 74 % of it: its row of 16 cells with the macro's own bp_ctrl, decoder and
 bp_dio is about 800 kit transistors and some 2,000 Newton iterations a sample. At its 2 s budget
-the whole run would project to about 24 minutes. `make test` times one run of the sampled
-benches (two samples, which `signoff sim` needs at the least) and one whole-macro transient (the
-read bench) on one core before the sign-off, and prints each run's wall time after it
-(`make runtimes`); CI's log holds both.
+the whole run would project to about 22 minutes, which leaves room for the model, self-test and
+extracted-column runs still to come. `make test` times one run of the sampled benches (two
+samples, which `signoff sim` needs at the least: write 43.6 s, vmin 4.7 s, hnm 1.4 s in CI) and
+one whole-macro transient (the read bench, 114 s) on one core before the sign-off, and prints
+each whole-macro run's wall time after it (`make runtimes`); CI's log holds both.
