@@ -5,6 +5,9 @@
 #   make stim   writes benches/stim/*.inc again from benches/stimulus.py
 #   make plots  writes the PNG plots in docs/ again (docs/plots.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
+#   make runtimes   each run's time in the last sign-off run, and its core time
+#   make stepcheck  each macro bench at its step and a quarter of it (design-review
+#                   finding 19; not part of make test)
 SHELL := /bin/bash
 CONFIG = signoff/bidport.toml
 SIGNOFF ?= signoff
@@ -53,12 +56,104 @@ timing:
 	    [ $$rc -eq 0 ] || cat build/timing/$$b.log; exit $$rc ) & \
 	done; fail=0; for j in 1 2 3 4; do wait -n || fail=1; done; exit $$fail
 
-# Wall time of each whole-macro run of the last signoff run: its deck written, its log last written.
+# Run time of each run of the last signoff run (tests/runtimes.py): each whole-macro run's
+# wall time, each bench's median, and the sign-off's core time (the sum of its runs).
 runtimes:
-	@for d in build/signoff/bidport/spec/macro/* build/signoff/bidport/spec/read/* build/signoff/bidport/spec/power/* build/signoff/bidport/spec/standby/*; do \
-	  [ -f $$d/run.sp ] && [ -f $$d/run.log ] || continue; \
-	  echo "runtime: $$d $$(( $$(stat -c %Y $$d/run.log) - $$(stat -c %Y $$d/run.sp) )) s"; \
-	done
+	$(PYTHON) tests/runtimes.py build/signoff/bidport
 
 test: check-stim timing
 	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; exit $$rc
+
+# ---- Step check of the macro benches (design-review finding 19) ----
+#   make stepcheck          every macro bench below, at most 4 runs at once
+#   make stepcheck-BENCH    one bench (macro, read, power, standby, lone1)
+# Each bench runs at two conditions, tt and the corner of its worst figure, each with its
+# deck's largest time step (tmax) and with a quarter of it: 4 runs a bench, one thread each,
+# each in its own folder build/stepcheck/BENCH/CORNER_VDDV_TEMPC_tmaxSTEP. The report compares
+# each figure the deck prints at the two steps: counts (errors, pattern_errors, ...) must be
+# equal, every other figure within 2 % of its value at the smaller step. A figure of a few mV
+# or a drift of a few % is printed with both values and judged on the same 2 %.
+STEPCHECK = build/stepcheck
+SC_BENCHES = macro read power standby lone1
+# corner:vdd:temp, the rows' own conditions (README's results table)
+SC_COND_macro = tt:1.8:27 sf_hot:1.95:85
+SC_COND_read = tt:1.5:0 ss_cold:1.5:0
+SC_COND_power = tt:1.8:27 tt:1.5:27
+SC_COND_standby = ff_hot:1.95:85 tt:1.95:27
+SC_COND_lone1 = ff_hot:1.95:85 tt:1.95:27
+# the deck's tmax (its default) and a quarter of it, in seconds
+SC_STEP_macro = 1e-9 2.5e-10
+SC_STEP_read = 2e-10 5e-11
+SC_STEP_power = 1e-9 2.5e-10
+SC_STEP_standby = 1e-9 2.5e-10
+SC_STEP_lone1 = 5e-11 1.25e-11
+# counts that must be equal at both steps
+SC_COUNTS = errors reads bits_wrong pattern_errors q_errors
+SC_JOBS = 4
+
+sc_name = $(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))V_$(word 3,$(subst :, ,$(1)))C_tmax$(2)
+sc_runs = $(foreach c,$(SC_COND_$(1)),$(foreach s,$(SC_STEP_$(1)),$(STEPCHECK)/$(1)/$(call sc_name,$(c),$(s)).done))
+
+.PHONY: stepcheck stepcheck-report $(addprefix stepcheck-,$(SC_BENCHES))
+
+stepcheck:
+	-@$(MAKE) --no-print-directory -k -j$(SC_JOBS) $(foreach b,$(SC_BENCHES),$(call sc_runs,$(b)))
+	@$(MAKE) --no-print-directory stepcheck-report SC_REPORT="$(SC_BENCHES)"
+
+$(addprefix stepcheck-,$(SC_BENCHES)): stepcheck-%:
+	-@$(MAKE) --no-print-directory -k -j$(SC_JOBS) $(call sc_runs,$*)
+	@$(MAKE) --no-print-directory stepcheck-report SC_REPORT="$*"
+
+# One run: signoff sim at one corner, supply, temperature and tmax, one core, timed.
+# NAME.done holds the wall time; a run that fails leaves NAME.log and no NAME.done. A run
+# that is done is not run again: after a change to a deck or a cell, rm -rf build/stepcheck.
+define sc_rule
+$(STEPCHECK)/$(1)/%.done:
+	@mkdir -p $(STEPCHECK)/$(1)
+	@set -- $$$$(echo $$* | sed -E 's/^(.+)_([0-9.]+)V_([0-9.]+)C_tmax(.+)$$$$/\1 \2 \3 \4/'); \
+	out=$(STEPCHECK)/$(1)/$$*; rm -f $$@; \
+	echo "stepcheck: $(1) at $$$$1, $$$$2 V, $$$$3 C, tmax $$$$4 s: $$$$out"; \
+	start=$$$$(date +%s.%N); \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 --at tmax=$$$$4 -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
+	end=$$$$(date +%s.%N); wall=$$$$(echo "$$$$end - $$$$start" | bc); \
+	log=$$$$(ls $$$$out/spec/$(1)/*/run.log 2>/dev/null | head -1); \
+	if [ $$$$rc -ne 0 ] || [ -z "$$$$log" ]; then echo "stepcheck: $$$$out failed (exit $$$$rc), see $$$$out.log"; exit 1; fi; \
+	echo "wall_s = $$$$wall" > $$@; echo "log = $$$$log" >> $$@; \
+	echo "stepcheck: $$$$out done in $$$$wall s"
+endef
+$(foreach b,$(SC_BENCHES),$(eval $(call sc_rule,$(b))))
+
+# The comparison: for each bench and condition, each figure at both steps.
+stepcheck-report:
+	@fail=0; \
+	for b in $(SC_REPORT); do \
+	  case $$b in macro) conds="$(SC_COND_macro)"; steps="$(SC_STEP_macro)";; \
+	    read) conds="$(SC_COND_read)"; steps="$(SC_STEP_read)";; \
+	    power) conds="$(SC_COND_power)"; steps="$(SC_STEP_power)";; \
+	    standby) conds="$(SC_COND_standby)"; steps="$(SC_STEP_standby)";; \
+	    lone1) conds="$(SC_COND_lone1)"; steps="$(SC_STEP_lone1)";; esac; \
+	  set -- $$steps; s1=$$1; s4=$$2; \
+	  for c in $$conds; do \
+	    IFS=: read corner vdd temp <<< "$$c"; \
+	    n1=$(STEPCHECK)/$$b/$${corner}_$${vdd}V_$${temp}C_tmax$$s1; n4=$(STEPCHECK)/$$b/$${corner}_$${vdd}V_$${temp}C_tmax$$s4; \
+	    echo "== $$b, $$corner, $$vdd V, $$temp C: tmax $$s1 s against $$s4 s"; \
+	    if [ ! -f $$n1.done ] || [ ! -f $$n4.done ]; then echo "   FAIL: a run is missing (see $$n1.log, $$n4.log)"; fail=1; continue; fi; \
+	    l1=$$(sed -n 's/^log = //p' $$n1.done); l4=$$(sed -n 's/^log = //p' $$n4.done); \
+	    echo "   wall time: $$(sed -n 's/^wall_s = //p' $$n1.done) s and $$(sed -n 's/^wall_s = //p' $$n4.done) s; $$(grep -h '^transient of' $$l1 | tail -1) and $$(grep -h '^transient of' $$l4 | tail -1 | sed 's/transient of //')"; \
+	    awk -v counts="$(SC_COUNTS)" ' \
+	      BEGIN { nc = split(counts, cl, " "); for (i = 1; i <= nc; i++) iscount[cl[i]] = 1 } \
+	      /^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$/ { if (FILENAME == ARGV[1]) { if (!($$1 in a)) order[++n] = $$1; a[$$1] = $$3 } else b[$$1] = $$3 } \
+	      END { bad = 0; \
+	        printf "   %-16s %14s %14s %9s  %s\n", "figure", "tmax", "tmax/4", "diff", "verdict"; \
+	        for (i = 1; i <= n; i++) { f = order[i]; \
+	          if (!(f in b)) { printf "   %-16s %14s %14s %9s  FAIL (missing at tmax/4)\n", f, a[f], "-", "-"; bad = 1; continue } \
+	          x = a[f] + 0; y = b[f] + 0; \
+	          if (f in iscount) { v = (x == y) ? "same" : "FAIL (differs)"; if (x != y) bad = 1; \
+	            printf "   %-16s %14s %14s %9s  %s\n", f, a[f], b[f], "", v; continue } \
+	          d = x - y; if (d < 0) d = -d; r = (y != 0) ? d/(y < 0 ? -y : y) : (d == 0 ? 0 : 1e9); \
+	          v = (r <= 0.02) ? "within 2 %" : "FAIL (over 2 %)"; if (r > 0.02) bad = 1; \
+	          printf "   %-16s %14s %14s %8.2f%%  %s\n", f, a[f], b[f], 100*r, v } \
+	        exit bad }' $$l1 $$l4 || fail=1; \
+	  done; \
+	done; \
+	if [ $$fail -eq 0 ]; then echo "stepcheck: PASS ($(SC_REPORT))"; else echo "stepcheck: FAIL ($(SC_REPORT))"; fi; exit $$fail

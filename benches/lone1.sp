@@ -13,13 +13,17 @@
 * bp_ctrl times them (CLK rising at 5 ns of each 20 ns cycle); WDB comes from the bp_dio
 * bit (W2 and not D). Edges 0.2 ns.
 * Run time: the transient's step stays 0.05 ns (at 0.1 ns the trapezoidal rule rings on SO's
-* read edge, 90 mV over VDD at ff_hot). The trip is found in two sweeps: 0.05 V
+* read edge, 90 mV over VDD at ff_hot). tmax is that largest step, taken into the control
+* block's tran by .csparam: a row's or --at value overrides it, and a run at tmax/4 shows
+* that the figures do not depend on it (design-review finding 19). The trip is found in two sweeps: 0.05 V
 * steps over 0..2 V, then 0.002 V steps over the 0.1 V around the coarse crossing (SO falls
 * monotonically with the forced RBL), as each DC point of this circuit costs some 37 Newton
 * iterations under the sign-off's HSPICE compatibility.
 * Measures are guarded: a time whose event never happens prints 99, a trip that cannot be
 * found prints 99 V (99000 mV), which fails the margin rather than voiding it.
 .param vdd=1.8
+.param tmax=50p
+.csparam tmax={tmax}
 vvdd vdd 0 {vdd}
 * Column under test; its own bp_srcctl serves row 0, as in the macro
 xcol wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vsl0 vsl1 vsl2 vsl3 vsl4 vsl5 vsl6 vsl7 vsl8 vsl9 vsl10 vsl11 vsl12 vsl13 vsl14 vsl15 wdb pchb so wwl0 w1 vsl0 vdd 0 bp_column
@@ -131,7 +135,9 @@ let trip_mv = trip*1000
 echo "trip_mv = $&trip_mv"
 set tripv = "$&trip_mv"
 alter vctl = 0
-tran 50p 373.0n
+tran 50p 373.0n 0 $&tmax
+let npts = length(time)
+echo "transient of $&npts time points"
 let vh = v(vdd)[0]/2
 * pattern check, 2 ns before the first read cycle
 let perr = 0

@@ -13,10 +13,15 @@
 + v(xrf.rwl0) v(xrf.rwl1) v(xrf.rwl2) v(xrf.rwl3) v(xrf.rwl4) v(xrf.rwl5) v(xrf.rwl6) v(xrf.rwl7) v(xrf.rwl8) v(xrf.rwl9) v(xrf.rwl10) v(xrf.rwl11) v(xrf.rwl12) v(xrf.rwl13) v(xrf.rwl14) v(xrf.rwl15)
 + v(mwwl0) v(mwwl1) v(mwwl2) v(mwwl3) v(mwwl4) v(mwwl5) v(mwwl6) v(mwwl7) v(mwwl8) v(mwwl9) v(mwwl10) v(mwwl11) v(mwwl12) v(mwwl13) v(mwwl14) v(mwwl15)
 + v(mrwl0) v(mrwl1) v(mrwl2) v(mrwl3) v(mrwl4) v(mrwl5) v(mrwl6) v(mrwl7) v(mrwl8) v(mrwl9) v(mrwl10) v(mrwl11) v(mrwl12) v(mrwl13) v(mrwl14) v(mrwl15)
-* 48 cycles: the stimulus ends at 970 ns; 1 ns steps at most, and the check grid is 1 ns.
-.tran 1n 970n
+* 48 cycles: the stimulus ends at 970 ns; the check grid is 1 ns (the tran step, which
+* linearize takes). tmax is the largest time step: a row's or --at value overrides it, and a
+* run at tmax/4 shows that the figures do not depend on it (design-review finding 19).
+.param tmax=1n
+.tran 1n 970n 0 {tmax}
 .control
 run
+let npts = length(time)
+echo "transient of $&npts time points"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 * Peaks of each word line over the cycles in which its row is not selected.

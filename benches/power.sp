@@ -8,10 +8,15 @@
 .include stim/power.inc
 .save v(vdd_s) i(vsup) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 18 cycles end at 370 ns; 1 ns steps at most, and the check grid is 1 ns.
-.tran 1n 370n
+* 18 cycles end at 370 ns; the check grid is 1 ns (the tran step, which linearize takes).
+* tmax is the largest time step: a row's or --at value overrides it, and a run at tmax/4
+* shows that the figures do not depend on it (design-review finding 19).
+.param tmax=1n
+.tran 1n 370n 0 {tmax}
 .control
 run
+let npts = length(time)
+echo "transient of $&npts time points"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 meas tran isup avg i(vsup) from=30n to=350n

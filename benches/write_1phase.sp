@@ -1,6 +1,6 @@
 * write_1phase: the write row with the lift on for the whole write (design-review finding 0)
 * The row of write.sp (write_row.inc) on ideal phases: one write, WWL high from 1 to 13 ns
-* (through 300 Ohm, as in write_stim.inc), the source control's W1 high all through it, and the
+* (through 300 Ohm, about the decoder's word-line driver at 1.5 V), the source control's W1 high all through it, and the
 * data on every WBL at once: cell 0 is written '1' over '0' (WBL0 high) while cells 1..15, which
 * hold '0', are written '0' (WBL at 0 V). Each of those 15 ties VSL to ground through its on MN1
 * and MA, so the lift collapses: this is what the two-phase write (W1 then W2) avoids.
@@ -13,6 +13,7 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd 10
 .include write_row.inc
+xrow wwl w1s vsl wdb0 wdb1 wdb2 wdb3 wdb4 wdb5 wdb6 wdb7 wdb8 wdb9 wdb10 wdb11 wdb12 wdb13 wdb14 wdb15 wbl0 vdd write_row
 rwwl swwl wwl 300
 vwwl swwl 0 pwl(0 0 1n 0 1.2n {vdd} 13n {vdd} 13.2n 0)
 vw1 w1s 0 pwl(0 0 0.8n 0 1n {vdd} 13.2n {vdd} 13.4n 0)
@@ -37,16 +38,16 @@ bwdb15 wdb15 0 v = v(wz)
 * crossing probes: past 19.5 ns an offset pushes them through the level (a crossing there prints 99)
 voff1 off1 0 pwl(0 0 19.5n 0 19.6n 1)
 bwx wwlx 0 v = v(wwl) + {vdd}*v(off1)
-bbx bx 0 v = v(x0.b) - {vdd}*v(off1)
-.ic v(x0.a)=0 v(x0.b)={vdd} v(x1.a)=0 v(x1.b)={vdd} v(x2.a)=0 v(x2.b)={vdd} v(x3.a)=0 v(x3.b)={vdd} v(x4.a)=0 v(x4.b)={vdd} v(x5.a)=0 v(x5.b)={vdd} v(x6.a)=0 v(x6.b)={vdd} v(x7.a)=0 v(x7.b)={vdd} v(x8.a)=0 v(x8.b)={vdd} v(x9.a)=0 v(x9.b)={vdd} v(x10.a)=0 v(x10.b)={vdd} v(x11.a)=0 v(x11.b)={vdd} v(x12.a)=0 v(x12.b)={vdd} v(x13.a)=0 v(x13.b)={vdd} v(x14.a)=0 v(x14.b)={vdd} v(x15.a)=0 v(x15.b)={vdd}
+bbx bx 0 v = v(xrow.x0.b) - {vdd}*v(off1)
+.ic v(xrow.x0.a)=0 v(xrow.x0.b)={vdd} v(xrow.x1.a)=0 v(xrow.x1.b)={vdd} v(xrow.x2.a)=0 v(xrow.x2.b)={vdd} v(xrow.x3.a)=0 v(xrow.x3.b)={vdd} v(xrow.x4.a)=0 v(xrow.x4.b)={vdd} v(xrow.x5.a)=0 v(xrow.x5.b)={vdd} v(xrow.x6.a)=0 v(xrow.x6.b)={vdd} v(xrow.x7.a)=0 v(xrow.x7.b)={vdd} v(xrow.x8.a)=0 v(xrow.x8.b)={vdd} v(xrow.x9.a)=0 v(xrow.x9.b)={vdd} v(xrow.x10.a)=0 v(xrow.x10.b)={vdd} v(xrow.x11.a)=0 v(xrow.x11.b)={vdd} v(xrow.x12.a)=0 v(xrow.x12.b)={vdd} v(xrow.x13.a)=0 v(xrow.x13.b)={vdd} v(xrow.x14.a)=0 v(xrow.x14.b)={vdd} v(xrow.x15.a)=0 v(xrow.x15.b)={vdd}
 .control
 tran 50p 20n
 let vd = v(vsup)[0]
 let half = vd/2
 meas tran tw when v(wwlx)=$&half rise=1
 meas tran tb when v(bx)=$&half fall=1
-meas tran a1 find v(x0.a) at=19.5n
-meas tran b1 find v(x0.b) at=19.5n
+meas tran a1 find v(xrow.x0.a) at=19.5n
+meas tran b1 find v(xrow.x0.b) at=19.5n
 meas tran vslpk max v(vsl) from=1n to=13n
 let t_write_ns = 99
 if tb < 19.5e-9

@@ -1,79 +1,83 @@
-* write_row.inc: one row of Bidport's write port, shared by write.sp and write_1phase.sp.
-* 16 bp_cell on one WWL and one VSL (cell 0 = the cell under test), the row's bp_srcctl,
+* write_row.inc: one row of Bidport's write port as a bench fixture (subcircuit write_row),
+* shared by write.sp, write_twin.sp and write_1phase.sp.
+* 16 bp_cell on one WWL and one VSL (cell x0 = the cell under test), the row's bp_srcctl,
 * and each column's bp_wdrv with its write bitline. The other 15 cells of each bitline
 * are a load: 15 x (MA drain junction + gate overlap, about 0.6 fF) + 40 um of metal1
 * (about 6 fF, 40 Ohm), lumped as cwbl at the far end, where the cell under test sits.
-* Nodes: wwl (row word line), w1s (source control's W1 input), vsl, wdb0..15 (driver
-* inputs), wbl0..15 (bitlines at the row), vdd.
-* RBL precharged (vdd), RWL low: the read stacks load B as in the array.
-vrbl rbl 0 {vdd}
+* Ports: WWL (row word line), W1S (source control's W1 input), VSL, WDB0..WDB15 (driver
+* inputs), WBL0 (cell 0's bitline at the row, for probes), VDD. Probes reach the cells as
+* XROW.X0.A and the other bitlines as XROW.WBLk.
+* RBL precharged (VDD), RWL low: the read stacks load B as in the array.
+.subckt write_row WWL W1S VSL WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15 WBL0 VDD
+vrbl rbl VDD 0
 vrwl rwl 0 0
-xwd0 wdb0 wbd0 vdd 0 bp_wdrv
-rwb0 wbd0 wbl0 40
-cwb0 wbl0 0 15f
-x0 wwl wbl0 rwl rbl vsl vdd 0 bp_cell
-xwd1 wdb1 wbd1 vdd 0 bp_wdrv
-rwb1 wbd1 wbl1 40
-cwb1 wbl1 0 15f
-x1 wwl wbl1 rwl rbl vsl vdd 0 bp_cell
-xwd2 wdb2 wbd2 vdd 0 bp_wdrv
-rwb2 wbd2 wbl2 40
-cwb2 wbl2 0 15f
-x2 wwl wbl2 rwl rbl vsl vdd 0 bp_cell
-xwd3 wdb3 wbd3 vdd 0 bp_wdrv
-rwb3 wbd3 wbl3 40
-cwb3 wbl3 0 15f
-x3 wwl wbl3 rwl rbl vsl vdd 0 bp_cell
-xwd4 wdb4 wbd4 vdd 0 bp_wdrv
-rwb4 wbd4 wbl4 40
-cwb4 wbl4 0 15f
-x4 wwl wbl4 rwl rbl vsl vdd 0 bp_cell
-xwd5 wdb5 wbd5 vdd 0 bp_wdrv
-rwb5 wbd5 wbl5 40
-cwb5 wbl5 0 15f
-x5 wwl wbl5 rwl rbl vsl vdd 0 bp_cell
-xwd6 wdb6 wbd6 vdd 0 bp_wdrv
-rwb6 wbd6 wbl6 40
-cwb6 wbl6 0 15f
-x6 wwl wbl6 rwl rbl vsl vdd 0 bp_cell
-xwd7 wdb7 wbd7 vdd 0 bp_wdrv
-rwb7 wbd7 wbl7 40
-cwb7 wbl7 0 15f
-x7 wwl wbl7 rwl rbl vsl vdd 0 bp_cell
-xwd8 wdb8 wbd8 vdd 0 bp_wdrv
-rwb8 wbd8 wbl8 40
-cwb8 wbl8 0 15f
-x8 wwl wbl8 rwl rbl vsl vdd 0 bp_cell
-xwd9 wdb9 wbd9 vdd 0 bp_wdrv
-rwb9 wbd9 wbl9 40
-cwb9 wbl9 0 15f
-x9 wwl wbl9 rwl rbl vsl vdd 0 bp_cell
-xwd10 wdb10 wbd10 vdd 0 bp_wdrv
-rwb10 wbd10 wbl10 40
-cwb10 wbl10 0 15f
-x10 wwl wbl10 rwl rbl vsl vdd 0 bp_cell
-xwd11 wdb11 wbd11 vdd 0 bp_wdrv
-rwb11 wbd11 wbl11 40
-cwb11 wbl11 0 15f
-x11 wwl wbl11 rwl rbl vsl vdd 0 bp_cell
-xwd12 wdb12 wbd12 vdd 0 bp_wdrv
-rwb12 wbd12 wbl12 40
-cwb12 wbl12 0 15f
-x12 wwl wbl12 rwl rbl vsl vdd 0 bp_cell
-xwd13 wdb13 wbd13 vdd 0 bp_wdrv
-rwb13 wbd13 wbl13 40
-cwb13 wbl13 0 15f
-x13 wwl wbl13 rwl rbl vsl vdd 0 bp_cell
-xwd14 wdb14 wbd14 vdd 0 bp_wdrv
-rwb14 wbd14 wbl14 40
-cwb14 wbl14 0 15f
-x14 wwl wbl14 rwl rbl vsl vdd 0 bp_cell
-xwd15 wdb15 wbd15 vdd 0 bp_wdrv
-rwb15 wbd15 wbl15 40
-cwb15 wbl15 0 15f
-x15 wwl wbl15 rwl rbl vsl vdd 0 bp_cell
+xwd0 WDB0 wbd0 VDD 0 bp_wdrv
+rwb0 wbd0 WBL0 40
+cwb0 WBL0 0 15f
+x0 WWL WBL0 rwl rbl VSL VDD 0 bp_cell
+xwd1 WDB1 wbd1 VDD 0 bp_wdrv
+rwb1 wbd1 WBL1 40
+cwb1 WBL1 0 15f
+x1 WWL WBL1 rwl rbl VSL VDD 0 bp_cell
+xwd2 WDB2 wbd2 VDD 0 bp_wdrv
+rwb2 wbd2 WBL2 40
+cwb2 WBL2 0 15f
+x2 WWL WBL2 rwl rbl VSL VDD 0 bp_cell
+xwd3 WDB3 wbd3 VDD 0 bp_wdrv
+rwb3 wbd3 WBL3 40
+cwb3 WBL3 0 15f
+x3 WWL WBL3 rwl rbl VSL VDD 0 bp_cell
+xwd4 WDB4 wbd4 VDD 0 bp_wdrv
+rwb4 wbd4 WBL4 40
+cwb4 WBL4 0 15f
+x4 WWL WBL4 rwl rbl VSL VDD 0 bp_cell
+xwd5 WDB5 wbd5 VDD 0 bp_wdrv
+rwb5 wbd5 WBL5 40
+cwb5 WBL5 0 15f
+x5 WWL WBL5 rwl rbl VSL VDD 0 bp_cell
+xwd6 WDB6 wbd6 VDD 0 bp_wdrv
+rwb6 wbd6 WBL6 40
+cwb6 WBL6 0 15f
+x6 WWL WBL6 rwl rbl VSL VDD 0 bp_cell
+xwd7 WDB7 wbd7 VDD 0 bp_wdrv
+rwb7 wbd7 WBL7 40
+cwb7 WBL7 0 15f
+x7 WWL WBL7 rwl rbl VSL VDD 0 bp_cell
+xwd8 WDB8 wbd8 VDD 0 bp_wdrv
+rwb8 wbd8 WBL8 40
+cwb8 WBL8 0 15f
+x8 WWL WBL8 rwl rbl VSL VDD 0 bp_cell
+xwd9 WDB9 wbd9 VDD 0 bp_wdrv
+rwb9 wbd9 WBL9 40
+cwb9 WBL9 0 15f
+x9 WWL WBL9 rwl rbl VSL VDD 0 bp_cell
+xwd10 WDB10 wbd10 VDD 0 bp_wdrv
+rwb10 wbd10 WBL10 40
+cwb10 WBL10 0 15f
+x10 WWL WBL10 rwl rbl VSL VDD 0 bp_cell
+xwd11 WDB11 wbd11 VDD 0 bp_wdrv
+rwb11 wbd11 WBL11 40
+cwb11 WBL11 0 15f
+x11 WWL WBL11 rwl rbl VSL VDD 0 bp_cell
+xwd12 WDB12 wbd12 VDD 0 bp_wdrv
+rwb12 wbd12 WBL12 40
+cwb12 WBL12 0 15f
+x12 WWL WBL12 rwl rbl VSL VDD 0 bp_cell
+xwd13 WDB13 wbd13 VDD 0 bp_wdrv
+rwb13 wbd13 WBL13 40
+cwb13 WBL13 0 15f
+x13 WWL WBL13 rwl rbl VSL VDD 0 bp_cell
+xwd14 WDB14 wbd14 VDD 0 bp_wdrv
+rwb14 wbd14 WBL14 40
+cwb14 WBL14 0 15f
+x14 WWL WBL14 rwl rbl VSL VDD 0 bp_cell
+xwd15 WDB15 wbd15 VDD 0 bp_wdrv
+rwb15 wbd15 WBL15 40
+cwb15 WBL15 0 15f
+x15 WWL WBL15 rwl rbl VSL VDD 0 bp_cell
 * the row's source control, and VSL's wire across 16 columns (about 50 um, 7 fF)
-xsc wwl w1s vsl vdd 0 bp_srcctl
-cvsl vsl 0 7f
+xsc WWL W1S VSL VDD 0 bp_srcctl
+cvsl VSL 0 7f
 * WWL's wire across 16 columns (its 16 MA gates are the cells')
-cwwl wwl 0 7f
+cwwl WWL 0 7f
+.ends write_row

@@ -17,9 +17,14 @@ XMA  A   WWL WBL VSS sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232
 XMN1 A   B   VSL VSS sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 * MP1: A's pull-up, long so that MA wins the '0' write in W2 and it leaks little when off.
 XMP1 A   B   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42
-* MN2: B's pull-down, lvt and wide (4/0.15): skews INV2's trip low (about 0.55 V at fs, 0 C,
+* MN2: B's pull-down, lvt, 4/0.15 in all: skews INV2's trip low (about 0.56 V at fs, 0 C,
 * 1.5 V) and cuts its sigma; off when A = 0, about 3.8 nA at ff, 85 C, 1.95 V.
-XMN2 B   A   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Drawn folded, as two 2 um fingers either side of one shared drain B (a 4 um finger would
+* set the cell's height alone); one instance a finger, as the layout draws it, since a
+* narrower finger has a higher threshold (design-review finding 15). Sources are outer
+* strips (0.29 W, 2 (W + 0.29)); the shared drain strip is split between the two fingers.
+XMN2a B  A   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XMN2b B  A   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * MP2: B's pull-up, 0.42/0.5: weak against MN2 for the low trip, yet it raises B within
 * about 0.9 ns when A is written '0' in W2 (ss, 0 C, 1.5 V); the trip moves only about 30 mV
 * a doubling of MP2 (MN2 is below threshold there). L = 0.5 leaks 0.003 nA off (ff, 85 C).

@@ -1,0 +1,21 @@
+* bp_wldrv: one row's word-line driver of bp_dec4to16, WL = EN and P and G.
+* NAND3 (EN top of the stack, next to WLB, then P, then G) and an inverter driver.
+* EN is the last input to arrive (bp_ctrl raises it only after the predecode has settled), so the
+* path EN -> WL is two stages. Every PMOS is pfet_01v8_hvt: in standby (EN = 0, WL low) the
+* driver PMOS is off with VDD across it, and minimum-length pfet_01v8 leaks about 49 nA/um at
+* ff_hot. Load of one WL in the macro: 16 cell gates and about 45 um of wire, about 25 fF.
+* Junctions: 0.29 um of diffusion beside each gate (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
+.subckt bp_wldrv EN P G WL VDD VSS
+* NAND3 NMOS 1.5 um each: a fast fall of WLB on the rising edge of EN.
+XMNE WLB EN SA  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNP SA  P  SB  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNG SB  G  VSS VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* NAND3 PMOS 0.84 um each: only the rising WLB, at the word line's fall.
+XMPE WLB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPP WLB P  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPG WLB G  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Driver: PMOS hvt 5 um drives 25 fF up within the read budget; NMOS 1.5 um pulls WL below
+* threshold quickly after EN falls (W2 and PCHB wait for it).
+XMPD WL  WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5    l=0.15 ad=1.45  as=1.45  pd=10.6 ps=10.6
+XMND WL  WLB VSS VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends bp_wldrv

@@ -12,10 +12,10 @@ NMOS) while the row is written, and grounds it in read and standby. The write ta
 phases in one cycle: W1 (CLK high) writes every '0' of the row to '1' with the lift, W2
 (CLK low, self-timed) writes the '0' bits back with the source grounded.
 
-This is the first cut: every block on transistors, working at the typical corner. The
-other corners, the mismatch rows, the drawn column, the timed model, the March C- self-test
-and the datasheet are later work; everything not met or not built is listed in
-`signoff/pending`, which CI prints.
+Every block is on transistors and signed off on the schematic at every corner, with the
+mismatch rows; the drawn column, the timed model, the March C- self-test and the datasheet
+are later work. Everything not met or not built is listed in `signoff/pending`, which CI
+prints.
 
 ## Blocks
 
@@ -44,20 +44,29 @@ and the datasheet are later work; everything not met or not built is listed in
 
 | block (`cells/`) | what it is |
 |---|---|
-| bp_cell | 5T write core + 2T read buffer; INV2 skewed low (lvt MN2 4/0.15, MP2 0.42/0.5), long MP1 (0.42/1) |
+| bp_cell | 5T write core + 2T read buffer; INV2 skewed low (lvt MN2 4/0.15 as two 2 um fingers, one instance a finger as it will be drawn; MP2 0.42/0.5), long MP1 (0.42/1) |
 | bp_srcctl | per-row source control: switch NMOS grounds VSL except while WWL and W1 are high; then a diode-connected NMOS holds it |
 | bp_wdrv | inverter write driver, WBL = not WDB |
 | bp_rsense | precharge PMOS, half-latch keeper (0.42/1), trip-high sense inverter |
 | bp_column | 16 bp_cell, bp_rsense, bp_wdrv and one bp_srcctl: the block to be drawn |
-| bp_dec4to16 | static 4-to-16 decoder with word-line drivers (hvt PMOS), for WWL and RWL |
+| bp_wldrv | one row's word-line driver: NAND3 of the enable and two predecoded lines, hvt PMOS driver |
+| bp_dec4to16 | static 4-to-16 decoder: predecode and 16 bp_wldrv, for WWL and RWL |
 | bp_dio | D register, WDB = W2 and not D, Q latch (kit standard cells) |
 | bp_ctrl | input registers and latches, clock phases W1, W2 (self-timed), LAT, PCHB (kit standard cells) |
 | bp_rf16x16 | the macro |
 
 Benches are plain ngspice decks in `benches/`; the macro benches' port stimulus in
-`benches/stim/` is written by `benches/stimulus.py` (`make stim`). Notes: `docs/devices.md`
-(one-device figures), `docs/review.md` (review table), `docs/failures.md` (design failures,
-each with cause and fix).
+`benches/stim/` is written by `benches/stimulus.py` (`make stim`). The sampled write deck
+(`benches/write.sp`) keeps on transistors only what the write goes through: one row of 16
+cells with its bp_srcctl (`write_row.inc`), the 16 bp_wdrv, the row's bp_wldrv and column 0's
+WDB gate, driven by sources bounded to be no kinder than the macro (`write_phases.inc`). Its
+nominal twin (`write_twin.sp`) runs that drive beside the macro's own bp_ctrl, write decoder
+and bp_dio (`write_drive.inc`) and prints the intervals that the cell sees by the same probes
+(`write_intervals.inc`): W1's overlap with WWL, the '0' write's window from WBL0 falling to WWL
+below 0.45 V, the guard from there to WBL0 rising, and WWL's edges; the project rows
+write_bound_* hold the macro's to the bounded ones at every corner, 0 and 85 C (design-review
+finding 14). Notes: `docs/devices.md` (one-device figures), `docs/review.md` (review table),
+`docs/failures.md` (design failures, each with cause and fix).
 
 ## Results
 

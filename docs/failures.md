@@ -15,3 +15,7 @@ own faults are here too, marked as such.
 | 7 | Bench (write): 2.5 min a sample (budget 2 s) | a 251-point DC trip sweep of the whole row and its drive, at some 20 Newton iterations a point under `ngbehavior=hsa` | the trip is taken as INV2 self-biased (A forced to follow B) and the plateau as A settled, both inside the one transient (1 ns step limit, trtol 4, xmu 0.4 against the trapezoidal rule's ringing of the forced node): 11 to 19 s a sample on a shared host, still over budget (some 2,000 Newton iterations of about 800 kit transistors) |
 | 8 | Bench (write): every sample of write_unassisted_fails (fs_cold, assist = 0) gave no value in the first whole sign-off run, where each should have failed | when cycle 1 leaves x0 at '0', its B is already high in cycle 2 and the probe of B's rise never crossed; the failed measure voided the run (design-review finding 3) | cycle 2's probe of B is held at 0 until 20 ns, so it always crosses, and t_write0_ns prints 99 when B crossed before W2 began; fs_cold, assist = 0, nominal: failed = 1, t_write0_ns = 99 (`signoff sim ... write --corner fs_cold --samples 0 --at assist=0`) |
 | 9 | Bench (standby): the all-ones current fell by 9.9 % between the halves of its window (48.0 to 43.4 nA, ff_hot, 1.95 V; project row standby_flat, at most 2 %) in the first whole sign-off run | the write that turns a cell's B low couples the floating middle node R of its read stack below ground (cell 0 of column 0: -59 mV at 930 ns); MR1's gate is then above its source and it leaks from the precharged RBL until R recovers by leakage, over microseconds (-15 mV at 2,130 ns); a 2,130 ns run of the same deck shows the current still falling, 48 nA to 33 nA | the all-ones stop is 1,400 ns long and its window the last 200 ns: 33.0 and 32.6 nA, drift 1.14 %, all zeros 1.00 uA, 0 cells wrong (`signoff sim signoff/bidport.toml standby --corner ff_hot --samples 0 --at vdd=1.95`); the larger current, the one the standby row judges, is the all-zeros one and did not move |
+| 10 | Bench (write): 7.7 s a sample in CI's whole sign-off run of 2026-12-24 (median of 2,210 runs; budget 2 s), 74 % of the sign-off's core time | the sampled deck carried the macro's own bp_ctrl, write decoder and bp_dio (about 800 kit transistors) to make the phases that one row sees; most of a run went into expanding and solving that drive, not the row | the sampled deck keeps on transistors only what the write goes through (the row of 16 cells, its bp_srcctl, the 16 bp_wdrv, the row's word-line driver bp_wldrv and column 0's WDB gate) and takes EN, W1, W2 and the D register's output from sources bounded to be no kinder than the macro (`benches/write_phases.inc`); the nominal twin `benches/write_twin.sp` runs both drives side by side and the project rows write_bound_* hold the real intervals to the bounded ones. 0.83 s a sample (median of 2,210 runs, `signoff sim signoff/bidport.toml write hnm vmin -j 8`, fingered cell) |
+| 11 | Bench (write_twin): the first bounded sources, timed like the old stimulus of the write deck, were kinder than the macro at some corners: the guard from WWL below 0.45 V to WBL0 rising 1.0 ns against the macro's 0.44 ns (ff_hot, 85 C), the '0' write's window 2.33 ns against 2.35 ns (ss_cold, 0 C), W1's overlap with WWL longer than the macro's at ss_cold, WWL's rise up to 11 ps faster | the sources' edges were placed at tt figures of bp_ctrl, not at the ends of its spread over corners and temperatures | the bounded edges sit at the far end of the twin's spread at every corner, 0 and 85 C (W2 ends at 13.1 ns, EN falls at 12.85 ns, W1 falls at 9.95 ns, EN rises 0.8 ns after CLK): every write_bound_* slack is at least 0 at all ten conditions (`signoff sim signoff/bidport.toml write_twin --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.5 --at temp=0,85`) |
+| 12 | Bench (write_twin): at a 0.05 ns step the two WWL falling edges, made by the same bp_wldrv from sources of the same timing, read up to 8 ps apart, either way | the edge times were interpolated between time points placed differently in the two halves of the deck | the twin's step is 0.01 ns; identical edges then read within 0.7 ps |
+| 13 | Cell: folding MN2 as two 2 um fingers (design-review finding 15) raised INV2's trip from 554 to 564 mV (fs_cold, 1.5 V, 0 C, nominal) and cut the nominal DC write margin from 192 to 182 mV | a narrow finger has a higher threshold; the schematic carried one 4 um finger that the layout cannot draw | the cell carries the two fingers as drawn; the worst of 200 samples is 121.6 mV (sample 140; the unfolded cell 141.4 mV on the same deck), within the 100 mV limit, so MN2 and MP2 were not re-centred (`signoff sim signoff/bidport.toml write --corner fs_cold --samples 200 --at vdd=1.5 --at temp=0 --at assist=1`) |

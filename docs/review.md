@@ -1,7 +1,7 @@
 # Review table
 
 The project's table of review findings: each finding of the design review of the plan
-(findings 0 to 13, the design review's own numbers) and each case of the second review
+(findings 0 to 19, the design review's own numbers) and each case of the second review
 (cases R2-1 and R2-2), with the run or test that shows it handled and its status.
 "signoff run" is `make test` (the whole `signoff run signoff/bidport.toml`, as CI runs it);
 a figure names its run. Status words: **shown** (the run exists and its result is
@@ -26,6 +26,12 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 | 11 | The self-test's overlapped schedule misses neighbour coupling faults | the March C- controller and its bench | not built | later (`signoff/pending`) |
 | 12 | The model's X voltage and timing were tied to nothing | the timed model and model_tb | not built | later (`signoff/pending`) |
 | 13 | Sign-off run time was not budgeted | `make timing` in CI times two samples of each sampled bench and one macro run; README projects the whole run | see README, "Run time" | shown |
+| 14 | The bounds on the sampled write deck's ideal phases do not bound the '0' write's real window | the sampled write deck (`benches/write.sp`) on bounded sources (`benches/write_phases.inc`); its nominal twin `benches/write_twin.sp` (the macro's bp_ctrl, write decoder and bp_dio beside the same bounded sources, one run) prints W1's overlap with WWL, the '0' window (WBL0 through vdd/2 to WWL through 0.45 V), the guard (WWL through 0.45 V to WBL0 rising) and WWL's 10-90 % edges by the same probes (`benches/write_intervals.inc`); project rows write_bound_w1_overlap, write_bound_w0_window, write_bound_guard, write_bound_wwl_rise, write_bound_wwl_fall (slack >= 0: macro's interval less the bounded one, or the reverse for the rising edge) | twin at 5 corners, 1.5 V, 0 and 85 C (`signoff sim signoff/bidport.toml write_twin -j 4`, fingered cell): least slacks W1 overlap 0.55 ns (ss_cold, 0 C: macro 8.86, bounded 8.30 ns), '0' window 0.17 ns (ss_cold, 0 C: 2.32 against 2.15 ns), guard 0.15 ns (ff_hot, 85 C: 0.43 against 0.29 ns), WWL rise 4.0 ps and fall 0.2 ps (ff_hot, 0 C; the same bp_wldrv in both halves). The sampled deck's own intervals, nominal, every corner, 0 and 85 C (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): W1 overlap 8.35 to 8.41 ns, '0' window 2.06 to 2.17 ns, guard 0.28 to 0.33 ns, WWL rise 0.19 to 0.30 ns, fall 0.11 to 0.15 ns. The first bounded sources were kinder than the macro (`docs/failures.md` entry 11) | shown on the schematic |
+| 15 | MN2 folded into narrow fingers raises INV2's trip, and no row sees it | MN2 drawn as two 2 um fingers either side of a shared drain, one instance a finger in `cells/bp_cell.spice` (every other cell device is one finger); write, write_margin, hnm and vmin rerun on that cell | fs_cold, 1.5 V, 0 C, nominal: trip 554 mV unfolded, 564 mV folded; plateau 746 mV in both; margin 192 mV unfolded, 182 mV folded. Worst of 200 samples on the new write deck: 141.4 mV unfolded, 121.6 mV folded (sample 140 in both; mean 190.5 and 181.8 mV, sigma 25.4 and 25.7 mV), against 110.5 mV (sample 187) on the old deck and unfolded cell, whose deck had other instances and so other draws; no re-centring (limit 100 mV). On the folded cell, all rows of write, hnm and vmin (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): write_1_over_0 worst 2.28 ns (fs_cold, 0 C, sample 117), write_0_over_1 0 wrong, hold_margin_mean worst 382 mV (sf_hot, 85 C), sigma worst 6.2 mV, mean - 4 sigma worst 359 mV; vmin_1v35 (stretch) 3 samples failing at fs_cold, 1.35 V (samples 15, 122 and 168; the unfolded cell failed in sample 122 only in CI's run of 2026-12-24, and a cell with another instance count draws its mismatch otherwise). LVS of a column drawn one device a finger: with bp_column's layout, later | shown on the schematic; LVS later |
+| 16 | Setup and hold judged by what the registers captured misses the read port's real failure | the setup and hold bench | not built | later (`signoff/pending`: input_setup_hold) |
+| 17 | Icarus does not run `$setup`/`$hold` | the timed model's behavioural timing checks and model_tb | not built | later (`signoff/pending`: timed_model) |
+| 18 | The model row tests a freshly generated table, not the committed one | the model bench and its drift row | not built | later (`signoff/pending`: timed_model) |
+| 19 | A whole-macro transient with coarse time steps can flip a latch numerically | STEPCHECK_RUN | STEPCHECK_RESULT | STEPCHECK_STATUS |
 
 ## Second review (cases from reading the plan)
 
