@@ -83,7 +83,7 @@ SC_COND_standby = ff_hot:1.95:85 tt:1.95:27
 SC_COND_lone1 = ff_hot:1.95:85 tt:1.95:27
 # the deck's tmax (its default) and a quarter of it, in seconds
 SC_STEP_macro = 1e-9 2.5e-10
-SC_STEP_read = 2e-10 5e-11
+SC_STEP_read = 5e-11 1.25e-11
 SC_STEP_power = 1e-9 2.5e-10
 SC_STEP_standby = 1e-9 2.5e-10
 SC_STEP_lone1 = 5e-11 1.25e-11
@@ -105,7 +105,9 @@ $(addprefix stepcheck-,$(SC_BENCHES)): stepcheck-%:
 	@$(MAKE) --no-print-directory stepcheck-report SC_REPORT="$*"
 
 # One run: signoff sim at one corner, supply, temperature and tmax, one core, timed.
-# NAME.done holds the wall time; a run that fails leaves NAME.log and no NAME.done. A run
+# NAME.done holds the wall time and signoff's exit (not 0 where a row forced to this corner
+# is missed: standby_flat holds ff_hot only); a run whose log holds no finished transient
+# leaves NAME.log and no NAME.done. A run
 # that is done is not run again: after a change to a deck or a cell, rm -rf build/stepcheck.
 define sc_rule
 $(STEPCHECK)/$(1)/%.done:
@@ -117,8 +119,8 @@ $(STEPCHECK)/$(1)/%.done:
 	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 --at tmax=$$$$4 -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
 	end=$$$$(date +%s.%N); wall=$$$$(echo "$$$$end - $$$$start" | bc); \
 	log=$$$$(ls $$$$out/spec/$(1)/*/run.log 2>/dev/null | head -1); \
-	if [ $$$$rc -ne 0 ] || [ -z "$$$$log" ]; then echo "stepcheck: $$$$out failed (exit $$$$rc), see $$$$out.log"; exit 1; fi; \
-	echo "wall_s = $$$$wall" > $$@; echo "log = $$$$log" >> $$@; \
+	if [ -z "$$$$log" ] || ! grep -q '^transient of' $$$$log; then echo "stepcheck: $$$$out failed (exit $$$$rc, no transient in its log), see $$$$out.log"; exit 1; fi; \
+	echo "wall_s = $$$$wall" > $$@; echo "log = $$$$log" >> $$@; echo "signoff_exit = $$$$rc" >> $$@; \
 	echo "stepcheck: $$$$out done in $$$$wall s"
 endef
 $(foreach b,$(SC_BENCHES),$(eval $(call sc_rule,$(b))))
@@ -153,6 +155,7 @@ stepcheck-report:
 	          d = x - y; if (d < 0) d = -d; r = (y != 0) ? d/(y < 0 ? -y : y) : (d == 0 ? 0 : 1e9); \
 	          v = (r <= 0.02) ? "within 2 %" : "FAIL (over 2 %)"; if (r > 0.02) bad = 1; \
 	          printf "   %-16s %14s %14s %8.2f%%  %s\n", f, a[f], b[f], 100*r, v } \
+	        for (f in b) if (!(f in a)) { printf "   %-16s %14s %14s %9s  FAIL (missing at tmax)\n", f, "-", b[f], "-"; bad = 1 } \
 	        exit bad }' $$l1 $$l4 || fail=1; \
 	  done; \
 	done; \

@@ -14,8 +14,14 @@
 + v(mwwl0) v(mwwl1) v(mwwl2) v(mwwl3) v(mwwl4) v(mwwl5) v(mwwl6) v(mwwl7) v(mwwl8) v(mwwl9) v(mwwl10) v(mwwl11) v(mwwl12) v(mwwl13) v(mwwl14) v(mwwl15)
 + v(mrwl0) v(mrwl1) v(mrwl2) v(mrwl3) v(mrwl4) v(mrwl5) v(mrwl6) v(mrwl7) v(mrwl8) v(mrwl9) v(mrwl10) v(mrwl11) v(mrwl12) v(mrwl13) v(mrwl14) v(mrwl15)
 * 48 cycles: the stimulus ends at 970 ns; the check grid is 1 ns (the tran step, which
-* linearize takes). tmax is the largest time step: a row's or --at value overrides it, and a
-* run at tmax/4 shows that the figures do not depend on it (design-review finding 19).
+* linearize takes). tmax is the largest time step: a row's or --at value overrides it.
+* trtol = 1 (7 by default) holds the truncation error of each step tight, so that the steps
+* across the fast edges (WEN's fall, where the design review's traffic test saw bp_dio's Q
+* latch flip numerically at a 0.5 ns step, design-review finding 19) are set by the edges, not
+* by tmax; it costs about twice the time points. With the default, the word-line peaks of a
+* few mV moved by 26 to 48 % between 0.25 and 0.0625 ns steps; with trtol = 1 they read the
+* same within 2 % at 1 and 0.25 ns (make stepcheck-macro).
+.options trtol=1
 .param tmax=1n
 .tran 1n 970n 0 {tmax}
 .control

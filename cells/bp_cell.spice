@@ -8,6 +8,7 @@
 * wide lvt MN2 against a long, weak MP2. The hold lobe of '0' is about the trip, with
 * 250 mV or more to spare, so the skew is bound by the '0' write's B rise (MP2) and the
 * standby leakage of MN2, not by hold.
+* Drawing: every device is one finger but MN2 (two); MR1 and MR2 share their middle node R.
 * Junctions: 0.29 um of diffusion beside each gate (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
 .subckt bp_cell WWL WBL RWL RBL VSL VDD VSS
 * MA: access, 0.8/0.15: wider than minimum for sigma Vt, and a higher W1 plateau against
@@ -17,12 +18,16 @@ XMA  A   WWL WBL VSS sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232
 XMN1 A   B   VSL VSS sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 * MP1: A's pull-up, long so that MA wins the '0' write in W2 and it leaks little when off.
 XMP1 A   B   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42
-* MN2: B's pull-down, lvt, 4/0.15 in all: skews INV2's trip low (about 0.56 V at fs, 0 C,
-* 1.5 V) and cuts its sigma; off when A = 0, about 3.8 nA at ff, 85 C, 1.95 V.
-* Drawn folded, as two 2 um fingers either side of one shared drain B (a 4 um finger would
-* set the cell's height alone); one instance a finger, as the layout draws it, since a
-* narrower finger has a higher threshold (design-review finding 15). Sources are outer
-* strips (0.29 W, 2 (W + 0.29)); the shared drain strip is split between the two fingers.
+* MN2: B's pull-down, lvt, 4/0.15 in all: skews INV2's trip low (564 mV at fs, 0 C, 1.5 V)
+* and cuts its sigma. Drawn folded, as two 2 um fingers either side of one shared drain B
+* (a 4 um finger would set the cell's height alone); one instance a finger, as the layout
+* draws it, since the kit's width bins give a 2 um finger other figures than a 4 um one
+* (design-review finding 15): near the trip 0.10 uA/um against 0.15 (fs, 0 C: the trip
+* rises 10 mV, the worst DC write margin stays above 100 mV), and off, when A = 0, 2.6 nA/um
+* against 0.9 (ff, 85 C, 1.95 V: 10 nA a cell, some 2.6 uA of the macro's standby, within
+* its 6 uA). Three 2 um fingers would bring the trip back at 15 nA a cell; four 1 um
+* fingers leak least (0.4 nA/um) but put the trip near 580 mV (the design review's run). Sources are outer strips
+* (0.29 W, 2 (W + 0.29)); the shared drain strip is split between the two fingers.
 XMN2a B  A   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 XMN2b B  A   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 * MP2: B's pull-up, 0.42/0.5: weak against MN2 for the low trip, yet it raises B within

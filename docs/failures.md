@@ -18,4 +18,7 @@ own faults are here too, marked as such.
 | 10 | Bench (write): 7.7 s a sample in CI's whole sign-off run of 2026-12-24 (median of 2,210 runs; budget 2 s), 74 % of the sign-off's core time | the sampled deck carried the macro's own bp_ctrl, write decoder and bp_dio (about 800 kit transistors) to make the phases that one row sees; most of a run went into expanding and solving that drive, not the row | the sampled deck keeps on transistors only what the write goes through (the row of 16 cells, its bp_srcctl, the 16 bp_wdrv, the row's word-line driver bp_wldrv and column 0's WDB gate) and takes EN, W1, W2 and the D register's output from sources bounded to be no kinder than the macro (`benches/write_phases.inc`); the nominal twin `benches/write_twin.sp` runs both drives side by side and the project rows write_bound_* hold the real intervals to the bounded ones. 0.83 s a sample (median of 2,210 runs, `signoff sim signoff/bidport.toml write hnm vmin -j 8`, fingered cell) |
 | 11 | Bench (write_twin): the first bounded sources, timed like the old stimulus of the write deck, were kinder than the macro at some corners: the guard from WWL below 0.45 V to WBL0 rising 1.0 ns against the macro's 0.44 ns (ff_hot, 85 C), the '0' write's window 2.33 ns against 2.35 ns (ss_cold, 0 C), W1's overlap with WWL longer than the macro's at ss_cold, WWL's rise up to 11 ps faster | the sources' edges were placed at tt figures of bp_ctrl, not at the ends of its spread over corners and temperatures | the bounded edges sit at the far end of the twin's spread at every corner, 0 and 85 C (W2 ends at 13.1 ns, EN falls at 12.85 ns, W1 falls at 9.95 ns, EN rises 0.8 ns after CLK): every write_bound_* slack is at least 0 at all ten conditions (`signoff sim signoff/bidport.toml write_twin --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.5 --at temp=0,85`) |
 | 12 | Bench (write_twin): at a 0.05 ns step the two WWL falling edges, made by the same bp_wldrv from sources of the same timing, read up to 8 ps apart, either way | the edge times were interpolated between time points placed differently in the two halves of the deck | the twin's step is 0.01 ns; identical edges then read within 0.7 ps |
-| 13 | Cell: folding MN2 as two 2 um fingers (design-review finding 15) raised INV2's trip from 554 to 564 mV (fs_cold, 1.5 V, 0 C, nominal) and cut the nominal DC write margin from 192 to 182 mV | a narrow finger has a higher threshold; the schematic carried one 4 um finger that the layout cannot draw | the cell carries the two fingers as drawn; the worst of 200 samples is 121.6 mV (sample 140; the unfolded cell 141.4 mV on the same deck), within the 100 mV limit, so MN2 and MP2 were not re-centred (`signoff sim signoff/bidport.toml write --corner fs_cold --samples 200 --at vdd=1.5 --at temp=0 --at assist=1`) |
+| 13 | Cell: folding MN2 as two 2 um fingers (design-review finding 15) raised INV2's trip from 554 to 564 mV (fs_cold, 1.5 V, 0 C, nominal) and cut the nominal DC write margin from 192 to 182 mV | a narrow finger has a higher threshold; the schematic carried one 4 um finger that the layout cannot draw | the cell carries the two fingers as drawn; the worst of 200 samples is 121.6 mV (sample 140; the unfolded cell 141.4 mV on the same deck), within the 100 mV limit, so MN2 and MP2 were not re-centred (`signoff sim signoff/bidport.toml write --corner fs_cold --samples 200 --at vdd=1.5 --at temp=0 --at assist=1`). The same fold raised the macro's all-zeros standby at ff_hot, 1.95 V from 1.00 to 2.65 uA (`make stepcheck-standby`), within its 6 uA: the kit's 2 um bin leaks 2.6 nA/um off at ff, 85 C against 0.9 nA/um for 4 um (10.2 against 3.8 nA a cell, one-device operating point), which `cells/bp_cell.spice` records beside MN2 |
+| 14 | Bench (read): at its 0.2 ns largest step the access time read 1.88 ns and t_q_min 0.94 ns at tt, 1.5 V, 0 C, against 1.80 and 0.87 ns at 0.05 ns (ss_cold: 2.33 and 1.24 against 2.27 and 1.13 ns); t_q_min, a minimum, read long on the unsafe side | the read's edges (RWL, RBL, SO, LAT, Q) were placed between time points up to 0.2 ns apart, and the 10 ps check grid interpolated between them | the largest step is 0.05 ns: 1.80 and 0.87 ns against 1.77 and 0.86 ns at 0.0125 ns (tt), 2.27 and 1.13 against 2.27 and 1.12 ns (ss_cold), within 2 % (`make stepcheck-read`) |
+| 15 | Bench (macro): the word-line peaks of unselected rows (a few mV, at the selected WWL's fall and RWL's fall) read 3.98, 4.54 and 6.14 mV (WWL) and 3.84, 5.35 and 4.07 mV (RWL) at tt, 1.8 V at largest steps of 1, 0.25 and 0.0625 ns; at sf_hot, 1.95 V, 6.03, 6.03 and 8.20 mV (WWL) | at the default truncation tolerance (trtol = 7) the steps across those fast edges were set by tmax, and a sub-ns bump of a few mV was sampled wherever the steps fell | `.options trtol=1` in the macro bench: the steps follow the edges (see finding 19 in `docs/review.md` for the figures at 1 and 0.25 ns), for about twice the time points |
+| 16 | Bench (standby): the all-ones current read 33.6, 33.2 and 29.8 nA (ff_hot, 1.95 V) and 9.57, 8.56 and 6.25 nA (tt) at largest steps of 1, 0.25 and 0.0625 ns; its drift 1.33, 1.27 and 0.15 % | at the default truncation tolerance the coupling of B's fall into the read stack's node R (entry 9) was resolved by tmax, and with it how far R went below ground | `.options trtol=1` in the standby bench: 33.68 and 33.68 nA (ff_hot) and 10.45 and 10.44 nA (tt) at 1 and 0.25 ns, drift 1.36 and 1.36 % (ff_hot), within 2 % (`make stepcheck-standby`), for about twice the run time |

@@ -22,16 +22,16 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 | 7 | W2's falling WBLs couple into RBL while LAT is open | LAT closes before W2 pulls any WBL low (ctrl bench `t_lat_close_to_wbl_ns`); read bench reads with an opposite-data write in the same cycle, with 4 fF of WBL-RBL coupling in bp_column | ctrl bench at tt: LAT closes 0.76 ns before the first WBL falls; read bench at tt 1.5 V: 0 words wrong. On the extracted column: later (bp_column not drawn) | shown on the schematic; extracted later |
 | 8 | The function bench could not see a disturbed word, and WEN could glitch | WEN and REN rise after the address settles (bp_ctrl's t_en); macro bench reads every word after writes to the others and prints word-line peaks; project rows wwl_glitch and rwl_glitch (<= 200 mV) | macro at tt, 1.8 V: 0 of 48 reads wrong, WWL peak 4.4 mV, RWL peak 3.6 mV; every corner (signoff run of 2026-12-24): 0 words wrong, WWL peak at most 7.9 mV and RWL 6.5 mV (sf_hot) | shown on the schematic |
 | 9 | Standby and lone '1' depend on data that nobody set | standby bench: all zeros by `.ic` (no `uic`), all ones written through the ports, pattern check; lone1: 15 zeros and a '1' written through the ports, pattern check; `[[fault]] standby_skip_writes` (`tests/faults/standby_skip_writes.patch`) | standby at ff_hot 1.95 V: 0 cells wrong; lone1 at ff_hot and sf_hot: 0 cells wrong; the fault is caught (signoff run of 2026-12-24, check faults) | shown |
-| 10 | Off PMOS leakage can break 6 uA on its own | `benches/devices.sp` at ff_hot (pfet_01v8 49 nA/um at L = 0.15, 0.0027 nA/um at L = 1); long cell PMOS; hvt PMOS in the decoders; standby of the periphery alone in the ctrl bench | standby of the whole macro at ff_hot, 1.95 V: all zeros 1.00 uA, all ones 0.033 uA (`signoff sim ... standby --corner ff_hot --samples 0 --at vdd=1.95`; before the window fixes of `docs/failures.md` entries 5 and 9 the windows read all zeros 1.50 uA and all ones 0.046 uA); periphery (bp_ctrl, two decoders, one bp_dio) at tt: 0.009 uA | shown |
+| 10 | Off PMOS leakage can break 6 uA on its own | `benches/devices.sp` at ff_hot (pfet_01v8 49 nA/um at L = 0.15, 0.0027 nA/um at L = 1); long cell PMOS; hvt PMOS in the decoders; standby of the periphery alone in the ctrl bench | standby of the whole macro at ff_hot, 1.95 V: all zeros 1.00 uA, all ones 0.033 uA (`signoff sim ... standby --corner ff_hot --samples 0 --at vdd=1.95`; before the window fixes of `docs/failures.md` entries 5 and 9 the windows read all zeros 1.50 uA and all ones 0.046 uA); periphery (bp_ctrl, two decoders, one bp_dio) at tt: 0.009 uA  With MN2 folded as two 2 um fingers (finding 15): all zeros 2.65 uA, all ones 0.034 uA (`make stepcheck-standby`) | shown |
 | 11 | The self-test's overlapped schedule misses neighbour coupling faults | the March C- controller and its bench | not built | later (`signoff/pending`) |
 | 12 | The model's X voltage and timing were tied to nothing | the timed model and model_tb | not built | later (`signoff/pending`) |
 | 13 | Sign-off run time was not budgeted | `make timing` in CI times two samples of each sampled bench and one macro run; README projects the whole run | see README, "Run time" | shown |
 | 14 | The bounds on the sampled write deck's ideal phases do not bound the '0' write's real window | the sampled write deck (`benches/write.sp`) on bounded sources (`benches/write_phases.inc`); its nominal twin `benches/write_twin.sp` (the macro's bp_ctrl, write decoder and bp_dio beside the same bounded sources, one run) prints W1's overlap with WWL, the '0' window (WBL0 through vdd/2 to WWL through 0.45 V), the guard (WWL through 0.45 V to WBL0 rising) and WWL's 10-90 % edges by the same probes (`benches/write_intervals.inc`); project rows write_bound_w1_overlap, write_bound_w0_window, write_bound_guard, write_bound_wwl_rise, write_bound_wwl_fall (slack >= 0: macro's interval less the bounded one, or the reverse for the rising edge) | twin at 5 corners, 1.5 V, 0 and 85 C (`signoff sim signoff/bidport.toml write_twin -j 4`, fingered cell): least slacks W1 overlap 0.55 ns (ss_cold, 0 C: macro 8.86, bounded 8.30 ns), '0' window 0.17 ns (ss_cold, 0 C: 2.32 against 2.15 ns), guard 0.15 ns (ff_hot, 85 C: 0.43 against 0.29 ns), WWL rise 4.0 ps and fall 0.2 ps (ff_hot, 0 C; the same bp_wldrv in both halves). The sampled deck's own intervals, nominal, every corner, 0 and 85 C (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): W1 overlap 8.35 to 8.41 ns, '0' window 2.06 to 2.17 ns, guard 0.28 to 0.33 ns, WWL rise 0.19 to 0.30 ns, fall 0.11 to 0.15 ns. The first bounded sources were kinder than the macro (`docs/failures.md` entry 11) | shown on the schematic |
-| 15 | MN2 folded into narrow fingers raises INV2's trip, and no row sees it | MN2 drawn as two 2 um fingers either side of a shared drain, one instance a finger in `cells/bp_cell.spice` (every other cell device is one finger); write, write_margin, hnm and vmin rerun on that cell | fs_cold, 1.5 V, 0 C, nominal: trip 554 mV unfolded, 564 mV folded; plateau 746 mV in both; margin 192 mV unfolded, 182 mV folded. Worst of 200 samples on the new write deck: 141.4 mV unfolded, 121.6 mV folded (sample 140 in both; mean 190.5 and 181.8 mV, sigma 25.4 and 25.7 mV), against 110.5 mV (sample 187) on the old deck and unfolded cell, whose deck had other instances and so other draws; no re-centring (limit 100 mV). On the folded cell, all rows of write, hnm and vmin (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): write_1_over_0 worst 2.28 ns (fs_cold, 0 C, sample 117), write_0_over_1 0 wrong, hold_margin_mean worst 382 mV (sf_hot, 85 C), sigma worst 6.2 mV, mean - 4 sigma worst 359 mV; vmin_1v35 (stretch) 3 samples failing at fs_cold, 1.35 V (samples 15, 122 and 168; the unfolded cell failed in sample 122 only in CI's run of 2026-12-24, and a cell with another instance count draws its mismatch otherwise). LVS of a column drawn one device a finger: with bp_column's layout, later | shown on the schematic; LVS later |
+| 15 | MN2 folded into narrow fingers raises INV2's trip, and no row sees it | MN2 drawn as two 2 um fingers either side of a shared drain, one instance a finger in `cells/bp_cell.spice` (every other cell device is one finger); write, write_margin, hnm and vmin rerun on that cell | fs_cold, 1.5 V, 0 C, nominal: trip 554 mV unfolded, 564 mV folded; plateau 746 mV in both; margin 192 mV unfolded, 182 mV folded. Worst of 200 samples on the new write deck: 141.4 mV unfolded, 121.6 mV folded (sample 140 in both; mean 190.5 and 181.8 mV, sigma 25.4 and 25.7 mV), against 110.5 mV (sample 187) on the old deck and unfolded cell, whose deck had other instances and so other draws; no re-centring (limit 100 mV). On the folded cell, all rows of write, hnm and vmin (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): write_1_over_0 worst 2.28 ns (fs_cold, 0 C, sample 117), write_0_over_1 0 wrong, hold_margin_mean worst 382 mV (sf_hot, 85 C), sigma worst 6.2 mV, mean - 4 sigma worst 359 mV; vmin_1v35 (stretch) 3 samples failing at fs_cold, 1.35 V (samples 15, 122 and 168; the unfolded cell failed in sample 122 only in CI's run of 2026-12-24, and a cell with another instance count draws its mismatch otherwise). Standby of the whole macro at ff_hot, 1.95 V: all zeros 2.65 uA folded against 1.00 uA unfolded (limit 6 uA): the kit's 2 um bin leaks 2.6 nA/um off against 0.9 for 4 um (`make stepcheck-standby`; `cells/bp_cell.spice`). LVS of a column drawn one device a finger: with bp_column's layout, later | shown on the schematic; LVS later |
 | 16 | Setup and hold judged by what the registers captured misses the read port's real failure | the setup and hold bench | not built | later (`signoff/pending`: input_setup_hold) |
 | 17 | Icarus does not run `$setup`/`$hold` | the timed model's behavioural timing checks and model_tb | not built | later (`signoff/pending`: timed_model) |
 | 18 | The model row tests a freshly generated table, not the committed one | the model bench and its drift row | not built | later (`signoff/pending`: timed_model) |
-| 19 | A whole-macro transient with coarse time steps can flip a latch numerically | STEPCHECK_RUN | STEPCHECK_RESULT | STEPCHECK_STATUS |
+| 19 | A whole-macro transient with coarse time steps can flip a latch numerically | `make stepcheck` (Makefile): each macro bench at tt and at the corner of its worst figure, at its largest step (tmax, a deck parameter) and at a quarter of it, one thread a run, on the cell with MN2 folded; the report compares every figure the deck prints (counts equal, others within 2 %). Runs of 2026-12-24 in `build/stepcheck/` | macro (tt 1.8 V; sf_hot 1.95 V, 85 C), trtol = 1, 1 against 0.25 ns: 0 of 48 words wrong at both; WWL peak 5.73 against 5.70 mV (tt), 7.19 against 7.18 mV (sf_hot); RWL peak 3.67 against 3.73 mV (tt), 4.51 against 4.57 mV (sf_hot). At the default trtol the word-line peaks moved by up to 48 % between 0.25 and 0.0625 ns (`docs/failures.md` entry 15), so the bench now runs at trtol = 1. read (tt and ss_cold, 1.5 V, 0 C), 0.05 against 0.0125 ns: 0 words wrong; t_access 1.80 against 1.77 ns (tt), 2.27 against 2.27 ns (ss_cold); t_q_min 0.87 against 0.86 ns, 1.13 against 1.12 ns; at the former 0.2 ns step the access read 4 % and t_q_min 8 % long (entry 14), so its step is now 0.05 ns. power (tt, 1.8 and 1.5 V), 1 against 0.25 ns: 326.2 against 325.5 uW and 221.6 against 221.4 uW, 0 words wrong. standby (ff_hot 1.95 V, 85 C; tt 1.95 V), trtol = 1, 1 against 0.25 ns: all zeros 2.652 uA at both (ff_hot), all ones 33.68 against 33.68 nA, drift 1.36 against 1.36 %, 0 cells wrong; at the default trtol the all-ones current moved with the step (entry 16), so the bench now runs at trtol = 1 (these four runs were made by the same `signoff sim` command in a copy of the tree holding this deck). lone1 (ff_hot and tt, 1.95 V), 0.05 against 0.0125 ns: margin 938.6 against 938.6 mV (ff_hot), 1008.3 against 1004.2 mV (tt), RWL to SO 0.307 against 0.309 ns, 0 cells wrong | shown on the schematic; the read and lone1 check on the extracted column is later (bp_column not drawn) |
 
 ## Second review (cases from reading the plan)
 
