@@ -27,7 +27,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = {
     "write": ("docs/write_tt_1v5.png", 0, 40e-9,
-              ["wwl", "w1", "w2", "vsl", "x0.a", "x0.b", "wbl0"],
+              ["wwl_b", "w1_b", "w2", "vsl", "xrb.x0.a", "xrb.x0.b", "wbl0_b"],
               "Write bench, tt, 1.5 V, 27 C: '1' over '0' in W1, then '0' over '1' in W2"),
     "read": ("docs/read_tt_1v5.png", 28e-9, 92e-9,
              ["clk", "xrf.rwl15", "xrf.xcol0.rbl", "xrf.so0", "q0"],

@@ -71,27 +71,27 @@ finding 14). Notes: `docs/devices.md` (one-device figures), `docs/review.md` (re
 ## Results
 
 Figures from CI's whole sign-off run of 2026-12-24 (`bash .ci/run` on a clean clone of commit
-b998998, which runs `make test` and so `signoff run signoff/bidport.toml`; its table is
+6f80238, which runs `make test` and so `signoff run signoff/bidport.toml`; its table is
 `build/signoff/bidport/spec/table.md`), on the schematic with hand-added wire loads (bp_column
-is not drawn yet). "tt" is the nominal run at tt from `signoff sim signoff/bidport.toml BENCH
---corner tt --samples 0` where the row holds no tt; "worst" is over every corner, temperature
-and sample that the row names.
+is not drawn yet) and the cell's MN2 folded as it will be drawn. "tt" is the same run's nominal
+run at tt where the row holds tt; other tt figures name their run. "worst" is over every
+corner, temperature and sample that the row names.
 
 | row (limit) | conditions | tt | worst (where) | status |
 |---|---|---|---|---|
-| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0.88 ns (worst sample, 0 C) | 2.48 ns (fs_cold, 0 C, sample 187) | met |
-| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | fails (t_write 99, 27 C, nominal) | 200 of 200 fail (share 1) | met |
+| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0.83 ns (worst sample, 0 C) | 2.28 ns (fs_cold, 0 C, sample 117) | met |
+| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | | 200 of 200 fail (share 1) | met |
 | write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 in all 2,000 | met |
-| read_access (<= 6 ns; stretch <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 1.88 ns (0 C), 1.73 ns (85 C) | 2.33 ns (ss_cold, 0 C) | met |
-| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 462 mV (0 C), 440 mV (85 C) | 385 mV (sf_hot, 85 C) | met |
-| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV (0 C), 6.0 mV (85 C) | 6.3 mV (ss_cold, 0 C) | met |
-| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | | 359 mV | met |
-| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 0.016 uA (1.95 V, 27 C, nominal) | 1.00 uA (all zeros; all ones 0.033 uA) | met |
-| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V | 1009 mV (1.95 V, 27 C, nominal) | 939 mV (ff_hot); sf_hot 1020 mV | met |
-| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 327 uW | | met |
+| read_access (<= 6 ns; stretch <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 1.80 ns (0 C), 1.71 ns (85 C) | 2.27 ns (ss_cold, 0 C) | met |
+| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 466 mV (0 C), 441 mV (85 C) | 382 mV (sf_hot, 85 C) | met |
+| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.0 mV (0 C), 5.7 mV (85 C) | 6.2 mV (ss_cold, 0 C) | met |
+| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | | 359 mV (sf_hot, 85 C) | met |
+| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 0.018 uA (1.95 V, 27 C, nominal, `make stepcheck-standby`) | 2.65 uA (all zeros; all ones 0.034 uA) | met |
+| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V | 1008 mV (1.95 V, 27 C, nominal, `make stepcheck-lone1`) | 939 mV (ff_hot); sf_hot 1020 mV | met |
+| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | | met |
 | function_50mhz (0 words wrong) | every corner | 0 | 0 at all 5 corners | met |
 | function_50mhz_tt (project, 0 words wrong) | tt | 0 | | met |
-| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 0 | 2 (fs_cold, sample 122) | missed (stretch; `signoff/pending`) |
+| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 0 | 2 (fs_cold, sample 15; samples 15, 122 and 168 fail) | missed (stretch; `signoff/pending`) |
 | model_access_error, model_behaviour | timed model | | | not built (`signoff/pending`) |
 | bist_function, bist_setup_slack, bist_hold_slack, bist_route_violations | March C- controller | | | not built (`signoff/pending`) |
 
@@ -99,20 +99,22 @@ The project's own rows (`signoff/bidport.toml`), same run:
 
 | row (limit) | conditions | tt | worst (where) | status |
 |---|---|---|---|---|
-| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | plateau 757, trip 488, margin 269 mV (1.5 V, 27 C, nominal) | 110 mV (sample 187) | met |
-| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 0.57 ns (0 C), 0.42 ns (85 C) | 1.26 ns (fs_cold, 0 C) | met |
+| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | plateau 754, trip 499, margin 255 mV (tt, 1.5 V, 0 C, nominal); fs_cold nominal: 746, 564, 182 mV | 121.6 mV (sample 140) | met |
+| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 0.59 ns (0 C), 0.41 ns (85 C) | 1.40 ns (fs_cold, 0 C) | met |
+| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | | 0.55 ns (ss_cold, 0 C), 0.17 ns (ss_cold, 0 C), 0.15 ns (ff_hot, 85 C), 4.0 ps (ff_hot, 0 C), 0.2 ps (ff_hot, 0 C) | met |
 | write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | met |
-| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV (two-phase write: 499, 498 mV) | | met: the lift collapses with one phase |
-| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 4.4 mV, 3.6 mV | 7.9 mV, 6.5 mV (sf_hot) | met |
+| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV (two-phase write: about 500 mV) | | met: the lift collapses with one phase |
+| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 5.7 mV, 3.7 mV | 8.0 mV, 5.1 mV (ff_hot) | met |
 | read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | met |
-| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.92 ns (1.5 V, 27 C) | 0.5 ns | met |
+| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.87 ns (1.5 V, 0 C) | 0.49 ns | met |
 | power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | met |
-| standby_flat (<= 2 %) | ff_hot, 1.95 V | 2.4 % (1.95 V, 27 C, nominal: the all-ones window, 9.7 to 9.5 nA, recovers more slowly with less leakage; the row holds ff_hot only) | 1.14 % (an earlier run, before the window fix of `docs/failures.md` entry 9, read 9.9 %) | met |
+| standby_flat (<= 2 %) | ff_hot, 1.95 V | 2.6 % (1.95 V, 27 C, nominal, `make stepcheck-standby`: the all-ones window, which recovers more slowly with less leakage; the row holds ff_hot only) | 1.36 % | met |
 | device_* (stretch, printed) | one device, each corner | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
 
-tt figures at 1.5 V and 27 C named "nominal" come from `signoff sim signoff/bidport.toml BENCH
---corner tt --samples 0`. Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
-two-phase write at tt) and `docs/read_tt_1v5.png` (reads of both data edges at tt).
+The step of each macro bench is checked by `make stepcheck` (design-review finding 19; results
+in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
+two-phase write at tt, on the write deck's bounded sources) and `docs/read_tt_1v5.png` (reads
+of both data edges at tt), both drawn on the cell with MN2 folded.
 
 ## Use
 
@@ -121,39 +123,41 @@ machine with ngspice and the SKY130 kit under `$PDK_ROOT`). Its last line is the
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list `signoff/pending`; that is where the first cut stands.
 
-- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 10
-  minutes on one core: 519 s at tt in CI's sign-off run of 2026-12-24, with 8 runs sharing
-  the machine) and prints its pattern check (`errors = 0`).
+- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 25
+  minutes on one core: 1,487 s at tt in CI's sign-off run of 2026-12-24, commit 6f80238, with
+  8 runs sharing the machine) and prints its pattern check (`errors = 0`).
 - `make test` runs the tests, the same command that `.ci/run` calls: the stimulus files
   are what their generator writes, two timed samples of each sampled bench and one timed
   macro run, and the whole sign-off `signoff run signoff/bidport.toml`.
+- `make stepcheck` runs each macro bench (macro, read, power, standby, lone1) at tt and at the
+  corner of its worst figure, at its largest step and at a quarter of it, and compares every
+  figure (design-review finding 19; about an hour on 4 cores; not part of `make test`).
 - `bash .ci/run` installs what it uses (make, patch, bc, python3), runs `make test`,
   prints `signoff/pending` and passes only on SIGNOFF OPEN or PASS.
 
 ## Run time
 
-Measured in CI's run of 2026-12-24 on this machine's 8 cores: `make test` took 58 minutes, of
-which the whole `signoff run signoff/bidport.toml` took 56.3 minutes (spec 52.2, faults 4.1).
-The budget is 60 minutes (CI has 120): met, with under 4 minutes to spare. An earlier whole run,
-with one-thread plot and bench runs sharing the machine, took 71.5 minutes.
-
-Where the time goes, from the CI run's folders (each run's deck written to its log last written,
-one thread each):
+Measured in CI's run of 2026-12-24 (commit 6f80238) on this machine's 8 cores: `bash .ci/run`
+took 47.1 minutes, of which the whole `signoff run signoff/bidport.toml` took 43.3 (spec 35.9,
+faults 7.5) and `make timing` some 4. The budget is 60 minutes (CI has 120): met; the aim of 30
+is not. Where the time goes, from `make runtimes` in that run's log (each run's deck written to
+its log last written, one thread each):
 
 | bench | runs | one run (median) | core time | budget a run |
 |---|---|---|---|---|
-| write | 2,210 | 7.7 s | 17,560 s | 2 s (unmet, `signoff/pending`) |
-| macro (function, glitches) | 5 | 503 s (at most 519 s) | 2,490 s | 10 min |
-| read | 11 | 145 s | 1,460 s | 10 min |
-| vmin | 1,000 | 1.2 s | 1,200 s | |
-| hnm | 2,000 | 0.2 s | 480 s | 0.5 s |
-| power, standby, lone1, devices, write_1phase | 11 | | 540 s | |
-| all | | | 23,700 s = 49 minutes on 8 cores | |
+| write | 2,210 | 0.89 s (longest 1.2 s) | 1,914 s | 2 s: met (it was 7.7 s) |
+| write_twin | 10 | 60 s | 609 s | |
+| macro (function, glitches) | 5 | 1,354 s (at most 1,487 s, tt) | 6,912 s | |
+| read | 11 | 303 s (at most 371 s) | 3,255 s | |
+| vmin | 1,000 | 1.09 s | 1,094 s | |
+| hnm | 2,000 | 0.22 s | 438 s | 0.5 s: met |
+| standby, power, lone1, devices, write_1phase | 11 | | 1,013 s | |
+| faults (standby_skip_writes, srcctl_diode_short) | 11 | | 455 s | |
+| all | 5,258 | | 15,691 s = 261.5 core-minutes | aim 200 (unmet, `signoff/pending`) |
 
-The write deck is 74 % of it: its row of 16 cells with the macro's own bp_ctrl, decoder and
-bp_dio is about 800 kit transistors and some 2,000 Newton iterations a sample. At its 2 s budget
-the whole run would project to about 22 minutes, which leaves room for the model, self-test and
-extracted-column runs still to come. `make test` times one run of the sampled benches (two
-samples, which `signoff sim` needs at the least: write 43.6 s, vmin 4.7 s, hnm 1.4 s in CI) and
-one whole-macro transient (the read bench, 114 s) on one core before the sign-off, and prints
-each whole-macro run's wall time after it (`make runtimes`); CI's log holds both.
+The write deck, 74 % of the core time before, is now 12 %; the macro benches are 76 %. The step
+checks of design-review finding 19 (`make stepcheck`, `docs/review.md`) set the macro and
+standby benches to trtol = 1 and the read bench to a 0.05 ns step, each about twice its former
+time: whole runs of 1 ns and 0.25 ns steps then agree within 2 %. At 261.5 core-minutes a
+2-core machine would need some 131 minutes for the sign-off, over CI's 120 (`signoff/pending`,
+`signoff_core_time`).

@@ -31,7 +31,7 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 | 16 | Setup and hold judged by what the registers captured misses the read port's real failure | the setup and hold bench | not built | later (`signoff/pending`: input_setup_hold) |
 | 17 | Icarus does not run `$setup`/`$hold` | the timed model's behavioural timing checks and model_tb | not built | later (`signoff/pending`: timed_model) |
 | 18 | The model row tests a freshly generated table, not the committed one | the model bench and its drift row | not built | later (`signoff/pending`: timed_model) |
-| 19 | A whole-macro transient with coarse time steps can flip a latch numerically | `make stepcheck` (Makefile): each macro bench at tt and at the corner of its worst figure, at its largest step (tmax, a deck parameter) and at a quarter of it, one thread a run, on the cell with MN2 folded; the report compares every figure the deck prints (counts equal, others within 2 %). Runs of 2026-12-24 in `build/stepcheck/` | macro (tt 1.8 V; sf_hot 1.95 V, 85 C), trtol = 1, 1 against 0.25 ns: 0 of 48 words wrong at both; WWL peak 5.73 against 5.70 mV (tt), 7.19 against 7.18 mV (sf_hot); RWL peak 3.67 against 3.73 mV (tt), 4.51 against 4.57 mV (sf_hot). At the default trtol the word-line peaks moved by up to 48 % between 0.25 and 0.0625 ns (`docs/failures.md` entry 15), so the bench now runs at trtol = 1. read (tt and ss_cold, 1.5 V, 0 C), 0.05 against 0.0125 ns: 0 words wrong; t_access 1.80 against 1.77 ns (tt), 2.27 against 2.27 ns (ss_cold); t_q_min 0.87 against 0.86 ns, 1.13 against 1.12 ns; at the former 0.2 ns step the access read 4 % and t_q_min 8 % long (entry 14), so its step is now 0.05 ns. power (tt, 1.8 and 1.5 V), 1 against 0.25 ns: 326.2 against 325.5 uW and 221.6 against 221.4 uW, 0 words wrong. standby (ff_hot 1.95 V, 85 C; tt 1.95 V), trtol = 1, 1 against 0.25 ns: all zeros 2.652 uA at both (ff_hot), all ones 33.68 against 33.68 nA, drift 1.36 against 1.36 %, 0 cells wrong; at the default trtol the all-ones current moved with the step (entry 16), so the bench now runs at trtol = 1 (these four runs were made by the same `signoff sim` command in a copy of the tree holding this deck). lone1 (ff_hot and tt, 1.95 V), 0.05 against 0.0125 ns: margin 938.6 against 938.6 mV (ff_hot), 1008.3 against 1004.2 mV (tt), RWL to SO 0.307 against 0.309 ns, 0 cells wrong | shown on the schematic; the read and lone1 check on the extracted column is later (bp_column not drawn) |
+| 19 | A whole-macro transient with coarse time steps can flip a latch numerically | `make stepcheck` (Makefile): each macro bench at tt and at the corner of its worst figure, at its largest step (tmax, a deck parameter) and at a quarter of it, one thread a run, on the cell with MN2 folded; the report compares every figure the deck prints (counts equal, others within 2 %). Runs of 2026-12-24 in `build/stepcheck/` | macro (tt 1.8 V; sf_hot 1.95 V, 85 C), trtol = 1, 1 against 0.25 ns: 0 of 48 words wrong at both; WWL peak 5.73 against 5.70 mV (tt), 7.19 against 7.18 mV (sf_hot); RWL peak 3.67 against 3.73 mV (tt), 4.51 against 4.57 mV (sf_hot). At the default trtol the word-line peaks moved by up to 48 % between 0.25 and 0.0625 ns (`docs/failures.md` entry 15), so the bench now runs at trtol = 1. A trial at trtol = 3 (tt, run in a copy of the tree) also agreed at 1 and 0.25 ns, with some 40 % fewer time points, but read the peaks at 6.40 and 4.30 mV, 12 to 17 % above trtol = 1: the few-mV peaks are good to about 15 %, some 25 times under their 200 mV limit. read (tt and ss_cold, 1.5 V, 0 C), 0.05 against 0.0125 ns: 0 words wrong; t_access 1.80 against 1.77 ns (tt), 2.27 against 2.27 ns (ss_cold); t_q_min 0.87 against 0.86 ns, 1.13 against 1.12 ns; at the former 0.2 ns step the access read 4 % and t_q_min 8 % long (entry 14), so its step is now 0.05 ns. power (tt, 1.8 and 1.5 V), 1 against 0.25 ns: 326.2 against 325.5 uW and 221.6 against 221.4 uW, 0 words wrong. standby (ff_hot 1.95 V, 85 C; tt 1.95 V), trtol = 1, 1 against 0.25 ns: all zeros 2.652 uA at both (ff_hot), all ones 33.68 against 33.68 nA, drift 1.36 against 1.36 %, 0 cells wrong; at the default trtol the all-ones current moved with the step (entry 16), so the bench now runs at trtol = 1 (these four runs were made by the same `signoff sim` command in a copy of the tree holding this deck). lone1 (ff_hot and tt, 1.95 V), 0.05 against 0.0125 ns: margin 938.6 against 938.6 mV (ff_hot), 1008.3 against 1004.2 mV (tt), RWL to SO 0.307 against 0.309 ns, 0 cells wrong | shown on the schematic; the read and lone1 check on the extracted column is later (bp_column not drawn) |
 
 ## Second review (cases from reading the plan)
 
