@@ -1,23 +1,28 @@
 # Bidport: the 16 x 16 two-port register file.
 #   make        the main job: the 50 MHz function bench of the whole macro at tt
-#   make test   the tests: stimulus up to date, timed runs of the benches, and the
-#               whole sign-off (signoff run signoff/bidport.toml)
+#   make test   the tests: the column's layout written (make layout), stimulus up to
+#               date, timed runs of the benches, and the whole sign-off: the macro's
+#               (signoff run signoff/bidport.toml) and the drawn column's own
+#               (signoff run signoff/bp_column.toml)
 #   make stim   writes benches/stim/*.inc again from benches/stimulus.py
 #   make plots  writes the PNG plots in docs/ again (docs/plots.py)
+#   make layout the column's GDS, build/gds/bp_column.gds (layout/bp_column.tcl, Magic)
+#   make layout-png  the PNG views of the drawn column in docs/ (docs/layout_png.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
 #   make runtimes   each run's time in the last sign-off run, and its core time
 #   make stepcheck  each macro bench at its step and a quarter of it (design-review
 #                   finding 19; not part of make test)
 SHELL := /bin/bash
 CONFIG = signoff/bidport.toml
+COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck plots check-stim timing runtimes test
+.PHONY: all function stim ctrl-deck plots layout-png check-stim timing runtimes test layout
 
 all: function
 
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/make/function
 	@grep -h "errors = " build/make/function/spec/macro/*/run.log | tail -1
 
@@ -30,6 +35,12 @@ ctrl-deck:
 # The PNG plots in docs/ (needs matplotlib): docs/plots.py.
 plots:
 	$(PYTHON) docs/plots.py
+
+# The PNG views of the drawn column in docs/ (docs/layout_png.py), from the GDS of make
+# layout; needs a Python with the klayout module ($PYTHON_EXE on this kind of machine).
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	$(KLAYOUT_PYTHON) docs/layout_png.py
 
 # The committed stimulus and control bench must be what their generators write.
 check-stim:
@@ -61,8 +72,22 @@ timing:
 runtimes:
 	$(PYTHON) tests/runtimes.py build/signoff/bidport
 
-test: check-stim timing
-	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; exit $$rc
+# The column's layout (architecture, "bp_column drawn"): Magic in batch runs
+# layout/bp_column.tcl, which writes build/gds/bp_column.gds. The old GDS goes first, so
+# that a script that stops early leaves none and the target fails.
+layout:
+	@mkdir -p build/gds; rm -f build/gds/bp_column.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bp_column.tcl < /dev/null
+	@test -s build/gds/bp_column.gds || { echo "layout: no build/gds/bp_column.gds was written"; exit 1; }
+
+# Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
+# the test fails if either fails. The layout comes first: the column's configuration
+# checks build/gds/bp_column.gds.
+test: layout check-stim timing
+	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; \
+	$(SIGNOFF) run $(COLUMN_CONFIG); rc_col=$$?; \
+	echo "test: signoff/bidport.toml exited $$rc, signoff/bp_column.toml exited $$rc_col"; \
+	[ $$rc -eq 0 ] && [ $$rc_col -eq 0 ]
 
 # ---- Step check of the macro benches (design-review finding 19) ----
 #   make stepcheck          every macro bench below, at most 4 runs at once
@@ -96,11 +121,11 @@ sc_runs = $(foreach c,$(SC_COND_$(1)),$(foreach s,$(SC_STEP_$(1)),$(STEPCHECK)/$
 
 .PHONY: stepcheck stepcheck-report $(addprefix stepcheck-,$(SC_BENCHES))
 
-stepcheck:
+stepcheck: layout
 	-@$(MAKE) --no-print-directory -k -j$(SC_JOBS) $(foreach b,$(SC_BENCHES),$(call sc_runs,$(b)))
 	@$(MAKE) --no-print-directory stepcheck-report SC_REPORT="$(SC_BENCHES)"
 
-$(addprefix stepcheck-,$(SC_BENCHES)): stepcheck-%:
+$(addprefix stepcheck-,$(SC_BENCHES)): stepcheck-%: layout
 	-@$(MAKE) --no-print-directory -k -j$(SC_JOBS) $(call sc_runs,$*)
 	@$(MAKE) --no-print-directory stepcheck-report SC_REPORT="$*"
 

@@ -15,13 +15,15 @@
 + v(mrwl0) v(mrwl1) v(mrwl2) v(mrwl3) v(mrwl4) v(mrwl5) v(mrwl6) v(mrwl7) v(mrwl8) v(mrwl9) v(mrwl10) v(mrwl11) v(mrwl12) v(mrwl13) v(mrwl14) v(mrwl15)
 * 48 cycles: the stimulus ends at 970 ns; the check grid is 1 ns (the tran step, which
 * linearize takes). tmax is the largest time step: a row's or --at value overrides it.
-* trtol = 1 (7 by default) holds the truncation error of each step tight, so that the steps
-* across the fast edges (WEN's fall, where the design review's traffic test saw bp_dio's Q
-* latch flip numerically at a 0.5 ns step, design-review finding 19) are set by the edges, not
-* by tmax; it costs about twice the time points. With the default, the word-line peaks of a
-* few mV moved by 26 to 48 % between 0.25 and 0.0625 ns steps; with trtol = 1 they read the
-* same within 2 % at 1 and 0.25 ns (make stepcheck-macro).
-.options trtol=1
+* trtol = 3 (7 by default) holds the truncation error of each step tight enough that the
+* steps across the fast edges (WEN's fall, where the design review's traffic test saw bp_dio's
+* Q latch flip numerically at a 0.5 ns step, design-review finding 19) are set by the edges,
+* not by tmax. With the default, the word-line peaks moved by 26 to 48 % between 0.25 and
+* 0.0625 ns steps. On the extracted column at tt, 1.8 V (make stepcheck-macro): trtol = 3 gives
+* 8,011 time points at 1 ns and 9,169 at 0.25 ns, word-line peaks 48.35 and 48.13 mV (WWL),
+* 54.94 and 54.57 mV (RWL), 0 words wrong at both; trtol = 1 gave 13,888 points and 48.42 and
+* 53.65 mV for some 60 % more time (docs/review.md, finding 19).
+.options trtol=3
 .param tmax=1n
 .tran 1n 970n 0 {tmax}
 .control

@@ -10,7 +10,13 @@
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
 * 18 cycles end at 370 ns; the check grid is 1 ns (the tran step, which linearize takes).
 * tmax is the largest time step: a row's or --at value overrides it, and a run at tmax/4
-* shows that the figures do not depend on it (design-review finding 19).
+* shows that the figures do not depend on it (design-review finding 19). trtol = 3 (7 by
+* default): on the extracted column at the default the power read 385.1 uW at 1 ns against
+* 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %, make stepcheck-power), the charge of the drawn
+* lines' fast edges integrated over steps that tmax set. At trtol = 3: 372.52 and 372.56 uW
+* at 1 and 0.25 ns; at trtol = 1: 372.11 and 371.96 uW, for some twice the time
+* (signoff sim signoff/bidport.toml power --corner tt --at tmax=...).
+.options trtol=3
 .param tmax=1n
 .tran 1n 370n 0 {tmax}
 .control

@@ -10,13 +10,15 @@
 .include stim/read.inc
 .save v(clk) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 6 cycles end at 130 ns; the check grid is 10 ps (the tran step, which linearize takes).
+* 5 cycles: the last check time is 108 ns, and the run ends at 110 ns (it ran on to 130 ns
+* before, with nothing measured after 108.7 ns); the check grid is 10 ps (the tran step,
+* which linearize takes).
 * tmax is the largest time step: a row's or --at value overrides it. At 0.2 ns the access
 * time read 4 % long and t_q_min 8 % long at tt, 1.5 V, 0 C against a quarter of the step;
 * at 0.05 ns both are within 2 % of 0.0125 ns at tt and ss_cold (design-review finding 19,
 * make stepcheck-read).
 .param tmax=0.05n
-.tran 0.01n 130n 0 {tmax}
+.tran 0.01n 110n 0 {tmax}
 .control
 run
 let npts = length(time)

@@ -7,11 +7,13 @@
 * i_zeros_ua and i_ones_ua: mean current of the ideal supply source over the last
 * 200 ns of each stop, ending before the inputs of the next cycle move (5 ns ahead of CLK); i_standby_ua: the larger. drift_pct: the larger change
 * between the two halves of a window (the current must be flat).
-* pattern_errors: cells whose node A is not the data written, at the end of each stop.
+* pattern_errors: cells whose node A is not the data written, at the end of each stop. Node A
+* of cell j in column k is xrf.xcolk.xcj_a: bp_column is simulated as its flat extraction
+* (the sign-off names an extracted net x1/n as x1_n, and maps schematic names only at the top).
 .include rf16x16_top.inc
 .include stim/standby.inc
 .save v(vdd_s) i(vsup)
-+ v(xrf.xcol0.xc0.a) v(xrf.xcol0.xc1.a) v(xrf.xcol0.xc2.a) v(xrf.xcol0.xc3.a) v(xrf.xcol0.xc4.a) v(xrf.xcol0.xc5.a) v(xrf.xcol0.xc6.a) v(xrf.xcol0.xc7.a) v(xrf.xcol0.xc8.a) v(xrf.xcol0.xc9.a) v(xrf.xcol0.xc10.a) v(xrf.xcol0.xc11.a) v(xrf.xcol0.xc12.a) v(xrf.xcol0.xc13.a) v(xrf.xcol0.xc14.a) v(xrf.xcol0.xc15.a) v(xrf.xcol1.xc0.a) v(xrf.xcol1.xc1.a) v(xrf.xcol1.xc2.a) v(xrf.xcol1.xc3.a) v(xrf.xcol1.xc4.a) v(xrf.xcol1.xc5.a) v(xrf.xcol1.xc6.a) v(xrf.xcol1.xc7.a) v(xrf.xcol1.xc8.a) v(xrf.xcol1.xc9.a) v(xrf.xcol1.xc10.a) v(xrf.xcol1.xc11.a) v(xrf.xcol1.xc12.a) v(xrf.xcol1.xc13.a) v(xrf.xcol1.xc14.a) v(xrf.xcol1.xc15.a) v(xrf.xcol2.xc0.a) v(xrf.xcol2.xc1.a) v(xrf.xcol2.xc2.a) v(xrf.xcol2.xc3.a) v(xrf.xcol2.xc4.a) v(xrf.xcol2.xc5.a) v(xrf.xcol2.xc6.a) v(xrf.xcol2.xc7.a) v(xrf.xcol2.xc8.a) v(xrf.xcol2.xc9.a) v(xrf.xcol2.xc10.a) v(xrf.xcol2.xc11.a) v(xrf.xcol2.xc12.a) v(xrf.xcol2.xc13.a) v(xrf.xcol2.xc14.a) v(xrf.xcol2.xc15.a) v(xrf.xcol3.xc0.a) v(xrf.xcol3.xc1.a) v(xrf.xcol3.xc2.a) v(xrf.xcol3.xc3.a) v(xrf.xcol3.xc4.a) v(xrf.xcol3.xc5.a) v(xrf.xcol3.xc6.a) v(xrf.xcol3.xc7.a) v(xrf.xcol3.xc8.a) v(xrf.xcol3.xc9.a) v(xrf.xcol3.xc10.a) v(xrf.xcol3.xc11.a) v(xrf.xcol3.xc12.a) v(xrf.xcol3.xc13.a) v(xrf.xcol3.xc14.a) v(xrf.xcol3.xc15.a) v(xrf.xcol4.xc0.a) v(xrf.xcol4.xc1.a) v(xrf.xcol4.xc2.a) v(xrf.xcol4.xc3.a) v(xrf.xcol4.xc4.a) v(xrf.xcol4.xc5.a) v(xrf.xcol4.xc6.a) v(xrf.xcol4.xc7.a) v(xrf.xcol4.xc8.a) v(xrf.xcol4.xc9.a) v(xrf.xcol4.xc10.a) v(xrf.xcol4.xc11.a) v(xrf.xcol4.xc12.a) v(xrf.xcol4.xc13.a) v(xrf.xcol4.xc14.a) v(xrf.xcol4.xc15.a) v(xrf.xcol5.xc0.a) v(xrf.xcol5.xc1.a) v(xrf.xcol5.xc2.a) v(xrf.xcol5.xc3.a) v(xrf.xcol5.xc4.a) v(xrf.xcol5.xc5.a) v(xrf.xcol5.xc6.a) v(xrf.xcol5.xc7.a) v(xrf.xcol5.xc8.a) v(xrf.xcol5.xc9.a) v(xrf.xcol5.xc10.a) v(xrf.xcol5.xc11.a) v(xrf.xcol5.xc12.a) v(xrf.xcol5.xc13.a) v(xrf.xcol5.xc14.a) v(xrf.xcol5.xc15.a) v(xrf.xcol6.xc0.a) v(xrf.xcol6.xc1.a) v(xrf.xcol6.xc2.a) v(xrf.xcol6.xc3.a) v(xrf.xcol6.xc4.a) v(xrf.xcol6.xc5.a) v(xrf.xcol6.xc6.a) v(xrf.xcol6.xc7.a) v(xrf.xcol6.xc8.a) v(xrf.xcol6.xc9.a) v(xrf.xcol6.xc10.a) v(xrf.xcol6.xc11.a) v(xrf.xcol6.xc12.a) v(xrf.xcol6.xc13.a) v(xrf.xcol6.xc14.a) v(xrf.xcol6.xc15.a) v(xrf.xcol7.xc0.a) v(xrf.xcol7.xc1.a) v(xrf.xcol7.xc2.a) v(xrf.xcol7.xc3.a) v(xrf.xcol7.xc4.a) v(xrf.xcol7.xc5.a) v(xrf.xcol7.xc6.a) v(xrf.xcol7.xc7.a) v(xrf.xcol7.xc8.a) v(xrf.xcol7.xc9.a) v(xrf.xcol7.xc10.a) v(xrf.xcol7.xc11.a) v(xrf.xcol7.xc12.a) v(xrf.xcol7.xc13.a) v(xrf.xcol7.xc14.a) v(xrf.xcol7.xc15.a) v(xrf.xcol8.xc0.a) v(xrf.xcol8.xc1.a) v(xrf.xcol8.xc2.a) v(xrf.xcol8.xc3.a) v(xrf.xcol8.xc4.a) v(xrf.xcol8.xc5.a) v(xrf.xcol8.xc6.a) v(xrf.xcol8.xc7.a) v(xrf.xcol8.xc8.a) v(xrf.xcol8.xc9.a) v(xrf.xcol8.xc10.a) v(xrf.xcol8.xc11.a) v(xrf.xcol8.xc12.a) v(xrf.xcol8.xc13.a) v(xrf.xcol8.xc14.a) v(xrf.xcol8.xc15.a) v(xrf.xcol9.xc0.a) v(xrf.xcol9.xc1.a) v(xrf.xcol9.xc2.a) v(xrf.xcol9.xc3.a) v(xrf.xcol9.xc4.a) v(xrf.xcol9.xc5.a) v(xrf.xcol9.xc6.a) v(xrf.xcol9.xc7.a) v(xrf.xcol9.xc8.a) v(xrf.xcol9.xc9.a) v(xrf.xcol9.xc10.a) v(xrf.xcol9.xc11.a) v(xrf.xcol9.xc12.a) v(xrf.xcol9.xc13.a) v(xrf.xcol9.xc14.a) v(xrf.xcol9.xc15.a) v(xrf.xcol10.xc0.a) v(xrf.xcol10.xc1.a) v(xrf.xcol10.xc2.a) v(xrf.xcol10.xc3.a) v(xrf.xcol10.xc4.a) v(xrf.xcol10.xc5.a) v(xrf.xcol10.xc6.a) v(xrf.xcol10.xc7.a) v(xrf.xcol10.xc8.a) v(xrf.xcol10.xc9.a) v(xrf.xcol10.xc10.a) v(xrf.xcol10.xc11.a) v(xrf.xcol10.xc12.a) v(xrf.xcol10.xc13.a) v(xrf.xcol10.xc14.a) v(xrf.xcol10.xc15.a) v(xrf.xcol11.xc0.a) v(xrf.xcol11.xc1.a) v(xrf.xcol11.xc2.a) v(xrf.xcol11.xc3.a) v(xrf.xcol11.xc4.a) v(xrf.xcol11.xc5.a) v(xrf.xcol11.xc6.a) v(xrf.xcol11.xc7.a) v(xrf.xcol11.xc8.a) v(xrf.xcol11.xc9.a) v(xrf.xcol11.xc10.a) v(xrf.xcol11.xc11.a) v(xrf.xcol11.xc12.a) v(xrf.xcol11.xc13.a) v(xrf.xcol11.xc14.a) v(xrf.xcol11.xc15.a) v(xrf.xcol12.xc0.a) v(xrf.xcol12.xc1.a) v(xrf.xcol12.xc2.a) v(xrf.xcol12.xc3.a) v(xrf.xcol12.xc4.a) v(xrf.xcol12.xc5.a) v(xrf.xcol12.xc6.a) v(xrf.xcol12.xc7.a) v(xrf.xcol12.xc8.a) v(xrf.xcol12.xc9.a) v(xrf.xcol12.xc10.a) v(xrf.xcol12.xc11.a) v(xrf.xcol12.xc12.a) v(xrf.xcol12.xc13.a) v(xrf.xcol12.xc14.a) v(xrf.xcol12.xc15.a) v(xrf.xcol13.xc0.a) v(xrf.xcol13.xc1.a) v(xrf.xcol13.xc2.a) v(xrf.xcol13.xc3.a) v(xrf.xcol13.xc4.a) v(xrf.xcol13.xc5.a) v(xrf.xcol13.xc6.a) v(xrf.xcol13.xc7.a) v(xrf.xcol13.xc8.a) v(xrf.xcol13.xc9.a) v(xrf.xcol13.xc10.a) v(xrf.xcol13.xc11.a) v(xrf.xcol13.xc12.a) v(xrf.xcol13.xc13.a) v(xrf.xcol13.xc14.a) v(xrf.xcol13.xc15.a) v(xrf.xcol14.xc0.a) v(xrf.xcol14.xc1.a) v(xrf.xcol14.xc2.a) v(xrf.xcol14.xc3.a) v(xrf.xcol14.xc4.a) v(xrf.xcol14.xc5.a) v(xrf.xcol14.xc6.a) v(xrf.xcol14.xc7.a) v(xrf.xcol14.xc8.a) v(xrf.xcol14.xc9.a) v(xrf.xcol14.xc10.a) v(xrf.xcol14.xc11.a) v(xrf.xcol14.xc12.a) v(xrf.xcol14.xc13.a) v(xrf.xcol14.xc14.a) v(xrf.xcol14.xc15.a) v(xrf.xcol15.xc0.a) v(xrf.xcol15.xc1.a) v(xrf.xcol15.xc2.a) v(xrf.xcol15.xc3.a) v(xrf.xcol15.xc4.a) v(xrf.xcol15.xc5.a) v(xrf.xcol15.xc6.a) v(xrf.xcol15.xc7.a) v(xrf.xcol15.xc8.a) v(xrf.xcol15.xc9.a) v(xrf.xcol15.xc10.a) v(xrf.xcol15.xc11.a) v(xrf.xcol15.xc12.a) v(xrf.xcol15.xc13.a) v(xrf.xcol15.xc14.a) v(xrf.xcol15.xc15.a)
++ v(xrf.xcol0.xc0_a) v(xrf.xcol0.xc1_a) v(xrf.xcol0.xc2_a) v(xrf.xcol0.xc3_a) v(xrf.xcol0.xc4_a) v(xrf.xcol0.xc5_a) v(xrf.xcol0.xc6_a) v(xrf.xcol0.xc7_a) v(xrf.xcol0.xc8_a) v(xrf.xcol0.xc9_a) v(xrf.xcol0.xc10_a) v(xrf.xcol0.xc11_a) v(xrf.xcol0.xc12_a) v(xrf.xcol0.xc13_a) v(xrf.xcol0.xc14_a) v(xrf.xcol0.xc15_a) v(xrf.xcol1.xc0_a) v(xrf.xcol1.xc1_a) v(xrf.xcol1.xc2_a) v(xrf.xcol1.xc3_a) v(xrf.xcol1.xc4_a) v(xrf.xcol1.xc5_a) v(xrf.xcol1.xc6_a) v(xrf.xcol1.xc7_a) v(xrf.xcol1.xc8_a) v(xrf.xcol1.xc9_a) v(xrf.xcol1.xc10_a) v(xrf.xcol1.xc11_a) v(xrf.xcol1.xc12_a) v(xrf.xcol1.xc13_a) v(xrf.xcol1.xc14_a) v(xrf.xcol1.xc15_a) v(xrf.xcol2.xc0_a) v(xrf.xcol2.xc1_a) v(xrf.xcol2.xc2_a) v(xrf.xcol2.xc3_a) v(xrf.xcol2.xc4_a) v(xrf.xcol2.xc5_a) v(xrf.xcol2.xc6_a) v(xrf.xcol2.xc7_a) v(xrf.xcol2.xc8_a) v(xrf.xcol2.xc9_a) v(xrf.xcol2.xc10_a) v(xrf.xcol2.xc11_a) v(xrf.xcol2.xc12_a) v(xrf.xcol2.xc13_a) v(xrf.xcol2.xc14_a) v(xrf.xcol2.xc15_a) v(xrf.xcol3.xc0_a) v(xrf.xcol3.xc1_a) v(xrf.xcol3.xc2_a) v(xrf.xcol3.xc3_a) v(xrf.xcol3.xc4_a) v(xrf.xcol3.xc5_a) v(xrf.xcol3.xc6_a) v(xrf.xcol3.xc7_a) v(xrf.xcol3.xc8_a) v(xrf.xcol3.xc9_a) v(xrf.xcol3.xc10_a) v(xrf.xcol3.xc11_a) v(xrf.xcol3.xc12_a) v(xrf.xcol3.xc13_a) v(xrf.xcol3.xc14_a) v(xrf.xcol3.xc15_a) v(xrf.xcol4.xc0_a) v(xrf.xcol4.xc1_a) v(xrf.xcol4.xc2_a) v(xrf.xcol4.xc3_a) v(xrf.xcol4.xc4_a) v(xrf.xcol4.xc5_a) v(xrf.xcol4.xc6_a) v(xrf.xcol4.xc7_a) v(xrf.xcol4.xc8_a) v(xrf.xcol4.xc9_a) v(xrf.xcol4.xc10_a) v(xrf.xcol4.xc11_a) v(xrf.xcol4.xc12_a) v(xrf.xcol4.xc13_a) v(xrf.xcol4.xc14_a) v(xrf.xcol4.xc15_a) v(xrf.xcol5.xc0_a) v(xrf.xcol5.xc1_a) v(xrf.xcol5.xc2_a) v(xrf.xcol5.xc3_a) v(xrf.xcol5.xc4_a) v(xrf.xcol5.xc5_a) v(xrf.xcol5.xc6_a) v(xrf.xcol5.xc7_a) v(xrf.xcol5.xc8_a) v(xrf.xcol5.xc9_a) v(xrf.xcol5.xc10_a) v(xrf.xcol5.xc11_a) v(xrf.xcol5.xc12_a) v(xrf.xcol5.xc13_a) v(xrf.xcol5.xc14_a) v(xrf.xcol5.xc15_a) v(xrf.xcol6.xc0_a) v(xrf.xcol6.xc1_a) v(xrf.xcol6.xc2_a) v(xrf.xcol6.xc3_a) v(xrf.xcol6.xc4_a) v(xrf.xcol6.xc5_a) v(xrf.xcol6.xc6_a) v(xrf.xcol6.xc7_a) v(xrf.xcol6.xc8_a) v(xrf.xcol6.xc9_a) v(xrf.xcol6.xc10_a) v(xrf.xcol6.xc11_a) v(xrf.xcol6.xc12_a) v(xrf.xcol6.xc13_a) v(xrf.xcol6.xc14_a) v(xrf.xcol6.xc15_a) v(xrf.xcol7.xc0_a) v(xrf.xcol7.xc1_a) v(xrf.xcol7.xc2_a) v(xrf.xcol7.xc3_a) v(xrf.xcol7.xc4_a) v(xrf.xcol7.xc5_a) v(xrf.xcol7.xc6_a) v(xrf.xcol7.xc7_a) v(xrf.xcol7.xc8_a) v(xrf.xcol7.xc9_a) v(xrf.xcol7.xc10_a) v(xrf.xcol7.xc11_a) v(xrf.xcol7.xc12_a) v(xrf.xcol7.xc13_a) v(xrf.xcol7.xc14_a) v(xrf.xcol7.xc15_a) v(xrf.xcol8.xc0_a) v(xrf.xcol8.xc1_a) v(xrf.xcol8.xc2_a) v(xrf.xcol8.xc3_a) v(xrf.xcol8.xc4_a) v(xrf.xcol8.xc5_a) v(xrf.xcol8.xc6_a) v(xrf.xcol8.xc7_a) v(xrf.xcol8.xc8_a) v(xrf.xcol8.xc9_a) v(xrf.xcol8.xc10_a) v(xrf.xcol8.xc11_a) v(xrf.xcol8.xc12_a) v(xrf.xcol8.xc13_a) v(xrf.xcol8.xc14_a) v(xrf.xcol8.xc15_a) v(xrf.xcol9.xc0_a) v(xrf.xcol9.xc1_a) v(xrf.xcol9.xc2_a) v(xrf.xcol9.xc3_a) v(xrf.xcol9.xc4_a) v(xrf.xcol9.xc5_a) v(xrf.xcol9.xc6_a) v(xrf.xcol9.xc7_a) v(xrf.xcol9.xc8_a) v(xrf.xcol9.xc9_a) v(xrf.xcol9.xc10_a) v(xrf.xcol9.xc11_a) v(xrf.xcol9.xc12_a) v(xrf.xcol9.xc13_a) v(xrf.xcol9.xc14_a) v(xrf.xcol9.xc15_a) v(xrf.xcol10.xc0_a) v(xrf.xcol10.xc1_a) v(xrf.xcol10.xc2_a) v(xrf.xcol10.xc3_a) v(xrf.xcol10.xc4_a) v(xrf.xcol10.xc5_a) v(xrf.xcol10.xc6_a) v(xrf.xcol10.xc7_a) v(xrf.xcol10.xc8_a) v(xrf.xcol10.xc9_a) v(xrf.xcol10.xc10_a) v(xrf.xcol10.xc11_a) v(xrf.xcol10.xc12_a) v(xrf.xcol10.xc13_a) v(xrf.xcol10.xc14_a) v(xrf.xcol10.xc15_a) v(xrf.xcol11.xc0_a) v(xrf.xcol11.xc1_a) v(xrf.xcol11.xc2_a) v(xrf.xcol11.xc3_a) v(xrf.xcol11.xc4_a) v(xrf.xcol11.xc5_a) v(xrf.xcol11.xc6_a) v(xrf.xcol11.xc7_a) v(xrf.xcol11.xc8_a) v(xrf.xcol11.xc9_a) v(xrf.xcol11.xc10_a) v(xrf.xcol11.xc11_a) v(xrf.xcol11.xc12_a) v(xrf.xcol11.xc13_a) v(xrf.xcol11.xc14_a) v(xrf.xcol11.xc15_a) v(xrf.xcol12.xc0_a) v(xrf.xcol12.xc1_a) v(xrf.xcol12.xc2_a) v(xrf.xcol12.xc3_a) v(xrf.xcol12.xc4_a) v(xrf.xcol12.xc5_a) v(xrf.xcol12.xc6_a) v(xrf.xcol12.xc7_a) v(xrf.xcol12.xc8_a) v(xrf.xcol12.xc9_a) v(xrf.xcol12.xc10_a) v(xrf.xcol12.xc11_a) v(xrf.xcol12.xc12_a) v(xrf.xcol12.xc13_a) v(xrf.xcol12.xc14_a) v(xrf.xcol12.xc15_a) v(xrf.xcol13.xc0_a) v(xrf.xcol13.xc1_a) v(xrf.xcol13.xc2_a) v(xrf.xcol13.xc3_a) v(xrf.xcol13.xc4_a) v(xrf.xcol13.xc5_a) v(xrf.xcol13.xc6_a) v(xrf.xcol13.xc7_a) v(xrf.xcol13.xc8_a) v(xrf.xcol13.xc9_a) v(xrf.xcol13.xc10_a) v(xrf.xcol13.xc11_a) v(xrf.xcol13.xc12_a) v(xrf.xcol13.xc13_a) v(xrf.xcol13.xc14_a) v(xrf.xcol13.xc15_a) v(xrf.xcol14.xc0_a) v(xrf.xcol14.xc1_a) v(xrf.xcol14.xc2_a) v(xrf.xcol14.xc3_a) v(xrf.xcol14.xc4_a) v(xrf.xcol14.xc5_a) v(xrf.xcol14.xc6_a) v(xrf.xcol14.xc7_a) v(xrf.xcol14.xc8_a) v(xrf.xcol14.xc9_a) v(xrf.xcol14.xc10_a) v(xrf.xcol14.xc11_a) v(xrf.xcol14.xc12_a) v(xrf.xcol14.xc13_a) v(xrf.xcol14.xc14_a) v(xrf.xcol14.xc15_a) v(xrf.xcol15.xc0_a) v(xrf.xcol15.xc1_a) v(xrf.xcol15.xc2_a) v(xrf.xcol15.xc3_a) v(xrf.xcol15.xc4_a) v(xrf.xcol15.xc5_a) v(xrf.xcol15.xc6_a) v(xrf.xcol15.xc7_a) v(xrf.xcol15.xc8_a) v(xrf.xcol15.xc9_a) v(xrf.xcol15.xc10_a) v(xrf.xcol15.xc11_a) v(xrf.xcol15.xc12_a) v(xrf.xcol15.xc13_a) v(xrf.xcol15.xc14_a) v(xrf.xcol15.xc15_a)
 * 106 cycles end at 2130 ns; the check grid is 1 ns (the tran step, which linearize takes).
 * tmax is the largest time step: a row's or --at value overrides it. trtol = 1 (7 by default)
 * holds each step's truncation error tight: with the default the all-ones current read 33.6,
@@ -50,7 +52,7 @@ echo "i_zeros_ua = $&i_zeros_ua"
 echo "i_ones_ua = $&i_ones_ua"
 echo "i_standby_ua = $&i_standby_ua"
 echo "drift_pct = $&drift_pct"
-linearize v(vdd_s) v(xrf.xcol0.xc0.a) v(xrf.xcol0.xc1.a) v(xrf.xcol0.xc2.a) v(xrf.xcol0.xc3.a) v(xrf.xcol0.xc4.a) v(xrf.xcol0.xc5.a) v(xrf.xcol0.xc6.a) v(xrf.xcol0.xc7.a) v(xrf.xcol0.xc8.a) v(xrf.xcol0.xc9.a) v(xrf.xcol0.xc10.a) v(xrf.xcol0.xc11.a) v(xrf.xcol0.xc12.a) v(xrf.xcol0.xc13.a) v(xrf.xcol0.xc14.a) v(xrf.xcol0.xc15.a) v(xrf.xcol1.xc0.a) v(xrf.xcol1.xc1.a) v(xrf.xcol1.xc2.a) v(xrf.xcol1.xc3.a) v(xrf.xcol1.xc4.a) v(xrf.xcol1.xc5.a) v(xrf.xcol1.xc6.a) v(xrf.xcol1.xc7.a) v(xrf.xcol1.xc8.a) v(xrf.xcol1.xc9.a) v(xrf.xcol1.xc10.a) v(xrf.xcol1.xc11.a) v(xrf.xcol1.xc12.a) v(xrf.xcol1.xc13.a) v(xrf.xcol1.xc14.a) v(xrf.xcol1.xc15.a) v(xrf.xcol2.xc0.a) v(xrf.xcol2.xc1.a) v(xrf.xcol2.xc2.a) v(xrf.xcol2.xc3.a) v(xrf.xcol2.xc4.a) v(xrf.xcol2.xc5.a) v(xrf.xcol2.xc6.a) v(xrf.xcol2.xc7.a) v(xrf.xcol2.xc8.a) v(xrf.xcol2.xc9.a) v(xrf.xcol2.xc10.a) v(xrf.xcol2.xc11.a) v(xrf.xcol2.xc12.a) v(xrf.xcol2.xc13.a) v(xrf.xcol2.xc14.a) v(xrf.xcol2.xc15.a) v(xrf.xcol3.xc0.a) v(xrf.xcol3.xc1.a) v(xrf.xcol3.xc2.a) v(xrf.xcol3.xc3.a) v(xrf.xcol3.xc4.a) v(xrf.xcol3.xc5.a) v(xrf.xcol3.xc6.a) v(xrf.xcol3.xc7.a) v(xrf.xcol3.xc8.a) v(xrf.xcol3.xc9.a) v(xrf.xcol3.xc10.a) v(xrf.xcol3.xc11.a) v(xrf.xcol3.xc12.a) v(xrf.xcol3.xc13.a) v(xrf.xcol3.xc14.a) v(xrf.xcol3.xc15.a) v(xrf.xcol4.xc0.a) v(xrf.xcol4.xc1.a) v(xrf.xcol4.xc2.a) v(xrf.xcol4.xc3.a) v(xrf.xcol4.xc4.a) v(xrf.xcol4.xc5.a) v(xrf.xcol4.xc6.a) v(xrf.xcol4.xc7.a) v(xrf.xcol4.xc8.a) v(xrf.xcol4.xc9.a) v(xrf.xcol4.xc10.a) v(xrf.xcol4.xc11.a) v(xrf.xcol4.xc12.a) v(xrf.xcol4.xc13.a) v(xrf.xcol4.xc14.a) v(xrf.xcol4.xc15.a) v(xrf.xcol5.xc0.a) v(xrf.xcol5.xc1.a) v(xrf.xcol5.xc2.a) v(xrf.xcol5.xc3.a) v(xrf.xcol5.xc4.a) v(xrf.xcol5.xc5.a) v(xrf.xcol5.xc6.a) v(xrf.xcol5.xc7.a) v(xrf.xcol5.xc8.a) v(xrf.xcol5.xc9.a) v(xrf.xcol5.xc10.a) v(xrf.xcol5.xc11.a) v(xrf.xcol5.xc12.a) v(xrf.xcol5.xc13.a) v(xrf.xcol5.xc14.a) v(xrf.xcol5.xc15.a) v(xrf.xcol6.xc0.a) v(xrf.xcol6.xc1.a) v(xrf.xcol6.xc2.a) v(xrf.xcol6.xc3.a) v(xrf.xcol6.xc4.a) v(xrf.xcol6.xc5.a) v(xrf.xcol6.xc6.a) v(xrf.xcol6.xc7.a) v(xrf.xcol6.xc8.a) v(xrf.xcol6.xc9.a) v(xrf.xcol6.xc10.a) v(xrf.xcol6.xc11.a) v(xrf.xcol6.xc12.a) v(xrf.xcol6.xc13.a) v(xrf.xcol6.xc14.a) v(xrf.xcol6.xc15.a) v(xrf.xcol7.xc0.a) v(xrf.xcol7.xc1.a) v(xrf.xcol7.xc2.a) v(xrf.xcol7.xc3.a) v(xrf.xcol7.xc4.a) v(xrf.xcol7.xc5.a) v(xrf.xcol7.xc6.a) v(xrf.xcol7.xc7.a) v(xrf.xcol7.xc8.a) v(xrf.xcol7.xc9.a) v(xrf.xcol7.xc10.a) v(xrf.xcol7.xc11.a) v(xrf.xcol7.xc12.a) v(xrf.xcol7.xc13.a) v(xrf.xcol7.xc14.a) v(xrf.xcol7.xc15.a) v(xrf.xcol8.xc0.a) v(xrf.xcol8.xc1.a) v(xrf.xcol8.xc2.a) v(xrf.xcol8.xc3.a) v(xrf.xcol8.xc4.a) v(xrf.xcol8.xc5.a) v(xrf.xcol8.xc6.a) v(xrf.xcol8.xc7.a) v(xrf.xcol8.xc8.a) v(xrf.xcol8.xc9.a) v(xrf.xcol8.xc10.a) v(xrf.xcol8.xc11.a) v(xrf.xcol8.xc12.a) v(xrf.xcol8.xc13.a) v(xrf.xcol8.xc14.a) v(xrf.xcol8.xc15.a) v(xrf.xcol9.xc0.a) v(xrf.xcol9.xc1.a) v(xrf.xcol9.xc2.a) v(xrf.xcol9.xc3.a) v(xrf.xcol9.xc4.a) v(xrf.xcol9.xc5.a) v(xrf.xcol9.xc6.a) v(xrf.xcol9.xc7.a) v(xrf.xcol9.xc8.a) v(xrf.xcol9.xc9.a) v(xrf.xcol9.xc10.a) v(xrf.xcol9.xc11.a) v(xrf.xcol9.xc12.a) v(xrf.xcol9.xc13.a) v(xrf.xcol9.xc14.a) v(xrf.xcol9.xc15.a) v(xrf.xcol10.xc0.a) v(xrf.xcol10.xc1.a) v(xrf.xcol10.xc2.a) v(xrf.xcol10.xc3.a) v(xrf.xcol10.xc4.a) v(xrf.xcol10.xc5.a) v(xrf.xcol10.xc6.a) v(xrf.xcol10.xc7.a) v(xrf.xcol10.xc8.a) v(xrf.xcol10.xc9.a) v(xrf.xcol10.xc10.a) v(xrf.xcol10.xc11.a) v(xrf.xcol10.xc12.a) v(xrf.xcol10.xc13.a) v(xrf.xcol10.xc14.a) v(xrf.xcol10.xc15.a) v(xrf.xcol11.xc0.a) v(xrf.xcol11.xc1.a) v(xrf.xcol11.xc2.a) v(xrf.xcol11.xc3.a) v(xrf.xcol11.xc4.a) v(xrf.xcol11.xc5.a) v(xrf.xcol11.xc6.a) v(xrf.xcol11.xc7.a) v(xrf.xcol11.xc8.a) v(xrf.xcol11.xc9.a) v(xrf.xcol11.xc10.a) v(xrf.xcol11.xc11.a) v(xrf.xcol11.xc12.a) v(xrf.xcol11.xc13.a) v(xrf.xcol11.xc14.a) v(xrf.xcol11.xc15.a) v(xrf.xcol12.xc0.a) v(xrf.xcol12.xc1.a) v(xrf.xcol12.xc2.a) v(xrf.xcol12.xc3.a) v(xrf.xcol12.xc4.a) v(xrf.xcol12.xc5.a) v(xrf.xcol12.xc6.a) v(xrf.xcol12.xc7.a) v(xrf.xcol12.xc8.a) v(xrf.xcol12.xc9.a) v(xrf.xcol12.xc10.a) v(xrf.xcol12.xc11.a) v(xrf.xcol12.xc12.a) v(xrf.xcol12.xc13.a) v(xrf.xcol12.xc14.a) v(xrf.xcol12.xc15.a) v(xrf.xcol13.xc0.a) v(xrf.xcol13.xc1.a) v(xrf.xcol13.xc2.a) v(xrf.xcol13.xc3.a) v(xrf.xcol13.xc4.a) v(xrf.xcol13.xc5.a) v(xrf.xcol13.xc6.a) v(xrf.xcol13.xc7.a) v(xrf.xcol13.xc8.a) v(xrf.xcol13.xc9.a) v(xrf.xcol13.xc10.a) v(xrf.xcol13.xc11.a) v(xrf.xcol13.xc12.a) v(xrf.xcol13.xc13.a) v(xrf.xcol13.xc14.a) v(xrf.xcol13.xc15.a) v(xrf.xcol14.xc0.a) v(xrf.xcol14.xc1.a) v(xrf.xcol14.xc2.a) v(xrf.xcol14.xc3.a) v(xrf.xcol14.xc4.a) v(xrf.xcol14.xc5.a) v(xrf.xcol14.xc6.a) v(xrf.xcol14.xc7.a) v(xrf.xcol14.xc8.a) v(xrf.xcol14.xc9.a) v(xrf.xcol14.xc10.a) v(xrf.xcol14.xc11.a) v(xrf.xcol14.xc12.a) v(xrf.xcol14.xc13.a) v(xrf.xcol14.xc14.a) v(xrf.xcol14.xc15.a) v(xrf.xcol15.xc0.a) v(xrf.xcol15.xc1.a) v(xrf.xcol15.xc2.a) v(xrf.xcol15.xc3.a) v(xrf.xcol15.xc4.a) v(xrf.xcol15.xc5.a) v(xrf.xcol15.xc6.a) v(xrf.xcol15.xc7.a) v(xrf.xcol15.xc8.a) v(xrf.xcol15.xc9.a) v(xrf.xcol15.xc10.a) v(xrf.xcol15.xc11.a) v(xrf.xcol15.xc12.a) v(xrf.xcol15.xc13.a) v(xrf.xcol15.xc14.a) v(xrf.xcol15.xc15.a)
+linearize v(vdd_s) v(xrf.xcol0.xc0_a) v(xrf.xcol0.xc1_a) v(xrf.xcol0.xc2_a) v(xrf.xcol0.xc3_a) v(xrf.xcol0.xc4_a) v(xrf.xcol0.xc5_a) v(xrf.xcol0.xc6_a) v(xrf.xcol0.xc7_a) v(xrf.xcol0.xc8_a) v(xrf.xcol0.xc9_a) v(xrf.xcol0.xc10_a) v(xrf.xcol0.xc11_a) v(xrf.xcol0.xc12_a) v(xrf.xcol0.xc13_a) v(xrf.xcol0.xc14_a) v(xrf.xcol0.xc15_a) v(xrf.xcol1.xc0_a) v(xrf.xcol1.xc1_a) v(xrf.xcol1.xc2_a) v(xrf.xcol1.xc3_a) v(xrf.xcol1.xc4_a) v(xrf.xcol1.xc5_a) v(xrf.xcol1.xc6_a) v(xrf.xcol1.xc7_a) v(xrf.xcol1.xc8_a) v(xrf.xcol1.xc9_a) v(xrf.xcol1.xc10_a) v(xrf.xcol1.xc11_a) v(xrf.xcol1.xc12_a) v(xrf.xcol1.xc13_a) v(xrf.xcol1.xc14_a) v(xrf.xcol1.xc15_a) v(xrf.xcol2.xc0_a) v(xrf.xcol2.xc1_a) v(xrf.xcol2.xc2_a) v(xrf.xcol2.xc3_a) v(xrf.xcol2.xc4_a) v(xrf.xcol2.xc5_a) v(xrf.xcol2.xc6_a) v(xrf.xcol2.xc7_a) v(xrf.xcol2.xc8_a) v(xrf.xcol2.xc9_a) v(xrf.xcol2.xc10_a) v(xrf.xcol2.xc11_a) v(xrf.xcol2.xc12_a) v(xrf.xcol2.xc13_a) v(xrf.xcol2.xc14_a) v(xrf.xcol2.xc15_a) v(xrf.xcol3.xc0_a) v(xrf.xcol3.xc1_a) v(xrf.xcol3.xc2_a) v(xrf.xcol3.xc3_a) v(xrf.xcol3.xc4_a) v(xrf.xcol3.xc5_a) v(xrf.xcol3.xc6_a) v(xrf.xcol3.xc7_a) v(xrf.xcol3.xc8_a) v(xrf.xcol3.xc9_a) v(xrf.xcol3.xc10_a) v(xrf.xcol3.xc11_a) v(xrf.xcol3.xc12_a) v(xrf.xcol3.xc13_a) v(xrf.xcol3.xc14_a) v(xrf.xcol3.xc15_a) v(xrf.xcol4.xc0_a) v(xrf.xcol4.xc1_a) v(xrf.xcol4.xc2_a) v(xrf.xcol4.xc3_a) v(xrf.xcol4.xc4_a) v(xrf.xcol4.xc5_a) v(xrf.xcol4.xc6_a) v(xrf.xcol4.xc7_a) v(xrf.xcol4.xc8_a) v(xrf.xcol4.xc9_a) v(xrf.xcol4.xc10_a) v(xrf.xcol4.xc11_a) v(xrf.xcol4.xc12_a) v(xrf.xcol4.xc13_a) v(xrf.xcol4.xc14_a) v(xrf.xcol4.xc15_a) v(xrf.xcol5.xc0_a) v(xrf.xcol5.xc1_a) v(xrf.xcol5.xc2_a) v(xrf.xcol5.xc3_a) v(xrf.xcol5.xc4_a) v(xrf.xcol5.xc5_a) v(xrf.xcol5.xc6_a) v(xrf.xcol5.xc7_a) v(xrf.xcol5.xc8_a) v(xrf.xcol5.xc9_a) v(xrf.xcol5.xc10_a) v(xrf.xcol5.xc11_a) v(xrf.xcol5.xc12_a) v(xrf.xcol5.xc13_a) v(xrf.xcol5.xc14_a) v(xrf.xcol5.xc15_a) v(xrf.xcol6.xc0_a) v(xrf.xcol6.xc1_a) v(xrf.xcol6.xc2_a) v(xrf.xcol6.xc3_a) v(xrf.xcol6.xc4_a) v(xrf.xcol6.xc5_a) v(xrf.xcol6.xc6_a) v(xrf.xcol6.xc7_a) v(xrf.xcol6.xc8_a) v(xrf.xcol6.xc9_a) v(xrf.xcol6.xc10_a) v(xrf.xcol6.xc11_a) v(xrf.xcol6.xc12_a) v(xrf.xcol6.xc13_a) v(xrf.xcol6.xc14_a) v(xrf.xcol6.xc15_a) v(xrf.xcol7.xc0_a) v(xrf.xcol7.xc1_a) v(xrf.xcol7.xc2_a) v(xrf.xcol7.xc3_a) v(xrf.xcol7.xc4_a) v(xrf.xcol7.xc5_a) v(xrf.xcol7.xc6_a) v(xrf.xcol7.xc7_a) v(xrf.xcol7.xc8_a) v(xrf.xcol7.xc9_a) v(xrf.xcol7.xc10_a) v(xrf.xcol7.xc11_a) v(xrf.xcol7.xc12_a) v(xrf.xcol7.xc13_a) v(xrf.xcol7.xc14_a) v(xrf.xcol7.xc15_a) v(xrf.xcol8.xc0_a) v(xrf.xcol8.xc1_a) v(xrf.xcol8.xc2_a) v(xrf.xcol8.xc3_a) v(xrf.xcol8.xc4_a) v(xrf.xcol8.xc5_a) v(xrf.xcol8.xc6_a) v(xrf.xcol8.xc7_a) v(xrf.xcol8.xc8_a) v(xrf.xcol8.xc9_a) v(xrf.xcol8.xc10_a) v(xrf.xcol8.xc11_a) v(xrf.xcol8.xc12_a) v(xrf.xcol8.xc13_a) v(xrf.xcol8.xc14_a) v(xrf.xcol8.xc15_a) v(xrf.xcol9.xc0_a) v(xrf.xcol9.xc1_a) v(xrf.xcol9.xc2_a) v(xrf.xcol9.xc3_a) v(xrf.xcol9.xc4_a) v(xrf.xcol9.xc5_a) v(xrf.xcol9.xc6_a) v(xrf.xcol9.xc7_a) v(xrf.xcol9.xc8_a) v(xrf.xcol9.xc9_a) v(xrf.xcol9.xc10_a) v(xrf.xcol9.xc11_a) v(xrf.xcol9.xc12_a) v(xrf.xcol9.xc13_a) v(xrf.xcol9.xc14_a) v(xrf.xcol9.xc15_a) v(xrf.xcol10.xc0_a) v(xrf.xcol10.xc1_a) v(xrf.xcol10.xc2_a) v(xrf.xcol10.xc3_a) v(xrf.xcol10.xc4_a) v(xrf.xcol10.xc5_a) v(xrf.xcol10.xc6_a) v(xrf.xcol10.xc7_a) v(xrf.xcol10.xc8_a) v(xrf.xcol10.xc9_a) v(xrf.xcol10.xc10_a) v(xrf.xcol10.xc11_a) v(xrf.xcol10.xc12_a) v(xrf.xcol10.xc13_a) v(xrf.xcol10.xc14_a) v(xrf.xcol10.xc15_a) v(xrf.xcol11.xc0_a) v(xrf.xcol11.xc1_a) v(xrf.xcol11.xc2_a) v(xrf.xcol11.xc3_a) v(xrf.xcol11.xc4_a) v(xrf.xcol11.xc5_a) v(xrf.xcol11.xc6_a) v(xrf.xcol11.xc7_a) v(xrf.xcol11.xc8_a) v(xrf.xcol11.xc9_a) v(xrf.xcol11.xc10_a) v(xrf.xcol11.xc11_a) v(xrf.xcol11.xc12_a) v(xrf.xcol11.xc13_a) v(xrf.xcol11.xc14_a) v(xrf.xcol11.xc15_a) v(xrf.xcol12.xc0_a) v(xrf.xcol12.xc1_a) v(xrf.xcol12.xc2_a) v(xrf.xcol12.xc3_a) v(xrf.xcol12.xc4_a) v(xrf.xcol12.xc5_a) v(xrf.xcol12.xc6_a) v(xrf.xcol12.xc7_a) v(xrf.xcol12.xc8_a) v(xrf.xcol12.xc9_a) v(xrf.xcol12.xc10_a) v(xrf.xcol12.xc11_a) v(xrf.xcol12.xc12_a) v(xrf.xcol12.xc13_a) v(xrf.xcol12.xc14_a) v(xrf.xcol12.xc15_a) v(xrf.xcol13.xc0_a) v(xrf.xcol13.xc1_a) v(xrf.xcol13.xc2_a) v(xrf.xcol13.xc3_a) v(xrf.xcol13.xc4_a) v(xrf.xcol13.xc5_a) v(xrf.xcol13.xc6_a) v(xrf.xcol13.xc7_a) v(xrf.xcol13.xc8_a) v(xrf.xcol13.xc9_a) v(xrf.xcol13.xc10_a) v(xrf.xcol13.xc11_a) v(xrf.xcol13.xc12_a) v(xrf.xcol13.xc13_a) v(xrf.xcol13.xc14_a) v(xrf.xcol13.xc15_a) v(xrf.xcol14.xc0_a) v(xrf.xcol14.xc1_a) v(xrf.xcol14.xc2_a) v(xrf.xcol14.xc3_a) v(xrf.xcol14.xc4_a) v(xrf.xcol14.xc5_a) v(xrf.xcol14.xc6_a) v(xrf.xcol14.xc7_a) v(xrf.xcol14.xc8_a) v(xrf.xcol14.xc9_a) v(xrf.xcol14.xc10_a) v(xrf.xcol14.xc11_a) v(xrf.xcol14.xc12_a) v(xrf.xcol14.xc13_a) v(xrf.xcol14.xc14_a) v(xrf.xcol14.xc15_a) v(xrf.xcol15.xc0_a) v(xrf.xcol15.xc1_a) v(xrf.xcol15.xc2_a) v(xrf.xcol15.xc3_a) v(xrf.xcol15.xc4_a) v(xrf.xcol15.xc5_a) v(xrf.xcol15.xc6_a) v(xrf.xcol15.xc7_a) v(xrf.xcol15.xc8_a) v(xrf.xcol15.xc9_a) v(xrf.xcol15.xc10_a) v(xrf.xcol15.xc11_a) v(xrf.xcol15.xc12_a) v(xrf.xcol15.xc13_a) v(xrf.xcol15.xc14_a) v(xrf.xcol15.xc15_a)
 * linearize makes a new plot: the levels are taken again in it
 let full = vecmax(v(vdd_s))
 let vh = full/2
@@ -59,7 +61,7 @@ let iz_end = 400
 let io_end = 2129
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let pattern_errors = pattern_errors + (v(xrf.xcol{$k}.xc{$j}.a)[iz_end] gt vh) + (v(xrf.xcol{$k}.xc{$j}.a)[io_end] lt vh)
+    let pattern_errors = pattern_errors + (v(xrf.xcol{$k}.xc{$j}_a)[iz_end] gt vh) + (v(xrf.xcol{$k}.xc{$j}_a)[io_end] lt vh)
   end
 end
 echo "pattern_errors = $&pattern_errors"

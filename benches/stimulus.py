@@ -144,11 +144,14 @@ def write(name, seq, folder):
     lines += [pwl(f"vmwwl{i}", f"mwwl{i}", mw[i]) for i in range(16)]
     lines += [pwl(f"vmrwl{i}", f"mrwl{i}", mr[i]) for i in range(16)]
     if name in INITIAL:
-        lines.append("* Initial words: A of cell j in column k is bit k of word j; B is its complement")
+        lines.append("* Initial words: A of cell j in column k is bit k of word j; B is its complement.")
+        lines.append("* bp_column is simulated as its extraction, a flat netlist in which cell j's node a is")
+        lines.append("* xcj_a (the sign-off's naming of an extracted net, x1/n as x1_n): the macro's columns")
+        lines.append("* are one level down, where the sign-off does not map schematic names")
         for j, word in enumerate(INITIAL[name]):
             for k in range(16):
                 a, b = ("{vdd}", "0") if word >> k & 1 else ("0", "{vdd}")
-                lines.append(f".ic v(xrf.xcol{k}.xc{j}.a)={a} v(xrf.xcol{k}.xc{j}.b)={b}")
+                lines.append(f".ic v(xrf.xcol{k}.xc{j}_a)={a} v(xrf.xcol{k}.xc{j}_b)={b}")
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 

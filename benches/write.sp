@@ -4,8 +4,9 @@
 * 16 bp_wdrv and bitlines), row 0's word-line driver of the write decoder and column 0's WDB
 * gate (write_phases.inc). The phases whose timing bp_ctrl sets come from ideal sources bounded
 * to be no kinder than the macro's own bp_ctrl, write decoder and bp_dio at every corner and
-* temperature (design-review finding 14); the nominal twin write_twin.sp runs both drives side by
-* side and holds each interval (rows write_bound_*). This deck prints its own intervals by the
+* temperature, with a sink on VDD for the control's supply current (design-review finding 14);
+* the nominal twin write_twin.sp runs both drives side by side and holds each interval and
+* each write time (rows write_bound_*). This deck prints its own intervals by the
 * same probes (write_intervals.inc).
 * Start (.ic, no uic): the cell under test (x0) holds '0', the other 15 hold '1'.
 * Cycle 1 (CLK rising at 0, 20 ns period) writes 0xFFFF: x0 is written '1' over '0' in W1 while
@@ -22,14 +23,17 @@
 *   w1_overlap_ns, w0_window_ns, guard_ns, wwl_rise_ns, wwl_fall_ns  the intervals the cell
 *                sees (write_intervals.inc)
 *   pattern_errors  cells of the row that end wrong (x0 '0', x1..x15 '1') at 39.8 ns
-*   plateau_mv   A's W1 plateau (DC), same instances, 40 to 64 ns: WWL and the source control's
+*   plateau_mv   A's W1 plateau (DC), same instances, 40 to 80 ns: WWL and the source control's
 *                W1 input forced to vdd, B of x0 forced to vdd (MP1 off, MN1 on), the other 15
-*                holding '1': A where MA's pull-up meets MN1 and the row's diode. VSL creeps up
-*                the diode's exponential tail (time constant about 4 ns at fs_cold): A at 63.9 ns
-*                is within 1 mV of the DC operating point
-*   trip_mv      INV2's trip (DC), same instance, 64 to 66 ns (WWL low, VSL grounded): A forced
+*                holding '1': A where MA's pull-up meets MN1 and the row's diode. VSL (35.8 fF)
+*                creeps up the diode's exponential tail, time constant about 7.3 ns at fs_cold,
+*                0 C: A at 79.9 ns is within 1 mV of the DC operating point (0.44 mV below it in
+*                the worst sample of the margin row, fs_cold sample 140, which read 3.9 mV low
+*                at 63.9 ns; settled by holding the plateau to 300 ns, run
+*                build/wbound/settle/s140)
+*   trip_mv      INV2's trip (DC), same instance, 80 to 82 ns (WWL low, VSL grounded): A forced
 *                to follow B, so INV2 biases itself where B = A (a stable loop: B falls as A
-*                rises; settled well within 1 ns); A at 65.9 ns
+*                rises; settled well within 1 ns); A at 81.9 ns
 *   margin_mv    plateau - trip (DC write margin)
 * Probes that must cross are built to cross: past the judging time an offset pushes them
 * through the level, and a crossing found there prints 99. Forcing is by switched
@@ -47,12 +51,12 @@ rsup vsup vdd 10
 xph wwl_b w1_b w2 wdb0 wdb1 wdb2 wdb3 wdb4 wdb5 wdb6 wdb7 wdb8 wdb9 wdb10 wdb11 wdb12 wdb13 wdb14 wdb15 vdd write_phases
 xrb wwl_b w1s vsl wdb0 wdb1 wdb2 wdb3 wdb4 wdb5 wdb6 wdb7 wdb8 wdb9 wdb10 wdb11 wdb12 wdb13 wdb14 wdb15 wbl0_b vdd write_row
 * the assist switch: the source control sees W1 only when assist = 1; spl = 1 forces it for the plateau
-vpl spl 0 pwl(0 0 40n 0 40.2n 1 64n 1 64.2n 0)
+vpl spl 0 pwl(0 0 40n 0 40.2n 1 80n 1 80.2n 0)
 bw1 w1s 0 v = {assist}*v(w1_b)*(1-v(spl)) + {vdd}*v(spl)
 gwl 0 wwl_b cur = v(spl)*({vdd} - v(wwl_b))*1000
 gpb 0 xrb.x0.b cur = v(spl)*({vdd} - v(xrb.x0.b))*1000
 * strp = 1: A of x0 follows B, for INV2's trip
-vtr strp 0 pwl(0 0 64n 0 64.2n 1)
+vtr strp 0 pwl(0 0 80n 0 80.2n 1)
 gfa 0 xrb.x0.a cur = v(strp)*(v(xrb.x0.b) - v(xrb.x0.a))*1000
 * crossing probes
 voff1 off1 0 pwl(0 0 19.5n 0 19.6n 1)
@@ -68,7 +72,7 @@ bb2 bx2 0 v = v(xrb.x0.b)*v(arm2) + {vdd}*v(off2)
 .nodeset v(xrb.x1.a)={vdd} v(xrb.x1.b)=0 v(xrb.x2.a)={vdd} v(xrb.x2.b)=0 v(xrb.x3.a)={vdd} v(xrb.x3.b)=0 v(xrb.x4.a)={vdd} v(xrb.x4.b)=0 v(xrb.x5.a)={vdd} v(xrb.x5.b)=0 v(xrb.x6.a)={vdd} v(xrb.x6.b)=0 v(xrb.x7.a)={vdd} v(xrb.x7.b)=0 v(xrb.x8.a)={vdd} v(xrb.x8.b)=0 v(xrb.x9.a)={vdd} v(xrb.x9.b)=0 v(xrb.x10.a)={vdd} v(xrb.x10.b)=0 v(xrb.x11.a)={vdd} v(xrb.x11.b)=0 v(xrb.x12.a)={vdd} v(xrb.x12.b)=0 v(xrb.x13.a)={vdd} v(xrb.x13.b)=0 v(xrb.x14.a)={vdd} v(xrb.x14.b)=0 v(xrb.x15.a)={vdd} v(xrb.x15.b)=0
 .options trtol=4 xmu=0.4 noopiter
 .control
-tran 1n 66n
+tran 1n 82n
 let vd = v(vsup)[0]
 let half = vd/2
 meas tran tw when v(wwlx)=$&half rise=1
@@ -187,8 +191,8 @@ echo "guard_ns = $&gd_b"
 echo "wwl_rise_ns = $&er_b"
 echo "wwl_fall_ns = $&ef_b"
 * DC figures, settled, on the same instances
-meas tran apl find v(xrb.x0.a) at=63.9n
-meas tran atr find v(xrb.x0.a) at=65.9n
+meas tran apl find v(xrb.x0.a) at=79.9n
+meas tran atr find v(xrb.x0.a) at=81.9n
 let plateau_mv = apl*1000
 let trip_mv = atr*1000
 let margin_mv = plateau_mv - trip_mv

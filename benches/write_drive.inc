@@ -26,32 +26,43 @@ vsd0 sd0 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 rd0 sd0 d0 1k
 xctrl clk we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 waq0 waq1 waq2 waq3 raq0 raq1 raq2 raq3 wen ren w1 w2 lat pchb vdd 0 bp_ctrl
 xdec waq0 waq1 waq2 waq3 wen wwl wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 bp_dec4to16
-* the other 15 word lines: 16 cell gates and 45 um of wire each (about 25 fF)
-cwl1 wl1 0 25f
-cwl2 wl2 0 25f
-cwl3 wl3 0 25f
-cwl4 wl4 0 25f
-cwl5 wl5 0 25f
-cwl6 wl6 0 25f
-cwl7 wl7 0 25f
-cwl8 wl8 0 25f
-cwl9 wl9 0 25f
-cwl10 wl10 0 25f
-cwl11 wl11 0 25f
-cwl12 wl12 0 25f
-cwl13 wl13 0 25f
-cwl14 wl14 0 25f
-cwl15 wl15 0 25f
-* phase loads in the macro: W1 to 15 more bp_srcctl and wire; W2's wire (its 16 bp_dio are here);
-* REN to the read decoder's 16 NAND3 inputs; LAT to 16 latch gates; PCHB to 16 precharge PMOS
-cw1 w1 0 35f
+* the other 15 word lines. Wiring (signoff run signoff/bp_column.toml, pex): 16 columns' WWLk
+* and column k's SCWWL, 2.77 fF: 16 x 1.97 + 2.77 = 34.3 fF for rows 1 to 14, 16 x 1.68
+* + 2.77 = 29.7 fF for row 15. Devices, not instantiated here, so still estimated: 16 MA gates
+* (0.74 fF each) and the source control's WWL input (1.57 fF), 13.4 fF (one-device run, tt,
+* 1.5 V, 27 C). 47.7 fF and 43.1 fF in all.
+cwl1 wl1 0 47.7f
+cwl2 wl2 0 47.7f
+cwl3 wl3 0 47.7f
+cwl4 wl4 0 47.7f
+cwl5 wl5 0 47.7f
+cwl6 wl6 0 47.7f
+cwl7 wl7 0 47.7f
+cwl8 wl8 0 47.7f
+cwl9 wl9 0 47.7f
+cwl10 wl10 0 47.7f
+cwl11 wl11 0 47.7f
+cwl12 wl12 0 47.7f
+cwl13 wl13 0 47.7f
+cwl14 wl14 0 47.7f
+cwl15 wl15 0 43.1f
+* phase loads in the macro. W1: wiring of 16 columns' SCW1, 16 x 2.71 = 43.4 fF (signoff run
+* signoff/bp_column.toml, pex), and 15 more bp_srcctl W1 inputs (their row's WWL low), 2.0 fF
+* each, 30.4 fF, estimated (one-device run, tt, 1.5 V, 27 C): 73.8 fF.
+cw1 w1 0 73.8f
+* W2's wire (its 16 bp_dio are here), REN to the read decoder's 16 NAND3 inputs, LAT to 16
+* latch gates: bp_dio, the decoders and bp_ctrl are not drawn, so these stay estimated.
 cw2 w2 0 10f
 cren ren 0 80f
 clat lat 0 40f
-cpchb pchb 0 100f
+* PCHB: wiring of 16 columns' PCHB, 16 x 1.73 = 27.7 fF (signoff run signoff/bp_column.toml,
+* pex), and 16 precharge PMOS gates (MPC, RBL high), 0.88 fF each, 14.1 fF, estimated
+* (one-device run, tt, 1.5 V, 27 C): 41.8 fF.
+cpchb pchb 0 41.8f
 * Column 0's bp_dio is on transistors. Columns 1..15 write '1' in both cycles, so their
 * bp_dio hold WDB = W2 and not 1 = 0: WDB1..15 are grounded here, and their 15 bp_dio
-* are loads on CLK (dfxbp clock pin, about 2 fF each) and W2 (and2 input, about 1.5 fF).
+* are loads on CLK (dfxbp clock pin, about 2 fF each) and W2 (and2 input, about 1.5 fF),
+* estimated (bp_dio is not drawn).
 * (All 16 bp_dio on transistors made the deck load in about 40 s: netlist expansion
 * grows with the square of the device count.)
 cclkd clk 0 30f

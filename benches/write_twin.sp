@@ -3,27 +3,32 @@
 * macro's own bp_ctrl, write bp_dec4to16 and bp_dio (write_drive.inc, subscript r), and row
 * xrb driven by the sampled deck's bounded sources (write_phases.inc, subscript b). Both start
 * with x0 at '0' and x1..x15 at '1' (.ic, no uic), and both write cycle 1 (0xFFFF) and
-* cycle 2 (D0 = 0) as the write bench does. The same probes (write_intervals.inc) measure
-* each drive's intervals at the cell; each slack is real less bounded for a window (the real
-* one may not be shorter) and for WWL's falling edge (the real one may not be faster), and
-* bounded less real for WWL's rising edge (the bounded one may not be faster):
+* cycle 2 (D0 = 0) as the write bench does. Each drive and its row have their own 10 Ohm from
+* the supply, as the write bench's row has: on one shared 10 Ohm the macro's control drooped
+* the bounded row's supply too, which the sampled deck never sees (it hid up to 0.7 ps of a
+* faster bounded '0' write). The same probes (write_intervals.inc) measure each drive's
+* intervals at the cell; each slack is real less bounded for a window (the real one may not be
+* shorter) and for WWL's falling edge (the real one may not be faster), and bounded less real
+* for WWL's rising edge and for the write times (the bounded one may not be faster):
 *   w1_overlap_slack_ns, w0_window_slack_ns, guard_slack_ns, wwl_rise_slack_ns,
-*   wwl_fall_slack_ns   each at least 0 (rows write_bound_*, every corner, 1.5 V, 0 and 85 C)
+*   wwl_fall_slack_ns, t_write1_slack_ps, t_write0_slack_ps   each at least 0 (rows
+*                       write_bound_*, every corner, 1.5 V, 0 and 85 C)
 * and the intervals themselves (*_r, *_b, ns), and each drive's t_write_ns (WWL 50 % rising
-* to x0's B falling through vdd/2, cycle 1) and t_write0_ns (WBL0 falling through vdd/2 to
-* B rising through vdd/2, cycle 2), as the write bench takes them.
+* to x0's B falling through vdd/2, cycle 1, '1' over '0') and t_write0_ns (WBL0 falling
+* through vdd/2 to B rising through vdd/2, cycle 2, '0' over '1'), as the write bench takes them.
 * Steps: 0.01 ns at most: the two drives share the word-line driver, so WWL's edges agree to
 * within a ps or two, and a coarser step (0.05 ns) put more than that between them.
 .param vdd=1.8
 vsup vsup 0 {vdd}
-rsup vsup vdd 10
+rsupr vsup vddr 10
+rsupb vsup vddb 10
 .include write_row.inc
 .include write_drive.inc
 .include write_phases.inc
-xdrv wwl_r w1_r w2_r wdb0_r wdb1_r wdb2_r wdb3_r wdb4_r wdb5_r wdb6_r wdb7_r wdb8_r wdb9_r wdb10_r wdb11_r wdb12_r wdb13_r wdb14_r wdb15_r vdd write_drive
-xrr wwl_r w1_r vsl_r wdb0_r wdb1_r wdb2_r wdb3_r wdb4_r wdb5_r wdb6_r wdb7_r wdb8_r wdb9_r wdb10_r wdb11_r wdb12_r wdb13_r wdb14_r wdb15_r wbl0_r vdd write_row
-xph wwl_b w1_b w2_b wdb0_b wdb1_b wdb2_b wdb3_b wdb4_b wdb5_b wdb6_b wdb7_b wdb8_b wdb9_b wdb10_b wdb11_b wdb12_b wdb13_b wdb14_b wdb15_b vdd write_phases
-xrb wwl_b w1_b vsl_b wdb0_b wdb1_b wdb2_b wdb3_b wdb4_b wdb5_b wdb6_b wdb7_b wdb8_b wdb9_b wdb10_b wdb11_b wdb12_b wdb13_b wdb14_b wdb15_b wbl0_b vdd write_row
+xdrv wwl_r w1_r w2_r wdb0_r wdb1_r wdb2_r wdb3_r wdb4_r wdb5_r wdb6_r wdb7_r wdb8_r wdb9_r wdb10_r wdb11_r wdb12_r wdb13_r wdb14_r wdb15_r vddr write_drive
+xrr wwl_r w1_r vsl_r wdb0_r wdb1_r wdb2_r wdb3_r wdb4_r wdb5_r wdb6_r wdb7_r wdb8_r wdb9_r wdb10_r wdb11_r wdb12_r wdb13_r wdb14_r wdb15_r wbl0_r vddr write_row
+xph wwl_b w1_b w2_b wdb0_b wdb1_b wdb2_b wdb3_b wdb4_b wdb5_b wdb6_b wdb7_b wdb8_b wdb9_b wdb10_b wdb11_b wdb12_b wdb13_b wdb14_b wdb15_b vddb write_phases
+xrb wwl_b w1_b vsl_b wdb0_b wdb1_b wdb2_b wdb3_b wdb4_b wdb5_b wdb6_b wdb7_b wdb8_b wdb9_b wdb10_b wdb11_b wdb12_b wdb13_b wdb14_b wdb15_b wbl0_b vddb write_row
 .ic v(xrr.x0.a)=0 v(xrr.x0.b)={vdd} v(xrr.x1.a)={vdd} v(xrr.x1.b)=0 v(xrr.x2.a)={vdd} v(xrr.x2.b)=0 v(xrr.x3.a)={vdd} v(xrr.x3.b)=0 v(xrr.x4.a)={vdd} v(xrr.x4.b)=0 v(xrr.x5.a)={vdd} v(xrr.x5.b)=0 v(xrr.x6.a)={vdd} v(xrr.x6.b)=0 v(xrr.x7.a)={vdd} v(xrr.x7.b)=0 v(xrr.x8.a)={vdd} v(xrr.x8.b)=0 v(xrr.x9.a)={vdd} v(xrr.x9.b)=0 v(xrr.x10.a)={vdd} v(xrr.x10.b)=0 v(xrr.x11.a)={vdd} v(xrr.x11.b)=0 v(xrr.x12.a)={vdd} v(xrr.x12.b)=0 v(xrr.x13.a)={vdd} v(xrr.x13.b)=0 v(xrr.x14.a)={vdd} v(xrr.x14.b)=0 v(xrr.x15.a)={vdd} v(xrr.x15.b)=0
 .ic v(xrb.x0.a)=0 v(xrb.x0.b)={vdd} v(xrb.x1.a)={vdd} v(xrb.x1.b)=0 v(xrb.x2.a)={vdd} v(xrb.x2.b)=0 v(xrb.x3.a)={vdd} v(xrb.x3.b)=0 v(xrb.x4.a)={vdd} v(xrb.x4.b)=0 v(xrb.x5.a)={vdd} v(xrb.x5.b)=0 v(xrb.x6.a)={vdd} v(xrb.x6.b)=0 v(xrb.x7.a)={vdd} v(xrb.x7.b)=0 v(xrb.x8.a)={vdd} v(xrb.x8.b)=0 v(xrb.x9.a)={vdd} v(xrb.x9.b)=0 v(xrb.x10.a)={vdd} v(xrb.x10.b)=0 v(xrb.x11.a)={vdd} v(xrb.x11.b)=0 v(xrb.x12.a)={vdd} v(xrb.x12.b)=0 v(xrb.x13.a)={vdd} v(xrb.x13.b)=0 v(xrb.x14.a)={vdd} v(xrb.x14.b)=0 v(xrb.x15.a)={vdd} v(xrb.x15.b)=0
 .options trtol=4 xmu=0.4 noopiter
@@ -43,11 +48,15 @@ let w0_window_slack_ns = w0_r - w0_b
 let guard_slack_ns = gd_r - gd_b
 let wwl_rise_slack_ns = er_b - er_r
 let wwl_fall_slack_ns = ef_r - ef_b
+let t_write1_slack_ps = (tw_b - tw_r)*1000
+let t_write0_slack_ps = (tw0_b - tw0_r)*1000
 echo "w1_overlap_slack_ns = $&w1_overlap_slack_ns"
 echo "w0_window_slack_ns = $&w0_window_slack_ns"
 echo "guard_slack_ns = $&guard_slack_ns"
 echo "wwl_rise_slack_ns = $&wwl_rise_slack_ns"
 echo "wwl_fall_slack_ns = $&wwl_fall_slack_ns"
+echo "t_write1_slack_ps = $&t_write1_slack_ps"
+echo "t_write0_slack_ps = $&t_write0_slack_ps"
 echo "w1_overlap_ns_r = $&ov_r"
 echo "w1_overlap_ns_b = $&ov_b"
 echo "w0_window_ns_r = $&w0_r"

@@ -2,6 +2,8 @@
 * bitline WBL and one read bitline RBL, the column's bp_rsense and bp_wdrv, and one bp_srcctl
 * brought out on SCWWL/SCW1/SCVSL (the macro ties column k's to WWLk and VSLk, so the
 * 16 columns give each row its source control). Cell k sits on WWLk, RWLk, VSLk and is xck.
+* Drawn in layout/bp_column.tcl: the sign-off simulates its extraction (wires and their
+* coupling included), so the schematic carries no hand-added wire loads.
 .subckt bp_column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VSL0 VSL1 VSL2 VSL3 VSL4 VSL5 VSL6 VSL7 VSL8 VSL9 VSL10 VSL11 VSL12 VSL13 VSL14 VSL15 WDB PCHB SO SCWWL SCW1 SCVSL VDD VSS
 * The 16 cells: stored bit = node A of xck
 xc0 WWL0 WBL RWL0 RBL VSL0 VDD VSS bp_cell
@@ -26,13 +28,4 @@ xrs RBL PCHB SO VDD VSS bp_rsense
 xwd WDB WBL VDD VSS bp_wdrv
 * One row's source control, brought out
 xsc SCWWL SCW1 SCVSL VDD VSS bp_srcctl
-* Wire loads, schematic only: they go when the column is drawn and its extraction takes
-* their place. Each bitline runs 16 cell pitches of about 3 um plus about 10 um into the
-* periphery, some 60 um of metal 1 at about 0.15 fF/um to ground and to the word lines
-* crossing it: 9 fF each. The device junctions and gates on each line are in the cells.
-CWBLW WBL VSS 9f
-CRBLW RBL VSS 9f
-* WBL and RBL run side by side the whole height: about 4 fF of line-to-line coupling
-* (design-review finding 7), the part of their wire load that faces the other line.
-CWRW  WBL RBL 4f
 .ends bp_column

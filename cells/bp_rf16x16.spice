@@ -42,38 +42,6 @@ XDIO12 CLK D12 W2 SO12 LAT WDB12 Q12 VDD VSS bp_dio
 XDIO13 CLK D13 W2 SO13 LAT WDB13 Q13 VDD VSS bp_dio
 XDIO14 CLK D14 W2 SO14 LAT WDB14 Q14 VDD VSS bp_dio
 XDIO15 CLK D15 W2 SO15 LAT WDB15 Q15 VDD VSS bp_dio
-* Word-line wire across the 16 columns (about 16 x 3 um of metal 1 at 0.15 fF/um); it goes when
-* the column is drawn and its extracted word-line segments take its place.
-CWWL0 WWL0 VSS 7f
-CWWL1 WWL1 VSS 7f
-CWWL2 WWL2 VSS 7f
-CWWL3 WWL3 VSS 7f
-CWWL4 WWL4 VSS 7f
-CWWL5 WWL5 VSS 7f
-CWWL6 WWL6 VSS 7f
-CWWL7 WWL7 VSS 7f
-CWWL8 WWL8 VSS 7f
-CWWL9 WWL9 VSS 7f
-CWWL10 WWL10 VSS 7f
-CWWL11 WWL11 VSS 7f
-CWWL12 WWL12 VSS 7f
-CWWL13 WWL13 VSS 7f
-CWWL14 WWL14 VSS 7f
-CWWL15 WWL15 VSS 7f
-CRWL0 RWL0 VSS 7f
-CRWL1 RWL1 VSS 7f
-CRWL2 RWL2 VSS 7f
-CRWL3 RWL3 VSS 7f
-CRWL4 RWL4 VSS 7f
-CRWL5 RWL5 VSS 7f
-CRWL6 RWL6 VSS 7f
-CRWL7 RWL7 VSS 7f
-CRWL8 RWL8 VSS 7f
-CRWL9 RWL9 VSS 7f
-CRWL10 RWL10 VSS 7f
-CRWL11 RWL11 VSS 7f
-CRWL12 RWL12 VSS 7f
-CRWL13 RWL13 VSS 7f
-CRWL14 RWL14 VSS 7f
-CRWL15 RWL15 VSS 7f
+* Word lines, VSLk, W1 and PCHB run across the 16 drawn columns: their wire is in each column's
+* extraction (layout/bp_column.tcl), so the macro carries no hand-added wire loads.
 .ends bp_rf16x16

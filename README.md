@@ -12,10 +12,13 @@ NMOS) while the row is written, and grounds it in read and standby. The write ta
 phases in one cycle: W1 (CLK high) writes every '0' of the row to '1' with the lift, W2
 (CLK low, self-timed) writes the '0' bits back with the source grounded.
 
-Every block is on transistors and signed off on the schematic at every corner, with the
-mismatch rows; the drawn column, the timed model, the March C- self-test and the datasheet
-are later work. Everything not met or not built is listed in `signoff/pending`, which CI
-prints.
+Every block is on transistors and signed off at every corner, with the mismatch rows. One
+column (bp_column: 16 cells, precharge, keeper, sense, write driver and one row's source
+control) is drawn in Magic from the kit's device generators (`layout/bp_column.tcl`), DRC and
+LVS clean in its own sign-off configuration (`signoff/bp_column.toml`), and every macro bench
+simulates its extraction with the rest of the macro on the schematic. The timed model, the
+March C- self-test and the datasheet are later work. Everything not met or not built is
+listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -44,11 +47,11 @@ prints.
 
 | block (`cells/`) | what it is |
 |---|---|
-| bp_cell | 5T write core + 2T read buffer; INV2 skewed low (lvt MN2 4/0.15 as two 2 um fingers, one instance a finger as it will be drawn; MP2 0.42/0.5), long MP1 (0.42/1) |
+| bp_cell | 5T write core + 2T read buffer; INV2 skewed low (lvt MN2 4/0.15 as two 2 um fingers, one instance a finger as drawn; MP2 0.42/0.5), long MP1 (0.42/1) |
 | bp_srcctl | per-row source control: switch NMOS grounds VSL except while WWL and W1 are high; then a diode-connected NMOS holds it |
 | bp_wdrv | inverter write driver, WBL = not WDB |
 | bp_rsense | precharge PMOS, half-latch keeper (0.42/1), trip-high sense inverter |
-| bp_column | 16 bp_cell, bp_rsense, bp_wdrv and one bp_srcctl: the block to be drawn |
+| bp_column | 16 bp_cell, bp_rsense, bp_wdrv and one bp_srcctl: the drawn block (`layout/bp_column.tcl`) |
 | bp_wldrv | one row's word-line driver: NAND3 of the enable and two predecoded lines, hvt PMOS driver |
 | bp_dec4to16 | static 4-to-16 decoder: predecode and 16 bp_wldrv, for WWL and RWL |
 | bp_dio | D register, WDB = W2 and not D, Q latch (kit standard cells) |
@@ -67,6 +70,22 @@ below 0.45 V, the guard from there to WBL0 rising, and WWL's edges; the project 
 write_bound_* hold the macro's to the bounded ones at every corner, 0 and 85 C (design-review
 finding 14). Notes: `docs/devices.md` (one-device figures), `docs/review.md` (review table),
 `docs/failures.md` (design failures, each with cause and fix).
+
+## Layout
+
+`layout/bp_column.tcl` (`make layout`: Magic in batch, about a second) draws bp_cell once from
+the kit's device generators, every device with the schematic's finger count and finger width
+(MN2 as two 2 um lvt fingers sharing the drain B), and places it 16 times as rows 0 to 15,
+rows 2j+1 mirrored about the VDD rail and nwell that they share with row 2j. bp_srcctl,
+bp_rsense and bp_wdrv sit below the array at the column's 7.20 um pitch. Metal 2 runs
+vertical (VDD, RBL, a grounded line between the two bitlines, WBL), metal 3 horizontal (each
+row's WWL, RWL and VSL, and PCHB and W1, reaching both side edges so that columns abut);
+every port is labelled on metal in the top cell. The GDS and the extraction go to `build/`.
+
+![bp_column](docs/bp_column.png) ![rows 0 and 1](docs/bp_cell_pair.png)
+
+`docs/bp_column.png` is the whole column (the array over the periphery), `docs/bp_cell_pair.png`
+rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GDS.
 
 ## Results
 
@@ -119,21 +138,27 @@ of both data edges at tt), both drawn on the cell with MN2 folded.
 ## Use
 
 The project needs `signoff`, the project's sign-off command (installed on this kind of
-machine with ngspice and the SKY130 kit under `$PDK_ROOT`). Its last line is the verdict:
-only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list `signoff/pending`; that is where the first cut stands.
+machine with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`). Its last
+line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list `signoff/pending`; that is where the project stands.
 
-- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 25
-  minutes on one core: 1,487 s at tt in CI's sign-off run of 2026-12-24, commit 6f80238, with
-  8 runs sharing the machine) and prints its pattern check (`errors = 0`).
-- `make test` runs the tests, the same command that `.ci/run` calls: the stimulus files
-  are what their generator writes, two timed samples of each sampled bench and one timed
-  macro run, and the whole sign-off `signoff run signoff/bidport.toml`.
+- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 17
+  minutes on one core; figure in the run-time table) and prints its pattern check
+  (`errors = 0`). It draws the column first (`make layout`).
+- `make layout` draws the column (`layout/bp_column.tcl`, Magic in batch) into
+  `build/gds/bp_column.gds`; the sign-off extracts it.
+- `make test` runs the tests, the same command that `.ci/run` calls: the column's layout,
+  the stimulus files are what their generator writes, two timed samples of each sampled
+  bench and one timed macro run, the whole sign-off of the macro
+  `signoff run signoff/bidport.toml` and the drawn column's own
+  `signoff run signoff/bp_column.toml` (DRC, LVS, extraction, the column bench and the
+  planted layout fault); it fails if either fails.
 - `make stepcheck` runs each macro bench (macro, read, power, standby, lone1) at tt and at the
   corner of its worst figure, at its largest step and at a quarter of it, and compares every
   figure (design-review finding 19; about an hour on 4 cores; not part of `make test`).
-- `bash .ci/run` installs what it uses (make, patch, bc, python3), runs `make test`,
-  prints `signoff/pending` and passes only on SIGNOFF OPEN or PASS.
+- `bash .ci/run` installs what it uses (make, patch, bc, python3; it checks that signoff,
+  ngspice, magic, netgen and klayout are there), runs `make test`, prints `signoff/pending`
+  and passes only when both configurations end in SIGNOFF OPEN or PASS.
 
 ## Run time
 

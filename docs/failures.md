@@ -22,3 +22,13 @@ own faults are here too, marked as such.
 | 14 | Bench (read): at its 0.2 ns largest step the access time read 1.88 ns and t_q_min 0.94 ns at tt, 1.5 V, 0 C, against 1.80 and 0.87 ns at 0.05 ns (ss_cold: 2.33 and 1.24 against 2.27 and 1.13 ns); t_q_min, a minimum, read long on the unsafe side | the read's edges (RWL, RBL, SO, LAT, Q) were placed between time points up to 0.2 ns apart, and the 10 ps check grid interpolated between them | the largest step is 0.05 ns: 1.80 and 0.87 ns against 1.77 and 0.86 ns at 0.0125 ns (tt), 2.27 and 1.13 against 2.27 and 1.12 ns (ss_cold), within 2 % (`make stepcheck-read`) |
 | 15 | Bench (macro): the word-line peaks of unselected rows (a few mV, at the selected WWL's fall and RWL's fall) read 3.98, 4.54 and 6.14 mV (WWL) and 3.84, 5.35 and 4.07 mV (RWL) at tt, 1.8 V at largest steps of 1, 0.25 and 0.0625 ns; at sf_hot, 1.95 V, 6.03, 6.03 and 8.20 mV (WWL) | at the default truncation tolerance (trtol = 7) the steps across those fast edges were set by tmax, and a sub-ns bump of a few mV was sampled wherever the steps fell | `.options trtol=1` in the macro bench: the steps follow the edges (see finding 19 in `docs/review.md` for the figures at 1 and 0.25 ns), for about twice the time points |
 | 16 | Bench (standby): the all-ones current read 33.6, 33.2 and 29.8 nA (ff_hot, 1.95 V) and 9.57, 8.56 and 6.25 nA (tt) at largest steps of 1, 0.25 and 0.0625 ns; its drift 1.33, 1.27 and 0.15 % | at the default truncation tolerance the coupling of B's fall into the read stack's node R (entry 9) was resolved by tmax, and with it how far R went below ground | `.options trtol=1` in the standby bench: 33.68 and 33.68 nA (ff_hot) and 10.45 and 10.44 nA (tt) at 1 and 0.25 ns, drift 1.36 and 1.36 % (ff_hot), within 2 % (`make stepcheck-standby`), for about twice the run time |
+| 17 | Layout (bp_cell): the nwell of MP1 and MP2 stood too close to MN2's diffusion (diff/tap.9) in the first drawing, 2.96 um high | the kit's pfet generator draws its nwell 0.31 um beyond the diffusion, not the 0.18 um of the rule's minimum that the floorplan had assumed | the pfets sit higher: the cell is 3.08 um high (`signoff run` of the cell alone, `--only drc,lvs`: no violation) |
+| 18 | Layout (bp_cell): MN2 drawn as the generator's two-finger device (nf 2) had its two gate contacts at opposite ends and its gates not tied | for 0.15 um gates the generator alternates the gate contacts finger by finger and leaves their joining to the user | MN2 is two one-finger generator cells overlapping on the shared drain strip B, both gate contacts at one end; the extraction gives two 2 um lvt devices a cell with the schematic's junctions (ad 0.29, as 0.58), 32 in the column |
+| 19 | Layout (bp_cell): four spacing errors in the first whole cell: MN2's gate contact 0.175 um from MA's diffusion (licon.14, 0.19), gate contacts 0.225 um from the ptap row (licon.9 with psdm.5a, 0.235), notches where the B bus in local interconnect met the gate contacts (li.3), the ntap row reaching the side edges without 0.18 um of nwell around it (diff/tap.10) | coordinates set from the devices' drawn extents without each rule's margin | MA and MN1 moved 0.02 um right, the nfet row 0.01 um up, the joins drawn as wide as the contact, the ntap row 0.18 um inside the edges: Magic's full rules and the kit's KLayout deck find nothing (`signoff run signoff/bp_column.toml`) |
+| 20 | Layout (periphery): five rule errors in the first drawing of bp_srcctl, bp_rsense and bp_wdrv: unwired gate-contact pads of 0.15 um devices under metal 1's least area (met1.6, 0.067 against 0.083 um2), poly contacts 0.215 um from the rails' ptaps (licon.9, 0.235), MSP's and MSN's poly heads 0.045 um apart (poly.2, 0.21), a metal 1 notch at the SCVSL landing (met1.2), the nitride cuts of MP's and MN's facing gate contacts 0.265 um apart (npc.2, 0.27), which Magic's rules missed and the kit's KLayout deck found | as entry 19 | 0.08 um more metal 1 on each unwired pad, the rails 0.05 um further out, the two poly heads joined (both are RBL), the wire widened to the landing, the lower nfet row 0.05 um down |
+| 21 | Layout (periphery): SCWWL and SCVSL drawn as metal 3 lines to both side edges, as PCHB and SCW1 are | column k's SCWWL and SCVSL are WWLk and VSLk in the macro, different in every column: abutted columns would have shorted all sixteen | both stop 0.3 um short of the side edges; the macro joins them in its netlist |
+| 22 | Bench (read, macro, power, standby): every run on the extracted column gave no value (".ic syntax error" on `v(xrf.xcol0.xc0.a)`) | the extraction of bp_column is one flat netlist, in which cell j's node a is `xcj_a`, and the sign-off maps a schematic name to it only for an instance at the deck's top (the column and lone '1' benches' `xcol`), not for the macro's columns one level down | `benches/stimulus.py` and the standby bench name the extraction's nets (`xrf.xcolk.xcj_a`); the benches' comments say so |
+| 23 | Bench (power): on the extracted column the power read 385.1 uW at the bench's 1 ns largest step and 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %, over the step check's 2 %); the schematic had agreed within 0.2 % | at the default truncation tolerance the charge of the drawn lines' fast edges (each column's WBL, RBL, word lines and phase lines, now extracted) was integrated over steps that tmax set | `.options trtol=3` in the power bench: 372.52 against 372.56 uW at 1 and 0.25 ns (372.11 and 371.96 uW at trtol = 1), some 470 s a run; the run at trtol = 1 overran the bench's 10 minutes, now 30 (`docs/review.md`, finding 19) |
+| 24 | Bench (write, write_twin, write_1phase): the fixture's lumped wire loads, set before the column was drawn, were less than the drawn wires: each write bitline 15 fF against 26.8 fF (17.8 fF of drawn wire and 9 fF of the other cells' junctions), the row's VSL 7 against 35.8 fF, its WWL 7 against 34.3 fF, W1 35 against 73.8 fF, each other word line 25 against 47.7 fF; the write deck read the write of '1' over '0' 0.6 ns fast (worst of 200 at fs_cold, 1.5 V, 0 C: 2.28 ns against 2.89 ns) | the loads were estimated from a guessed pitch and metal 1 at 0.15 fF/um; the drawn lines are metal 2 and 3 with their couplings, and VSL, WWL and W1 cross every column | `benches/write_row.inc` and `write_drive.inc` take each wire's figure from the extraction (sum of the wiring capacitors on the net in `signoff run signoff/bp_column.toml`, pex), devices the fixture does not hold still estimated and said so; the macro's own 7 fF word-line loads (`cells/bp_rf16x16.spice`), now doubled by the extraction, are gone |
+| 25 | Bench (write_twin): with the drawn loads the bounded drive wrote '1' over '0' 2.5 to 15 ps faster than the macro's own drive at all ten conditions (fs_cold, 0 C: 1.773 against 1.788 ns), while every interval row of design-review finding 14 was met; no row held the write time itself | the macro's W1 now drives 73.8 fF and rises with WWL (half-way only 40 to 190 ps before WWL's), where the bounded W1 was fully high 0.8 ns before WWL and lifted VSL sooner; and the twin ran both drives on one 10 Ohm supply, so the macro's control drooped the bounded row too | the bounded W1 rises along the lower envelope of the macro's W1 at the ten conditions; WEN drives all three inputs of the bounded word-line driver and rises in 1.2 ns; a 0.15 mA sink while WEN is high stands for the control's supply current; each drive of the twin has its own supply; new project rows write_bound_t_write1 and write_bound_t_write0 (the bounded write no shorter): least slacks 10.3 and 1.45 ps (ff_hot, 0 and 85 C), the other write_bound_* rows at least 0.028 ns and 6.1 ps (`signoff sim signoff/bidport.toml write_twin --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.5 --at temp=0,85`) |
+| 26 | Bench (write): the DC write margin read 117.7 mV in sample 140 (fs_cold, 1.5 V, 0 C) where A settles to 121.6 mV; the deck's comment said 'within 1 mV' | with VSL's drawn 35.8 fF the row's lift settles through the diode with a time constant of some 7.3 ns, and the plateau was read at 63.9 ns | the plateau is held to 80 ns and read at 79.9 ns: 121.21 mV against 121.65 mV settled (held to 300 ns), 0.44 mV low, for some 0.05 s a sample |
