@@ -29,8 +29,8 @@
 *                creeps up the diode's exponential tail, time constant about 7.3 ns at fs_cold,
 *                0 C: A at 79.9 ns is within 1 mV of the DC operating point (0.44 mV below it in
 *                the worst sample of the margin row, fs_cold sample 140, which read 3.9 mV low
-*                at 63.9 ns; settled by holding the plateau to 300 ns, run
-*                build/wbound/settle/s140)
+*                at 63.9 ns; settled by a run of this deck with the plateau held to
+*                300 ns)
 *   trip_mv      INV2's trip (DC), same instance, 80 to 82 ns (WWL low, VSL grounded): A forced
 *                to follow B, so INV2 biases itself where B = A (a stable loop: B falls as A
 *                rises; settled well within 1 ns); A at 81.9 ns

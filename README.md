@@ -89,51 +89,71 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 
 ## Results
 
-Figures from CI's whole sign-off run of 2026-12-24 (`bash .ci/run` on a clean clone of commit
-6f80238, which runs `make test` and so `signoff run signoff/bidport.toml`; its table is
-`build/signoff/bidport/spec/table.md`), on the schematic with hand-added wire loads (bp_column
-is not drawn yet) and the cell's MN2 folded as it will be drawn. "tt" is the same run's nominal
-run at tt where the row holds tt; other tt figures name their run. "worst" is over every
-corner, temperature and sample that the row names.
+Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
+8762e9e, which runs `make test`: `signoff run signoff/bidport.toml` and
+`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Every
+macro bench (read, macro, power, standby, lone1) and the vmin bench simulate the extracted
+column (capacitance only) with the rest of the macro on the schematic; signoff's table calls
+such a row "met on the schematic", as the other blocks are schematic. The write and hold rows
+run on the schematic cell, as the locked rows name it, with the write deck's wire loads taken
+from the extraction. "schematic" is CI's run of 2026-12-24 (commit 6f80238), before the column
+was drawn, with hand-added wire loads. "tt" is the nominal run at tt of the new run where the
+row holds tt; "worst" is over every corner, temperature and sample that the row names.
+
+| row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
+|---|---|---|---|---|---|
+| read_access (<= 6 ns; stretch read_access_4ns <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 2.27 ns (ss_cold, 0 C) | 2.08 ns (0 C), 2.00 ns (85 C) | 2.67 ns (ss_cold, 0 C) | met |
+| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V, 85 C | 939 mV (ff_hot) | | 927 mV (ff_hot); sf_hot 1005 mV | met |
+| function_50mhz (0 words wrong) | every corner | 0 | 0 | 0 at all 5 corners | met |
+| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 372.5 uW | | met (93 % of the limit) |
+| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 2.65 uA | | 2.65 uA (all zeros; all ones 0.035 uA) | met |
+| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 2.28 ns (fs_cold, 0 C, sample 117) | 1.28 ns (worst sample, 0 C) | 2.94 ns (fs_cold, 0 C, sample 117) | met |
+| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | 1 | | 200 of 200 fail (share 1) | met |
+| write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 in all 2,000 | met |
+| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 382 mV (sf_hot, 85 C) | 466 mV (0 C), 441 mV (85 C) | 382 mV (sf_hot, 85 C) | met |
+| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV | 6.0 mV (0 C), 5.7 mV (85 C) | 6.2 mV (ss_cold, 0 C) | met |
+| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | 359 mV | | 357 mV | met |
+| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 2 (fs_cold, sample 6); 25 samples fail at fs_cold, 2 at ss_cold | missed (stretch; `signoff/pending`) |
+| model_access_error, model_behaviour | timed model | | | | not built (`signoff/pending`) |
+| bist_function, bist_setup_slack, bist_hold_slack, bist_route_violations | March C- controller | | | | not built (`signoff/pending`) |
+
+The project's own rows (`signoff/bidport.toml`), same runs:
+
+| row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
+|---|---|---|---|---|---|
+| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 56.4 mV, 59.8 mV | 64.7 mV, 75.0 mV (sf_hot) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
+| read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 | met |
+| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.49 ns | | 0.50 ns | met |
+| power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | 0 | met |
+| standby_flat (<= 2 %) | ff_hot, 1.95 V | 1.36 % | | 1.55 % | met |
+| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | 121.6 mV (sample 140) | | 121.2 mV (sample 140; the plateau now read settled, `docs/failures.md` entry 26) | met |
+| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 1.40 ns (fs_cold, 0 C) | 0.94 ns (0 C), 0.71 ns (85 C) | 1.94 ns (fs_cold, 0 C) | met |
+| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | 0.55 ns, 0.17 ns, 0.15 ns, 4.0 ps, 0.2 ps | | 0.98 ns (ss_cold, 0 C), 0.39 ns (ss_cold, 0 C), 0.028 ns (ff_hot, 85 C), 6.1 ps (sf_hot, 0 C), 22.6 ps (fs_cold, 85 C) | met |
+| write_bound_t_write1, _t_write0 (new; slack >= 0) | as above: the sampled deck's write time less the macro's | | 64.5 ps, 2.6 ps (0 C) | 10.3 ps (ff_hot, 0 C), 1.45 ps (ff_hot, 85 C) | met |
+| write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | 0 | met |
+| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 32 mV, 43 mV | | met: the lift collapses with one phase |
+| device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
+
+The drawn column's own configuration (`signoff/bp_column.toml`, kind analog, same five corners),
+same CI run: **SIGNOFF PASS**. DRC (the kit's KLayout deck and Magic's full rules): no
+violation. LVS: 140 devices and 56 ports match. Area (bounding box) 458.6 um2 (7.45 x 61.6 um
+with implants; the pitch is 7.20 um, the cell 7.20 x 3.08 um). Wiring 195.9 fF in all: WBL
+17.8 fF, RBL 17.6 fF, WBL to RBL 0 fF (a grounded metal 2 line runs between them), each row's
+WWL 1.7 to 2.0 fF, RWL 2.3 fF and VSL 2.1 fF a column. Its rows:
 
 | row (limit) | conditions | tt | worst (where) | status |
 |---|---|---|---|---|
-| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0.83 ns (worst sample, 0 C) | 2.28 ns (fs_cold, 0 C, sample 117) | met |
-| write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | | 200 of 200 fail (share 1) | met |
-| write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 in all 2,000 | met |
-| read_access (<= 6 ns; stretch <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 1.80 ns (0 C), 1.71 ns (85 C) | 2.27 ns (ss_cold, 0 C) | met |
-| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 466 mV (0 C), 441 mV (85 C) | 382 mV (sf_hot, 85 C) | met |
-| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.0 mV (0 C), 5.7 mV (85 C) | 6.2 mV (ss_cold, 0 C) | met |
-| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | | 359 mV (sf_hot, 85 C) | met |
-| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 0.018 uA (1.95 V, 27 C, nominal, `make stepcheck-standby`) | 2.65 uA (all zeros; all ones 0.034 uA) | met |
-| lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V | 1008 mV (1.95 V, 27 C, nominal, `make stepcheck-lone1`) | 939 mV (ff_hot); sf_hot 1020 mV | met |
-| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | | met |
-| function_50mhz (0 words wrong) | every corner | 0 | 0 at all 5 corners | met |
-| function_50mhz_tt (project, 0 words wrong) | tt | 0 | | met |
-| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 0 | 2 (fs_cold, sample 15; samples 15, 122 and 168 fail) | missed (stretch; `signoff/pending`) |
-| model_access_error, model_behaviour | timed model | | | not built (`signoff/pending`) |
-| bist_function, bist_setup_slack, bist_hold_slack, bist_route_violations | March C- controller | | | not built (`signoff/pending`) |
-
-The project's own rows (`signoff/bidport.toml`), same run:
-
-| row (limit) | conditions | tt | worst (where) | status |
-|---|---|---|---|---|
-| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | plateau 754, trip 499, margin 255 mV (tt, 1.5 V, 0 C, nominal); fs_cold nominal: 746, 564, 182 mV | 121.6 mV (sample 140) | met |
-| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 0.59 ns (0 C), 0.41 ns (85 C) | 1.40 ns (fs_cold, 0 C) | met |
-| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | | 0.55 ns (ss_cold, 0 C), 0.17 ns (ss_cold, 0 C), 0.15 ns (ff_hot, 85 C), 4.0 ps (ff_hot, 0 C), 0.2 ps (ff_hot, 0 C) | met |
-| write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | met |
-| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV (two-phase write: about 500 mV) | | met: the lift collapses with one phase |
-| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 5.7 mV, 3.7 mV | 8.0 mV, 5.1 mV (ff_hot) | met |
-| read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | met |
-| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.87 ns (1.5 V, 0 C) | 0.49 ns | met |
-| power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | met |
-| standby_flat (<= 2 %) | ff_hot, 1.95 V | 2.6 % (1.95 V, 27 C, nominal, `make stepcheck-standby`: the all-ones window, which recovers more slowly with less leakage; the row holds ff_hot only) | 1.36 % | met |
-| device_* (stretch, printed) | one device, each corner | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
+| column_read (<= 1.2 ns, the architecture's RWL-to-SO budget) | column alone, ideal drive: the farthest cell's read, RWL to SO, 5 corners, 1.5 V, 0 and 85 C | 0.75 ns (0 C), 0.76 ns (85 C) (schematic: 0.61 ns) | 0.94 ns (ss_cold, 85 C; schematic 0.77 ns) | met |
+| column_lone_one (>= 200 mV) | ff_hot and sf_hot, 1.95 V, 85 C | | 927 mV (ff_hot) | met |
+| column_pattern (0 cells) | every corner | 0 | 0 | met |
+| planted fault column_rbl_via_missing (`tests/faults/`) | bp_cell drawn without the via between MR1's drain and RBL | | caught by LVS | caught |
 
 The step of each macro bench is checked by `make stepcheck` (design-review finding 19; results
 in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
 two-phase write at tt, on the write deck's bounded sources) and `docs/read_tt_1v5.png` (reads
-of both data edges at tt), both drawn on the cell with MN2 folded.
+of both data edges at tt, on the extracted column), both drawn again from the committed benches
+after CI's run of 8762e9e; the layout views `docs/bp_column.png` and `docs/bp_cell_pair.png`
+come from `make layout-png`.
 
 ## Use
 
@@ -162,27 +182,30 @@ that failed is on the pending list `signoff/pending`; that is where the project 
 
 ## Run time
 
-Measured in CI's run of 2026-12-24 (commit 6f80238) on this machine's 8 cores: `bash .ci/run`
-took 47.1 minutes, of which the whole `signoff run signoff/bidport.toml` took 43.3 (spec 35.9,
-faults 7.5) and `make timing` some 4. The budget is 60 minutes (CI has 120): met; the aim of 30
-is not. Where the time goes, from `make runtimes` in that run's log (each run's deck written to
-its log last written, one thread each):
+Measured in CI's run of 2026-12-25 (commit 8762e9e) on this machine's 8 cores: `bash .ci/run`
+took 48.9 minutes (00:54:33 to 01:43:24), of which `signoff run signoff/bidport.toml` took
+some 44 (spec 35.3, faults 9.4), `signoff run signoff/bp_column.toml` under half a minute
+(DRC, LVS, extraction, 17 column runs and its fault) and `make timing` some 4. The budget is
+60 minutes (CI has 120): met; the aim of 30 is not. Where the time goes, from `make runtimes`
+in that run's log (each run's deck written to its log last written, one thread each, 8 runs
+sharing the machine):
 
-| bench | runs | one run (median) | core time | budget a run |
+| bench | runs | one run (median) | core time | before the column was drawn (CI, 6f80238) |
 |---|---|---|---|---|
-| write | 2,210 | 0.89 s (longest 1.2 s) | 1,914 s | 2 s: met (it was 7.7 s) |
-| write_twin | 10 | 60 s | 609 s | |
-| macro (function, glitches) | 5 | 1,354 s (at most 1,487 s, tt) | 6,912 s | |
-| read | 11 | 303 s (at most 371 s) | 3,255 s | |
-| vmin | 1,000 | 1.09 s | 1,094 s | |
-| hnm | 2,000 | 0.22 s | 438 s | 0.5 s: met |
-| standby, power, lone1, devices, write_1phase | 11 | | 1,013 s | |
-| faults (standby_skip_writes, srcctl_diode_short) | 11 | | 455 s | |
-| all | 5,258 | | 15,691 s = 261.5 core-minutes | aim 200 (unmet, `signoff/pending`) |
+| write | 2,210 | 1.01 s (longest 1.3 s) | 2,188 s | 0.89 s, 1,914 s (budget 2 s: met) |
+| write_twin | 10 | 73 s | 724 s | 60 s, 609 s |
+| macro (function, glitches), trtol 3 | 5 | 1,104 s (ss_cold 1,012, tt 1,064, ff_hot 1,104, sf_hot 1,165, fs_cold 1,326 s) | 5,671 s | 1,354 s at trtol 1, 6,912 s |
+| read, to 110 ns | 11 | 323 s (at most 501 s) | 3,801 s | 303 s to 130 ns, 3,255 s |
+| vmin (extracted column) | 1,000 | 1.28 s | 1,265 s | 1.09 s, 1,094 s |
+| hnm | 2,000 | 0.25 s | 473 s | 0.22 s, 438 s (budget 0.5 s: met) |
+| standby, power (trtol 3), lone1, devices, write_1phase | 10 | standby 643 s, power 564 s | 1,241 s | 1,013 s (power at the default trtol) |
+| faults (standby_skip_writes, srcctl_diode_short) | 11 | | 571 s | 455 s |
+| all of bidport | 5,258 | | 15,933 s = 265.6 core-minutes | 261.5; aim 200 (unmet, `signoff/pending`) |
 
-The write deck, 74 % of the core time before, is now 12 %; the macro benches are 76 %. The step
-checks of design-review finding 19 (`make stepcheck`, `docs/review.md`) set the macro and
-standby benches to trtol = 1 and the read bench to a 0.05 ns step, each about twice its former
-time: whole runs of 1 ns and 0.25 ns steps then agree within 2 %. At 261.5 core-minutes a
-2-core machine would need some 131 minutes for the sign-off, over CI's 120 (`signoff/pending`,
-`signoff_core_time`).
+The macro benches (macro, read, power, standby, lone1) are 67 % of the core time. trtol = 3 in the macro bench (design-review
+finding 19: its figures agree within 2 % at 1 and 0.25 ns, and within 2.4 % of trtol = 1) took
+some 40 % of its time points away, and the read bench ends at its last check time; the
+extracted column's capacitors, the power bench's step (entry 23 of `docs/failures.md`) and the
+drawn write loads took most of that back. At 265.6 core-minutes a 2-core machine would need
+some 133 minutes for the sign-off, over CI's 120 (`signoff/pending`, `signoff_core_time`).
+
