@@ -18,7 +18,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck plots layout-png check-stim timing runtimes test layout
+.PHONY: all function stim ctrl-deck plots layout-png check-stim timing runtimes test layout model-tb
 
 all: function
 
@@ -79,6 +79,24 @@ layout:
 	@mkdir -p build/gds; rm -f build/gds/bp_column.gds
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bp_column.tcl < /dev/null
 	@test -s build/gds/bp_column.gds || { echo "layout: no build/gds/bp_column.gds was written"; exit 1; }
+
+# The timed model's own bench in Icarus (tests/model_tb.sv; architecture, The timed model): the
+# expected setup, hold and minimum write voltage from the sign-off rows (tests/model_limits.py),
+# then compile and run. It prints "failures = N" last, which the row model_behaviour judges;
+# it exits non-zero when the limits cannot be read, the compile fails or warns, the run stops
+# ($fatal, a time-out) or reports a run-time error, or the failures line is missing.
+MODEL_TB = build/model_tb
+model-tb:
+	@rm -rf $(MODEL_TB); mkdir -p $(MODEL_TB)
+	@$(PYTHON) tests/model_limits.py $(CONFIG) $(MODEL_TB)/limits.svh > /dev/null
+	@iverilog -g2012 -Wall -I model -I $(MODEL_TB) -o $(MODEL_TB)/model_tb.vvp \
+	  model/bp_rf16x16.sv tests/model_tb.sv > $(MODEL_TB)/compile.log 2>&1; rc=$$?; \
+	  cat $(MODEL_TB)/compile.log; \
+	  if [ $$rc -ne 0 ] || [ -s $(MODEL_TB)/compile.log ]; then echo "model-tb: compile failed or warned"; exit 1; fi
+	@vvp -n $(MODEL_TB)/model_tb.vvp > $(MODEL_TB)/run.log 2>&1; rc=$$?; cat $(MODEL_TB)/run.log; \
+	  if [ $$rc -ne 0 ]; then echo "model-tb: the run stopped (exit $$rc)"; exit 1; fi; \
+	  if grep -q "ERROR" $(MODEL_TB)/run.log; then echo "model-tb: run-time error in the log"; exit 1; fi; \
+	  tail -1 $(MODEL_TB)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "model-tb: no failures line at the end"; exit 1; }
 
 # Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
 # the test fails if either fails. The layout comes first: the column's configuration
