@@ -12,13 +12,15 @@
 #   make runtimes   each run's time in the last sign-off run, and its core time
 #   make stepcheck  each macro bench at its step and a quarter of it (design-review
 #                   finding 19; not part of make test)
+#   make model-table  the timed model's table, model/bp_rf16x16_timing.svh, again: the model
+#                   bench's block runs at the five corners, then model/timing.py
 SHELL := /bin/bash
 CONFIG = signoff/bidport.toml
 COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck plots layout-png check-stim timing runtimes test layout
+.PHONY: model-table all function stim ctrl-deck plots layout-png check-stim timing runtimes test layout
 
 all: function
 
@@ -185,3 +187,25 @@ stepcheck-report:
 	  done; \
 	done; \
 	if [ $$fail -eq 0 ]; then echo "stepcheck: PASS ($(SC_REPORT))"; else echo "stepcheck: FAIL ($(SC_REPORT))"; fi; exit $$fail
+
+# ---- The timed model's table (architecture, "The timed model") ----
+# The model bench's block runs at each corner (signoff sim ... model --at blocks_only=1: the
+# bench then runs no macro read and prints no access_error_pct, so this mode can never pass
+# the model_access_error row), MODEL_JOBS corners at once, one core each; then model/timing.py
+# writes the table from the five table_entries.csv and the setup and hold rows. signoff's own
+# exit is not the test here (in this mode the model rows have no figure, and the drift row
+# compares the old table): each corner's CSV is, and timing.py fails without it.
+MODEL_CORNERS = tt ss_cold ff_hot fs_cold sf_hot
+MODEL_JOBS ?= 2
+MODEL_RUNS = build/model-table
+
+model-table: layout
+	@rm -rf $(MODEL_RUNS); mkdir -p $(MODEL_RUNS)
+	-@$(MAKE) --no-print-directory -k -j$(MODEL_JOBS) $(addprefix $(MODEL_RUNS)/,$(addsuffix .done,$(MODEL_CORNERS)))
+	$(PYTHON) model/timing.py $(MODEL_RUNS) model/bp_rf16x16_timing.svh
+
+$(MODEL_RUNS)/%.done:
+	@echo "model-table: block runs at $*"; start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --at blocks_only=1 -j 1 --out $(MODEL_RUNS)/$* > $(MODEL_RUNS)/$*.log 2>&1; \
+	echo "model-table: $* done in $$(( $$(date +%s) - start )) s"; \
+	ls $(MODEL_RUNS)/$*/spec/model/*/table_entries.csv > /dev/null 2>&1 || { echo "model-table: $* gave no table entries, see $(MODEL_RUNS)/$*.log"; exit 1; }; touch $@

@@ -1,0 +1,71 @@
+* model_wl_so: the model's second block run, word line to SO.
+* Three bp_column (the sign-off's extraction of the drawn column) read on the timeline of
+* model_clk_wl: RWL14, RWL15, PCHB and LAT are replayed from that run's waveforms
+* (model_waves.inc, written by benches/model_bench.py), so the word-line edge is shaped as
+* the decoder gives it at the macro's load, and the precharge turns off as bp_ctrl turns it off.
+* The read is of cell 15, the farthest from the sense (the most bitline between its stack and
+* bp_rsense), as in the read bench. The three columns give the three orders of data that the
+* read bench's measured cycles hold (benches/stimulus.py, read):
+*   F: cell 14 '1', cell 15 '0': Q falls in cycle 1 (0 after 1), through RBL and SO;
+*   R: cell 14 '0', cell 15 '1': Q rises in cycle 1 (1 after 0), through LAT alone;
+*   G: cells 14 and 15 '0': Q glitches up as LAT opens and falls as SO rises (0 after 0).
+* The other cells hold the read bench's initial data of bit 0 (the checkerboard: even
+* words '1', odd words '0'); their stacks are off with their word lines low.
+* SO's load is what it drives in the macro: one bp_dio's latch (a whole bp_dio, its Q at
+* 20 fF). Write word lines, source lines and the source control are at ground (a read
+* cycle's levels); WDB low holds WBL high.
+* Prints t_so_f (SO of column F rising through vdd/2 in cycle 1, absolute ns) and writes
+* waves_so.txt (sof, sor, sog on a 10 ps grid).
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 10
+.include model_waves.inc
+XCOLF 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 pchb sof 0 0 0 vdd 0 bp_column
+XCOLR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 pchb sor 0 0 0 vdd 0 bp_column
+XCOLG 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 pchb sog 0 0 0 vdd 0 bp_column
+XDIOF clk 0 0 sof lat wdbf qf vdd 0 bp_dio
+XDIOR clk 0 0 sor lat wdbr qr vdd 0 bp_dio
+XDIOG clk 0 0 sog lat wdbg qg vdd 0 bp_dio
+cqf qf 0 20f
+cqr qr 0 20f
+cqg qg 0 20f
+* Cells (extracted names: cell j's A is xcj_a, its B xcj_b); .ic, no uic.
+.ic v(xcolf.xc14_a)={vdd} v(xcolf.xc14_b)=0 v(xcolf.xc15_a)=0 v(xcolf.xc15_b)={vdd}
+.ic v(xcolr.xc14_a)=0 v(xcolr.xc14_b)={vdd} v(xcolr.xc15_a)={vdd} v(xcolr.xc15_b)=0
+.ic v(xcolg.xc14_a)=0 v(xcolg.xc14_b)={vdd} v(xcolg.xc15_a)=0 v(xcolg.xc15_b)={vdd}
+* Cells 0 to 13: bit 0 of the read bench's initial words (even words '1', odd '0', word 13 '1').
+.ic v(xcolf.xc0_a)={vdd} v(xcolf.xc0_b)=0 v(xcolf.xc1_a)=0 v(xcolf.xc1_b)={vdd} v(xcolf.xc2_a)={vdd} v(xcolf.xc2_b)=0 v(xcolf.xc3_a)=0 v(xcolf.xc3_b)={vdd}
+.ic v(xcolf.xc4_a)={vdd} v(xcolf.xc4_b)=0 v(xcolf.xc5_a)=0 v(xcolf.xc5_b)={vdd} v(xcolf.xc6_a)={vdd} v(xcolf.xc6_b)=0 v(xcolf.xc7_a)=0 v(xcolf.xc7_b)={vdd}
+.ic v(xcolf.xc8_a)={vdd} v(xcolf.xc8_b)=0 v(xcolf.xc9_a)=0 v(xcolf.xc9_b)={vdd} v(xcolf.xc10_a)={vdd} v(xcolf.xc10_b)=0 v(xcolf.xc11_a)=0 v(xcolf.xc11_b)={vdd}
+.ic v(xcolf.xc12_a)={vdd} v(xcolf.xc12_b)=0 v(xcolf.xc13_a)={vdd} v(xcolf.xc13_b)=0
+.ic v(xcolr.xc0_a)={vdd} v(xcolr.xc0_b)=0 v(xcolr.xc1_a)=0 v(xcolr.xc1_b)={vdd} v(xcolr.xc2_a)={vdd} v(xcolr.xc2_b)=0 v(xcolr.xc3_a)=0 v(xcolr.xc3_b)={vdd}
+.ic v(xcolr.xc4_a)={vdd} v(xcolr.xc4_b)=0 v(xcolr.xc5_a)=0 v(xcolr.xc5_b)={vdd} v(xcolr.xc6_a)={vdd} v(xcolr.xc6_b)=0 v(xcolr.xc7_a)=0 v(xcolr.xc7_b)={vdd}
+.ic v(xcolr.xc8_a)={vdd} v(xcolr.xc8_b)=0 v(xcolr.xc9_a)=0 v(xcolr.xc9_b)={vdd} v(xcolr.xc10_a)={vdd} v(xcolr.xc10_b)=0 v(xcolr.xc11_a)=0 v(xcolr.xc11_b)={vdd}
+.ic v(xcolr.xc12_a)={vdd} v(xcolr.xc12_b)=0 v(xcolr.xc13_a)={vdd} v(xcolr.xc13_b)=0
+.ic v(xcolg.xc0_a)={vdd} v(xcolg.xc0_b)=0 v(xcolg.xc1_a)=0 v(xcolg.xc1_b)={vdd} v(xcolg.xc2_a)={vdd} v(xcolg.xc2_b)=0 v(xcolg.xc3_a)=0 v(xcolg.xc3_b)={vdd}
+.ic v(xcolg.xc4_a)={vdd} v(xcolg.xc4_b)=0 v(xcolg.xc5_a)=0 v(xcolg.xc5_b)={vdd} v(xcolg.xc6_a)={vdd} v(xcolg.xc6_b)=0 v(xcolg.xc7_a)=0 v(xcolg.xc7_b)={vdd}
+.ic v(xcolg.xc8_a)={vdd} v(xcolg.xc8_b)=0 v(xcolg.xc9_a)=0 v(xcolg.xc9_b)={vdd} v(xcolg.xc10_a)={vdd} v(xcolg.xc10_b)=0 v(xcolg.xc11_a)=0 v(xcolg.xc11_b)={vdd}
+.ic v(xcolg.xc12_a)={vdd} v(xcolg.xc12_b)=0 v(xcolg.xc13_a)={vdd} v(xcolg.xc13_b)=0
+.param tmax=0.05n
+.tran 0.01n 41n 0 {tmax}
+.save v(sof) v(sor) v(sog) v(vdd_s)
+.control
+run
+let vh = v(vdd_s)[0]/2
+meas tran t_so_f when v(sof)=vh rise=1 from=29n
+let t_so_f_ns = t_so_f*1e9
+echo "t_so_f_ns = $&t_so_f_ns"
+linearize v(sof) v(sor) v(sog)
+set wr_singlescale
+set wr_vecnames
+wrdata waves_so.txt v(sof) v(sor) v(sog)
+.endc
+.end
