@@ -298,13 +298,27 @@ def model_read(folder, corner, vdd):
     figs = {m.group(1): float(m.group(2)) for m in re.finditer(rf"^(\w+) = ({NUM})\s*$", r.stdout, re.M)}
     if r.returncode != 0:
         raise BenchError(f"vvp exited {r.returncode}: {r.stdout[-300:]}{r.stderr[-300:]}")
-    acc, errs, reads = need(figs, ["model_access_ns", "model_errors", "model_reads"], "model_read_tb")
-    if errs != 0 or reads < 4:
-        raise BenchError(f"model read at {vdd} V: {errs:g} reads wrong of {reads:g}")
-    return acc
+    acc, qmin, errs, reads = need(figs, ["model_access_ns", "model_q_min_ns", "model_errors", "model_reads"],
+                                  "model_read_tb")
+    if errs != 0 or reads < 5 or qmin >= 1e8:
+        raise BenchError(f"model read at {vdd} V: {errs:g} reads wrong of {reads:g}, first change {qmin:g} ns")
+    return acc, qmin
 
 
 # ---- the bench --------------------------------------------------------------------------------
+
+def source_state():
+    """The commit that the block runs simulate, for the table's header: cells, benches and
+    layout, with a note when any of them has uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "layout"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        return head + (" (uncommitted changes to cells, benches or layout)" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git)"
+
 
 def main():
     env = os.environ
@@ -321,18 +335,19 @@ def main():
     ok = True
     # a. block runs
     fresh = {}
+    source = source_state()
     for v in supplies:
         fresh[v] = block_runs(out / f"blocks_{v:g}V", v, env)
     entries = [(0, LOW)] + [(1, supplies[-1])]   # supply index 1 is the corner's own (= 1.5 V at the cold corners)
     with open(out / "table_entries.csv", "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["corner", "supply_index", "vdd", "t_access_ns", "t_q_min_ns", "t_clk_rwl_ns",
-                    "t_rwl_so_ns", "t_so_q_ns", "t_clk_lat_ns", "t_lat_q_ns", "temp"])
+                    "t_rwl_so_ns", "t_so_q_ns", "t_clk_lat_ns", "t_lat_q_ns", "temp", "source"])
         for s, v in entries:
             e = fresh[v]
             w.writerow([corner, s, f"{v:g}", f"{e['t_access_ns']:.4f}", f"{e['t_q_min_ns']:.4f}",
                         f"{e['t_clk_rwl_ns']:.4f}", f"{e['t_rwl_so_ns']:.4f}", f"{e['t_so_q_ns']:.4f}",
-                        f"{e['t_clk_lat_ns']:.4f}", f"{e['t_lat_q_ns']:.4f}", env.get("SIGNOFF_TEMP", "")])
+                        f"{e['t_clk_lat_ns']:.4f}", f"{e['t_lat_q_ns']:.4f}", env.get("SIGNOFF_TEMP", ""), source])
     for s, v in entries:
         t = "lo" if s == 0 else "hi"
         e = fresh[v]
@@ -350,7 +365,8 @@ def main():
             for fn, key in (("tab_t_access", "t_access_ns"), ("tab_t_q_min", "t_q_min_ns")):
                 d = abs(com[(fn, s)] - fresh[v][key]) / fresh[v][key] * 100
                 drift = max(drift, d)
-        figure("table_drift_pct", drift)
+        # the table holds 4 decimals: a drift below 1e-4 % is rounding
+        figure("table_drift_pct", round(drift, 4))
     except BenchError as e:
         say(f"model bench: {e}")
         figure("table_drift_pct", 99)
@@ -363,13 +379,16 @@ def main():
     for i, v in enumerate(supplies):
         t = "lo" if i == 0 else "hi"
         ta, tq, took = macro_read(out / f"read_{v:g}V", v, env)
-        acc = model_read(out / f"model_{v:g}V", corner, v)
+        acc, qmin = model_read(out / f"model_{v:g}V", corner, v)
         err = abs(acc - ta) / ta * 100
         worst = max(worst, err)
         figure(f"access_macro_{t}_ns", ta)
         figure(f"t_q_min_macro_{t}_ns", tq)
         figure(f"access_model_{t}_ns", acc)
         figure(f"access_error_{t}_pct", err)
+        # Q's hold time: the model's may not be later than the macro's (printed, gates nothing)
+        figure(f"t_q_min_model_{t}_ns", qmin)
+        figure(f"t_q_min_error_{t}_pct", abs(qmin - tq) / tq * 100)
         figure(f"read_run_{t}_s", took)
     if len(supplies) == 1:
         # one supply at this corner: its 'hi' figures are its 'lo' ones

@@ -6,7 +6,7 @@
 // first through the ports, one a cycle.
 // Prints model_access_ns: CLK rising to the last change of Q after which Q is right (X is not
 // right), worst over the read bench's measured cycles 1 to 4, as the read bench measures the
-// macro; model_errors: read cycles whose Q is not the word expected at the check time (of
+// macro; model_q_min_ns: CLK rising to Q's first change, least over those cycles; model_errors: read cycles whose Q is not the word expected at the check time (of
 // model_reads). Run: vvp ... +VDD=<supply in V>; CORNER by -P model_read_tb.CORNER="...".
 `timescale 1ns/1ps
 module model_read_tb;
@@ -22,12 +22,15 @@ module model_read_tb;
   bp_rf16x16 #(.CORNER(`MODEL_CORNER)) dut (.CLK(CLK), .WE(WE), .WA(WA), .D(D), .RE(RE), .RA(RA),
                                     .Q(Q), .VDD(vdd));
 
-  // the last time any bit of Q changed (to or from X as well)
-  realtime t_change = 0.0;
-  always @(Q) t_change = $realtime;
+  // the last time any bit of Q changed (to or from X as well), and the first after an edge
+  realtime t_change = 0.0, t_first = -1.0;
+  always @(Q) begin
+    t_change = $realtime;
+    if (t_first < 0) t_first = $realtime;
+  end
 
   reg [15:0] mem [0:15];   // what each word holds, as the bench's own memory model
-  real worst = 0.0;
+  real worst = 0.0, first = 1.0e9;
   integer errors = 0, reads = 0;
 
   // One cycle: inputs change SETUP before CLK rises; a read is checked CHECK after the edge.
@@ -44,6 +47,7 @@ module model_read_tb;
       #(SETUP);
       CLK = 1'b1;
       t_edge = $realtime;
+      t_first = -1.0;
       #(PERIOD / 2);
       CLK = 1'b0;
       #(CHECK - PERIOD / 2);
@@ -54,6 +58,7 @@ module model_read_tb;
           $display("model_read_tb: read of word %0d at %0t: Q = %h, want %h", ra, t_edge, Q, want);
         end
         if (measured && t_change > t_edge && t_change - t_edge > worst) worst = t_change - t_edge;
+        if (measured && t_first > t_edge && t_first - t_edge < first) first = t_first - t_edge;
       end
       if (we) mem[wa] = d;
       #(PERIOD - CHECK - SETUP);
@@ -82,6 +87,7 @@ module model_read_tb;
     cycle(1, 4'd0, 16'hFFFF, 1, 4'd15, 1);   // 0 after 1: falling edge
     cycle(0, 4'd0, 16'h0000, 0, 4'd0, 0);
     $display("model_access_ns = %0.4f", worst);
+    $display("model_q_min_ns = %0.4f", first);
     $display("model_errors = %0d", errors);
     $display("model_reads = %0d", reads);
     $finish;

@@ -13,7 +13,6 @@ Usage: python3 model/timing.py RUNS OUT   (make model-table: RUNS = build/model-
 """
 
 import csv
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -36,11 +35,12 @@ def entries(runs, corner):
         if r["corner"] != corner:
             fail(f"{found[0]} holds corner {r['corner']}, not {corner}")
         out[int(r["supply_index"])] = (float(r["vdd"]), float(r["t_access_ns"]), float(r["t_q_min_ns"]))
-    if sorted(out) != [0, 1]:
+        out.setdefault("source", set()).add(r.get("source") or "unknown")
+    if sorted(k for k in out if k != "source") != [0, 1]:
         fail(f"{found[0]} lacks a supply entry (has {sorted(out)})")
     if abs(out[0][0] - 1.5) > 1e-9:
         fail(f"{found[0]}: supply index 0 is {out[0][0]} V, not 1.5 V")
-    for s, (v, ta, tq) in out.items():
+    for s, (v, ta, tq) in ((k, x) for k, x in out.items() if k != "source"):
         if not (0 < tq < ta < 20):
             fail(f"{found[0]}: supply {s}: t_q_min {tq} and t_access {ta} ns are not 0 < t_q_min < t_access < 20")
     return found[0], out
@@ -56,16 +56,6 @@ def bounds(config):
                 fail(f"project row {name} (with a max) is missing from {config}")
             out[f"{kind.upper()}_{pin.upper()}"] = float(rows[name]["max"])
     return out
-
-
-def source_commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "layout"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-        return head + (" with uncommitted changes to cells, benches or layout" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (no git)"
 
 
 def function(name, unit, values):
@@ -85,6 +75,7 @@ def main():
     for c in CORNERS:
         files[c], table[c] = entries(runs, c)
     lim = bounds(Path("signoff/bidport.toml"))
+    sources = sorted(set().union(*(table[c].pop("source") for c in CORNERS)))
     vdd = [table[c][s][0] for c in CORNERS for s in (0, 1)]
     acc = [table[c][s][1] for c in CORNERS for s in (0, 1)]
     qmin = [table[c][s][2] for c in CORNERS for s in (0, 1)]
@@ -92,7 +83,7 @@ def main():
              "// t_access and t_q_min: the model bench's block runs (benches/model_bench.py: bp_ctrl and the",
              "// read bp_dec4to16, the extracted bp_column, bp_dio, at the macro's loads), by",
              "// `signoff sim signoff/bidport.toml model --corner C --at blocks_only=1`, at each corner's",
-             f"// temperature, on the sources of commit {source_commit()}.",
+             f"// temperature, on the sources of commit {', '.join(sources)}.",
              "// Setup and hold: the max of the project rows setup_* and hold_* in signoff/bidport.toml.",
              "// Corner index: 0 tt, 1 ss_cold, 2 ff_hot, 3 fs_cold, 4 sf_hot. Supply index: 0 = 1.5 V, 1 = the corner's supply."]
     lines += function("tab_vdd", "V", vdd)
