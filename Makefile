@@ -193,7 +193,7 @@ stepcheck-report:
 # bench then runs no macro read and prints no access_error_pct, so this mode can never pass
 # the model_access_error row), MODEL_JOBS corners at once, one core each; then model/timing.py
 # writes the table from the five table_entries.csv and the setup and hold rows. signoff's own
-# exit is not the test here (in this mode the model rows have no figure, and the drift row
+# exit is not the test here (in this mode model_access_error has no figure, and the drift row
 # compares the old table): each corner's CSV is, and timing.py fails without it.
 MODEL_CORNERS = tt ss_cold ff_hot fs_cold sf_hot
 MODEL_JOBS ?= 2
