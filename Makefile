@@ -9,6 +9,7 @@
 #   make layout the column's GDS, build/gds/bp_column.gds (layout/bp_column.tcl, Magic)
 #   make layout-png  the PNG views of the drawn column in docs/ (docs/layout_png.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
+#   make setuphold-deck  writes benches/setuphold.sp again from benches/setuphold_deck.py
 #   make runtimes   each run's time in the last sign-off run, and its core time
 #   make stepcheck  each macro bench at its step and a quarter of it (design-review
 #                   finding 19; not part of make test)
@@ -18,7 +19,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck plots layout-png check-stim timing runtimes test layout
+.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout
 
 all: function
 
@@ -32,6 +33,9 @@ stim:
 ctrl-deck:
 	$(PYTHON) benches/ctrl_deck.py benches/ctrl.sp
 
+setuphold-deck:
+	$(PYTHON) benches/setuphold_deck.py benches/setuphold.sp
+
 # The PNG plots in docs/ (needs matplotlib): docs/plots.py.
 plots:
 	$(PYTHON) docs/plots.py
@@ -42,7 +46,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layout
 	$(KLAYOUT_PYTHON) docs/layout_png.py
 
-# The committed stimulus and control bench must be what their generators write.
+# The committed stimulus, control bench and setup and hold bench must be what their generators write.
 check-stim:
 	rm -rf build/stim && $(PYTHON) benches/stimulus.py build/stim
 	diff -r benches/stim build/stim
@@ -50,6 +54,9 @@ check-stim:
 	$(PYTHON) benches/ctrl_deck.py build/ctrl.sp
 	diff benches/ctrl.sp build/ctrl.sp
 	@echo "ctrl deck: benches/ctrl.sp is what benches/ctrl_deck.py writes"
+	$(PYTHON) benches/setuphold_deck.py build/setuphold.sp
+	diff benches/setuphold.sp build/setuphold.sp
+	@echo "setuphold deck: benches/setuphold.sp is what benches/setuphold_deck.py writes"
 
 # Timed runs for the run-time projection in README.md, each on one core, side by side:
 # two samples of each sampled bench (signoff takes 0 or at least 2) and one whole-macro

@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+"""Writes benches/setuphold.sp: setup and hold of D, WA, WE, RA and RE against CLK, judged by
+what the macro does (architecture, "Setup, hold and the model's timing"; design-review finding 16).
+
+The circuit is bp_ctrl with both bp_dec4to16, one bp_column (the drawn one: the sign-off
+simulates its extraction) and its bp_dio, at the macro's loads (the other 15 columns and bits
+as capacitors on the word lines, VSL, W1, PCHB, W2, LAT and CLK, taken from the extraction).
+
+Two lanes run side by side, one cycle of 20 ns each: the write lane sweeps D (row 5), then WE
+(row 10), then WA (rows 0 and 15); the read lane sweeps RA (rows 0 and 15), then RE, while the
+write lane sweeps D and WE, and stays idle (RE low) while WA is swept, since a WA glitch can
+write rows 0 and 15, which the read lane reads. A write of row 5 or 10 cannot disturb a read
+of row 0 or 15, nor a read a write.
+
+In a setup cycle the swept input's 50 % point lies `offset` before CLK's 50 % (it arrives late);
+in a hold cycle `offset` after it (it leaves early); every other input changes 5 ns before CLK.
+Each input toggles in every cycle of its sweep, so each offset is taken twice, rising and
+falling (an address between rows whose bits all rise and rows whose bits all fall). A cycle is
+judged by what the macro does, each check against the state at the cycle's start, so that one
+failing cycle does not fail the next: unselected WWL and RWL peaks below 200 mV; the selected
+word line's 50 % point within 50 ps of its time in the reference cycles (all inputs early);
+RBL above the sense trip (a DC sweep of a bp_rsense in the same deck) unless the row read
+holds '0'; every cell's A after the cycle; Q at the check time; LAT below 200 mV and Q on its
+side of vdd/2 when RE is low. A figure is the smallest offset of its sweep at which, and at
+every larger offset of the sweep, both cycles passed; 99 when the largest fails.
+
+Usage: python3 benches/setuphold_deck.py OUT   (make setuphold-deck writes benches/setuphold.sp)
+"""
+
+import sys
+
+PERIOD, T0, EARLY, EDGE = 20.0, 10.0, 5.0, 0.2   # ns; CLK rises at T0 + c PERIOD
+DT = 0.01                                        # ns, the grid that the checks read (linearize)
+LIMIT_WL = 0.2                                   # V, unselected word line and LAT peak
+BK_STEP, BK_WINDOW = 0.05, (0.4, 4.0)            # ns: time points across the word-line edges
+LIMIT_T = 50e-12                                 # s, selected word line against its reference
+
+# The sweeps' offsets in ns, largest first; setup before CLK, hold after it (negative: the
+# other side of CLK). The boundaries found at ss_cold 1.5 V and ff_hot 1.95 V lie inside each
+# list, 0.1 ns apart near them.
+GRID = {
+    "d":  ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
+    "we": ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
+    "wa": ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
+    "ra": ([1.4, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
+    "re": ([1.0, 0.8, 0.6, 0.4, 0.2, 0.0, -0.2], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
+}
+ROW_D, ROW_WE, PAIR_WA, PAIR_RA = 5, 10, (0, 15), (0, 15)
+INIT = [r % 2 for r in range(16)]    # the cells' A by .ic: row 0 holds '0', row 15 '1'
+
+
+def clk(c):
+    return T0 + c * PERIOD
+
+
+def idx(t):
+    return int(round(t / DT))
+
+
+class Lanes:
+    """Builds the two lanes' cycles: per cycle the captured values and the swept input."""
+
+    def __init__(self):
+        self.mem = list(INIT)
+        self.q = 0
+        self.w, self.r = [], []   # write lane: (we, wa, d, test); read lane: (re, ra, test)
+
+    # ---- write lane
+    def write(self, we, wa, d=None, test=None):
+        if d is None:
+            d = 1 - self.mem[wa]          # every write flips its cell; a stray write shows
+        if we:
+            self.mem[wa] = d
+        self.w.append((we, wa, d, test))
+
+    def sweep_d(self):
+        for kind, offs in zip(("setup", "hold"), GRID["d"]):
+            for o in offs:
+                for _ in range(2):
+                    self.write(1, ROW_D, test=("d", kind, o))
+            self.write(1, ROW_D)           # spacer, all early
+
+    def sweep_we(self):
+        we = self.w[-1][0]
+        for kind, offs in zip(("setup", "hold"), GRID["we"]):
+            for o in offs:
+                for _ in range(2):
+                    we = 1 - we if kind == "setup" else we
+                    self.write(we, ROW_WE, test=("we", kind, o))
+                    we = 1 - we if kind == "hold" else we
+            self.write(we, ROW_WE)
+            we = self.w[-1][0]
+
+    def sweep_wa(self):
+        a, b = PAIR_WA
+        self.write(1, b)                   # spacer: the first swept edge goes from row 15 to 0
+        wa = b
+        for kind, offs in zip(("setup", "hold"), GRID["wa"]):
+            for o in offs:
+                for _ in range(2):
+                    if kind == "setup":
+                        wa = b if wa == a else a
+                    self.write(1, wa, test=("wa", kind, o))
+                    if kind == "hold":
+                        wa = b if wa == a else a
+            self.write(1, wa)
+            wa = self.w[-1][1]
+
+    # ---- read lane
+    def read(self, re, ra, test=None):
+        if re:
+            self.q = INIT[ra]
+        self.r.append((re, ra, test))
+
+    def other_row(self):
+        """The read row whose data differs from Q: a read changes Q, a stray read shows."""
+        return PAIR_RA[1] if self.q == 0 else PAIR_RA[0]
+
+    def sweep_ra(self):
+        a, b = PAIR_RA
+        ra = self.r[-1][1]
+        for kind, offs in zip(("setup", "hold"), GRID["ra"]):
+            for o in offs:
+                for _ in range(2):
+                    if kind == "setup":
+                        ra = b if ra == a else a
+                    self.read(1, ra, test=("ra", kind, o))
+                    if kind == "hold":
+                        ra = b if ra == a else a
+            self.read(1, ra)
+            ra = self.r[-1][1]
+
+    def sweep_re(self):
+        re = self.r[-1][0]
+        for kind, offs in zip(("setup", "hold"), GRID["re"]):
+            for o in offs:
+                for _ in range(2):
+                    re = 1 - re if kind == "setup" else re
+                    self.read(re, self.other_row(), test=("re", kind, o))
+                    re = 1 - re if kind == "hold" else re
+            self.read(re, self.other_row())
+            re = self.r[-1][0]
+
+
+def build():
+    L = Lanes()
+    # c0 warm-up (not judged); c1..c4 reference cycles, all early: each word line that a sweep
+    # selects rises once here (rows 0 and 15 written with the data they hold)
+    L.write(1, ROW_D); L.read(1, 15)
+    L.write(1, ROW_WE); L.read(1, 0)
+    L.write(1, ROW_D); L.read(1, 15)
+    L.write(1, 0, d=INIT[0]); L.read(1, 15)
+    L.write(1, 15, d=INIT[15]); L.read(1, 0)
+    nref = len(L.w)
+    L.sweep_d(); L.sweep_we()
+    L.sweep_ra(); L.sweep_re()
+    while len(L.r) < len(L.w):
+        L.read(1, L.other_row())           # early reads while the write lane finishes D and WE
+    while len(L.w) < len(L.r):
+        L.write(1, ROW_D)
+    L.sweep_wa()
+    while len(L.r) < len(L.w):
+        L.read(0, L.r[-1][1])              # idle read lane (RE low) while WA writes rows 0 and 15
+    # two closing cycles, all early (counted in errors with the reference cycles)
+    L.write(1, ROW_D); L.read(1, L.other_row())
+    L.write(1, ROW_WE); L.read(1, L.other_row())
+    assert len(L.w) == len(L.r)
+    return L, nref
+
+
+def edges(values, tests, name, toggle):
+    """PWL edges of one input: (50 % time in ns, new value) from the captured value of each
+    cycle and the cycles in which it is swept."""
+    out, cur = [], values[0]
+    for c, v in enumerate(values):
+        t = tests[c] if tests[c] and tests[c][0] == name else None
+        if t and t[1] == "setup":
+            assert cur != v, f"{name}: cycle {c} has no edge to sweep"
+            out.append((clk(c) - t[2], v))
+        elif cur != v:
+            out.append((clk(c) - EARLY, v))
+        cur = v
+        if t and t[1] == "hold":
+            cur = toggle(v)
+            out.append((clk(c) + t[2], cur))
+    return values[0], out
+
+
+def pwl(v0, edges_, level):
+    pts = [f"0 {level(v0)}"]
+    v = v0
+    for t, new in edges_:
+        pts += [f"{round(t - EDGE / 2, 4):g}n {level(v)}", f"{round(t + EDGE / 2, 4):g}n {level(new)}"]
+        v = new
+    return "pwl(" + " ".join(pts) + ")"
+
+
+HEAD = """\
+setuphold: setup and hold of D, WA, WE, RA and RE against CLK, judged by what the macro does
+* Generated by benches/setuphold_deck.py (make setuphold-deck); edit that script, not this file.
+* bp_ctrl, both bp_dec4to16, one bp_column (simulated as its extraction) and its bp_dio at the
+* macro's loads (architecture, "Setup, hold and the model's timing"; design-review finding 16).
+* Inputs through 1 kOhm with 0.2 ns edges, VDD through 10 Ohm; CLK rises at 10 ns + c 20 ns.
+* Offsets are between the sources' 50 % points (the read bench's ra_lead is taken the same way).
+* Write lane: D swept on row 5, then WE on row 10, then WA between rows 0 and 15 (all four bits
+* rise or fall). Read lane: RA swept between rows 0 ('0') and 15 ('1'), then RE, beside the
+* write lane's D and WE; RE low while WA is swept. Cycles 1 to 4 are the reference cycles.
+.param vdd=1.8
+* tmax: the largest time step (the step check runs a quarter of it, design-review finding 19)
+.param tmax=1n
+.options klu
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 10
+VREF vref 0 {vdd}"""
+
+BLOCKS = """\
+* ---- the blocks: the column's own source control serves row 0
+XCTL clk we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 waq0 waq1 waq2 waq3 raq0 raq1 raq2 raq3 wen ren w1 w2 lat pchb vdd 0 bp_ctrl
+XDW waq0 waq1 waq2 waq3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 bp_dec4to16
+XDR raq0 raq1 raq2 raq3 ren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 bp_dec4to16
+XCOL wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vsl0 vsl1 vsl2 vsl3 vsl4 vsl5 vsl6 vsl7 vsl8 vsl9 vsl10 vsl11 vsl12 vsl13 vsl14 vsl15 wdb pchb so wwl0 w1 vsl0 vdd 0 bp_column
+XDIO clk d w2 so lat wdb q vdd 0 bp_dio
+* Q: the specification's 20 fF
+CQ q 0 20f
+* ---- the sense trip: a bp_rsense with its precharge off, its RBL swept from vdd down to 0 V over
+* the whole run (a quasi-static sweep: about 1 mV a ns, where the inverter answers within a ns).
+* A dc sweep in the same deck took minutes of gmin stepping on the whole deck at ss_cold.
+XTRIP rbt vdd sot vdd 0 bp_rsense
+VRBT rbt 0 pwl(0 {vdd} 5n {vdd} TSTOP 0)
+* ---- the other 15 columns as loads, from the drawn column's extraction (signoff extract
+* signoff/bidport.toml bp_column; wiring capacitors a column, times 15): each WWL 0.82 fF to
+* ground (0.92 row 0, 1.09 row 15) and 0.57 fF to its RWL; odd WWL 2j+1 0.56 fF to WWL 2j+2;
+* each RWL 1.15 fF to ground and 0.56 fF to its VSL; each VSL 0.94 fF, even VSL 2j 0.55 fF to
+* VSL 2j+1. Devices a column, estimated as in the write deck (one-device run, tt, 1.5 V,
+* 27 C): MA gate 0.74 fF on WWL, MR1 gate (0.55/0.15) 0.51 fF on RWL, MN1 source 0.2 fF on VSL.
+* Rows 1 to 15 get their own bp_srcctl (in the macro, column k's serves row k) with its
+* wiring: 1.18 fF on WWL, 0.73 fF WWL to VSL, 1.58 fF on VSL."""
+
+WIRE_WWL = {0: 0.924, 15: 1.094}
+TAIL_LOADS = """\
+* W1: 15 columns' SCW1 wiring, 1.63 fF and 0.22 fF to WWL0, 27.7 fF (the source controls' gates
+* are in the deck); PCHB: 15 columns' wiring 1.30 + 0.28 + 0.09 fF and the precharge gate (0.88 fF,
+* estimated), 38.3 fF; the other 15 bp_dio, estimated as in the write deck: CLK 30 fF (flop clock
+* pins), W2 33 fF (and2 inputs and wire), LAT 40 fF (latch gates and wire)
+CW1 w1 0 27.7f
+CPC pchb 0 38.3f
+CCK clk 0 30f
+CW2 w2 0 33f
+CLT lat 0 40f"""
+
+
+def netlist(L, nref):
+    n = len(L.w)
+    out = HEAD.splitlines()
+    tests_w = [x[3] for x in L.w]
+    tests_r = [x[2] for x in L.r]
+    # CLK, centred 0.2 ns edges
+    ce = [e for c in range(n) for e in ((clk(c), 1), (clk(c) + PERIOD / 2, 0))]
+    lvl = lambda v: "{vdd}" if v else "0"
+    out += [f"VCLK clk_s 0 {pwl(0, ce, lvl)}", "RCLK clk_s clk 1k"]
+    sources = []
+    we = [x[0] for x in L.w]
+    sources.append(("we", *edges(we, tests_w, "we", lambda v: 1 - v)))
+    d = [x[2] for x in L.w]
+    sources.append(("d", *edges(d, tests_w, "d", lambda v: 1 - v)))
+    wa = [x[1] for x in L.w]
+    wa0, wae = edges(wa, tests_w, "wa", lambda v: PAIR_WA[1] if v == PAIR_WA[0] else PAIR_WA[0])
+    re_ = [x[0] for x in L.r]
+    sources.append(("re", *edges(re_, tests_r, "re", lambda v: 1 - v)))
+    ra = [x[1] for x in L.r]
+    ra0, rae = edges(ra, tests_r, "ra", lambda v: PAIR_RA[1] if v == PAIR_RA[0] else PAIR_RA[0])
+    for b in range(4):
+        bit = lambda a: (a >> b) & 1
+        for name, a0, ae in (("wa", wa0, wae), ("ra", ra0, rae)):
+            e = []
+            for t, v in ae:
+                if not e and bit(v) == bit(a0) or e and bit(v) == e[-1][1]:
+                    continue
+                e.append((t, bit(v)))
+            sources.append((f"{name}{b}", bit(a0), e))
+    for name, v0, e in sources:
+        out += [f"V{name} {name}_s 0 {pwl(v0, e, lvl)}", f"R{name} {name}_s {name} 1k"]
+    out += BLOCKS.splitlines()
+    for k in range(16):
+        out += [f"CGW{k} wwl{k} 0 {15 * (WIRE_WWL.get(k, 0.824) + 0.74):.1f}f",
+                f"CGR{k} rwl{k} 0 {15 * (1.15 + 0.51):.1f}f",
+                f"CGV{k} vsl{k} 0 {15 * (0.94 + 0.2):.1f}f",
+                f"CWR{k} wwl{k} rwl{k} {15 * 0.568:.2f}f",
+                f"CRV{k} rwl{k} vsl{k} {15 * 0.561:.2f}f"]
+        if k % 2 == 1 and k < 15:
+            out.append(f"CWW{k} wwl{k} wwl{k + 1} {15 * 0.557:.2f}f")
+        if k % 2 == 0:
+            out.append(f"CVV{k} vsl{k} vsl{k + 1} {15 * 0.548:.2f}f")
+        if k > 0:
+            out += [f"XSC{k} wwl{k} w1 vsl{k} vdd 0 bp_srcctl", f"CSW{k} wwl{k} 0 1.18f",
+                    f"CSV{k} vsl{k} 0 1.58f", f"CSX{k} wwl{k} vsl{k} 0.73f"]
+    out += TAIL_LOADS.splitlines()
+    # time points every BK_STEP across each cycle's word-line edges: a word line's 50 % point is
+    # judged to 50 ps, finer than the steps that the truncation error allows there
+    pts, lvl2 = [], 0
+    for c in range(n):
+        t = clk(c) + BK_WINDOW[0]
+        while t <= clk(c) + BK_WINDOW[1] + 1e-9:
+            pts.append(f"{t:.4g}n {lvl2}m")
+            lvl2 = 1 - lvl2
+            t += BK_STEP
+    out += [f"* time points every {BK_STEP * 1000:g} ps from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise "
+            "(a source on a node of its own)", f"VBK bk 0 pwl(0 0 {' '.join(pts)})"]
+    out.append("* ---- the cells' data (bp_column's extraction names cell j's A and B xcj_a, xcj_b)")
+    for j in range(16):
+        a, b = ("{vdd}", "0") if INIT[j] else ("0", "{vdd}")
+        out.append(f".ic v(xcol.xc{j}_a)={a} v(xcol.xc{j}_b)={b}")
+    tstop = clk(n - 1) + 19.5
+    out = [x.replace("TSTOP", f"{tstop:g}n") for x in out]
+    out.append(f".tran {DT}n {tstop:g}n 0 {{tmax}}")
+    out.append(".save " + " ".join(f"v({s})" for s in SAVES))
+    return out, tstop
+
+
+SAVES = (["vref", "clk", "lat", "q", "xcol.rbl", "rbt", "sot"] + [f"wwl{k}" for k in range(16)]
+         + [f"rwl{k}" for k in range(16)] + [f"xcol.xc{j}_a" for j in range(16)])
+
+
+def crossing_ref(port, row, c):
+    """Reference time of a word line's 50 % rise after CLK in early cycle c."""
+    return [f"let trf_{port}{row} = 99"] + t50(port, row, c) + [f"let trf_{port}{row} = t50"]
+
+
+def t50(port, row, c):
+    """t50 = the first 50 % rise of the word line in cycle c's window, less CLK's 50 %; 99 when none."""
+    i0, node = idx(clk(c) - 2), f"v({port}{row})"
+    return [f"let w = {node}[{i0},{i0 + idx(20)}] ge vh",
+            "let k = vecmin(ix + 1e9*(1-w))",
+            "let t50 = 99",
+            "if k < 1e8",
+            "  if k > 0",
+            f"    let ka = {i0} + k - 1",
+            "    let kb = ka + 1",
+            f"    let t50 = (ka + (vh - {node}[ka])/({node}[kb] - {node}[ka]))*dt - {clk(c)}e-9",
+            "  end",
+            "end"]
+
+
+def judge(L, nref):
+    n = len(L.w)
+    out = [".control",
+           "run",
+           "let npts = length(time)",
+           'echo "transient of $&npts time points"',
+           "linearize " + " ".join(f"v({s})" for s in SAVES),
+           "let vdd = v(vref)[0]",
+           "let vh = vdd/2",
+           f"let dt = {DT}e-9",
+           "* ---- the sense trip: RBL where SO rises through vdd/2 as RBL falls; 99 when it never does",
+           "let hit = v(sot) ge vh",
+           "let iy = vector(length(hit))",
+           "let k = vecmin(iy + 1e9*(1-hit))",
+           "let trip = 99",
+           "if k < 1e8",
+           "  if k > 0",
+           "    let ka = k - 1",
+           "    let trip = v(rbt)[ka] + (vh - v(sot)[ka])*(v(rbt)[k] - v(rbt)[ka])/(v(sot)[k] - v(sot)[ka])",
+           "  end",
+           "end",
+           f"let ix = vector({idx(20) + 1})",
+           "let errors = 0"]
+    mem = list(INIT)   # only used to pick nothing: the checks read the cells' own state
+    for port, row, c in [("wwl", ROW_WE, 1), ("wwl", ROW_D, 2), ("wwl", 0, 3), ("wwl", 15, 4),
+                         ("rwl", 0, 1), ("rwl", 15, 2)]:
+        out += crossing_ref(port, row, c)
+        out.append(f'echo "reference: {port}{row} 50 % at $&trf_{port}{row} s after CLK (cycle {c})"')
+    for c in range(1, n):
+        we, wa, d, tw = L.w[c]
+        re_, ra, tr = L.r[c]
+        i0, i1 = idx(clk(c) - 2), idx(clk(c) + 18)
+        j0, j1, jq = idx(clk(c) - 1), idx(clk(c) + 19), idx(clk(c) + 18)
+        ic, ie = idx(clk(c)), idx(clk(c) + 9.8)
+        out.append(f"* ---- cycle {c}: write lane WE={we} WA={wa} D={d} {tw or 'early'}; read lane RE={re_} RA={ra} {tr or 'early'}")
+        # write lane: unselected WWL peak, selected WWL time, cells' data
+        out.append("let pk = 0")
+        for r in range(16):
+            if we and r == wa:
+                continue
+            out += [f"let u = vecmax(v(wwl{r})[{i0},{i1}])", "let pk = pk + (u-pk)*(u gt pk)"]
+        out.append(f"let okpk = pk lt {LIMIT_WL}")
+        out += ["let okt = 1", "let dtw = 0"]
+        if we:
+            out += t50("wwl", wa, c) + [f"let dtw = (t50 - trf_wwl{wa})*1e12", f"let okt = abs(dtw) le {LIMIT_T * 1e12:g}"]
+        out.append("let okd = 1")
+        for r in range(16):
+            want = str(d) if we and r == wa else f"(v(xcol.xc{r}_a)[{j0}] gt vh)"
+            out.append(f"let okd = okd * ((v(xcol.xc{r}_a)[{j1}] gt vh) eq {want})")
+        out.append(f"let fw{c} = (1-okpk) + 2*(1-okt) + 4*(1-okd)")
+        # read lane: unselected RWL peak, selected RWL time, RBL, Q, LAT and Q when RE is low
+        out.append("let pk = 0")
+        for r in range(16):
+            if re_ and r == ra:
+                continue
+            out += [f"let u = vecmax(v(rwl{r})[{i0},{i1}])", "let pk = pk + (u-pk)*(u gt pk)"]
+        out.append(f"let okpr = pk lt {LIMIT_WL}")
+        out += ["let okrt = 1", "let dtr = 0"]
+        if re_:
+            out += t50("rwl", ra, c) + [f"let dtr = (t50 - trf_rwl{ra})*1e12", f"let okrt = abs(dtr) le {LIMIT_T * 1e12:g}"]
+            out.append(f"let zero = v(xcol.xc{ra}_a)[{j0}] lt vh")
+            out.append(f"let want = v(xcol.xc{ra}_a)[{j0}] gt vh")
+            out.append("let okl = 1")
+        else:
+            out.append("let zero = 0")
+            out.append(f"let want = v(q)[{j0}] gt vh")
+            out.append(f"let okl = (vecmax(v(lat)[{i0},{i1}]) lt {LIMIT_WL}) * (vecmax(abs(v(q)[{i0},{i1}] - v(q)[{j0}])) lt vh)")
+        out.append(f"let rbmin = vecmin(v(xcol.rbl)[{ic},{ie}])")
+        out.append("let okb = ((rbmin gt trip) + zero) gt 0")
+        out.append(f"let okq = (v(q)[{jq}] gt vh) eq want")
+        out.append(f"let fr{c} = (1-okpr) + 2*(1-okrt) + 8*(1-okb) + 16*(1-okq) + 32*(1-okl)")
+        if not tw and not tr:
+            out.append("let errors = errors + (1-okpk) + (1-okt) + (1-okd) + (1-okpr) + (1-okrt) + (1-okb) + (1-okq) + (1-okl)")
+        out.append(f'echo "cycle {c}: write {tw[0] + " " + tw[1] + " " + str(tw[2]) if tw else "early"} fail code $&fw{c} (WWL $&dtw ps); '
+                   f'read {tr[0] + " " + tr[1] + " " + str(tr[2]) if tr else "early"} fail code $&fr{c} (RWL $&dtr ps, RBL min $&rbmin V)"')
+    # figures
+    out.append("* ---- figures: the smallest offset at which, and at every larger offset of the sweep, both cycles passed")
+    names = []
+    for x, lane in (("d", "w"), ("wa", "w"), ("we", "w"), ("ra", "r"), ("re", "r")):
+        tests = [t[3] for t in L.w] if lane == "w" else [t[2] for t in L.r]
+        for kind in ("setup", "hold"):
+            name = f"{kind}_{x}_ns"
+            names.append(name)
+            out += ["let ok = 1", f"let {name} = 99"]
+            for o in GRID[x][0 if kind == "setup" else 1]:
+                cyc = [c for c, t in enumerate(tests) if t == (x, kind, o)]
+                assert len(cyc) == 2, (x, kind, o, cyc)
+                out.append("let ok = ok * " + " * ".join(f"(f{lane}{c} eq 0)" for c in cyc))
+                out.append(f"let {name} = ok*({o}) + (1-ok)*{name}")
+    judged = n - 1
+    out.append(f"let cycles = {judged}")
+    out.append("let trip_mv = trip*1000")
+    for name in names + ["errors", "cycles", "trip_mv"]:
+        out.append(f'echo "{name} = $&{name}"')
+    return out + ["rusage all", ".endc", ".end"]
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 benches/setuphold_deck.py OUT")
+    L, nref = build()
+    net, _ = netlist(L, nref)
+    with open(sys.argv[1], "w", newline="\n") as f:
+        f.write("\n".join(net + judge(L, nref)) + "\n")
+
+
+if __name__ == "__main__":
+    main()
