@@ -32,18 +32,18 @@ import sys
 PERIOD, T0, EARLY, EDGE = 20.0, 10.0, 5.0, 0.2   # ns; CLK rises at T0 + c PERIOD
 DT = 0.01                                        # ns, the grid that the checks read (linearize)
 LIMIT_WL = 0.2                                   # V, unselected word line and LAT peak
-BK_STEP, BK_WINDOW = 0.05, (0.4, 4.0)            # ns: time points across the word-line edges
+BK_STEP, BK_WINDOW = 0.1, (0.6, 2.6)             # ns: time points across the word-line edges (50 % at 0.9 to 2.0 ns)
 LIMIT_T = 50e-12                                 # s, selected word line against its reference
 
 # The sweeps' offsets in ns, largest first; setup before CLK, hold after it (negative: the
 # other side of CLK). The boundaries found at ss_cold 1.5 V and ff_hot 1.95 V lie inside each
 # list, 0.1 ns apart near them.
 GRID = {
-    "d":  ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
-    "we": ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
-    "wa": ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
-    "ra": ([1.4, 1.0, 0.8, 0.6, 0.4, 0.2, 0.0], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
-    "re": ([1.0, 0.8, 0.6, 0.4, 0.2, 0.0, -0.2], [0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1]),
+    "d":  ([0.5, 0.3, 0.2, 0.1, 0.0], [0.4, 0.2, 0.1, 0.0, -0.1]),
+    "we": ([0.4, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1]),
+    "wa": ([0.4, 0.2, 0.1, 0.0, -0.1], [0.6, 0.4, 0.3, 0.2, 0.1]),
+    "ra": ([1.0, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.3, 0.2, 0.1, 0.0]),
+    "re": ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2], [0.3, 0.2, 0.1, 0.0]),
 }
 ROW_D, ROW_WE, PAIR_WA, PAIR_RA = 5, 10, (0, 15), (0, 15)
 INIT = [r % 2 for r in range(16)]    # the cells' A by .ic: row 0 holds '0', row 15 '1'
@@ -64,16 +64,31 @@ class Lanes:
         self.mem = list(INIT)
         self.q = 0
         self.w, self.r = [], []   # write lane: (we, wa, d, test); read lane: (re, ra, test)
+        self.wref, self.refs = {}, []   # row -> its reference's name; (name, port, row, cycle)
+        self.wuse = []                  # per write-lane cycle: the reference its word line is judged by
 
     # ---- write lane
-    def write(self, we, wa, d=None, test=None):
+    def write(self, we, wa, d=None, test=None, ref=False):
         if d is None:
             d = 1 - self.mem[wa]          # every write flips its cell; a stray write shows
         if we:
             self.mem[wa] = d
+        if ref:
+            name = f"wwl{wa}c{len(self.w)}"
+            self.refs.append((name, "wwl", wa, len(self.w)))
+            self.wref[wa] = name
+        self.wuse.append(self.wref.get(wa))
         self.w.append((we, wa, d, test))
 
+    def reference(self, rows):
+        """Early writes in the sweep's own pattern, each row's reference for the part that follows:
+        the write word line's time depends a little on the row and on the rows written before
+        (1.92 to 1.95 ns after CLK at ss_cold, 1.5 V)."""
+        for r in rows:
+            self.write(1, r, ref=True)
+
     def sweep_d(self):
+        self.reference([ROW_D, ROW_D])
         for kind, offs in zip(("setup", "hold"), GRID["d"]):
             for o in offs:
                 for _ in range(2):
@@ -81,6 +96,7 @@ class Lanes:
             self.write(1, ROW_D)           # spacer, all early
 
     def sweep_we(self):
+        self.reference([ROW_WE, ROW_WE])
         we = self.w[-1][0]
         for kind, offs in zip(("setup", "hold"), GRID["we"]):
             for o in offs:
@@ -93,7 +109,7 @@ class Lanes:
 
     def sweep_wa(self):
         a, b = PAIR_WA
-        self.write(1, b)                   # spacer: the first swept edge goes from row 15 to 0
+        self.reference([b, a, b])          # the first swept edge goes from row 15 to 0
         wa = b
         for kind, offs in zip(("setup", "hold"), GRID["wa"]):
             for o in offs:
@@ -146,13 +162,14 @@ def build():
     L = Lanes()
     # c0 warm-up (not judged); c1..c4 reference cycles, all early: each word line that a sweep
     # selects rises once here (rows 0 and 15 written with the data they hold)
+    # (the read lane's references: RWL0 in cycle 1, RWL15 in cycle 2)
     L.write(1, ROW_D); L.read(1, 15)
-    L.write(1, ROW_WE); L.read(1, 0)
-    L.write(1, ROW_D); L.read(1, 15)
-    L.write(1, 0, d=INIT[0]); L.read(1, 15)
-    L.write(1, 15, d=INIT[15]); L.read(1, 0)
+    L.write(1, ROW_WE, ref=True); L.read(1, 0)
+    L.write(1, ROW_D, ref=True); L.read(1, 15)
     nref = len(L.w)
     L.sweep_d(); L.sweep_we()
+    while len(L.r) < nref + 2:
+        L.read(1, L.other_row())           # early reads beside the write lane's reference cycles
     L.sweep_ra(); L.sweep_re()
     while len(L.r) < len(L.w):
         L.read(1, L.other_row())           # early reads while the write lane finishes D and WE
@@ -161,9 +178,10 @@ def build():
     L.sweep_wa()
     while len(L.r) < len(L.w):
         L.read(0, L.r[-1][1])              # idle read lane (RE low) while WA writes rows 0 and 15
-    # two closing cycles, all early (counted in errors with the reference cycles)
-    L.write(1, ROW_D); L.read(1, L.other_row())
-    L.write(1, ROW_WE); L.read(1, L.other_row())
+    # two closing cycles, all early (counted in errors with the reference cycles): rows 0 and 15
+    # written against the WA part's references, each beside a read of the other row
+    L.write(1, PAIR_WA[0]); L.read(1, PAIR_RA[1])
+    L.write(1, PAIR_WA[1]); L.read(1, PAIR_RA[0])
     assert len(L.w) == len(L.r)
     return L, nref
 
@@ -301,7 +319,7 @@ def netlist(L, nref):
     for c in range(n):
         t = clk(c) + BK_WINDOW[0]
         while t <= clk(c) + BK_WINDOW[1] + 1e-9:
-            pts.append(f"{t:.4g}n {lvl2}m")
+            pts.append(f"{t:.3f}n {lvl2}m")
             lvl2 = 1 - lvl2
             t += BK_STEP
     out += [f"* time points every {BK_STEP * 1000:g} ps from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise "
@@ -321,9 +339,9 @@ SAVES = (["vref", "clk", "lat", "q", "xcol.rbl", "rbt", "sot"] + [f"wwl{k}" for 
          + [f"rwl{k}" for k in range(16)] + [f"xcol.xc{j}_a" for j in range(16)])
 
 
-def crossing_ref(port, row, c):
+def crossing_ref(name, port, row, c):
     """Reference time of a word line's 50 % rise after CLK in early cycle c."""
-    return [f"let trf_{port}{row} = 99"] + t50(port, row, c) + [f"let trf_{port}{row} = t50"]
+    return t50(port, row, c) + [f"let trf_{name} = t50"]
 
 
 def t50(port, row, c):
@@ -365,10 +383,9 @@ def judge(L, nref):
            f"let ix = vector({idx(20) + 1})",
            "let errors = 0"]
     mem = list(INIT)   # only used to pick nothing: the checks read the cells' own state
-    for port, row, c in [("wwl", ROW_WE, 1), ("wwl", ROW_D, 2), ("wwl", 0, 3), ("wwl", 15, 4),
-                         ("rwl", 0, 1), ("rwl", 15, 2)]:
-        out += crossing_ref(port, row, c)
-        out.append(f'echo "reference: {port}{row} 50 % at $&trf_{port}{row} s after CLK (cycle {c})"')
+    for name, port, row, c in L.refs + [("rwl0", "rwl", 0, 1), ("rwl15", "rwl", 15, 2)]:
+        out += crossing_ref(name, port, row, c)
+        out.append(f'echo "reference: {port}{row} 50 % at $&trf_{name} s after CLK (cycle {c})"')
     for c in range(1, n):
         we, wa, d, tw = L.w[c]
         re_, ra, tr = L.r[c]
@@ -385,7 +402,7 @@ def judge(L, nref):
         out.append(f"let okpk = pk lt {LIMIT_WL}")
         out += ["let okt = 1", "let dtw = 0"]
         if we:
-            out += t50("wwl", wa, c) + [f"let dtw = (t50 - trf_wwl{wa})*1e12", f"let okt = abs(dtw) le {LIMIT_T * 1e12:g}"]
+            out += t50("wwl", wa, c) + [f"let dtw = (t50 - trf_{L.wuse[c]})*1e12", f"let okt = abs(dtw) le {LIMIT_T * 1e12:g}"]
         out.append("let okd = 1")
         for r in range(16):
             want = str(d) if we and r == wa else f"(v(xcol.xc{r}_a)[{j0}] gt vh)"
