@@ -19,7 +19,7 @@ falling (an address between rows whose bits all rise and rows whose bits all fal
 judged by what the macro does, each check against the state at the cycle's start, so that one
 failing cycle does not fail the next: unselected WWL and RWL peaks below 200 mV; the selected
 word line's 50 % point within 50 ps of its time in the reference cycles (all inputs early);
-RBL above the sense trip (a DC sweep of a bp_rsense in the same deck) unless the row read
+RBL above the sense trip (a bp_rsense in the same deck, its RBL swept slowly) unless the row read
 holds '0'; every cell's A after the cycle; Q at the check time; LAT below 200 mV and Q on its
 side of vdd/2 when RE is low. A figure is the smallest offset of its sweep at which, and at
 every larger offset of the sweep, both cycles passed; 99 when the largest fails.
@@ -224,7 +224,8 @@ setuphold: setup and hold of D, WA, WE, RA and RE against CLK, judged by what th
 * rise or fall). Read lane: RA swept between rows 0 ('0') and 15 ('1'), then RE, beside the
 * write lane's D and WE; RE low while WA is swept. Cycles 1 to 4 are the reference cycles.
 .param vdd=1.8
-* tmax: the largest time step (the step check runs a quarter of it, design-review finding 19)
+* tmax: the largest time step (the step check runs a quarter of it, design-review finding 19);
+* the word-line edges get time points every 0.1 ns whatever tmax (VBK, below)
 .param tmax=1n
 .options klu
 VSUP vsup 0 {vdd}
@@ -242,7 +243,7 @@ XDIO clk d w2 so lat wdb q vdd 0 bp_dio
 CQ q 0 20f
 * ---- the sense trip: a bp_rsense with its precharge off, its RBL swept from vdd down to 0 V over
 * the whole run (a quasi-static sweep: about 1 mV a ns, where the inverter answers within a ns).
-* A dc sweep in the same deck took minutes of gmin stepping on the whole deck at ss_cold.
+* A dc sweep in the same deck took some 4 minutes of gmin stepping on the whole deck at ss_cold.
 XTRIP rbt vdd sot vdd 0 bp_rsense
 VRBT rbt 0 pwl(0 {vdd} 5n {vdd} TSTOP 0)
 * ---- the other 15 columns as loads, from the drawn column's extraction (signoff extract
