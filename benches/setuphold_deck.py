@@ -18,7 +18,9 @@ Each input toggles in every cycle of its sweep, so each offset is taken twice, r
 falling (an address between rows whose bits all rise and rows whose bits all fall). A cycle is
 judged by what the macro does, each check against the state at the cycle's start, so that one
 failing cycle does not fail the next: unselected WWL and RWL peaks below 200 mV; the selected
-word line's 50 % point within 50 ps of its time in the reference cycles (all inputs early);
+word line's 50 % point within 50 ps of its time in the reference cycles (all inputs early; for
+the hold parts of the WE and WA sweeps, two cycles of the hold pattern with the input leaving
+3 ns after CLK);
 RBL above the sense trip (a bp_rsense in the same deck, its RBL swept slowly) unless the row read
 holds '0'; every cell's A after the cycle; Q at the check time; LAT below 200 mV and Q on its
 side of vdd/2 when RE is low. A figure is the smallest offset of its sweep at which, and at
@@ -32,7 +34,7 @@ import sys
 PERIOD, T0, EARLY, EDGE = 20.0, 10.0, 5.0, 0.2   # ns; CLK rises at T0 + c PERIOD
 DT = 0.01                                        # ns, the grid that the checks read (linearize)
 LIMIT_WL = 0.2                                   # V, unselected word line and LAT peak
-BK_STEP, BK_WINDOW = 0.1, (0.6, 2.6)             # ns: time points across the word-line edges (50 % at 0.9 to 2.0 ns)
+BK_STEP, BK_WINDOW = 0.02, (0.4, 2.2)            # ns: time points across the word-line edges (RWL 50 % at 0.5 to 1.0 ns, WWL at 0.9 to 2.0 ns)
 LIMIT_T = 50e-12                                 # s, selected word line against its reference
 
 # The sweeps' offsets in ns, largest first; setup before CLK, hold after it (negative: the
@@ -45,6 +47,10 @@ GRID = {
     "ra": ([1.0, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1], [0.3, 0.2, 0.1, 0.0]),
     "re": ([0.6, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2], [0.3, 0.2, 0.1, 0.0]),
 }
+# The hold parts of the WE and WA sweeps take their word lines' references from two cycles of
+# their own pattern with the input leaving this long after CLK (within CLK high, long after the
+# flops have taken it): the word line's time depends a little on the pattern around it.
+HOLD_REF = 3.0
 ROW_D, ROW_WE, PAIR_WA, PAIR_RA = 5, 10, (0, 15), (0, 15)
 INIT = [r % 2 for r in range(16)]    # the cells' A by .ic: row 0 holds '0', row 15 '1'
 
@@ -99,6 +105,11 @@ class Lanes:
         self.reference([ROW_WE, ROW_WE])
         we = self.w[-1][0]
         for kind, offs in zip(("setup", "hold"), GRID["we"]):
+            if kind == "hold":
+                # the hold part's own references: its pattern with WE leaving HOLD_REF after CLK
+                for _ in range(2):
+                    self.write(we, ROW_WE, test=("we", "hold", HOLD_REF), ref=we == 1)
+                    we = 1 - we
             for o in offs:
                 for _ in range(2):
                     we = 1 - we if kind == "setup" else we
@@ -112,6 +123,13 @@ class Lanes:
         self.reference([b, a, b])          # the first swept edge goes from row 15 to 0
         wa = b
         for kind, offs in zip(("setup", "hold"), GRID["wa"]):
+            if kind == "hold":
+                # the hold part's own references: its pattern with WA leaving HOLD_REF after CLK
+                # (in the early pattern the selected WWL rose 20 to 53 ps later than in the hold
+                # pattern at ff_hot, 1.5 V, and one hold cycle read 53 ps early)
+                for _ in range(2):
+                    self.write(1, wa, test=("wa", "hold", HOLD_REF), ref=True)
+                    wa = b if wa == a else a
             for o in offs:
                 for _ in range(2):
                     if kind == "setup":
@@ -225,7 +243,7 @@ setuphold: setup and hold of D, WA, WE, RA and RE against CLK, judged by what th
 * write lane's D and WE; RE low while WA is swept. Cycles 1 to 4 are the reference cycles.
 .param vdd=1.8
 * tmax: the largest time step (the step check runs a quarter of it, design-review finding 19);
-* the word-line edges get time points every 0.1 ns whatever tmax (VBK, below)
+* the word-line edges get time points every 20 ps whatever tmax (VBK, below)
 .param tmax=1n
 .options klu
 VSUP vsup 0 {vdd}
@@ -430,8 +448,12 @@ def judge(L, nref):
         out.append("let okb = ((rbmin gt trip) + zero) gt 0")
         out.append(f"let okq = (v(q)[{jq}] gt vh) eq want")
         out.append(f"let fr{c} = (1-okpr) + 2*(1-okrt) + 8*(1-okb) + 16*(1-okq) + 32*(1-okl)")
-        if not tw and not tr:
-            out.append("let errors = errors + (1-okpk) + (1-okt) + (1-okd) + (1-okpr) + (1-okrt) + (1-okb) + (1-okq) + (1-okl)")
+        # the pattern check: each lane's checks in its cycles with every input early, and in the
+        # hold parts' reference cycles
+        if not tw or tw[2] == HOLD_REF:
+            out.append("let errors = errors + (1-okpk) + (1-okt) + (1-okd)")
+        if not tr:
+            out.append("let errors = errors + (1-okpr) + (1-okrt) + (1-okb) + (1-okq) + (1-okl)")
         out.append(f'echo "cycle {c}: write {tw[0] + " " + tw[1] + " " + str(tw[2]) if tw else "early"} fail code $&fw{c} (WWL $&dtw ps); '
                    f'read {tr[0] + " " + tr[1] + " " + str(tr[2]) if tr else "early"} fail code $&fr{c} (RWL $&dtr ps, RBL min $&rbmin V)"')
     # figures
