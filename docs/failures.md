@@ -32,3 +32,12 @@ own faults are here too, marked as such.
 | 24 | Bench (write, write_twin, write_1phase): the fixture's lumped wire loads, set before the column was drawn, were less than the drawn wires: each write bitline 15 fF against 26.8 fF (17.8 fF of drawn wire and 9 fF of the other cells' junctions), the row's VSL 7 against 35.8 fF, its WWL 7 against 34.3 fF, W1 35 against 73.8 fF, each other word line 25 against 47.7 fF; the write deck read the write of '1' over '0' 0.6 ns fast (worst of 200 at fs_cold, 1.5 V, 0 C: 2.28 ns against 2.89 ns) | the loads were estimated from a guessed pitch and metal 1 at 0.15 fF/um; the drawn lines are metal 2 and 3 with their couplings, and VSL, WWL and W1 cross every column | `benches/write_row.inc` and `write_drive.inc` take each wire's figure from the extraction (sum of the wiring capacitors on the net in `signoff run signoff/bp_column.toml`, pex), devices the fixture does not hold still estimated and said so; the macro's own 7 fF word-line loads (`cells/bp_rf16x16.spice`), now doubled by the extraction, are gone |
 | 25 | Bench (write_twin): with the drawn loads the bounded drive wrote '1' over '0' 2.5 to 15 ps faster than the macro's own drive at all ten conditions (fs_cold, 0 C: 1.773 against 1.788 ns), while every interval row of design-review finding 14 was met; no row held the write time itself | the macro's W1 now drives 73.8 fF and rises with WWL (half-way only 40 to 190 ps before WWL's), where the bounded W1 was fully high 0.8 ns before WWL and lifted VSL sooner; and the twin ran both drives on one 10 Ohm supply, so the macro's control drooped the bounded row too | the bounded W1 rises along the lower envelope of the macro's W1 at the ten conditions; WEN drives all three inputs of the bounded word-line driver and rises in 1.2 ns; a 0.15 mA sink while WEN is high stands for the control's supply current; each drive of the twin has its own supply; new project rows write_bound_t_write1 and write_bound_t_write0 (the bounded write no shorter): least slacks 10.3 and 1.45 ps (ff_hot, 0 and 85 C), the other write_bound_* rows at least 0.028 ns and 6.1 ps (`signoff sim signoff/bidport.toml write_twin --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.5 --at temp=0,85`) |
 | 26 | Bench (write): the DC write margin read 117.7 mV in sample 140 (fs_cold, 1.5 V, 0 C) where A settles to 121.6 mV; the deck's comment said 'within 1 mV' | with VSL's drawn 35.8 fF the row's lift settles through the diode with a time constant of some 7.3 ns, and the plateau was read at 63.9 ns | the plateau is held to 80 ns and read at 79.9 ns: 121.21 mV against 121.65 mV settled (held to 300 ns), 0.44 mV low, for some 0.05 s a sample |
+| 27 | Model: Icarus 13 stopped at elaboration (`eval_tree.cc:570: failed assertion lv.len() == rv.len()`) on the model's corner name compared with `==` in a localparam expression | a string compare in a constant expression is not supported by the installed Icarus | the corner's index is a function called at time zero, which also stops the run with `$fatal` on an unknown corner (`model/bp_rf16x16.sv`) |
+| 28 | Model bench (model_tb): a `case` on a `string` argument with string items matched nothing (`VVP ERROR: %cmp/u operand width mismatch` at run time) and vvp still exited 0; the WA, WE, RA and RE setup and hold checks read 18 false failures, and a planted case could as well have passed | the installed Icarus does not run string `case` items | integer selectors in `tests/model_tb.sv`; `make model-tb` fails on any "ERROR" in the run's log, on a compile warning, on a missing last `failures` line and on a non-zero exit |
+| 29 | Model bench (model_tb): the "X on an input" checks could not see an X: `WE = 1'bx` reached the model as 0 | the bench's cycle task took `bit` arguments, which turn X into 0 | `logic` arguments |
+| 30 | Model bench (model): the first generated table's header said its block runs simulated uncommitted sources | the table was generated while the bench's own files were not yet committed | each run's table entries record the commit that its block runs simulate (a note only; nothing gates on it), and the table was generated again on committed sources |
+| 31 | Model bench (planted fault): bp_dio's output buffer as inv_1 in place of inv_4 moved the fresh access only 2.1 % at ss_cold, 1.5 V (2.612 to 2.558 ns), and the model's access error stayed at 0.31 % | the weaker buffer loads the latch less, so SO to Q got faster (0.736 to 0.681 ns) while LAT to Q got slower (0.551 to 0.737 ns); the access, the later of the two paths, hardly moved | the drift row compares t_q_min as well as t_access (t_q_min moved from 1.106 to 1.291 ns, drift 14.4 %), so the slip is caught (`signoff sim` of the model bench on a patched copy at ss_cold) |
+| 32 | Bench (setuphold): the sense trip, taken by a DC sweep of the whole deck, took minutes of gmin stepping at ss_cold and found no crossing at ff_hot, 1.95 V; the trip printed 99 V, every cycle reading '1' failed its RBL check and the read figures printed 99 | a DC operating point of some 1,300 kit transistors with latches and flops under the sign-off's options | the trip comes from a separate bp_rsense in the same deck whose RBL falls slowly over the whole transient |
+| 33 | Bench (setuphold): the selected word lines' 50 % points scattered by up to 110 ps between cycles with all inputs early at largest steps of 0.2 to 0.5 ns (ss_cold and tt, 1.5 V), so that figures read 99 or 0.6 ns | the 50 % point was interpolated between time points some hundreds of ps apart on a curved edge | time points forced across the word-line edges of each cycle (see entry 35) |
+| 34 | Bench (setuphold): from cycle 50 on the write word line read up to 150 ps late (ss_cold, 1.5 V: errors 6) | the forced time points were written with four significant digits and collapsed after 100 ns and again after 1,000 ns (ngspice warned of PWL points not increasing) | times written to 1 ps |
+| 35 | Bench (setuphold): WA's hold read 0.6 ns at ff_hot, 1.5 V, where data, peaks and every other corner said 0.2 to 0.3 ns, and after the fix of the references 0.4 ns; at fs_cold, 1.5 V one cycle with every input early failed its word-line time (61 ps early) and D's hold read 99 | with time points 0.1 ns apart the selected word line's 50 % point still scattered by -56 to +46 ps between cycles (ff_hot, 1.5 V), against the 50 ps that design-review finding 16 allows; and the hold parts were judged against references of another pattern | the WE and WA hold parts take their references from two cycles of their own pattern (the input leaving 3 ns after CLK), and the time points are every 20 ps from 0.4 to 2.2 ns after each CLK rise: the scatter is then -22 to +10 ps (ff_hot) and -27 to +19 ps (fs_cold), WA's hold 0.2 ns at both, no early cycle fails; a run takes about 9 minutes in place of 6 (`signoff sim signoff/bidport.toml setuphold --corner ff_hot --at vdd=1.5` and fs_cold) |
