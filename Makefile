@@ -62,17 +62,26 @@ check-stim:
 
 # Timed runs for the run-time projection in README.md, each on one core, side by side:
 # two samples of each sampled bench (signoff takes 0 or at least 2) and one whole-macro
-# transient (the read bench); the macro bench's own runs are timed from the sign-off's
-# run folders afterwards (runtimes).
+# transient (the read bench at its stimulus's own RA lead, 5 ns, so that the rows with
+# other leads make no runs of their own); the macro bench's own runs are timed from the
+# sign-off's run folders afterwards (runtimes). A sampled bench passes on signoff's exit 0;
+# the read run on a finished transient with every word read right, since signoff exits 1
+# there on a row forced to tt that holds another corner (ra_setup_inside_fails, missed by
+# design of its run at tt).
 SAMPLED = write hnm vmin
 timing:
 	@mkdir -p build/timing
 	@for b in $(SAMPLED) read; do \
-	  if [ $$b = read ]; then n=0; else n=2; fi; \
+	  if [ $$b = read ]; then n=0; lead="--at ra_lead=5"; else n=2; lead=; fi; \
 	  ( start=$$(date +%s.%N); \
-	    $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples $$n --at vdd=1.5 --at temp=27 -j 1 --out build/timing/$$b > build/timing/$$b.log 2>&1; rc=$$?; \
+	    $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples $$n --at vdd=1.5 --at temp=27 $$lead -j 1 --out build/timing/$$b > build/timing/$$b.log 2>&1; rc=$$?; \
 	    end=$$(date +%s.%N); \
 	    echo "timing: $$b at tt, 1.5 V, 27 C, $$n samples (0: one nominal run), one core: $$(echo "$$end - $$start" | bc) s (exit $$rc)"; \
+	    if [ $$b = read ]; then \
+	      logs=$$(ls build/timing/read/spec/read/*/run.log 2>/dev/null); \
+	      if [ -n "$$logs" ] && grep -q '^transient of' $$logs && ! grep -q '^errors = [1-9]' $$logs && grep -q '^errors = 0' $$logs; then rc=0; \
+	      else echo "timing: the read run did not finish with every word right"; rc=1; fi; \
+	    fi; \
 	    [ $$rc -eq 0 ] || cat build/timing/$$b.log; exit $$rc ) & \
 	done; fail=0; for j in 1 2 3 4; do wait -n || fail=1; done; exit $$fail
 

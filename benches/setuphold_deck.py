@@ -378,6 +378,16 @@ def t50(port, row, c):
             "end"]
 
 
+def peak(port, selected, i0, i1, ok):
+    """Lines that set `ok` when every word line of `port` but the selected one (None: all) stays
+    below LIMIT_WL between grid points i0 and i1."""
+    out = ["let pk = 0"]
+    for r in range(16):
+        if r != selected:
+            out += [f"let u = vecmax(v({port}{r})[{i0},{i1}])", "let pk = pk + (u-pk)*(u gt pk)"]
+    return out + [f"let {ok} = pk lt {LIMIT_WL}"]
+
+
 def judge(L, nref):
     n = len(L.w)
     out = [".control",
@@ -413,12 +423,7 @@ def judge(L, nref):
         ic, ie = idx(clk(c)), idx(clk(c) + 9.8)
         out.append(f"* ---- cycle {c}: write lane WE={we} WA={wa} D={d} {tw or 'early'}; read lane RE={re_} RA={ra} {tr or 'early'}")
         # write lane: unselected WWL peak, selected WWL time, cells' data
-        out.append("let pk = 0")
-        for r in range(16):
-            if we and r == wa:
-                continue
-            out += [f"let u = vecmax(v(wwl{r})[{i0},{i1}])", "let pk = pk + (u-pk)*(u gt pk)"]
-        out.append(f"let okpk = pk lt {LIMIT_WL}")
+        out += peak("wwl", wa if we else None, i0, i1, "okpk")
         out += ["let okt = 1", "let dtw = 0"]
         if we:
             out += t50("wwl", wa, c) + [f"let dtw = (t50 - trf_{L.wuse[c]})*1e12", f"let okt = abs(dtw) le {LIMIT_T * 1e12:g}"]
@@ -428,12 +433,7 @@ def judge(L, nref):
             out.append(f"let okd = okd * ((v(xcol.xc{r}_a)[{j1}] gt vh) eq {want})")
         out.append(f"let fw{c} = (1-okpk) + 2*(1-okt) + 4*(1-okd)")
         # read lane: unselected RWL peak, selected RWL time, RBL, Q, LAT and Q when RE is low
-        out.append("let pk = 0")
-        for r in range(16):
-            if re_ and r == ra:
-                continue
-            out += [f"let u = vecmax(v(rwl{r})[{i0},{i1}])", "let pk = pk + (u-pk)*(u gt pk)"]
-        out.append(f"let okpr = pk lt {LIMIT_WL}")
+        out += peak("rwl", ra if re_ else None, i0, i1, "okpr")
         out += ["let okrt = 1", "let dtr = 0"]
         if re_:
             out += t50("rwl", ra, c) + [f"let dtr = (t50 - trf_rwl{ra})*1e12", f"let okrt = abs(dtr) le {LIMIT_T * 1e12:g}"]
