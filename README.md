@@ -93,8 +93,9 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 ## Results
 
 Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-8762e9e, which runs `make test`: `signoff run signoff/bidport.toml` and
-`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Every
+31380c6, which runs `make test`: `signoff run signoff/bidport.toml` and
+`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`); every
+row that CI's run of 8762e9e had as well gave the same figure in both. Every
 macro bench (read, macro, power, standby, lone1) and the vmin bench simulate the extracted
 column (capacitance only) with the rest of the macro on the schematic; signoff's table calls
 such a row "met on the schematic", as the other blocks are schematic. The write and hold rows
@@ -117,7 +118,8 @@ row holds tt; "worst" is over every corner, temperature and sample that the row 
 | hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV | 6.0 mV (0 C), 5.7 mV (85 C) | 6.2 mV (ss_cold, 0 C) | met |
 | hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | 359 mV | | 357 mV | met |
 | vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 2 (fs_cold, sample 6); 25 samples fail at fs_cold, 2 at ss_cold | missed (stretch; `signoff/pending`) |
-| model_access_error, model_behaviour | timed model | | | | not built (`signoff/pending`) |
+| model_access_error (<= 15 %) | every corner, 1.5 V and the corner's supply: the committed model in Icarus against a fresh macro read run | | 1.42 % (1.5 V), 1.82 % (1.8 V) | 2.46 % (fs_cold, 1.5 V: 2.058 against 2.11 ns); ss_cold 2.17 %, ff_hot 2.46 % (1.95 V), sf_hot 1.67 % | met |
+| model_behaviour (0 failed checks) | model_tb in Icarus, 70 checks | | 0 | | met |
 | bist_function, bist_setup_slack, bist_hold_slack, bist_route_violations | March C- controller | | | | not built (`signoff/pending`) |
 
 The project's own rows (`signoff/bidport.toml`), same runs:
@@ -136,6 +138,11 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 | write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | 0 | met |
 | one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 32 mV, 43 mV | | met: the lift collapses with one phase |
 | device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
+| model_table_drift (<= 2 %, new) | model bench's block runs alone, every corner, against the committed table | | 0 % | 0 % at all five | met |
+| setup_d, hold_d, setup_wa, hold_wa, setup_we, hold_we, setup_ra, hold_ra, setup_re, hold_re (new; each at most the model's figure) | setup and hold bench, every corner, 1.5 and 1.95 V | | 1.5 V: 0.1/0, 0/0.2, 0/0.2, 0.3/0.1, 0.2/0.1 ns | 0.2/0.1, 0/0.3, 0/0.3, 0.5/0.1, 0.3/0.1 ns (ss_cold, 1.5 V, but hold_d 0.1 at 1.95 V) | met |
+| setuphold_pattern (0 checks, new) | as above | | 0 | 0 | met |
+| ra_setup_confirm (0 words, new) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.68 ns) | met |
+| ra_setup_inside_fails (at least 1 word, new) | the same, RA 0.3 ns before CLK | | | 0 (t_access 2.83 ns) | missed: listed in `signoff/pending` (design-review finding 16) |
 
 The drawn column's own configuration (`signoff/bp_column.toml`, kind analog, same five corners),
 same CI run: **SIGNOFF PASS**. DRC (the kit's KLayout deck and Magic's full rules): no
