@@ -45,6 +45,20 @@ def number(row, key, name):
     return float(v)
 
 
+def all_rows(config):
+    """The configuration's rows by name, with the locked rows of its include (a path from the
+    project root)."""
+    conf = load(config)
+    rows = rows_by_name(conf)
+    inc = conf.get("include")
+    if inc is None:
+        fail(f"{config} includes no limits file")
+    for path in [inc] if isinstance(inc, str) else inc:
+        for name, row in rows_by_name(load(path)).items():
+            rows.setdefault(name, row)
+    return rows
+
+
 def main(argv):
     if len(argv) == 2:
         config, out = "signoff/bidport.toml", argv[1]
@@ -52,15 +66,7 @@ def main(argv):
         config, out = argv[1], argv[2]
     else:
         fail("usage: model_limits.py [CONFIG] OUT")
-    conf = load(config)
-    rows = rows_by_name(conf)
-    # The locked rows come through the configuration's include (a path from the project root).
-    inc = conf.get("include")
-    if inc is None:
-        fail(f"{config} includes no limits file")
-    for path in [inc] if isinstance(inc, str) else inc:
-        for name, row in rows_by_name(load(path)).items():
-            rows.setdefault(name, row)
+    rows = all_rows(config)
 
     lines = []
     for pin in PINS:
