@@ -118,18 +118,25 @@ module bp_rf16x16 #(parameter string CORNER = "tt")   // tt ss_cold ff_hot fs_co
     end
   end
 
+  // Times are whole ticks of 1 ps, but $realtime gives them in ns as doubles, so the difference
+  // of two times differs from the figure by a rounding error either way: a change exactly hold
+  // after an edge (0.3 ns) came out 0.29999999999995 ns in most cycles and broke the hold. Each
+  // comparison allows half a tick, so that a change at the figure itself meets it, as the rules
+  // below say, and a change 1 ps inside it breaks it.
+  localparam real HALF_TICK = 0.0005;   // ns
+
   // The edge takes the value from before the last change when that change is inside a negative
   // hold, i.e. after edge + hold (and at or before the edge).
   function automatic bit takes_prev(input real t_last, input real hold);
-    takes_prev = (hold < 0.0) && ($realtime - t_last < -hold);
+    takes_prev = (hold < 0.0) && ($realtime - t_last < -hold - HALF_TICK);
   endfunction
   // Setup: the value the edge takes was set less than setup before the edge.
   function automatic bit setup_broken(input real t_set, input real setup);
-    setup_broken = ($realtime - t_set < setup);
+    setup_broken = ($realtime - t_set < setup - HALF_TICK);
   endfunction
   // Hold: a change less than hold after the last edge (never, with a negative hold).
   function automatic bit hold_broken(input real hold);
-    hold_broken = ($realtime - t_edge < hold);
+    hold_broken = ($realtime - t_edge < hold - HALF_TICK);
   endfunction
 
   // ---- Read pipeline: Q holds to t_q_min, is X to t_access, then shows the word ----
