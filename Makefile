@@ -13,6 +13,7 @@
 #   make runtimes   each run's time in the last sign-off run, and its core time
 #   make stepcheck  each macro bench at its step and a quarter of it (design-review
 #                   finding 19; not part of make test)
+#   make bist       the March C- controller's bench in Icarus (tests/bist_tb.sv, rtl/bp_bist.sv)
 #   make model-table  the timed model's table, model/bp_rf16x16_timing.svh, again: the model
 #                   bench's block runs at the five corners, then model/timing.py
 SHELL := /bin/bash
@@ -21,7 +22,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table
+.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist
 
 all: function
 
@@ -115,6 +116,25 @@ model-tb:
 	  if [ $$rc -ne 0 ]; then echo "model-tb: the run stopped (exit $$rc)"; exit 1; fi; \
 	  if grep -q "ERROR" $(MODEL_TB)/run.log; then echo "model-tb: run-time error in the log"; exit 1; fi; \
 	  tail -1 $(MODEL_TB)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "model-tb: no failures line at the end"; exit 1; }
+
+# The March C- controller's bench in Icarus (tests/bist_tb.sv; architecture, The self-test): the
+# timing budget at the controller's macro-facing pins from the sign-off rows (flow/io_budget.py,
+# into build/bist/, never committed), then compile rtl/bp_bist.sv with the timed model and the
+# bench, and run. It prints "failures = N" last, which the row bist_function judges; it exits
+# non-zero when the budget cannot be written, the compile fails or warns, the run stops ($fatal,
+# a harness past its cycle count) or reports a run-time error, or the failures line is missing.
+BIST_TB = build/bist
+bist:
+	@rm -rf $(BIST_TB); mkdir -p $(BIST_TB)
+	@$(PYTHON) flow/io_budget.py svh $(BIST_TB)/io_budget.svh > /dev/null
+	@iverilog -g2012 -Wall -I model -I $(BIST_TB) -o $(BIST_TB)/bist_tb.vvp \
+	  model/bp_rf16x16.sv rtl/bp_bist.sv tests/bist_tb.sv > $(BIST_TB)/compile.log 2>&1; rc=$$?; \
+	  cat $(BIST_TB)/compile.log; \
+	  if [ $$rc -ne 0 ] || [ -s $(BIST_TB)/compile.log ]; then echo "bist: compile failed or warned"; exit 1; fi
+	@vvp -n $(BIST_TB)/bist_tb.vvp > $(BIST_TB)/run.log 2>&1; rc=$$?; cat $(BIST_TB)/run.log; \
+	  if [ $$rc -ne 0 ]; then echo "bist: the run stopped (exit $$rc)"; exit 1; fi; \
+	  if grep -q "ERROR" $(BIST_TB)/run.log; then echo "bist: run-time error in the log"; exit 1; fi; \
+	  tail -1 $(BIST_TB)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "bist: no failures line at the end"; exit 1; }
 
 # Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
 # the test fails if either fails. The layout comes first: the column's configuration

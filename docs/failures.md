@@ -42,3 +42,5 @@ own faults are here too, marked as such.
 | 34 | Bench (setuphold): from cycle 50 on the write word line read up to 150 ps late (ss_cold, 1.5 V: errors 6) | the forced time points were written with four significant digits and collapsed after 100 ns and again after 1,000 ns (ngspice warned of PWL points not increasing) | times written to 1 ps |
 | 35 | Bench (setuphold): WA's hold read 0.6 ns at ff_hot, 1.5 V, where data, peaks and every other corner said 0.2 to 0.3 ns, and after the fix of the references 0.4 ns; at fs_cold, 1.5 V one cycle with every input early failed its word-line time (61 ps early) and D's hold read 99 | with time points 0.1 ns apart the selected word line's 50 % point still scattered by -56 to +46 ps between cycles (ff_hot, 1.5 V), against the 50 ps that design-review finding 16 allows; and the hold parts were judged against references of another pattern | the WE and WA hold parts take their references from two cycles of their own pattern (the input leaving 3 ns after CLK), and the time points are every 20 ps from 0.4 to 2.2 ns after each CLK rise: the scatter is then -22 to +10 ps (ff_hot) and -27 to +19 ps (fs_cold), WA's hold 0.2 ns at both, no early cycle fails; a run takes about 9 minutes in place of 6 (`signoff sim signoff/bidport.toml setuphold --corner ff_hot --at vdd=1.5` and fs_cold) |
 | 36 | Model: in the self-test bench's first runs, with the controller's outputs delayed by exactly the budget's earliest clock to output (the hold rows' figures), 297 of 400 compared reads were X at ss_cold, 1.5 V and 400 of 400 at ff_hot, 1.95 V; with the latest (period less setup) 24 and 325 of 400; every clean run still ended with fail 0 (an X in the controller's compare reads as a match) | times are whole 1 ps ticks, but the model's checks compared differences of `$realtime` doubles with the figure: a change exactly hold after an edge came out some 5e-14 ns short in most cycles (1,308 of 2,000 edges at 20 ns steps for 0.3 ns) and broke the hold, so the window's own edges were judged by rounding | each setup and hold comparison allows half a tick (0.5 ps): at the figure the change meets it, 1 ps inside it breaks it (bench runs 1 ps outside the window: every compared read X; 1 ps inside and at the edges: none); model_tb unchanged at 70 checks, 0 failures |
+| 37 | Bench (bist): its first run counted every reset and run check as failed (365 failures) while each output it printed was 0 or 1 | Icarus 13's `$isunknown` of a concatenation of variables read 1 with every bit known (`{a, b}` of a 1-bit and a 4-bit logic, for all 16 values of b); the bench judged its outputs as one concatenation | the bench passes each value whole to a function that takes its reduction XOR, X when any bit is X or Z |
+| 38 | Bench (bist): Icarus 13 stopped at elaboration ("Unable to bind variable `CORNER'") on a harness that passed its own string parameter on to the model's CORNER | the installed Icarus cannot pass a string parameter on to an instance's string parameter | the harness takes the corner as the table's index, and a generate branch a corner instantiates the model with its name as a literal |
