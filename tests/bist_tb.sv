@@ -252,12 +252,18 @@ module bist_harness #(parameter integer CORNER = 0, parameter real VDD_V = 1.8,
         ok = (re_m === 1'b1) && (we_m === 1'b0) && (ra_m === ref_a[n_acc]);
       if (!ok) begin
         n_seq_bad = n_seq_bad + 1;
-        if (first_seq == "")
-          first_seq = (n_acc >= EXP_ACCESSES)
-            ? $sformatf("access %0d past the list's %0d at %.1f ns", n_acc, EXP_ACCESSES, $realtime)
-            : $sformatf("access %0d: WE %b RE %b WA %h RA %h D %h, the list: %s word %0d data %h at %.1f ns",
-                        n_acc, we_m, re_m, wa_m, ra_m, d_m, ref_we[n_acc] ? "write" : "read",
-                        ref_a[n_acc], ref_d[n_acc], $realtime);
+        // (if and else: Icarus 13 gives an empty string for a ? : of two strings)
+        if (first_seq != "")
+          ;
+        else if (n_acc >= EXP_ACCESSES)
+          first_seq = $sformatf("access %0d past the list's %0d at %.1f ns", n_acc, EXP_ACCESSES,
+                                $realtime);
+        else if (ref_we[n_acc])
+          first_seq = $sformatf("access %0d: WE %b RE %b WA %h RA %h D %h, the list: write word %0d data %h at %.1f ns",
+                                n_acc, we_m, re_m, wa_m, ra_m, d_m, ref_a[n_acc], ref_d[n_acc], $realtime);
+        else
+          first_seq = $sformatf("access %0d: WE %b RE %b WA %h RA %h D %h, the list: read word %0d at %.1f ns",
+                                n_acc, we_m, re_m, wa_m, ra_m, d_m, ref_a[n_acc], $realtime);
       end
       if (re_m === 1'b1) n_rd = n_rd + 1;
       if (we_m === 1'b1) n_wr = n_wr + 1;

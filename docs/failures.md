@@ -44,3 +44,4 @@ own faults are here too, marked as such.
 | 36 | Model: in the self-test bench's first runs, with the controller's outputs delayed by exactly the budget's earliest clock to output (the hold rows' figures), 297 of 400 compared reads were X at ss_cold, 1.5 V and 400 of 400 at ff_hot, 1.95 V; with the latest (period less setup) 24 and 325 of 400; every clean run still ended with fail 0 (an X in the controller's compare reads as a match) | times are whole 1 ps ticks, but the model's checks compared differences of `$realtime` doubles with the figure: a change exactly hold after an edge came out some 5e-14 ns short in most cycles (1,308 of 2,000 edges at 20 ns steps for 0.3 ns) and broke the hold, so the window's own edges were judged by rounding | each setup and hold comparison allows half a tick (0.5 ps): at the figure the change meets it, 1 ps inside it breaks it (bench runs 1 ps outside the window: every compared read X; 1 ps inside and at the edges: none); model_tb unchanged at 70 checks, 0 failures |
 | 37 | Bench (bist): its first run counted every reset and run check as failed (365 failures) while each output it printed was 0 or 1 | Icarus 13's `$isunknown` of a concatenation of variables read 1 with every bit known (`{a, b}` of a 1-bit and a 4-bit logic, for all 16 values of b); the bench judged its outputs as one concatenation | the bench passes each value whole to a function that takes its reduction XOR, X when any bit is X or Z |
 | 38 | Bench (bist): Icarus 13 stopped at elaboration ("Unable to bind variable `CORNER'") on a harness that passed its own string parameter on to the model's CORNER | the installed Icarus cannot pass a string parameter on to an instance's string parameter | the harness takes the corner as the table's index, and a generate branch a corner instantiates the model with its name as a literal |
+| 39 | Bench (bist): the line for a wrong access in the run with the planted overlapped schedule named no access ("481 wrong, first: ") | the text was chosen by a `? :` of two `$sformatf` strings, which Icarus 13 gave as an empty string | if and else in place of `? :` for strings |
