@@ -15,13 +15,15 @@
 #                   finding 19; not part of make test)
 #   make model-table  the timed model's table, model/bp_rf16x16_timing.svh, again: the model
 #                   bench's block runs at the five corners, then model/timing.py
+#   make bist-flow  the March C- controller (rtl/bp_bist.sv) through the stock OpenROAD flow,
+#                   routed and timed at the slow and fast corners (flow/bist_flow.sh)
 SHELL := /bin/bash
 CONFIG = signoff/bidport.toml
 COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table
+.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist-flow
 
 all: function
 
@@ -115,6 +117,16 @@ model-tb:
 	  if [ $$rc -ne 0 ]; then echo "model-tb: the run stopped (exit $$rc)"; exit 1; fi; \
 	  if grep -q "ERROR" $(MODEL_TB)/run.log; then echo "model-tb: run-time error in the log"; exit 1; fi; \
 	  tail -1 $(MODEL_TB)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "model-tb: no failures line at the end"; exit 1; }
+
+# The March C- controller's OpenROAD flow (architecture, The self-test; bench bist_flow):
+# flow/bist_flow.sh runs rtl/bp_bist.sv alone through the stock flow at $FLOW_HOME (sky130hd,
+# flow/config.mk, flow/bp_bist.sdc) in build/flow, times the routed database at the slow and
+# fast corners one at a time, and prints setup_slack_ns, hold_slack_ns and violations (route
+# DRC and antennas) last; it exits non-zero when a step, report or line is missing.
+# make bist-flow BIST_RTL=FILE runs it on another file (a trial stand-in).
+BIST_RTL ?= rtl/bp_bist.sv
+bist-flow:
+	@BIST_RTL=$(BIST_RTL) bash flow/bist_flow.sh
 
 # Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
 # the test fails if either fails. The layout comes first: the column's configuration

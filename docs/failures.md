@@ -41,3 +41,4 @@ own faults are here too, marked as such.
 | 33 | Bench (setuphold): the selected word lines' 50 % points scattered by up to 110 ps between cycles with all inputs early at largest steps of 0.2 to 0.5 ns (ss_cold and tt, 1.5 V), so that figures read 99 or 0.6 ns | the 50 % point was interpolated between time points some hundreds of ps apart on a curved edge | time points forced across the word-line edges of each cycle (see entry 35) |
 | 34 | Bench (setuphold): from cycle 50 on the write word line read up to 150 ps late (ss_cold, 1.5 V: errors 6) | the forced time points were written with four significant digits and collapsed after 100 ns and again after 1,000 ns (ngspice warned of PWL points not increasing) | times written to 1 ps |
 | 35 | Bench (setuphold): WA's hold read 0.6 ns at ff_hot, 1.5 V, where data, peaks and every other corner said 0.2 to 0.3 ns, and after the fix of the references 0.4 ns; at fs_cold, 1.5 V one cycle with every input early failed its word-line time (61 ps early) and D's hold read 99 | with time points 0.1 ns apart the selected word line's 50 % point still scattered by -56 to +46 ps between cycles (ff_hot, 1.5 V), against the 50 ps that design-review finding 16 allows; and the hold parts were judged against references of another pattern | the WE and WA hold parts take their references from two cycles of their own pattern (the input leaving 3 ns after CLK), and the time points are every 20 ps from 0.4 to 2.2 ns after each CLK rise: the scatter is then -22 to +10 ps (ff_hot) and -27 to +19 ps (fs_cold), WA's hold 0.2 ns at both, no early cycle fails; a run takes about 9 minutes in place of 6 (`signoff sim signoff/bidport.toml setuphold --corner ff_hot --at vdd=1.5` and fs_cold) |
+| 40 | Flow (bist_flow, the controller of commit 3244eef): the detailed route took 5.7 minutes on one thread (7.4 for the whole flow) where a stand-in of 490 cells took under one: one met3 spacing violation outlasted two "guides tiles" passes and was cleared only by a "stubborn tiles" pass | the cells crowded at the flow's own density: 40 % of the core and a placement density of 0.60 (the detailed router's first pass left 178 violations, 90 of them met1 shorts); the cause was not run apart further | 35 % of the core and a placement density of 0.50 (flow/config.mk): the route ends at its fourth pass, 1.4 minutes on one thread; of the other settings tried, 30 % and 0.45, and the stock ones with a 4 um core margin, also ended at the fourth pass (1.7 and 1.4 minutes), 40 % and 0.50 took 2.7 minutes (one violation through two passes); the whole flow 141 s on two threads (`make bist-flow BIST_RTL=...`) |
