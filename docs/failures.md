@@ -45,3 +45,4 @@ own faults are here too, marked as such.
 | 37 | Bench (bist): its first run counted every reset and run check as failed (365 failures) while each output it printed was 0 or 1 | Icarus 13's `$isunknown` of a concatenation of variables read 1 with every bit known (`{a, b}` of a 1-bit and a 4-bit logic, for all 16 values of b); the bench judged its outputs as one concatenation | the bench passes each value whole to a function that takes its reduction XOR, X when any bit is X or Z |
 | 38 | Bench (bist): Icarus 13 stopped at elaboration ("Unable to bind variable `CORNER'") on a harness that passed its own string parameter on to the model's CORNER | the installed Icarus cannot pass a string parameter on to an instance's string parameter | the harness takes the corner as the table's index, and a generate branch a corner instantiates the model with its name as a literal |
 | 39 | Bench (bist): the line for a wrong access in the run with the planted overlapped schedule named no access ("481 wrong, first: ") | the text was chosen by a `? :` of two `$sformatf` strings, which Icarus 13 gave as an empty string | if and else in place of `? :` for strings |
+| 40 | Flow (bist_flow, the controller of commit 3244eef): the detailed route took 5.7 minutes on one thread (7.4 for the whole flow) where a stand-in of 490 cells took under one: one met3 spacing violation outlasted two "guides tiles" passes and was cleared only by a "stubborn tiles" pass | the cells crowded at the flow's own density: 40 % of the core and a placement density of 0.60 (the detailed router's first pass left 178 violations, 90 of them met1 shorts); the cause was not run apart further | 35 % of the core and a placement density of 0.50 (flow/config.mk): the route ends at its fourth pass, 1.4 minutes on one thread; of the other settings tried, 30 % and 0.45, and the stock ones with a 4 um core margin, also ended at the fourth pass (1.7 and 1.4 minutes), 40 % and 0.50 took 2.7 minutes (one violation through two passes); the whole flow 141 s on two threads (`make bist-flow BIST_RTL=...`) |
