@@ -1,11 +1,14 @@
 # Bidport: the 16 x 16 two-port register file.
 #   make        the main job: the 50 MHz function bench of the whole macro at tt
 #   make test   the tests: the column's layout written (make layout), stimulus up to
-#               date, timed runs of the benches, and the whole sign-off: the macro's
-#               (signoff run signoff/bidport.toml) and the drawn column's own
-#               (signoff run signoff/bp_column.toml)
+#               date, and the whole sign-off: the macro's (signoff run
+#               signoff/bidport.toml, then each run's time from its run folders, make
+#               runtimes) and the drawn column's own (signoff run signoff/bp_column.toml)
+#   make timing timed runs of the sampled benches and one macro transient, one core each
+#               (not part of make test: make runtimes reads the sign-off's own runs)
 #   make stim   writes benches/stim/*.inc again from benches/stimulus.py
 #   make plots  writes the PNG plots in docs/ again (docs/plots.py)
+#   make datasheet-plots  the datasheet's curves from the last sign-off's values
 #   make layout the column's GDS, build/gds/bp_column.gds (layout/bp_column.tcl, Magic)
 #   make layout-png  the PNG views of the drawn column in docs/ (docs/layout_png.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
@@ -24,7 +27,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow
+.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow datasheet-plots
 
 all: function
 
@@ -45,6 +48,12 @@ setuphold-deck:
 plots:
 	$(PYTHON) docs/plots.py
 
+# The datasheet's curves in docs/ (needs matplotlib): docs/datasheet_plots.py, from the last
+# sign-off run's spec/values.csv (VALUES=... for another run's).
+VALUES ?= build/signoff/bidport/spec/values.csv
+datasheet-plots:
+	$(PYTHON) docs/datasheet_plots.py $(VALUES)
+
 # The PNG views of the drawn column in docs/ (docs/layout_png.py), from the GDS of make
 # layout; needs a Python with the klayout module ($PYTHON_EXE on this kind of machine).
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -63,8 +72,10 @@ check-stim:
 	diff benches/setuphold.sp build/setuphold.sp
 	@echo "setuphold deck: benches/setuphold.sp is what benches/setuphold_deck.py writes"
 
-# Timed runs for the run-time projection in README.md, each on one core, side by side:
-# two samples of each sampled bench (signoff takes 0 or at least 2) and one whole-macro
+# Timed runs, each on one core, side by side (design-review finding 13's first projection;
+# CI now reads each run's time from the sign-off's own run folders, make runtimes, and does
+# not run this serial target, which took some 3.5 minutes of CI's wall time): two samples of
+# each sampled bench (signoff takes 0 or at least 2) and one whole-macro
 # transient (the read bench at its stimulus's own RA lead, 5 ns, so that the rows with
 # other leads make no runs of their own); the macro bench's own runs are timed from the
 # sign-off's run folders afterwards (runtimes). A sampled bench passes on signoff's exit 0;
@@ -101,6 +112,20 @@ layout:
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bp_column.tcl < /dev/null
 	@test -s build/gds/bp_column.gds || { echo "layout: no build/gds/bp_column.gds was written"; exit 1; }
 
+# An Icarus bench of the model (model-tb, bist): $(1) its name, $(2) its folder (which holds
+# its generated include), $(3) its sources. It fails when the compile fails or warns, the run
+# stops ($fatal, a harness past its cycle count) or reports a run-time error, or the run's
+# last line is not "failures = N", the figure its row judges.
+define icarus_run
+@iverilog -g2012 -Wall -I model -I $(2) -o $(2)/run.vvp $(3) > $(2)/compile.log 2>&1; rc=$$?; \
+  cat $(2)/compile.log; \
+  if [ $$rc -ne 0 ] || [ -s $(2)/compile.log ]; then echo "$(1): compile failed or warned"; exit 1; fi
+@vvp -n $(2)/run.vvp > $(2)/run.log 2>&1; rc=$$?; cat $(2)/run.log; \
+  if [ $$rc -ne 0 ]; then echo "$(1): the run stopped (exit $$rc)"; exit 1; fi; \
+  if grep -q "ERROR" $(2)/run.log; then echo "$(1): run-time error in the log"; exit 1; fi; \
+  tail -1 $(2)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "$(1): no failures line at the end"; exit 1; }
+endef
+
 # The timed model's own bench in Icarus (tests/model_tb.sv; architecture, The timed model): the
 # expected setup, hold and minimum write voltage from the sign-off rows (tests/model_limits.py),
 # then compile and run. It prints "failures = N" last, which the row model_behaviour judges;
@@ -110,14 +135,7 @@ MODEL_TB = build/model_tb
 model-tb:
 	@rm -rf $(MODEL_TB); mkdir -p $(MODEL_TB)
 	@$(PYTHON) tests/model_limits.py $(CONFIG) $(MODEL_TB)/limits.svh > /dev/null
-	@iverilog -g2012 -Wall -I model -I $(MODEL_TB) -o $(MODEL_TB)/model_tb.vvp \
-	  model/bp_rf16x16.sv tests/model_tb.sv > $(MODEL_TB)/compile.log 2>&1; rc=$$?; \
-	  cat $(MODEL_TB)/compile.log; \
-	  if [ $$rc -ne 0 ] || [ -s $(MODEL_TB)/compile.log ]; then echo "model-tb: compile failed or warned"; exit 1; fi
-	@vvp -n $(MODEL_TB)/model_tb.vvp > $(MODEL_TB)/run.log 2>&1; rc=$$?; cat $(MODEL_TB)/run.log; \
-	  if [ $$rc -ne 0 ]; then echo "model-tb: the run stopped (exit $$rc)"; exit 1; fi; \
-	  if grep -q "ERROR" $(MODEL_TB)/run.log; then echo "model-tb: run-time error in the log"; exit 1; fi; \
-	  tail -1 $(MODEL_TB)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "model-tb: no failures line at the end"; exit 1; }
+	$(call icarus_run,model-tb,$(MODEL_TB),model/bp_rf16x16.sv tests/model_tb.sv)
 
 # The March C- controller's bench in Icarus (tests/bist_tb.sv; architecture, The self-test): the
 # timing budget at the controller's macro-facing pins from the sign-off rows (flow/io_budget.py,
@@ -129,14 +147,7 @@ BIST_TB = build/bist
 bist:
 	@rm -rf $(BIST_TB); mkdir -p $(BIST_TB)
 	@$(PYTHON) flow/io_budget.py svh $(BIST_TB)/io_budget.svh > /dev/null
-	@iverilog -g2012 -Wall -I model -I $(BIST_TB) -o $(BIST_TB)/bist_tb.vvp \
-	  model/bp_rf16x16.sv rtl/bp_bist.sv tests/bist_tb.sv > $(BIST_TB)/compile.log 2>&1; rc=$$?; \
-	  cat $(BIST_TB)/compile.log; \
-	  if [ $$rc -ne 0 ] || [ -s $(BIST_TB)/compile.log ]; then echo "bist: compile failed or warned"; exit 1; fi
-	@vvp -n $(BIST_TB)/bist_tb.vvp > $(BIST_TB)/run.log 2>&1; rc=$$?; cat $(BIST_TB)/run.log; \
-	  if [ $$rc -ne 0 ]; then echo "bist: the run stopped (exit $$rc)"; exit 1; fi; \
-	  if grep -q "ERROR" $(BIST_TB)/run.log; then echo "bist: run-time error in the log"; exit 1; fi; \
-	  tail -1 $(BIST_TB)/run.log | grep -Eq '^failures = [0-9]+$$' || { echo "bist: no failures line at the end"; exit 1; }
+	$(call icarus_run,bist,$(BIST_TB),model/bp_rf16x16.sv rtl/bp_bist.sv tests/bist_tb.sv)
 
 # The March C- controller's OpenROAD flow (architecture, The self-test; bench bist_flow):
 # flow/bist_flow.sh runs rtl/bp_bist.sv alone through the stock flow at $FLOW_HOME (sky130hd,
@@ -151,7 +162,7 @@ bist-flow:
 # Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
 # the test fails if either fails. The layout comes first: the column's configuration
 # checks build/gds/bp_column.gds.
-test: layout check-stim timing
+test: layout check-stim
 	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; \
 	$(SIGNOFF) run $(COLUMN_CONFIG); rc_col=$$?; \
 	echo "test: signoff/bidport.toml exited $$rc, signoff/bp_column.toml exited $$rc_col"; \

@@ -34,7 +34,10 @@ import sys
 PERIOD, T0, EARLY, EDGE = 20.0, 10.0, 5.0, 0.2   # ns; CLK rises at T0 + c PERIOD
 DT = 0.01                                        # ns, the grid that the checks read (linearize)
 LIMIT_WL = 0.2                                   # V, unselected word line and LAT peak
-BK_STEP, BK_WINDOW = 0.02, (0.4, 2.2)            # ns: time points across the word-line edges (RWL 50 % at 0.5 to 1.0 ns, WWL at 0.9 to 2.0 ns)
+BK_STEP, BK_WINDOW = 0.04, (0.4, 2.2)            # ns: time points across the word-line edges (RWL 50 % at 0.5 to 1.0 ns, WWL at 0.9 to 2.0 ns);
+# each point is a breakpoint, after which ngspice restarts from a tenth of the gap: 40 ps in place
+# of 20 ps took 39 % of the time points away (46,948 to 28,602 at tt, 1.5 V) and moved one figure
+# of the 100 (sf_hot, 1.5 V: hold_d 0.1 to 0 ns, D changing at CLK's edge, below the window)
 LIMIT_T = 50e-12                                 # s, selected word line against its reference
 
 # The sweeps' offsets in ns, largest first; setup before CLK, hold after it (negative: the
@@ -243,7 +246,7 @@ setuphold: setup and hold of D, WA, WE, RA and RE against CLK, judged by what th
 * write lane's D and WE; RE low while WA is swept. Cycles 1 to 4 are the reference cycles.
 .param vdd=1.8
 * tmax: the largest time step (the step check runs a quarter of it, design-review finding 19);
-* the word-line edges get time points every 20 ps whatever tmax (VBK, below)
+* the word-line edges get time points every 40 ps whatever tmax (VBK, below)
 .param tmax=1n
 .options klu
 VSUP vsup 0 {vdd}

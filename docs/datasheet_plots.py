@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Writes the datasheet's curves (docs/datasheet.md) from the sign-off's spec/values.csv.
+
+Every point is a row's value in one sign-off run (`signoff run signoff/bidport.toml`, or CI's
+`bash .ci/run`); the datasheet names the run. The rows (signoff/bidport.toml):
+  docs/ds_write_read_vdd.png  write '1' over '0', nominal on the macro's own drive (the nominal
+                              twin), 0 C, at fs_cold and ss_cold against supply (curve_write_vdd)
+                              and the worst of 200 samples at 1.5 V (write_1_over_0); read access,
+                              0 C, at ss_cold against supply (curve_read_vdd, with read_access at
+                              1.5 V) and every corner's at 1.5 V
+  docs/ds_standby_temp.png    standby current of the whole macro at ff_hot, 1.95 V, against
+                              temperature (curve_standby_temp, with standby_current at 85 C)
+  docs/ds_hold_margin.png     hold noise margin of the 200 samples at 1.5 V, the corner and
+                              temperature of the lowest mean minus 4 sigma, and tt, 27 C's
+                              neighbour tt, 0 C (curve_hold_margin_samples)
+
+Usage: python3 docs/datasheet_plots.py [VALUES_CSV]   (default build/signoff/bidport/spec/values.csv;
+needs matplotlib). A row or point that is missing ends the script with exit 1 and no plot.
+"""
+
+import csv
+import statistics
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "build/signoff/bidport/spec/values.csv"
+CORNER_TEMP = {"tt": 27, "ss_cold": 0, "ff_hot": 85, "fs_cold": 0, "sf_hot": 85}
+
+
+def fail(msg):
+    print(f"datasheet_plots: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def parse_where(where):
+    """'ss_cold assist=1 temp=0 vdd=1.5 sample 12' -> ('ss_cold', {'temp': 0.0, ...}, 12)."""
+    words = where.split(",")[0].split()
+    corner, keys, sample = words[0], {}, None
+    i = 1
+    while i < len(words):
+        w = words[i]
+        if w == "sample" and i + 1 < len(words):
+            sample = int(words[i + 1])
+            i += 2
+            continue
+        if "=" not in w:
+            fail(f"unparsed condition {w!r} in {where!r}")
+        k, v = w.split("=", 1)
+        keys[k] = float(v)
+        i += 1
+    keys.setdefault("temp", float(CORNER_TEMP[corner]))
+    return corner, keys, sample
+
+
+def load(path):
+    rows = {}
+    try:
+        with open(path, newline="") as f:
+            for r in csv.DictReader(f):
+                corner, keys, sample = parse_where(r["where"])
+                try:
+                    value = float(r["value"])
+                except ValueError:
+                    continue          # a row's statistic printed as text has no point
+                rows.setdefault(r["row"], []).append((corner, keys, sample, value))
+    except OSError as e:
+        fail(f"cannot read {path}: {e}")
+    return rows
+
+
+def points(rows, name, corner, want, nominal=True):
+    """(vdd or temp, value) of row NAME at CORNER whose conditions hold WANT."""
+    if name not in rows:
+        fail(f"row {name} is not in the values")
+    out = []
+    for c, keys, sample, v in rows[name]:
+        if c != corner or (nominal and sample is not None):
+            continue
+        if all(abs(keys.get(k, -1e9) - x) < 1e-9 for k, x in want.items()):
+            out.append((keys, v))
+    if not out:
+        fail(f"row {name} has no point at {corner} with {want}")
+    return out
+
+
+def curve(rows, names, corner, want, axis):
+    pts = []
+    for n in names:
+        pts += [(keys[axis], v) for keys, v in points(rows, n, corner, want)]
+    pts.sort()
+    return [p[0] for p in pts], [p[1] for p in pts]
+
+
+def samples(rows, name, corner, want):
+    vals = [v for c, keys, s, v in rows.get(name, []) if c == corner and s is not None
+            and all(abs(keys.get(k, -1e9) - x) < 1e-9 for k, x in want.items())]
+    if len(vals) != 200:
+        fail(f"row {name} has {len(vals)} samples at {corner} with {want}, not 200")
+    return vals
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else DEFAULT
+    rows = load(path)
+
+    # Write and read against supply.
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for corner, mark in (("fs_cold", "o-"), ("ss_cold", "s-")):
+        x, y = curve(rows, ["curve_write_vdd"], corner, {"temp": 0}, "vdd")
+        ax1.plot(x, y, mark, label=f"{corner}, nominal, macro drive")
+    worst = max(points(rows, "write_1_over_0", "fs_cold", {"temp": 0, "vdd": 1.5},
+                       nominal=False), key=lambda p: p[1])[1]
+    ax1.plot([1.5], [worst], "v", color="C3", label="fs_cold, worst of 200")
+    ax1.axhline(5, color="grey", ls="--", lw=0.8)
+    ax1.set(xlabel="supply (V)", ylabel="write '1' over '0' (ns)", title="Write, 0 C")
+    ax1.legend(fontsize=7)
+    x, y = curve(rows, ["read_access", "curve_read_vdd"], "ss_cold", {"temp": 0}, "vdd")
+    ax2.plot(x, y, "s-", label="ss_cold")
+    for corner in ("tt", "ff_hot", "fs_cold", "sf_hot"):
+        (_, v), = points(rows, "read_access", corner, {"temp": 0, "vdd": 1.5})
+        ax2.plot([1.5], [v], ".", label=f"{corner}, 1.5 V")
+    ax2.axhline(6, color="grey", ls="--", lw=0.8)
+    ax2.set(xlabel="supply (V)", ylabel="clock to valid Q (ns)", title="Read access, 0 C",
+            ylim=(0, 6.5))
+    ax2.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs/ds_write_read_vdd.png")
+    plt.close(fig)
+
+    # Standby against temperature.
+    x, y = curve(rows, ["curve_standby_temp", "standby_current"], "ff_hot", {"vdd": 1.95}, "temp")
+    fig, ax = plt.subplots(figsize=(4, 3.2), dpi=100)
+    ax.semilogy(x, y, "o-", label="ff_hot, 1.95 V")
+    ax.axhline(6, color="grey", ls="--", lw=0.8)
+    ax.set(xlabel="temperature (C)", ylabel="standby current (uA)", title="Standby, whole macro")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs/ds_standby_temp.png")
+    plt.close(fig)
+
+    # Hold-margin spread: the condition of the lowest mean - 4 sigma, and tt, 0 C.
+    conds = [(c, t) for c in CORNER_TEMP for t in (0, 85)]
+    spread = {k: samples(rows, "curve_hold_margin_samples", k[0], {"vdd": 1.5, "temp": k[1]})
+              for k in conds}
+    low = min(conds, key=lambda k: statistics.mean(spread[k]) - 4 * statistics.stdev(spread[k]))
+    fig, ax = plt.subplots(figsize=(4, 3.2), dpi=100)
+    for k in dict.fromkeys([low, ("tt", 0)]):
+        v = spread[k]
+        m, s = statistics.mean(v), statistics.stdev(v)
+        ax.hist(v, bins=20, alpha=0.6,
+                label=f"{k[0]}, {k[1]} C: mean {m:.0f}, sigma {s:.1f} mV")
+    ax.axvline(120, color="grey", ls="--", lw=0.8)
+    ax.set(xlabel="hold noise margin (mV)", ylabel="samples", title="Hold margin, 200 samples, 1.5 V")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs/ds_hold_margin.png")
+    plt.close(fig)
+    print("datasheet_plots: wrote docs/ds_write_read_vdd.png, docs/ds_standby_temp.png, "
+          f"docs/ds_hold_margin.png from {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

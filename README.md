@@ -19,9 +19,11 @@ LVS clean in its own sign-off configuration (`signoff/bp_column.toml`), and ever
 simulates its extraction with the rest of the macro on the schematic. A timed
 SystemVerilog model (`model/bp_rf16x16.sv`) takes its access times from block runs at each
 corner and its setup and hold checks from a bench that judges each input by what the macro
-does; it is held to the transistors at every corner. The March C- self-test and the datasheet
-are later work. Everything not met or not built is listed in `signoff/pending`, which CI
-prints.
+does; it is held to the transistors at every corner. A March C- self-test controller
+(`rtl/bp_bist.sv`) runs around the model in Icarus with faults placed in its array, and goes
+alone through the kit's stock OpenROAD flow with its macro-facing pins constrained by the
+macro's setup, hold and access rows. The datasheet is `docs/datasheet.md`. Everything not met
+is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -178,11 +180,11 @@ that failed is on the pending list `signoff/pending`; that is where the project 
 - `make layout` draws the column (`layout/bp_column.tcl`, Magic in batch) into
   `build/gds/bp_column.gds`; the sign-off extracts it.
 - `make test` runs the tests, the same command that `.ci/run` calls: the column's layout,
-  the stimulus files are what their generator writes, two timed samples of each sampled
-  bench and one timed macro run, the whole sign-off of the macro
-  `signoff run signoff/bidport.toml` and the drawn column's own
-  `signoff run signoff/bp_column.toml` (DRC, LVS, extraction, the column bench and the
-  planted layout fault); it fails if either fails.
+  the stimulus files and generated decks are what their generators write, the whole sign-off
+  of the macro `signoff run signoff/bidport.toml` (then each run's time, `make runtimes`) and
+  the drawn column's own `signoff run signoff/bp_column.toml` (DRC, LVS, extraction, the
+  column bench and the planted layout fault); it fails if either fails. (`make timing`, one
+  core's timed runs of each sampled bench and one macro transient, is no longer part of it.)
 - `make stepcheck` runs each macro bench (macro, read, power, standby, lone1) at tt and at the
   corner of its worst figure, at its largest step and at a quarter of it, and compares every
   figure (design-review finding 19; about an hour on 4 cores; not part of `make test`).
@@ -190,9 +192,15 @@ that failed is on the pending list `signoff/pending`; that is where the project 
   model-table` writes the model's timing table again from block runs at the five corners
   (some 2 minutes on 5 cores; after a change to a read-path cell); `make setuphold-deck`
   writes the setup and hold bench (`benches/setuphold.sp`) again from its generator.
+- `make bist` runs the self-test controller's bench around the timed model in Icarus (some
+  seconds); `make bist-flow` takes the controller alone through the stock OpenROAD flow at
+  `$FLOW_HOME` and prints its setup and hold slack and violations (some 3 minutes on 2
+  threads); `make datasheet-plots` draws the datasheet's curves from the last sign-off's
+  `spec/values.csv`.
 - `bash .ci/run` installs what it uses (make, patch, bc, python3, Icarus; it checks that
-  signoff, ngspice, magic, netgen and klayout are there), runs `make test`, prints `signoff/pending`
-  and passes only when both configurations end in SIGNOFF OPEN or PASS.
+  signoff, ngspice, magic, netgen, klayout, yosys, openroad and the stock flow are there),
+  runs `make test`, prints `signoff/pending` and passes only when both configurations end in
+  SIGNOFF OPEN or PASS.
 
 ## Timed model
 
@@ -236,6 +244,31 @@ The model's own checks are `tests/model_tb.sv` (`make model-tb`, row model_behav
 checks of read, idle, read; the collision; X 10 mV below VMIN_WRITE and none at it; Q's X
 window at four supplies; each input's setup and hold 20 ps either side of the rows' figures
 (read from `signoff/bidport.toml`, not from the table); a word never written.
+
+## Self-test
+
+`rtl/bp_bist.sv` (bp_bist) is a March C- controller for the macro: one clock, synchronous
+reset, synthesisable (Yosys, `read_slang`). It runs March C- over the data backgrounds 0x0000,
+0x5555, 0x3333, 0x0F0F and 0x00FF, '1' being each background's complement (second review,
+case R2-1), each read and each write of an element in its own cycle and no read in a cycle
+that writes (design-review finding 11): 800 accesses. It stops at the first mismatch with
+done, fail, the word, the lowest failing bit, the element and the background; the ports are
+in `docs/datasheet.md`.
+
+- `tests/bist_tb.sv` (`make bist`, row bist_function): the controller around the timed model
+  at ss_cold, 1.5 V and ff_hot, 1.95 V, its outputs delayed by the earliest and the latest
+  clock to output that the flow holds them to; a reset test, a clean run, a reset inside a
+  run, and stuck-at, idempotent and inversion coupling faults between neighbouring words both
+  ways and a far pair, and bit 3 forcing bit 4 of one word, placed in the model's array, each
+  checked for its reported word and bit; any X on a compared Q counts as a failure.
+- `flow/` (`make bist-flow`, rows bist_setup_slack, bist_hold_slack, bist_route_violations):
+  `flow/bist_flow.sh` runs the controller alone through the stock flow (sky130hd,
+  `flow/config.mk`) with the hand-written `flow/bp_bist.sdc`, whose macro-facing budgets
+  `flow/io_budget.py` writes from the sign-off rows (setup_* and hold_* maxima, read_access's
+  limit and q_hold_time's), repairs at the slow and fast Liberty corners, routes, and times
+  the routed database with one corner loaded at a time and a 5 % derate.
+- `tests/faults/bist_overlap.patch` (a deliberate test bug): the overlapped schedule that
+  reads k + 1 in the cycle that writes k; bist_function must fail on it.
 
 ## Run time
 

@@ -1,0 +1,200 @@
+# Bidport datasheet
+
+**Bidport, bp_rf16x16: 16-word by 16-bit two-port register file, SKY130, 1.5 to 1.95 V, 50 MHz**
+
+One synchronous write port and one synchronous read port, one write and one read each cycle,
+for the sample buffer of a wearable ECG/PPG chip. A single-ended 5T write core with a 2T read
+buffer a cell; the row being written has its cells' source lifted by a diode-connected NMOS
+(writing '1' over '0'), and the write takes two phases of one cycle. With it come a timed
+SystemVerilog model and a March C- self-test controller that goes through the kit's stock
+OpenROAD flow.
+
+Every figure here is from one sign-off run, **RUN** (`bash .ci/run` on a clean clone:
+`signoff run signoff/bidport.toml` and `signoff run signoff/bp_column.toml`), unless its line
+names another. "Extracted" marks a row whose bench simulates the drawn column's extraction
+(capacitance) with the rest of the macro on the schematic; "schematic" a row on the schematic
+cell, as the specification names it. Each macro bench's time step was shown not to move its
+figures (design-review finding 19, `docs/review.md`; `make stepcheck`), and so was the setup
+and hold bench's (review finding 16).
+
+## At a glance
+
+| | min | typ (tt, 1.8 V, 27 C) | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.5 | 1.8 | 1.95 | V |
+| temperature | 0 | 27 | 85 | C |
+| clock | | 50 | 50 | MHz |
+| read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.08 (1.5 V, 0 C) | 2.67 (ss_cold, 0 C) | ns |
+| Q hold, CLK to Q's first change in a read (extracted) | 0.50 (ff_hot, 1.95 V) | | | ns |
+| write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.94 (fs_cold, 0 C) | ns |
+| power, one read and one write a cycle, alternating data, 1.8 V, 50 MHz (extracted) | | 372.5 | | uW |
+| standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C (schematic cell) | | | 2.65 | uA |
+| hold noise margin, mean - 4 sigma of 200 samples, 1.5 V | 357 | | | mV |
+| drawn column, bp_column (16 cells and its periphery) | | 458.6 | | um2 |
+
+## Pins
+
+| pin | dir | what | setup / hold against CLK rising (ns, worst of every corner, 1.5 and 1.95 V) |
+|---|---|---|---|
+| CLK | in | clock; both ports act at its rising edge | |
+| WE | in | write enable: WE = 1 at the edge writes D into word WA | 0 / 0.3 |
+| WA0..WA3 | in | write address | 0 / 0.3 |
+| D0..D15 | in | write data | 0.2 / 0.1 |
+| RE | in | read enable: RE = 1 at the edge reads word RA onto Q | 0.3 / 0.1 |
+| RA0..RA3 | in | read address | 0.5 / 0.1 |
+| Q0..Q15 | out | read data, latched: valid from t_access after a read edge until t_q_min after the next one; held in cycles with RE = 0 | |
+| VDD, VSS | | supply, 1.5 to 1.95 V; ground | |
+
+Setup and hold are judged by what the macro does, not by what a register captured
+(`benches/setuphold.sp`, design-review finding 16): word-line glitches below 200 mV, the
+selected word line's 50 % point within 50 ps of its time with early inputs, RBL above the
+sense trip in an unselected '1' column, the data written and read, LAT and Q still when RE is
+late and low. A hold of 0 or a setup of 0 means that the sweep's offset at the edge passed;
+rows setup_* and hold_* hold each figure at or under the value in this table, which the timed
+model checks and the self-test flow takes as its constraints. Each input is driven through
+1 kOhm with 0.2 ns edges in every bench; each Q drives 20 fF.
+
+## Cycle timing (CLK rising at 0, period 20 ns)
+
+| signal | CLK high, 0 to 10 ns | CLK low, 10 to 20 ns |
+|---|---|---|
+| REN, RWL | selected row high from about 1 ns, if RE | low |
+| LAT | Q latch transparent, only in a read cycle | closed, holds Q |
+| PCHB | off | precharge on, only after RWL is low and LAT closed |
+| WEN, WWL | selected row high from about 1 ns, if WE | high until 10 ns + t_W2 (self-timed) |
+| W1, VSL | W1 high: the row's VSL lifted (cells written '1' with the assist) | W1 low: VSL grounded |
+| W2, WBL | all WBL high | W2 high: the '0' bits' WBL low, written '0' over '1'; all high again only after WWL is below threshold |
+
+Rules of use:
+- A read and a write of one address in one cycle is a collision: the read sees W1's all-ones
+  state. Reads of other words overlap writes freely.
+- A word never written reads unknown.
+- Q changes only in read cycles: from t_q_min after the edge (the hold of whatever samples it)
+  to t_access it may move; from t_access it is the word read.
+- Standby: CLK held low, WE = RE = 0, inputs at fixed levels; the data stay.
+- Below 1.5 V no write is guaranteed (the mismatch write rows are met from 1.5 V; at 1.35 V
+  2 of 200 samples fail at fs_cold, stretch row vmin_1v35, open).
+
+Read access and Q hold, at 1.5 V and at each corner's own supply, as the timed model's table
+holds them (block runs, `model/bp_rf16x16_timing.svh`, generated on commit beb3832; the
+committed table's drift from fresh block runs is 0 % at every corner in RUN):
+
+| corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there |
+|---|---|---|---|---|---|
+| tt (27 C) | 2.01 | 0.84 | 1.8 V | 1.35 | 0.59 |
+| ss_cold (0 C) | 2.61 | 1.11 | 1.5 V | 2.61 | 1.11 |
+| ff_hot (85 C) | 1.75 | 0.68 | 1.95 V | 1.11 | 0.47 |
+| fs_cold (0 C) | 2.06 | 0.88 | 1.5 V | 2.06 | 0.88 |
+| sf_hot (85 C) | 1.95 | 0.79 | 1.95 V | 1.18 | 0.51 |
+
+The whole macro's read bench (extracted column, 1.5 V) reads 1 to 2.5 % later than these block
+runs at every corner (row model_access_error).
+
+## The specification's rows
+
+Limits are the specification's (locked); figures from RUN. "Where" names the corner,
+temperature and sample of the worst figure.
+
+| row | limit | figure (where) | netlist | status |
+|---|---|---|---|---|
+| write_1_over_0: write '1' over '0', worst of 200 samples, 1.5 V, 0 and 85 C | <= 5 ns | 2.94 ns (fs_cold, 0 C, sample 117) | schematic cell, extracted wire loads | met |
+| write_unassisted_fails: the same with the source control tied to ground, fs_cold, 0 C | share >= 0.005 | 1 (200 of 200 fail) | schematic | met |
+| write_0_over_1: '0' over '1' in the macro's cycle, 200 samples | 0 samples wrong | 0 of 2,000 | schematic | met |
+| read_access: clock to valid data, 1.5 V, 0 and 85 C | <= 6 ns | 2.67 ns (ss_cold, 0 C) | extracted column | met |
+| read_access_4ns (stretch) | <= 4 ns | 2.67 ns | extracted column | met |
+| hold_margin_mean: hold noise margin, mean of 200 samples, 1.5 V | >= 120 mV | 382 mV (sf_hot, 85 C) | schematic | met |
+| hold_margin_sigma | <= 25 mV | 6.2 mV (ss_cold, 0 C) | schematic | met |
+| hold_margin_4sigma (goal): mean - 4 sigma | >= 120 mV | 357 mV | schematic | met |
+| standby_current: whole macro, 1.95 V, ff, 85 C | <= 6 uA | 2.65 uA (all zeros; all ones 0.035 uA) | schematic (array and periphery) | met |
+| lone_one_margin: RBL above the sense trip for 20 ns, 1.95 V, 85 C | >= 200 mV | 927 mV (ff_hot); sf_hot 1005 mV | extracted column | met |
+| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 372.5 uW | extracted column | met |
+| function_50mhz: checkerboard and inverse on all words, reads overlapping writes, every corner | 0 words wrong | 0 at all five | extracted column | met |
+| model_access_error: the timed model against the transistors, every corner | <= 15 % | 2.46 % (fs_cold) | model against extracted column | met |
+| model_behaviour: X rules of the model | 0 failed checks | 0 of 70 | model | met |
+| bist_function: March C- around the model | 0 failed checks | BIST_FN | controller and model | met |
+| bist_setup_slack: routed controller, slow and fast corners, 5 % derate | >= 0 ns | BIST_SETUP | OpenROAD | met |
+| bist_hold_slack | >= 0 ns | BIST_HOLD | OpenROAD | met |
+| bist_route_violations: route DRC and antenna | 0 | BIST_VIOL | OpenROAD | met |
+| vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 2 failures in one sample (fs_cold, sample 6); 25 of 200 samples fail at fs_cold, 2 at ss_cold | extracted column | missed (open) |
+
+The drawn column's own sign-off (`signoff/bp_column.toml`, RUN): DRC (the kit's KLayout deck
+and Magic's rules) and LVS clean (140 devices, 56 ports), the farthest cell's read, RWL to SO,
+0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (setup and
+hold, word-line glitches, the write deck's bounds, pattern checks) are in the README's results.
+
+## Curves
+
+From RUN's `spec/values.csv` by `docs/datasheet_plots.py` (`make datasheet-plots`):
+
+![write and read against supply](ds_write_read_vdd.png)
+
+Write '1' over '0' (nominal, on the macro's own drive, 0 C, at the write's slow-NMOS corners,
+with the worst of 200 mismatch samples at 1.5 V) and read access (0 C, at ss_cold, with every
+corner at 1.5 V) against supply. Rows curve_write_vdd (the nominal twin, `benches/write_twin.sp`)
+and curve_read_vdd with write_1_over_0 and read_access. The 200-sample write rows run on the
+sampled deck, whose drive is bounded against the macro's at 1.5 V only (review finding 14), so
+the mismatch spread is shown at 1.5 V only.
+
+![standby against temperature](ds_standby_temp.png) ![hold margin](ds_hold_margin.png)
+
+Standby of the whole macro at ff_hot, 1.95 V against temperature (curve_standby_temp with
+standby_current); the hold noise margin of 200 mismatch samples at 1.5 V, at the condition of
+the lowest mean - 4 sigma and at tt, 0 C (curve_hold_margin_samples: the locked hold rows'
+own runs).
+
+![bp_column](bp_column.png)
+
+The drawn column: 16 cells over the precharge, keeper, sense, write driver and one row's
+source control, 7.20 um wide (`layout/bp_column.tcl`; `docs/layout_png.py`).
+
+## The timed model
+
+`model/bp_rf16x16.sv`, for simulating the chip around the macro in Icarus (`iverilog -g2012`):
+
+    iverilog -g2012 -I model -o sim.vvp model/bp_rf16x16.sv your_tb.sv && vvp sim.vvp
+
+    bp_rf16x16 #(.CORNER("ss_cold")) u_rf (.CLK(clk), .WE(we), .WA(wa), .D(d),
+                                           .RE(re), .RA(ra), .Q(q), .VDD(vdd));
+
+`VDD` is an `input real` in volts; `CORNER` one of tt, ss_cold, ff_hot, fs_cold, sf_hot. It
+writes at CLK rising; gives Q X from t_q_min to t_access after a read edge and holds it
+otherwise; X on a read and a write of one address in one cycle; X for a word written below
+1.5 V or never written; and makes the captured value X when an input breaks the setup or hold
+of the pin table (Icarus runs no `$setup`/`$hold`, so the model checks each input's last
+change itself). Its read access is within 2.5 % of the transistors at every corner (RUN,
+model_access_error); the README's "Timed model" gives every rule.
+
+## The self-test
+
+`rtl/bp_bist.sv`, bp_bist: a March C- controller, one clock, synchronous active-high reset,
+synthesisable (Yosys: 261 cells before the flow's mapping). March C-
+(up/down w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; up/down r0) over the data backgrounds
+0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, '1' being each background's complement; each read
+and each write in its own cycle, never reading k or k + 1 in the cycle that writes k
+(design-review finding 11), 800 accesses in all. Its macro-facing outputs are registers that
+drive WE, WA, D, RE, RA directly; it compares Q two edges after issuing a read.
+
+| port | what |
+|---|---|
+| clk, rst | clock (the macro's CLK), synchronous reset, active high |
+| start | a run starts at the first clk with start = 1 after reset |
+| busy, done, fail | running; finished; a mismatch was found (done and fail hold until reset) |
+| fail_addr, fail_bit, fail_elem, fail_bg | the first mismatch: word, lowest failing bit, March element 0 to 5, background 0 to 4 |
+| mem_we, mem_wa, mem_d, mem_re, mem_ra, mem_q | to and from the macro's WE, WA, D, RE, RA and Q |
+
+Its bench (`tests/bist_tb.sv`, `make bist`, row bist_function) runs it around the timed model
+at ss_cold, 1.5 V and ff_hot, 1.95 V, with its outputs delayed by the earliest and the latest
+clock to output that the flow holds them to, and faults placed in the model's array: stuck-at
+0 and 1, idempotent and inversion coupling between neighbouring words both ways and a far
+pair, and bit 3 of a word forcing its bit 4; each is reported with the victim's word and bit.
+Its flow (`flow/`, `make bist-flow`, rows bist_*): the controller alone through the stock
+OpenROAD flow (sky130hd), the slow (ss, -40 C, 1.40 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners, a 5 % derate, its macro-facing pins constrained by the pin table's setup and hold and
+by the read access limit (6 ns) and Q hold (0.1 ns) rows (`flow/io_budget.py`).
+
+## Open
+
+`signoff/pending` lists everything not met: the stretch row vmin_1v35 (above); the listed miss
+ra_setup_inside_fails (a read with RA 0.2 ns inside its setup still reads right, 0.15 ns
+slower: the setup figure is set by the word line's time, not by the data, review finding 16);
+and the sign-off's core time (over its 200 core-minute aim).
