@@ -10,9 +10,9 @@ Every point is a row's value in one sign-off run (`signoff run signoff/bidport.t
                               1.5 V) and every corner's at 1.5 V
   docs/ds_standby_temp.png    standby current of the whole macro at ff_hot, 1.95 V, against
                               temperature (curve_standby_temp, with standby_current at 85 C)
-  docs/ds_hold_margin.png     hold noise margin of the 200 samples at 1.5 V, the corner and
-                              temperature of the lowest mean minus 4 sigma, and tt, 27 C's
-                              neighbour tt, 0 C (curve_hold_margin_samples)
+  docs/ds_hold_margin.png     hold noise margin of the 200 samples at 1.5 V at each condition
+                              that row curve_hold_margin_samples ran: the one of the lowest mean
+                              minus 4 sigma, with tt, 0 C
 
 Usage: python3 docs/datasheet_plots.py [VALUES_CSV]   (default build/signoff/bidport/spec/values.csv;
 needs matplotlib). A row or point that is missing ends the script with exit 1 and no plot.
@@ -143,17 +143,21 @@ def main(argv):
     fig.savefig(ROOT / "docs/ds_standby_temp.png")
     plt.close(fig)
 
-    # Hold-margin spread: the condition of the lowest mean - 4 sigma, and tt, 0 C.
-    conds = [(c, t) for c in CORNER_TEMP for t in (0, 85)]
+    # Hold-margin spread: every corner and temperature that the row ran (its runs are the
+    # locked hold rows' own at those conditions), the one of the lowest mean - 4 sigma with tt, 0 C.
+    conds = sorted({(c, keys["temp"]) for c, keys, smp, v in rows.get("curve_hold_margin_samples", [])
+                    if smp is not None})
+    if not conds:
+        fail("row curve_hold_margin_samples has no samples in the values")
     spread = {k: samples(rows, "curve_hold_margin_samples", k[0], {"vdd": 1.5, "temp": k[1]})
               for k in conds}
     low = min(conds, key=lambda k: statistics.mean(spread[k]) - 4 * statistics.stdev(spread[k]))
     fig, ax = plt.subplots(figsize=(4, 3.2), dpi=100)
-    for k in dict.fromkeys([low, ("tt", 0)]):
+    for k in [k for k in dict.fromkeys([low, ("tt", 0.0)]) if k in spread]:
         v = spread[k]
         m, s = statistics.mean(v), statistics.stdev(v)
         ax.hist(v, bins=20, alpha=0.6,
-                label=f"{k[0]}, {k[1]} C: mean {m:.0f}, sigma {s:.1f} mV")
+                label=f"{k[0]}, {k[1]:g} C: mean {m:.0f}, sigma {s:.1f} mV")
     ax.axvline(120, color="grey", ls="--", lw=0.8)
     ax.set(xlabel="hold noise margin (mV)", ylabel="samples", title="Hold margin, 200 samples, 1.5 V")
     ax.legend(fontsize=7)

@@ -95,9 +95,10 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 ## Results
 
 Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-31380c6, which runs `make test`: `signoff run signoff/bidport.toml` and
+818bffe, which runs `make test`: `signoff run signoff/bidport.toml` and
 `signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`); every
-row that CI's run of 8762e9e had as well gave the same figure in both. Every
+row that CI's runs of 34575ea and 8762e9e had as well gave the same figure (the setup and hold
+bench's forced time points were 20 ps apart in the run of 34575ea and are 40 ps now). Every
 macro bench (read, macro, power, standby, lone1) and the vmin bench simulate the extracted
 column (capacitance only) with the rest of the macro on the schematic; signoff's table calls
 such a row "met on the schematic", as the other blocks are schematic. The write and hold rows
@@ -122,7 +123,9 @@ row holds tt; "worst" is over every corner, temperature and sample that the row 
 | vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 2 (fs_cold, sample 6); 25 samples fail at fs_cold, 2 at ss_cold | missed (stretch; `signoff/pending`) |
 | model_access_error (<= 15 %) | every corner, 1.5 V and the corner's supply: the committed model in Icarus against a fresh macro read run | | 1.42 % (1.5 V), 1.82 % (1.8 V) | 2.46 % (fs_cold, 1.5 V: 2.058 against 2.11 ns); ss_cold 2.17 %, ff_hot 2.46 % (1.95 V), sf_hot 1.67 % | met |
 | model_behaviour (0 failed checks) | model_tb in Icarus, 70 checks | | 0 | | met |
-| bist_function, bist_setup_slack, bist_hold_slack, bist_route_violations | March C- controller | | | | not built (`signoff/pending`) |
+| bist_function (0 failed checks) | March C- controller around the model in Icarus, four harnesses, 750 checks | | 0 | | met |
+| bist_setup_slack, bist_hold_slack (>= 0 ns) | the controller routed by the stock OpenROAD flow, slow and fast Liberty corners, 5 % derate | | | setup 1.946 ns (slow; fast 8.60), hold 0.153 ns (fast; slow 1.36) | met |
+| bist_route_violations (0) | route DRC and antenna | | | 0 and 0 (544 cells after synthesis, 587 placed; the flow 157 s on two threads) | met |
 
 The project's own rows (`signoff/bidport.toml`), same runs:
 
@@ -144,7 +147,8 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 | setup_d, hold_d, setup_wa, hold_wa, setup_we, hold_we, setup_ra, hold_ra, setup_re, hold_re (new; each at most the model's figure) | setup and hold bench, every corner, 1.5 and 1.95 V | | 1.5 V: 0.1/0, 0/0.2, 0/0.2, 0.3/0.1, 0.2/0.1 ns | 0.2/0.1, 0/0.3, 0/0.3, 0.5/0.1, 0.3/0.1 ns (ss_cold, 1.5 V, but hold_d 0.1 at 1.95 V) | met |
 | setuphold_pattern (0 checks, new) | as above | | 0 | 0 | met |
 | ra_setup_confirm (0 words, new) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.68 ns) | met |
-| ra_setup_inside_fails (at least 1 word, new) | the same, RA 0.3 ns before CLK | | | 0 (t_access 2.83 ns) | missed: listed in `signoff/pending` (design-review finding 16) |
+| ra_setup_inside_fails (at least 1 word, new) | the same, RA 0.3 ns before CLK | | | 0 (t_access 2.83 ns) | missed: listed in `signoff/pending` with three recorded attempts (design-review finding 16) |
+| curve_write_vdd, curve_read_vdd, curve_hold_margin_samples, curve_standby_temp (new; printed, for the datasheet) | the nominal twin's macro drive at fs_cold and ss_cold, 0 C, 1.5 to 1.95 V; read at ss_cold, 0 C, 1.8 and 1.95 V; the hold rows' samples at tt; standby at ff_hot, 1.95 V, 27 and 55 C | | hold 200 samples at 0 and 85 C | write 1.78 ns (fs_cold, 1.5 V) to 0.30 ns (1.95 V); read 1.66 ns (1.8 V), 1.41 ns (1.95 V); standby 0.23 uA (27 C), 0.84 uA (55 C) | printed (`docs/datasheet.md`) |
 
 The drawn column's own configuration (`signoff/bp_column.toml`, kind analog, same five corners),
 same CI run: **SIGNOFF PASS**. DRC (the kit's KLayout deck and Magic's full rules): no
@@ -165,7 +169,9 @@ in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.
 two-phase write at tt, on the write deck's bounded sources) and `docs/read_tt_1v5.png` (reads
 of both data edges at tt, on the extracted column), both drawn again from the committed benches
 after CI's run of 8762e9e; the layout views `docs/bp_column.png` and `docs/bp_cell_pair.png`
-come from `make layout-png`.
+come from `make layout-png`. The datasheet's curves `docs/ds_write_read_vdd.png`,
+`docs/ds_standby_temp.png` and `docs/ds_hold_margin.png` are drawn by `docs/datasheet_plots.py`
+(`make datasheet-plots VALUES=...`) from the `spec/values.csv` of CI's run of 818bffe.
 
 ## Use
 
@@ -272,30 +278,37 @@ in `docs/datasheet.md`.
 
 ## Run time
 
-Measured in CI's run of 2026-12-25 (commit 8762e9e) on this machine's 8 cores: `bash .ci/run`
-took 48.9 minutes (00:54:33 to 01:43:24), of which `signoff run signoff/bidport.toml` took
-some 44 (spec 35.3, faults 9.4), `signoff run signoff/bp_column.toml` under half a minute
-(DRC, LVS, extraction, 17 column runs and its fault) and `make timing` some 4. The budget is
-60 minutes (CI has 120): met; the aim of 30 is not. Where the time goes, from `make runtimes`
+Measured in CI's run of 2026-12-25 (commit 818bffe) on this machine's 8 cores: `bash .ci/run`
+took 77.5 minutes (08:50:47 to 10:08:17), of which `signoff run signoff/bidport.toml` took
+some 77 (spec 66.9, faults 10.0) and `signoff run signoff/bp_column.toml` under a minute (DRC,
+LVS, extraction, 17 column runs and its fault). The budget is 60 minutes (CI has 120): **not
+met** (`signoff/pending`, `signoff_wall_time`); CI's run of 8762e9e, before the setup and hold
+bench, the model bench and the self-test, took 48.9. Where the time goes, from `make runtimes`
 in that run's log (each run's deck written to its log last written, one thread each, 8 runs
 sharing the machine):
 
-| bench | runs | one run (median) | core time | before the column was drawn (CI, 6f80238) |
+| bench | runs | one run (median) | core time | CI of 8762e9e |
 |---|---|---|---|---|
-| write | 2,210 | 1.01 s (longest 1.3 s) | 2,188 s | 0.89 s, 1,914 s (budget 2 s: met) |
-| write_twin | 10 | 73 s | 724 s | 60 s, 609 s |
-| macro (function, glitches), trtol 3 | 5 | 1,104 s (ss_cold 1,012, tt 1,064, ff_hot 1,104, sf_hot 1,165, fs_cold 1,326 s) | 5,671 s | 1,354 s at trtol 1, 6,912 s |
-| read, to 110 ns | 11 | 323 s (at most 501 s) | 3,801 s | 303 s to 130 ns, 3,255 s |
-| vmin (extracted column) | 1,000 | 1.28 s | 1,265 s | 1.09 s, 1,094 s |
-| hnm | 2,000 | 0.25 s | 473 s | 0.22 s, 438 s (budget 0.5 s: met) |
-| standby, power (trtol 3), lone1, devices, write_1phase | 10 | standby 643 s, power 564 s | 1,241 s | 1,013 s (power at the default trtol) |
-| faults (standby_skip_writes, srcctl_diode_short) | 11 | | 571 s | 455 s |
-| all of bidport | 5,258 | | 15,933 s = 265.6 core-minutes | 261.5; aim 200 (unmet, `signoff/pending`) |
+| write | 2,210 | 1.18 s (longest 2.0 s) | 2,841 s | 1.01 s, 2,188 s (budget 2 s: met) |
+| write_twin (with curve_write_vdd) | 16 | 82 s | 1,299 s | 10 runs, 73 s, 724 s |
+| macro (function, glitches), trtol 3 | 5 | 1,308 s (longest 1,389 s) | 6,604 s | 1,104 s, 5,671 s |
+| read (with the RA and curve rows) | 15 | 337 s (at most 514 s) | 5,132 s | 11 runs, 323 s, 3,801 s |
+| setuphold (new), forced points 40 ps | 10 | 650 s (at most 692 s) | 6,482 s | |
+| model (new): block runs and 8 macro read runs | 5 corners and 5 blocks-only | macro reads 252 to 419 s | 3,657 s | |
+| standby (with curve_standby_temp), power, lone1, devices, write_1phase | 11 | standby 758 s, power 597 s | 2,921 s | 10 runs, 1,241 s |
+| vmin (extracted column) | 1,000 | 1.63 s | 1,753 s | 1.28 s, 1,265 s |
+| hnm | 2,000 | 0.28 s | 622 s | 0.25 s, 473 s (budget 0.5 s: met) |
+| faults (six, of which one standby transient and five corners of block runs) | | | 1,079 s | 571 s |
+| all of bidport | 5,360 | | 32,388 s = 539.8 core-minutes | 265.6; aim 200 (unmet, `signoff/pending`) |
 
-The macro benches (macro, read, power, standby, lone1) are 67 % of the core time. trtol = 3 in the macro bench (design-review
-finding 19: its figures agree within 2 % at 1 and 0.25 ns, and within 2.4 % of trtol = 1) took
-some 40 % of its time points away, and the read bench ends at its last check time; the
-extracted column's capacitors, the power bench's step (entry 23 of `docs/failures.md`) and the
-drawn write loads took most of that back. At 265.6 core-minutes a 2-core machine would need
-some 133 minutes for the sign-off, over CI's 120 (`signoff/pending`, `signoff_core_time`).
-
+Not counted by `make runtimes` (not ngspice runs): the self-test's flow (157 s on two threads)
+and the Icarus benches (seconds). Every whole-circuit run went slower with eight at once than
+alone: the setup and hold bench took 23 ms a time point in this run and 12 ms when its ten
+runs had the machine to themselves (`signoff sim signoff/bidport.toml setuphold`, eight at
+once), and the macro bench 1,308 s a run against 1,104 s in CI of 8762e9e. Cuts
+made for this run (`docs/failures.md` entry 41): the setup and hold bench's forced time points
+40 ps apart in place of 20 ps (39 % fewer points), `make timing` (3.3 minutes, serial) out of
+`make test`, the project rows ordered longest runs first; tried and not taken: the standby
+bench at trtol = 3 (its drift at tt moved 11.8 % with the step). The spec phase's floor on 8
+cores is its core time over 8, some 65 minutes here; a 2-core machine would need some 270
+minutes, over CI's 120 (`signoff/pending`, `signoff_core_time`).

@@ -9,7 +9,7 @@ buffer a cell; the row being written has its cells' source lifted by a diode-con
 SystemVerilog model and a March C- self-test controller that goes through the kit's stock
 OpenROAD flow.
 
-Every figure here is from one sign-off run, **RUN** (`bash .ci/run` on a clean clone:
+Every figure here is from one sign-off run, **CI's run of commit 818bffe, 2026-12-25** (`bash .ci/run` on a clean clone:
 `signoff run signoff/bidport.toml` and `signoff run signoff/bp_column.toml`), unless its line
 names another. "Extracted" marks a row whose bench simulates the drawn column's extraction
 (capacitance) with the rest of the macro on the schematic; "schematic" a row on the schematic
@@ -77,7 +77,7 @@ Rules of use:
 
 Read access and Q hold, at 1.5 V and at each corner's own supply, as the timed model's table
 holds them (block runs, `model/bp_rf16x16_timing.svh`, generated on commit beb3832; the
-committed table's drift from fresh block runs is 0 % at every corner in RUN):
+committed table's drift from fresh block runs is 0 % at every corner in CI's run of 818bffe):
 
 | corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ runs at every corner (row model_access_error).
 
 ## The specification's rows
 
-Limits are the specification's (locked); figures from RUN. "Where" names the corner,
+Limits are the specification's (locked); figures from CI's run of 818bffe. "Where" names the corner,
 temperature and sample of the worst figure.
 
 | row | limit | figure (where) | netlist | status |
@@ -111,20 +111,20 @@ temperature and sample of the worst figure.
 | function_50mhz: checkerboard and inverse on all words, reads overlapping writes, every corner | 0 words wrong | 0 at all five | extracted column | met |
 | model_access_error: the timed model against the transistors, every corner | <= 15 % | 2.46 % (fs_cold) | model against extracted column | met |
 | model_behaviour: X rules of the model | 0 failed checks | 0 of 70 | model | met |
-| bist_function: March C- around the model | 0 failed checks | BIST_FN | controller and model | met |
-| bist_setup_slack: routed controller, slow and fast corners, 5 % derate | >= 0 ns | BIST_SETUP | OpenROAD | met |
-| bist_hold_slack | >= 0 ns | BIST_HOLD | OpenROAD | met |
-| bist_route_violations: route DRC and antenna | 0 | BIST_VIOL | OpenROAD | met |
+| bist_function: March C- around the model | 0 failed checks | 0 of 750 checks | controller and model | met |
+| bist_setup_slack: routed controller, slow and fast corners, 5 % derate | >= 0 ns | 1.946 ns (slow corner; fast 8.60 ns) | OpenROAD | met |
+| bist_hold_slack | >= 0 ns | 0.153 ns (fast corner; slow 1.36 ns) | OpenROAD | met |
+| bist_route_violations: route DRC and antenna | 0 | 0 (route DRC 0, antenna 0) | OpenROAD | met |
 | vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 2 failures in one sample (fs_cold, sample 6); 25 of 200 samples fail at fs_cold, 2 at ss_cold | extracted column | missed (open) |
 
-The drawn column's own sign-off (`signoff/bp_column.toml`, RUN): DRC (the kit's KLayout deck
+The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of 818bffe): DRC (the kit's KLayout deck
 and Magic's rules) and LVS clean (140 devices, 56 ports), the farthest cell's read, RWL to SO,
 0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (setup and
 hold, word-line glitches, the write deck's bounds, pattern checks) are in the README's results.
 
 ## Curves
 
-From RUN's `spec/values.csv` by `docs/datasheet_plots.py` (`make datasheet-plots`):
+From the `spec/values.csv` of CI's run of 818bffe by `docs/datasheet_plots.py` (`make datasheet-plots`):
 
 ![write and read against supply](ds_write_read_vdd.png)
 
@@ -138,9 +138,13 @@ the mismatch spread is shown at 1.5 V only.
 ![standby against temperature](ds_standby_temp.png) ![hold margin](ds_hold_margin.png)
 
 Standby of the whole macro at ff_hot, 1.95 V against temperature (curve_standby_temp with
-standby_current); the hold noise margin of 200 mismatch samples at 1.5 V, at the condition of
-the lowest mean - 4 sigma and at tt, 0 C (curve_hold_margin_samples: the locked hold rows'
-own runs).
+standby_current); the hold noise margin of 200 mismatch samples at 1.5 V at tt, 0 and 85 C
+(curve_hold_margin_samples, which ran at tt only: its runs are the locked hold rows' own at tt).
+The lowest mean over every corner is 382 mV at sf_hot, 85 C, sigma at most 6.2 mV (the table
+above). At ss_cold, 1.95 V the macro draws 6.4 uA in standby at 27 C (a trial run outside any
+row): the kit's ss model of the W2 delay cells' hvt PMOS (dlygate4sd3_1, 0.42/0.5 um) falls in
+a bin whose parameters BSIM4's own check rejects (`docs/failures.md` entry 42); no row holds
+standby at ss_cold.
 
 ![bp_column](bp_column.png)
 
@@ -161,13 +165,13 @@ writes at CLK rising; gives Q X from t_q_min to t_access after a read edge and h
 otherwise; X on a read and a write of one address in one cycle; X for a word written below
 1.5 V or never written; and makes the captured value X when an input breaks the setup or hold
 of the pin table (Icarus runs no `$setup`/`$hold`, so the model checks each input's last
-change itself). Its read access is within 2.5 % of the transistors at every corner (RUN,
+change itself). Its read access is within 2.5 % of the transistors at every corner (CI's run of 818bffe,
 model_access_error); the README's "Timed model" gives every rule.
 
 ## The self-test
 
 `rtl/bp_bist.sv`, bp_bist: a March C- controller, one clock, synchronous active-high reset,
-synthesisable (Yosys: 261 cells before the flow's mapping). March C-
+synthesisable (Yosys `synth`: 261 cells; 544 after the flow's synthesis to sky130hd and 587 placed, `bist_flow`). March C-
 (up/down w0; up r0,w1; up r1,w0; down r0,w1; down r1,w0; up/down r0) over the data backgrounds
 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, '1' being each background's complement; each read
 and each write in its own cycle, never reading k or k + 1 in the cycle that writes k
@@ -197,4 +201,5 @@ by the read access limit (6 ns) and Q hold (0.1 ns) rows (`flow/io_budget.py`).
 `signoff/pending` lists everything not met: the stretch row vmin_1v35 (above); the listed miss
 ra_setup_inside_fails (a read with RA 0.2 ns inside its setup still reads right, 0.15 ns
 slower: the setup figure is set by the word line's time, not by the data, review finding 16);
-and the sign-off's core time (over its 200 core-minute aim).
+and the sign-off's time: 539.8 core-minutes against an aim of 200, and 77.5 minutes for the
+whole CI run against a budget of 60.
