@@ -14,12 +14,16 @@ Every figure here is from one sign-off run, **CI's run of commit 818bffe, 2026-1
 names another. "Extracted" marks a row whose bench simulates the drawn column's extraction
 (capacitance) with the rest of the macro on the schematic; "schematic" a row on the schematic
 cell, as the specification names it. Each macro bench's time step was shown not to move its
-figures (design-review finding 19, `docs/review.md`; `make stepcheck`), and so was the setup
-and hold bench's (review finding 16).
+figures (design-review finding 19, `docs/review.md`; `make stepcheck`); the setup and hold
+bench was run at a quarter of its largest step at ss_cold, 1.5 V with its forced time points
+20 ps apart (identical figures), and with the points 40 ps apart, as now, against 20 ps at all
+ten runs, where one run's D hold moved from 0.1 to 0 ns and no row's worst figure moved (review
+finding 16). The model bench's block runs, which give the model's table below, were not
+step-checked.
 
 ## At a glance
 
-| | min | typ (tt, 1.8 V, 27 C) | max | unit |
+| | min | typ (tt; its supply and temperature in brackets) | max | unit |
 |---|---|---|---|---|
 | supply VDD | 1.5 | 1.8 | 1.95 | V |
 | temperature | 0 | 27 | 85 | C |
@@ -27,7 +31,7 @@ and hold bench's (review finding 16).
 | read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.08 (1.5 V, 0 C) | 2.67 (ss_cold, 0 C) | ns |
 | Q hold, CLK to Q's first change in a read (extracted) | 0.50 (ff_hot, 1.95 V) | | | ns |
 | write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.94 (fs_cold, 0 C) | ns |
-| power, one read and one write a cycle, alternating data, 1.8 V, 50 MHz (extracted) | | 372.5 | | uW |
+| power, one read and one write a cycle, alternating data, 50 MHz (extracted) | | 372.5 (1.8 V, 27 C) | | uW |
 | standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C (schematic cell) | | | 2.65 | uA |
 | hold noise margin, mean - 4 sigma of 200 samples, 1.5 V | 357 | | | mV |
 | drawn column, bp_column (16 cells and its periphery) | | 458.6 | | um2 |
@@ -73,7 +77,7 @@ Rules of use:
   to t_access it may move; from t_access it is the word read.
 - Standby: CLK held low, WE = RE = 0, inputs at fixed levels; the data stay.
 - Below 1.5 V no write is guaranteed (the mismatch write rows are met from 1.5 V; at 1.35 V
-  2 of 200 samples fail at fs_cold, stretch row vmin_1v35, open).
+  25 of 200 samples fail at fs_cold and 2 at ss_cold, stretch row vmin_1v35, open).
 
 Read access and Q hold, at 1.5 V and at each corner's own supply, as the timed model's table
 holds them (block runs, `model/bp_rf16x16_timing.svh`, generated on commit beb3832; the
@@ -118,7 +122,8 @@ temperature and sample of the worst figure.
 | vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 2 failures in one sample (fs_cold, sample 6); 25 of 200 samples fail at fs_cold, 2 at ss_cold | extracted column | missed (open) |
 
 The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of 818bffe): DRC (the kit's KLayout deck
-and Magic's rules) and LVS clean (140 devices, 56 ports), the farthest cell's read, RWL to SO,
+and Magic's rules) and LVS clean (140 devices and 56 ports matched in CI's run of 8762e9e; the
+layout script has not changed since), the farthest cell's read, RWL to SO,
 0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (setup and
 hold, word-line glitches, the write deck's bounds, pattern checks) are in the README's results.
 
