@@ -17,7 +17,7 @@
 //   - every output is known at every edge; busy is high from the start edge to done;
 //   - every Q that the controller compares (the edge after each read that the model takes) is
 //     known (an X in one bit would compare as a match, finding 17);
-//   - no edge writes word k while reading k or k + 1 (finding 11);
+//   - no edge writes word k while reading k - 1, k or k + 1 (finding 11, and the down elements);
 //   - the accesses that the model takes are March C- over the five backgrounds, in order, as
 //     this bench lists them (its own list, not the controller's);
 //   - a clean run: done, no fail, 801 cycles from the start edge to done, 400 reads and 400
@@ -235,9 +235,11 @@ module bist_harness #(parameter integer CORNER = 0, parameter real VDD_V = 1.8,
       end
     end
     rd_last = (re_m === 1'b1);
-    // Design-review finding 11: no read of k or k + 1 at an edge that writes k.
+    // Design-review finding 11: no read of k or k + 1 at an edge that writes k; k - 1 too, the
+    // next address of the down elements.
     if (we_m === 1'b1 && re_m === 1'b1 &&
-        ({1'b0, ra_m} == {1'b0, wa_m} || {1'b0, ra_m} == {1'b0, wa_m} + 5'd1)) begin
+        ({1'b0, ra_m} == {1'b0, wa_m} || {1'b0, ra_m} == {1'b0, wa_m} + 5'd1 ||
+         {1'b0, ra_m} + 5'd1 == {1'b0, wa_m})) begin
       n_overlap = n_overlap + 1;
       if (first_overlap == "")
         first_overlap = $sformatf("write %0d with read %0d at %.1f ns", wa_m, ra_m, $realtime);
@@ -386,7 +388,7 @@ module bist_harness #(parameter integer CORNER = 0, parameter real VDD_V = 1.8,
     check(hold_ok, {c, ": done, fail and the report hold after done, no access, start high or toggling"});
     check(n_qx == 0, $sformatf("%s: every compared Q known (%0d of %0d unknown, first: %s)",
                                c, n_qx, n_cmp, first_qx));
-    check(n_overlap == 0, $sformatf("%s: no read of k or k + 1 at an edge that writes k (%0d, first: %s)",
+    check(n_overlap == 0, $sformatf("%s: no read of k - 1, k or k + 1 at an edge that writes k (%0d, first: %s)",
                                     c, n_overlap, first_overlap));
     check(n_seq_bad == 0, $sformatf("%s: accesses as March C- lists them (%0d wrong, first: %s)",
                                     c, n_seq_bad, first_seq));
