@@ -104,6 +104,15 @@ def samples(rows, name, corner, want):
     return vals
 
 
+def finish(fig, axes, name):
+    """Legends, layout, and the PNG written to docs/NAME."""
+    for ax in axes:
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs" / name)
+    plt.close(fig)
+
+
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else DEFAULT
     rows = load(path)
@@ -118,7 +127,6 @@ def main(argv):
     ax1.plot([1.5], [worst], "v", color="C3", label="fs_cold, worst of 200")
     ax1.axhline(5, color="grey", ls="--", lw=0.8)
     ax1.set(xlabel="supply (V)", ylabel="write '1' over '0' (ns)", title="Write, 0 C")
-    ax1.legend(fontsize=7)
     x, y = curve(rows, ["read_access", "curve_read_vdd"], "ss_cold", {"temp": 0}, "vdd")
     ax2.plot(x, y, "s-", label="ss_cold")
     for corner in ("tt", "ff_hot", "fs_cold", "sf_hot"):
@@ -127,10 +135,7 @@ def main(argv):
     ax2.axhline(6, color="grey", ls="--", lw=0.8)
     ax2.set(xlabel="supply (V)", ylabel="clock to valid Q (ns)", title="Read access, 0 C",
             ylim=(0, 6.5))
-    ax2.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(ROOT / "docs/ds_write_read_vdd.png")
-    plt.close(fig)
+    finish(fig, (ax1, ax2), "ds_write_read_vdd.png")
 
     # Standby against temperature.
     x, y = curve(rows, ["curve_standby_temp", "standby_current"], "ff_hot", {"vdd": 1.95}, "temp")
@@ -138,10 +143,7 @@ def main(argv):
     ax.semilogy(x, y, "o-", label="ff_hot, 1.95 V")
     ax.axhline(6, color="grey", ls="--", lw=0.8)
     ax.set(xlabel="temperature (C)", ylabel="standby current (uA)", title="Standby, whole macro")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(ROOT / "docs/ds_standby_temp.png")
-    plt.close(fig)
+    finish(fig, (ax,), "ds_standby_temp.png")
 
     # Hold-margin spread: every corner and temperature that the row ran (its runs are the
     # locked hold rows' own at those conditions), the one of the lowest mean - 4 sigma with tt, 0 C.
@@ -160,10 +162,7 @@ def main(argv):
                 label=f"{k[0]}, {k[1]:g} C: mean {m:.0f}, sigma {s:.1f} mV")
     ax.axvline(120, color="grey", ls="--", lw=0.8)
     ax.set(xlabel="hold noise margin (mV)", ylabel="samples", title="Hold margin, 200 samples, 1.5 V")
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(ROOT / "docs/ds_hold_margin.png")
-    plt.close(fig)
+    finish(fig, (ax,), "ds_hold_margin.png")
     print("datasheet_plots: wrote docs/ds_write_read_vdd.png, docs/ds_standby_temp.png, "
           f"docs/ds_hold_margin.png from {path}")
 
