@@ -23,7 +23,7 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 | 8 | The function bench could not see a disturbed word, and WEN could glitch | WEN and REN rise after the address settles (bp_ctrl's t_en); macro bench reads every word after writes to the others and prints word-line peaks; project rows wwl_glitch and rwl_glitch (<= 200 mV) | macro at tt, 1.8 V: 0 of 48 reads wrong, WWL peak 4.4 mV, RWL peak 3.6 mV; every corner (signoff run of 2026-12-24): 0 words wrong, WWL peak at most 7.9 mV and RWL 6.5 mV (sf_hot). On the extracted column (every macro bench since the column is drawn) the peaks are some ten times higher: macro at tt, 1.8 V, 0 of 48 reads wrong, WWL peak 48.4 mV, RWL peak 53.6 mV (`signoff sim signoff/bidport.toml macro --corner tt`, trtol = 1; 48.4 and 54.9 mV at trtol = 3): the drawn lines couple, each column adding 0.57 fF between a row's RWL and WWL (adjacent metal 3 tracks) and 0.56 fF between the WWLs of two rows that face each other across a VSS rail; still under half the 200 mV limit. CI's sign-off run of 2026-12-25 (commit 8762e9e), every corner at trtol = 3: 0 words wrong, WWL peak at most 64.7 mV and RWL 75.0 mV (sf_hot) | shown on the extracted column |
 | 9 | Standby and lone '1' depend on data that nobody set | standby bench: all zeros by `.ic` (no `uic`), all ones written through the ports, pattern check; lone1: 15 zeros and a '1' written through the ports, pattern check; `[[fault]] standby_skip_writes` (`tests/faults/standby_skip_writes.patch`) | standby at ff_hot 1.95 V: 0 cells wrong; lone1 at ff_hot and sf_hot: 0 cells wrong; the fault is caught (signoff run of 2026-12-24, check faults) | shown |
 | 10 | Off PMOS leakage can break 6 uA on its own | `benches/devices.sp` at ff_hot (pfet_01v8 49 nA/um at L = 0.15, 0.0027 nA/um at L = 1); long cell PMOS; hvt PMOS in the decoders; standby of the periphery alone in the ctrl bench | standby of the whole macro at ff_hot, 1.95 V: all zeros 1.00 uA, all ones 0.033 uA (`signoff sim ... standby --corner ff_hot --samples 0 --at vdd=1.95`; before the window fixes of `docs/failures.md` entries 5 and 9 the windows read all zeros 1.50 uA and all ones 0.046 uA); periphery (bp_ctrl, two decoders, one bp_dio) at tt: 0.009 uA  With MN2 folded as two 2 um fingers (finding 15): all zeros 2.65 uA, all ones 0.034 uA (`make stepcheck-standby`) | shown |
-| 11 | The self-test's overlapped schedule misses neighbour coupling faults | `rtl/bp_bist.sv`: each read and each write of an element in its own cycle, no read in a cycle that writes; its bench `tests/bist_tb.sv` (`make bist`, row bist_function) plants idempotent up and down and inversion coupling on 5 to 6, 6 to 5 and 2 to 13 (one column) and checks each report's word and bit, and counts any read of k or k + 1 at an edge that writes k; planted fault `tests/faults/bist_overlap.patch` (the next address read in the cycle that writes k) | `make -s bist`: 750 checks, failures = 0, each of the nine coupling faults reported with the victim's word and bit at ss_cold 1.5 V and ff_hot 1.95 V, outputs at the budget's earliest and latest clock to output; with the patch applied in a clone, `signoff sim signoff/bidport.toml bist`: failures = 184, row bist_function missed; the idempotent faults 5 to 6 and 6 to 5 end with fail 0 in all four harnesses, the far pair is still found | shown |
+| 11 | The self-test's overlapped schedule misses neighbour coupling faults | `rtl/bp_bist.sv`: each read and each write of an element in its own cycle, no read in a cycle that writes; its bench `tests/bist_tb.sv` (`make bist`, row bist_function) plants idempotent up and down and inversion coupling on 5 to 6, 6 to 5 and 2 to 13 (one column) and checks each report's word and bit, and counts any read of k - 1, k or k + 1 at an edge that writes k; planted fault `tests/faults/bist_overlap.patch` (the next address read in the cycle that writes k) | `make -s bist`: 750 checks, failures = 0, each of the nine coupling faults reported with the victim's word and bit at ss_cold 1.5 V and ff_hot 1.95 V, outputs at the budget's earliest and latest clock to output; with the patch applied in a clone, `signoff sim signoff/bidport.toml bist`: failures = 184, row bist_function missed; the idempotent faults 5 to 6 and 6 to 5 end with fail 0 in all four harnesses, the far pair is still found | shown |
 | 12 | The model's X voltage and timing were tied to nothing | VMIN_WRITE = 1.5 V in the model, the lowest supply of the locked mismatch write rows, which `tests/model_limits.py` reads from the configuration for model_tb; the table at 1.5 V and at each corner's supply from the model bench's block runs (`model/timing.py`); the reference a fresh macro read run (model bench) | model_tb: a write at 1.49 V reads back X, one at 1.5 V its data; a read at 1.49 V gives X; the planted `tests/faults/model_vmin_low.patch` (VMIN_WRITE 50 mV low) makes model_tb count 2 failures (run on a patched copy, `make model-tb`). Access against the fresh macro read, both supplies, all five corners: worst 2.46 % (fs_cold, 1.5 V; `signoff sim signoff/bidport.toml model`, 2026-12-25) | shown |
 | 13 | Sign-off run time was not budgeted | `make runtimes` after the sign-off in CI (`make test`) prints each run's time from the sign-off's run folders, every bench's sum and the core time; README's Run time gives them with the whole run's wall time. `make timing` (two samples of each sampled bench and one macro run, one core each) made the first projection and is no longer part of CI | see README, "Run time" | shown |
 | 14 | The bounds on the sampled write deck's ideal phases do not bound the '0' write's real window | the sampled write deck (`benches/write.sp`) on bounded sources (`benches/write_phases.inc`); its nominal twin `benches/write_twin.sp` (the macro's bp_ctrl, write decoder and bp_dio beside the same bounded sources, one run) prints W1's overlap with WWL, the '0' window (WBL0 through vdd/2 to WWL through 0.45 V), the guard (WWL through 0.45 V to WBL0 rising) and WWL's 10-90 % edges by the same probes (`benches/write_intervals.inc`); project rows write_bound_w1_overlap, write_bound_w0_window, write_bound_guard, write_bound_wwl_rise, write_bound_wwl_fall (slack >= 0: macro's interval less the bounded one, or the reverse for the rising edge) | twin at 5 corners, 1.5 V, 0 and 85 C (`signoff sim signoff/bidport.toml write_twin -j 4`, fingered cell): least slacks W1 overlap 0.55 ns (ss_cold, 0 C: macro 8.86, bounded 8.30 ns), '0' window 0.17 ns (ss_cold, 0 C: 2.32 against 2.15 ns), guard 0.15 ns (ff_hot, 85 C: 0.43 against 0.29 ns), WWL rise 4.0 ps and fall 0.2 ps (ff_hot, 0 C; the same bp_wldrv in both halves). The sampled deck's own intervals, nominal, every corner, 0 and 85 C (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): W1 overlap 8.35 to 8.41 ns, '0' window 2.06 to 2.17 ns, guard 0.28 to 0.33 ns, WWL rise 0.19 to 0.30 ns, fall 0.11 to 0.15 ns. The first bounded sources were kinder than the macro (`docs/failures.md` entry 11). With the drawn column's wire loads in the fixture (`docs/failures.md` entries 24 and 25) the bounded drive wrote '1' over '0' up to 15 ps faster than the macro's while every interval row was met, so the write times are bounded too: project rows write_bound_t_write1 and write_bound_t_write0 (the bounded write no shorter than the macro's), each drive of the twin on its own supply, the bounded W1 along the lower envelope of the macro's W1, WEN on all three inputs of the bounded word-line driver rising in 1.2 ns, and a 0.15 mA sink for the control's supply current. Twin at 5 corners, 1.5 V, 0 and 85 C (`signoff sim signoff/bidport.toml write_twin --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.5 --at temp=0,85`): least slacks W1 overlap 0.985 ns (ss_cold, 0 C), '0' window 0.385 ns (ss_cold, 0 C), guard 0.028 ns (ff_hot, 85 C), WWL rise 6.08 ps (sf_hot, 0 C), fall 22.6 ps (fs_cold, 85 C), '1' write 10.3 ps (ff_hot, 0 C), '0' write 1.45 ps (ff_hot, 85 C); the same least slacks in CI's run of 2026-12-25 (commit 8762e9e). Not bounded: the sampled deck's own 1 ns largest step reads its nominal '1' write 28 to 69 ps long (the unkind side) and its '0' write 21 ps short against its 0.01 ns twin; no row takes the '0' write's time (write_0_over_1 counts failures), and its window has 0.385 ns of slack at least | shown on the schematic cell with the drawn loads; the '0' write's time step open as said |
