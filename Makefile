@@ -8,12 +8,14 @@
 #               (not part of make test: make runtimes reads the sign-off's own runs)
 #   make stim   writes benches/stim/*.inc again from benches/stimulus.py
 #   make plots  writes the PNG plots in docs/ again (docs/plots.py)
-#   make datasheet-plots  the datasheet's curves from the last sign-off's values
+#   make curves the datasheet's curves against supply and temperature (signoff/curves.toml)
+#   make datasheet-plots  the datasheet's plots from the last sign-off's and make curves' values
 #   make layout the column's GDS, build/gds/bp_column.gds (layout/bp_column.tcl, Magic)
 #   make layout-png  the PNG views of the drawn column in docs/ (docs/layout_png.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
 #   make setuphold-deck  writes benches/setuphold.sp again from benches/setuphold_deck.py
-#   make runtimes   each run's time in the last sign-off run, and its core time
+#   make runtimes   each bench's runs, time a run, time points and memory in the last
+#                   sign-off run, against the budget, and its core time
 #   make stepcheck  each macro bench at its step and a quarter of it (design-review
 #                   finding 19; not part of make test)
 #   make bist       the March C- controller's bench in Icarus (tests/bist_tb.sv, rtl/bp_bist.sv)
@@ -27,7 +29,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow datasheet-plots
+.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow curves datasheet-plots
 
 all: function
 
@@ -48,9 +50,32 @@ setuphold-deck:
 plots:
 	$(PYTHON) docs/plots.py
 
-# The datasheet's curves in docs/ (needs matplotlib): docs/datasheet_plots.py, from the last
-# sign-off run's spec/values.csv (VALUES=... for another run's).
-VALUES ?= build/signoff/bidport/spec/values.csv
+# The datasheet's curves, not signed off (signoff/curves.toml): write against supply on the
+# macro's own drive at fs_cold and ss_cold, read against supply at ss_cold, standby against
+# temperature at ff_hot. signoff sim forces every row of a bench to these conditions, and rows
+# held elsewhere (ra_setup_*, q_hold_time) are then missed: each curve is judged by its points
+# in values.csv, not by signoff's exit.
+CURVES = build/curves
+CURVE_JOBS ?= 4
+# name:bench:corners:vdd:temp:row:points[:one more --at, the read's own RA lead for its RA rows]
+CURVE_RUNS = write:write_twin:fs_cold,ss_cold:1.5,1.65,1.8,1.95:0:curve_write_vdd:8 \
+	read:read:ss_cold:1.8,1.95:0:curve_read_vdd:2:ra_lead=5 \
+	standby:standby:ff_hot:1.95:27,55:curve_standby_temp:2
+curves: layout
+	@for r in $(CURVE_RUNS); do \
+	  IFS=: read name bench corners vdd temp row n more <<< "$$r"; \
+	  echo "curves: $$row ($$bench at $$corners, $$vdd V, $$temp C)"; start=$$(date +%s); \
+	  $(SIGNOFF) sim signoff/curves.toml $$bench --corner $$corners --at vdd=$$vdd --at temp=$$temp \
+	    $${more:+--at $$more} -j $(CURVE_JOBS) --out $(CURVES)/$$name > $(CURVES)-$$name.log 2>&1; \
+	  got=$$(grep -c "^$$row," $(CURVES)/$$name/spec/values.csv 2>/dev/null); \
+	  echo "curves: $$row: $${got:-0} of $$n points in $$(( $$(date +%s) - start )) s"; \
+	  [ "$${got:-0}" -eq $$n ] || { echo "curves: $$row is missing points, see $(CURVES)-$$name.log"; exit 1; }; \
+	done
+
+# The datasheet's plots in docs/ (needs matplotlib): docs/datasheet_plots.py, from the last
+# sign-off run's spec/values.csv and make curves' (VALUES=... for other runs').
+VALUES ?= build/signoff/bidport/spec/values.csv $(CURVES)/write/spec/values.csv \
+	$(CURVES)/read/spec/values.csv $(CURVES)/standby/spec/values.csv
 datasheet-plots:
 	$(PYTHON) docs/datasheet_plots.py $(VALUES)
 
@@ -99,8 +124,10 @@ timing:
 	    [ $$rc -eq 0 ] || cat build/timing/$$b.log; exit $$rc ) & \
 	done; fail=0; for j in 1 2 3 4; do wait -n || fail=1; done; exit $$fail
 
-# Run time of each run of the last signoff run (tests/runtimes.py): each whole-macro run's
-# wall time, each bench's median, and the sign-off's core time (the sum of its runs).
+# Run time of each ngspice run of the last signoff run (tests/runtimes.py), from each run's own
+# profile (rusage all): per bench its runs, time a run, time points, iterations, peak memory and
+# runs at once, beside the architecture's budget; and the sign-off's core time. It fails when a
+# run has no log or no profile.
 runtimes:
 	$(PYTHON) tests/runtimes.py build/signoff/bidport
 
@@ -163,10 +190,10 @@ bist-flow:
 # the test fails if either fails. The layout comes first: the column's configuration
 # checks build/gds/bp_column.gds.
 test: layout check-stim
-	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; \
+	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; rc_rt=$$?; \
 	$(SIGNOFF) run $(COLUMN_CONFIG); rc_col=$$?; \
-	echo "test: signoff/bidport.toml exited $$rc, signoff/bp_column.toml exited $$rc_col"; \
-	[ $$rc -eq 0 ] && [ $$rc_col -eq 0 ]
+	echo "test: signoff/bidport.toml exited $$rc, make runtimes $$rc_rt, signoff/bp_column.toml $$rc_col"; \
+	[ $$rc -eq 0 ] && [ $$rc_rt -eq 0 ] && [ $$rc_col -eq 0 ]
 
 # ---- Step check of the macro benches (design-review finding 19) ----
 #   make stepcheck          every macro bench below, at most 4 runs at once

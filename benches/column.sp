@@ -172,5 +172,7 @@ let rbl_min_mv = rbllow*1000
 echo "rbl_min_mv = $&rbl_min_mv"
 let margin_mv = rbl_min_mv - $tripmv
 echo "margin_mv = $&margin_mv"
+* run profile
+rusage all
 .endc
 .end

@@ -283,7 +283,7 @@ def control():
         f"((time gt {ns(clk(c) + 1.5)}) and (time lt {ns(clk(c) + PERIOD / 2)}))" for c in range(len(CYCLES))))
     out += TAIL.splitlines()
     out += [f'echo "{r} = $&{r}"' for r in RESULTS]
-    return out + [".endc", ".end"]
+    return out + ["* run profile", "rusage all", ".endc", ".end"]
 
 
 if __name__ == "__main__":

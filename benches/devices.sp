@@ -47,5 +47,7 @@ let vthp_mv = -vth_p_v*1000
 let vthpl_mv = -vth_plong_v*1000
 echo "vth_p_mv = $&vthp_mv"
 echo "vth_plong_mv = $&vthpl_mv"
+* run profile
+rusage all
 .endc
 .end

@@ -80,5 +80,7 @@ let lobe1_mv = lobe1*1000
 echo "hnm_mv = $&hnm_mv"
 echo "lobe_a0_mv = $&lobe0_mv"
 echo "lobe_a1_mv = $&lobe1_mv"
+* run profile
+rusage all
 .endc
 .end

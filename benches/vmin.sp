@@ -111,5 +111,7 @@ let hold_fail = hnm_mv lt 50
 let failures = tran1.f_tran + hold_fail
 echo "failures = $&failures"
 echo "hold_mv = $&hnm_mv"
+* run profile
+rusage all
 .endc
 .end

@@ -199,5 +199,7 @@ let margin_mv = plateau_mv - trip_mv
 echo "plateau_mv = $&plateau_mv"
 echo "trip_mv = $&trip_mv"
 echo "margin_mv = $&margin_mv"
+* run profile
+rusage all
 .endc
 .end

@@ -66,5 +66,7 @@ let vsl_peak_mv = vslpk*1000
 echo "vsl_peak_mv = $&vsl_peak_mv"
 echo "t_write_ns = $&t_write_ns"
 echo "failed = $&failed"
+* run profile
+rusage all
 .endc
 .end

@@ -71,5 +71,7 @@ echo "t_write_ns_r = $&tw_r"
 echo "t_write_ns_b = $&tw_b"
 echo "t_write0_ns_r = $&tw0_r"
 echo "t_write0_ns_b = $&tw0_b"
+* run profile
+rusage all
 .endc
 .end

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's curves (docs/datasheet.md) from the sign-off's spec/values.csv.
+"""Writes the datasheet's curves (docs/datasheet.md) from values.csv files of the sign-off and of
+make curves.
 
-Every point is a row's value in one sign-off run (`signoff run signoff/bidport.toml`, or CI's
-`bash .ci/run`); the datasheet names the run. The rows (signoff/bidport.toml):
+Every point is a row's value in one run: the sign-off's (`signoff run signoff/bidport.toml`, or
+CI's `bash .ci/run`) for the signed rows, make curves' (`signoff sim signoff/curves.toml`) for the
+curves against supply and temperature; the datasheet names both runs. The plots:
   docs/ds_write_read_vdd.png  write '1' over '0', nominal on the macro's own drive (the nominal
                               twin), 0 C, at fs_cold and ss_cold against supply (curve_write_vdd)
                               and the worst of 200 samples at 1.5 V (write_1_over_0); read access,
@@ -14,8 +16,10 @@ Every point is a row's value in one sign-off run (`signoff run signoff/bidport.t
                               that row curve_hold_margin_samples ran: the one of the lowest mean
                               minus 4 sigma, with tt, 0 C
 
-Usage: python3 docs/datasheet_plots.py [VALUES_CSV]   (default build/signoff/bidport/spec/values.csv;
-needs matplotlib). A row or point that is missing ends the script with exit 1 and no plot.
+Usage: python3 docs/datasheet_plots.py VALUES_CSV [VALUES_CSV ...]   (make datasheet-plots; needs
+matplotlib). A row or point that is missing ends the script with exit 1 and no plot. Where two
+files hold a row at the same condition (make curves forces the read and standby rows to its
+conditions too), the first file's value stands.
 """
 
 import csv
@@ -28,7 +32,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT = ROOT / "build/signoff/bidport/spec/values.csv"
 CORNER_TEMP = {"tt": 27, "ss_cold": 0, "ff_hot": 85, "fs_cold": 0, "sf_hot": 85}
 
 
@@ -57,8 +60,8 @@ def parse_where(where):
     return corner, keys, sample
 
 
-def load(path):
-    rows = {}
+def load(path, rows):
+    seen = {(n, c, tuple(sorted(k.items())), smp) for n, pts in rows.items() for c, k, smp, v in pts}
     try:
         with open(path, newline="") as f:
             for r in csv.DictReader(f):
@@ -67,7 +70,10 @@ def load(path):
                     value = float(r["value"])
                 except ValueError:
                     continue          # a row's statistic printed as text has no point
-                rows.setdefault(r["row"], []).append((corner, keys, sample, value))
+                key = (r["row"], corner, tuple(sorted(keys.items())), sample)
+                if key not in seen:
+                    seen.add(key)
+                    rows.setdefault(r["row"], []).append((corner, keys, sample, value))
     except OSError as e:
         fail(f"cannot read {path}: {e}")
     return rows
@@ -114,8 +120,12 @@ def finish(fig, axes, name):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else DEFAULT
-    rows = load(path)
+    if len(argv) < 2:
+        fail("no values.csv given")
+    paths = [Path(a) for a in argv[1:]]
+    rows = {}
+    for p in paths:
+        load(p, rows)
 
     # Write and read against supply.
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
@@ -164,7 +174,7 @@ def main(argv):
     ax.set(xlabel="hold noise margin (mV)", ylabel="samples", title="Hold margin, 200 samples, 1.5 V")
     finish(fig, (ax,), "ds_hold_margin.png")
     print("datasheet_plots: wrote docs/ds_write_read_vdd.png, docs/ds_standby_temp.png, "
-          f"docs/ds_hold_margin.png from {path}")
+          f"docs/ds_hold_margin.png from {', '.join(map(str, paths))}")
 
 
 if __name__ == "__main__":
