@@ -99,7 +99,7 @@ def main():
             continue
         end = os.stat(log).st_mtime
         runs.append(dict(bench=bench_of(top, dirpath), folder=dirpath, start=end - prof["wall"],
-                         end=end, **prof))
+                         end=end, queued=max(0.0, end - os.stat(sp).st_mtime - prof["wall"]), **prof))
     if not runs:
         print(f"runtime: no run folders under {top}")
         return 1
@@ -109,9 +109,10 @@ def main():
         benches.setdefault(r["bench"], []).append(r)
     print(f"runtime: {len(runs)} ngspice runs under {top}; per bench: runs, wall time a run "
           "(median, longest), time points, iterations and transient time a run (median), peak "
-          "memory (largest), runs at once (median), core time")
+          "memory (largest), runs at once (median), core time, and the time from the deck's write to "
+          "the run's start (median)")
     print(f"{'bench':<14} {'runs':>5} {'median s':>9} {'longest s':>9} {'points':>8} "
-          f"{'iters':>8} {'tran s':>8} {'peak MB':>8} {'at once':>7} {'core min':>9}")
+          f"{'iters':>8} {'tran s':>8} {'peak MB':>8} {'at once':>7} {'core min':>9} {'queued s':>8}")
     core = {}
     for b in sorted(benches, key=lambda b: -sum(r["wall"] for r in benches[b])):
         rs = benches[b]
@@ -119,7 +120,7 @@ def main():
         core[b] = sum(r["wall"] for r in rs) / 60
         print(f"{b:<14} {len(rs):>5} {med('wall'):>9.2f} {max(r['wall'] for r in rs):>9.1f} "
               f"{med('points'):>8.0f} {med('iterations'):>8.0f} {med('tran_s'):>8.2f} "
-              f"{max(r['peak_mb'] for r in rs):>8.0f} {med('sharing'):>7.1f} {core[b]:>9.1f}")
+              f"{max(r['peak_mb'] for r in rs):>8.0f} {med('sharing'):>7.1f} {core[b]:>9.1f} {med('queued'):>8.1f}")
         if b in RUN_BUDGET:
             word = "within" if med("wall") <= RUN_BUDGET[b] else "OVER"
             print(f"runtime: {b}: median {med('wall'):.2f} s a run, {word} its budget of "
