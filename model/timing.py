@@ -46,16 +46,14 @@ def entries(runs, corner):
     return found[0], out
 
 
-def bounds(config):
-    rows = {r.get("name"): r for r in tomllib.loads(config.read_text()).get("spec", [])}
-    out = {}
-    for kind in ("setup", "hold"):
-        for pin in CHECKS:
-            name = f"{kind}_{pin}"
-            if name not in rows or "max" not in rows[name]:
-                fail(f"project row {name} (with a max) is missing from {config}")
-            out[f"{kind.upper()}_{pin.upper()}"] = float(rows[name]["max"])
-    return out
+def bounds(_config, figures=Path("model/setuphold_figures.csv")):
+    """SETUP_X and HOLD_X (ns) from the setup and hold sweep's figures file (make setuphold-sweep),
+    no longer from the configuration's rows, which left it."""
+    try:
+        rows = {r["input"]: r for r in csv.DictReader(x for x in figures.open() if not x.startswith("#"))}
+        return {f"{k.upper()}_{p.upper()}": float(rows[p][f"{k}_ns"]) for k in ("setup", "hold") for p in CHECKS}
+    except (OSError, KeyError, TypeError, ValueError) as e:
+        fail(f"{figures}: no setup or hold figure for each of {CHECKS} ({e!r})")
 
 
 def function(name, unit, values):
