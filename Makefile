@@ -12,7 +12,11 @@
 #   make layout the column's GDS, build/gds/bp_column.gds (layout/bp_column.tcl, Magic)
 #   make layout-png  the PNG views of the drawn column in docs/ (docs/layout_png.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
-#   make setuphold-deck  writes benches/setuphold.sp again from benches/setuphold_deck.py
+#   make setuphold-check-deck  the setup and hold check's deck, build/benches/setuphold_check.sp
+#                   (benches/setuphold_deck.py, at the figures of model/setuphold_figures.csv;
+#                   make test makes it first, for the row setuphold_check)
+#   make setuphold-sweep  the setup and hold sweep at every corner, 1.5 and 1.95 V, which writes
+#                   model/setuphold_figures.csv again (not part of make test; some 108 core-minutes)
 #   make runtimes   each run's time in the last sign-off run, and its core time
 #   make stepcheck  each macro bench at its step and a quarter of it (design-review
 #                   finding 19; not part of make test)
@@ -27,7 +31,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck setuphold-deck plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow datasheet-plots
+.PHONY: all function stim ctrl-deck setuphold-check-deck setuphold-sweep plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow datasheet-plots
 
 all: function
 
@@ -40,9 +44,6 @@ stim:
 
 ctrl-deck:
 	$(PYTHON) benches/ctrl_deck.py benches/ctrl.sp
-
-setuphold-deck:
-	$(PYTHON) benches/setuphold_deck.py benches/setuphold.sp
 
 # The PNG plots in docs/ (needs matplotlib): docs/plots.py.
 plots:
@@ -60,7 +61,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layout
 	$(KLAYOUT_PYTHON) docs/layout_png.py
 
-# The committed stimulus, control bench and setup and hold bench must be what their generators write.
+# The committed stimulus and control bench must be what their generators write.
 check-stim:
 	rm -rf build/stim && $(PYTHON) benches/stimulus.py build/stim
 	diff -r benches/stim build/stim
@@ -68,9 +69,6 @@ check-stim:
 	$(PYTHON) benches/ctrl_deck.py build/ctrl.sp
 	diff benches/ctrl.sp build/ctrl.sp
 	@echo "ctrl deck: benches/ctrl.sp is what benches/ctrl_deck.py writes"
-	$(PYTHON) benches/setuphold_deck.py build/setuphold.sp
-	diff benches/setuphold.sp build/setuphold.sp
-	@echo "setuphold deck: benches/setuphold.sp is what benches/setuphold_deck.py writes"
 
 # Timed runs, each on one core, side by side (design-review finding 13's first projection;
 # CI now reads each run's time from the sign-off's own run folders, make runtimes, and does
@@ -162,7 +160,7 @@ bist-flow:
 # Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
 # the test fails if either fails. The layout comes first: the column's configuration
 # checks build/gds/bp_column.gds.
-test: layout check-stim
+test: layout check-stim setuphold-check-deck
 	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; \
 	$(SIGNOFF) run $(COLUMN_CONFIG); rc_col=$$?; \
 	echo "test: signoff/bidport.toml exited $$rc, signoff/bp_column.toml exited $$rc_col"; \
@@ -286,3 +284,34 @@ $(MODEL_RUNS)/%.done:
 	$(SIGNOFF) sim $(CONFIG) model --corner $* --at blocks_only=1 -j 1 --out $(MODEL_RUNS)/$* > $(MODEL_RUNS)/$*.log 2>&1; \
 	echo "model-table: $* done in $$(( $$(date +%s) - start )) s"; \
 	ls $(MODEL_RUNS)/$*/spec/model/*/table_entries.csv > /dev/null 2>&1 || { echo "model-table: $* gave no table entries, see $(MODEL_RUNS)/$*.log"; exit 1; }; touch $@
+
+# ---- Setup and hold (architecture, "Setup, hold and the model's timing"; design-review finding 16)
+# Both decks come from benches/setuphold_deck.py into build/benches/ and are not committed.
+# The check (bench and row setuphold_check): each input at the model's setup and hold, from
+# model/setuphold_figures.csv, and 0.1 ns beyond. Written to a temporary file first, so that a
+# generator that stops leaves no deck and the row fails.
+SH_DECKS = build/benches
+FIGURES = model/setuphold_figures.csv
+setuphold-check-deck:
+	@mkdir -p $(SH_DECKS); rm -f $(SH_DECKS)/setuphold_check.sp
+	$(PYTHON) benches/setuphold_deck.py check $(FIGURES) $(SH_DECKS)/setuphold_check.sp.tmp
+	@mv $(SH_DECKS)/setuphold_check.sp.tmp $(SH_DECKS)/setuphold_check.sp
+
+# The sweep (bench setuphold, no row): each input's offset stepped against CLK over 89 cycles, at
+# SWEEP_CORNERS and SWEEP_VDD, SWEEP_JOBS runs at once, one core each; then the figures file:
+# each input's worst setup and hold over the runs, rounded up to 0.05 ns, with each run's figures
+# and pattern errors in its header. It fails where a run is missing, a figure found no passing
+# offset (99) or an early cycle failed. A partial sweep writes elsewhere, e.g.
+#   make setuphold-sweep SWEEP_CORNERS=tt SWEEP_VDD=1.5 SWEEP_FIGURES=build/setuphold_figures_tt.csv
+SWEEP_CORNERS ?= tt,ss_cold,ff_hot,fs_cold,sf_hot
+SWEEP_VDD ?= 1.5,1.95
+SWEEP_JOBS ?= 2
+SWEEP_FIGURES ?= $(FIGURES)
+SWEEP_RUNS = build/setuphold-sweep
+setuphold-sweep: layout
+	@mkdir -p $(SH_DECKS); rm -f $(SH_DECKS)/setuphold.sp
+	$(PYTHON) benches/setuphold_deck.py sweep $(SH_DECKS)/setuphold.sp.tmp
+	@mv $(SH_DECKS)/setuphold.sp.tmp $(SH_DECKS)/setuphold.sp
+	@echo "setuphold-sweep: $(SIGNOFF) sim $(CONFIG) setuphold --corner $(SWEEP_CORNERS) --at vdd=$(SWEEP_VDD) -j $(SWEEP_JOBS) (log $(SWEEP_RUNS).log)"
+	-@$(SIGNOFF) sim $(CONFIG) setuphold --corner $(SWEEP_CORNERS) --at vdd=$(SWEEP_VDD) -j $(SWEEP_JOBS) --out $(SWEEP_RUNS) > $(SWEEP_RUNS).log 2>&1
+	$(PYTHON) benches/setuphold_deck.py figures $(SWEEP_RUNS) $(SWEEP_FIGURES) $(SWEEP_CORNERS) $(SWEEP_VDD)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes benches/setuphold.sp: setup and hold of D, WA, WE, RA and RE against CLK, judged by
-what the macro does (architecture, "Setup, hold and the model's timing"; design-review finding 16).
+"""Setup and hold of D, WA, WE, RA and RE against CLK, judged by what the macro does (architecture,
+"Setup, hold and the model's timing"; design-review finding 16): the sweep that finds the figures,
+the check that holds the macro to them, and the figures file.
 
 The circuit is bp_ctrl with both bp_dec4to16, one bp_column (the drawn one: the sign-off
 simulates its extraction) and its bp_dio, at the macro's loads (the other 15 columns and bits
@@ -23,13 +24,24 @@ the hold parts of the WE and WA sweeps, two cycles of the hold pattern with the 
 3 ns after CLK);
 RBL above the sense trip (a bp_rsense in the same deck, its RBL swept slowly) unless the row read
 holds '0'; every cell's A after the cycle; Q at the check time; LAT below 200 mV and Q on its
-side of vdd/2 when RE is low. A figure is the smallest offset of its sweep at which, and at
-every larger offset of the sweep, both cycles passed; 99 when the largest fails.
+side of vdd/2 when RE is low.
 
-Usage: python3 benches/setuphold_deck.py OUT   (make setuphold-deck writes benches/setuphold.sp)
+sweep: the offsets of GRID; a figure is the smallest offset of its sweep at which, and at every
+larger offset of the sweep, both cycles passed; 99 when the largest fails (89 cycles).
+check: the same lanes and judgement at two offsets a side, the model's figure and one grid step
+beyond (model/setuphold_figures.csv), with no spacer cycles; it prints the tested cycles that
+failed, each input's and all (failures), and the early cycles' pattern check (errors).
+figures: the sweep's runs gathered into the figures file: each input's worst setup and hold,
+rounded up to 0.05 ns.
 """
 
+import math
+import os
 import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests"))
+from model_limits import setuphold_figures  # noqa: E402
 
 PERIOD, T0, EARLY, EDGE = 20.0, 10.0, 5.0, 0.2   # ns; CLK rises at T0 + c PERIOD
 DT = 0.01                                        # ns, the grid that the checks read (linearize)
@@ -55,6 +67,16 @@ GRID = {
 # flops have taken it): the word line's time depends a little on the pattern around it.
 HOLD_REF = 3.0
 ROW_D, ROW_WE, PAIR_WA, PAIR_RA = 5, 10, (0, 15), (0, 15)
+PINS = ["d", "wa", "we", "ra", "re"]
+STEP = 0.1                           # ns, the sweep's grid step: the check also tests one step beyond
+
+
+def check_grid(path):
+    """The check deck's offsets from the model's figures: each setup and one step earlier, each
+    hold and one step later; and the figures file's header."""
+    figs = setuphold_figures(path)
+    grid = {x: tuple([round(f + STEP, 3), round(f, 3)] for f in figs[x]) for x in PINS}
+    return grid, [f"the model's figures, {path}: " + ", ".join(f"{x} {figs[x][0]:g}/{figs[x][1]:g}" for x in PINS)]
 INIT = [r % 2 for r in range(16)]    # the cells' A by .ic: row 0 holds '0', row 15 '1'
 
 
@@ -69,7 +91,8 @@ def idx(t):
 class Lanes:
     """Builds the two lanes' cycles: per cycle the captured values and the swept input."""
 
-    def __init__(self):
+    def __init__(self, grid, spacers=True):
+        self.grid, self.spacers = grid, spacers
         self.mem = list(INIT)
         self.q = 0
         self.w, self.r = [], []   # write lane: (we, wa, d, test); read lane: (re, ra, test)
@@ -98,16 +121,17 @@ class Lanes:
 
     def sweep_d(self):
         self.reference([ROW_D, ROW_D])
-        for kind, offs in zip(("setup", "hold"), GRID["d"]):
+        for kind, offs in zip(("setup", "hold"), self.grid["d"]):
             for o in offs:
                 for _ in range(2):
                     self.write(1, ROW_D, test=("d", kind, o))
-            self.write(1, ROW_D)           # spacer, all early
+            if self.spacers:
+                self.write(1, ROW_D)       # spacer, all early
 
     def sweep_we(self):
         self.reference([ROW_WE, ROW_WE])
         we = self.w[-1][0]
-        for kind, offs in zip(("setup", "hold"), GRID["we"]):
+        for kind, offs in zip(("setup", "hold"), self.grid["we"]):
             if kind == "hold":
                 # the hold part's own references: its pattern with WE leaving HOLD_REF after CLK
                 for _ in range(2):
@@ -118,14 +142,15 @@ class Lanes:
                     we = 1 - we if kind == "setup" else we
                     self.write(we, ROW_WE, test=("we", kind, o))
                     we = 1 - we if kind == "hold" else we
-            self.write(we, ROW_WE)
-            we = self.w[-1][0]
+            if self.spacers:
+                self.write(we, ROW_WE)
+                we = self.w[-1][0]
 
     def sweep_wa(self):
         a, b = PAIR_WA
         self.reference([b, a, b])          # the first swept edge goes from row 15 to 0
         wa = b
-        for kind, offs in zip(("setup", "hold"), GRID["wa"]):
+        for kind, offs in zip(("setup", "hold"), self.grid["wa"]):
             if kind == "hold":
                 # the hold part's own references: its pattern with WA leaving HOLD_REF after CLK
                 # (in the early pattern the selected WWL rose 20 to 53 ps later than in the hold
@@ -140,8 +165,9 @@ class Lanes:
                     self.write(1, wa, test=("wa", kind, o))
                     if kind == "hold":
                         wa = b if wa == a else a
-            self.write(1, wa)
-            wa = self.w[-1][1]
+            if self.spacers:
+                self.write(1, wa)
+                wa = self.w[-1][1]
 
     # ---- read lane
     def read(self, re, ra, test=None):
@@ -156,7 +182,7 @@ class Lanes:
     def sweep_ra(self):
         a, b = PAIR_RA
         ra = self.r[-1][1]
-        for kind, offs in zip(("setup", "hold"), GRID["ra"]):
+        for kind, offs in zip(("setup", "hold"), self.grid["ra"]):
             for o in offs:
                 for _ in range(2):
                     if kind == "setup":
@@ -164,23 +190,25 @@ class Lanes:
                     self.read(1, ra, test=("ra", kind, o))
                     if kind == "hold":
                         ra = b if ra == a else a
-            self.read(1, ra)
-            ra = self.r[-1][1]
+            if self.spacers:
+                self.read(1, ra)
+                ra = self.r[-1][1]
 
     def sweep_re(self):
         re = self.r[-1][0]
-        for kind, offs in zip(("setup", "hold"), GRID["re"]):
+        for kind, offs in zip(("setup", "hold"), self.grid["re"]):
             for o in offs:
                 for _ in range(2):
                     re = 1 - re if kind == "setup" else re
                     self.read(re, self.other_row(), test=("re", kind, o))
                     re = 1 - re if kind == "hold" else re
-            self.read(re, self.other_row())
-            re = self.r[-1][0]
+            if self.spacers:
+                self.read(re, self.other_row())
+                re = self.r[-1][0]
 
 
-def build():
-    L = Lanes()
+def build(grid=GRID, spacers=True):
+    L = Lanes(grid, spacers)
     # c0 warm-up (not judged); c1..c4 reference cycles, all early: each word line that a sweep
     # selects rises once here (rows 0 and 15 written with the data they hold)
     # (the read lane's references: RWL0 in cycle 1, RWL15 in cycle 2)
@@ -207,36 +235,44 @@ def build():
     return L, nref
 
 
-def edges(values, tests, name, toggle):
-    """PWL edges of one input: (50 % time in ns, new value) from the captured value of each
-    cycle and the cycles in which it is swept."""
+def edges(values, tests, name, toggle, inside=None):
+    """PWL edges of one input: (50 % time in ns, new value, shift) from the captured value of each
+    cycle and the cycles in which it is swept; shift names the deck parameter that moves a tested
+    edge towards CLK (inside: the tested offsets, check deck only), or is empty."""
     out, cur = [], values[0]
     for c, v in enumerate(values):
         t = tests[c] if tests[c] and tests[c][0] == name else None
+        sh = f"inside_{name}" if inside and t and t[2] in inside[t[1]] else ""
         if t and t[1] == "setup":
             assert cur != v, f"{name}: cycle {c} has no edge to sweep"
-            out.append((clk(c) - t[2], v))
+            out.append((clk(c) - t[2], v, sh and "+" + sh))
         elif cur != v:
-            out.append((clk(c) - EARLY, v))
+            out.append((clk(c) - EARLY, v, ""))
         cur = v
         if t and t[1] == "hold":
             cur = toggle(v)
-            out.append((clk(c) + t[2], cur))
+            out.append((clk(c) + t[2], cur, sh and "-" + sh))
     return values[0], out
 
 
 def pwl(v0, edges_, level):
     pts = [f"0 {level(v0)}"]
     v = v0
-    for t, new in edges_:
-        pts += [f"{round(t - EDGE / 2, 4):g}n {level(v)}", f"{round(t + EDGE / 2, 4):g}n {level(new)}"]
+    for t, new, *sh in edges_:
+        for tt, lv in ((round(t - EDGE / 2, 4), v), (round(t + EDGE / 2, 4), new)):
+            pts.append(f"{{({tt:g}{sh[0]})*1e-9}} {level(lv)}" if sh and sh[0] else f"{tt:g}n {level(lv)}")
         v = new
     return "pwl(" + " ".join(pts) + ")"
 
 
-HEAD = """\
+SWEEP_HEAD = """\
 setuphold: setup and hold of D, WA, WE, RA and RE against CLK, judged by what the macro does
-* Generated by benches/setuphold_deck.py (make setuphold-deck); edit that script, not this file.
+* Generated by benches/setuphold_deck.py (make setuphold-sweep); edit that script, not this file."""
+CHECK_HEAD = """\
+setuphold_check: D, WA, WE, RA and RE at the model's setup and hold and 0.1 ns beyond, judged by what the macro does
+* Generated by benches/setuphold_deck.py check (make setuphold-check-deck) from FIGURES;
+* edit that script, not this file."""
+HEAD = """\
 * bp_ctrl, both bp_dec4to16, one bp_column (simulated as its extraction) and its bp_dio at the
 * macro's loads (architecture, "Setup, hold and the model's timing"; design-review finding 16).
 * Inputs through 1 kOhm with 0.2 ns edges, VDD through 10 Ohm; CLK rises at 10 ns + c 20 ns.
@@ -289,9 +325,14 @@ CW2 w2 0 33f
 CLT lat 0 40f"""
 
 
-def netlist(L, nref):
+def netlist(L, nref, check=False):
     n = len(L.w)
-    out = HEAD.splitlines()
+    out = (CHECK_HEAD if check else SWEEP_HEAD).splitlines() + HEAD.splitlines()
+    if check:
+        out += ["* inside_X (ns) moves X's tested edges that far towards CLK (0: at the offsets tested; a",
+                "* run with RA inside its setup shows that the check can fail)",
+                ".param " + " ".join(f"inside_{x}=0" for x in PINS)]
+    ins = lambda x: {"setup": L.grid[x][0], "hold": L.grid[x][1]} if check else None
     tests_w = [x[3] for x in L.w]
     tests_r = [x[2] for x in L.r]
     # CLK, centred 0.2 ns edges
@@ -300,23 +341,23 @@ def netlist(L, nref):
     out += [f"VCLK clk_s 0 {pwl(0, ce, lvl)}", "RCLK clk_s clk 1k"]
     sources = []
     we = [x[0] for x in L.w]
-    sources.append(("we", *edges(we, tests_w, "we", lambda v: 1 - v)))
+    sources.append(("we", *edges(we, tests_w, "we", lambda v: 1 - v, ins("we"))))
     d = [x[2] for x in L.w]
-    sources.append(("d", *edges(d, tests_w, "d", lambda v: 1 - v)))
+    sources.append(("d", *edges(d, tests_w, "d", lambda v: 1 - v, ins("d"))))
     wa = [x[1] for x in L.w]
-    wa0, wae = edges(wa, tests_w, "wa", lambda v: PAIR_WA[1] if v == PAIR_WA[0] else PAIR_WA[0])
+    wa0, wae = edges(wa, tests_w, "wa", lambda v: PAIR_WA[1] if v == PAIR_WA[0] else PAIR_WA[0], ins("wa"))
     re_ = [x[0] for x in L.r]
-    sources.append(("re", *edges(re_, tests_r, "re", lambda v: 1 - v)))
+    sources.append(("re", *edges(re_, tests_r, "re", lambda v: 1 - v, ins("re"))))
     ra = [x[1] for x in L.r]
-    ra0, rae = edges(ra, tests_r, "ra", lambda v: PAIR_RA[1] if v == PAIR_RA[0] else PAIR_RA[0])
+    ra0, rae = edges(ra, tests_r, "ra", lambda v: PAIR_RA[1] if v == PAIR_RA[0] else PAIR_RA[0], ins("ra"))
     for b in range(4):
         bit = lambda a: (a >> b) & 1
         for name, a0, ae in (("wa", wa0, wae), ("ra", ra0, rae)):
             e = []
-            for t, v in ae:
+            for t, v, sh in ae:
                 if not e and bit(v) == bit(a0) or e and bit(v) == e[-1][1]:
                     continue
-                e.append((t, bit(v)))
+                e.append((t, bit(v), sh))
             sources.append((f"{name}{b}", bit(a0), e))
     for name, v0, e in sources:
         out += [f"V{name} {name}_s 0 {pwl(v0, e, lvl)}", f"R{name} {name}_s {name} 1k"]
@@ -391,7 +432,7 @@ def peak(port, selected, i0, i1, ok):
     return out + [f"let {ok} = pk lt {LIMIT_WL}"]
 
 
-def judge(L, nref):
+def judge(L, nref, check=False):
     n = len(L.w)
     out = [".control",
            "run",
@@ -459,20 +500,34 @@ def judge(L, nref):
             out.append("let errors = errors + (1-okpr) + (1-okrt) + (1-okb) + (1-okq) + (1-okl)")
         out.append(f'echo "cycle {c}: write {tw[0] + " " + tw[1] + " " + str(tw[2]) if tw else "early"} fail code $&fw{c} (WWL $&dtw ps); '
                    f'read {tr[0] + " " + tr[1] + " " + str(tr[2]) if tr else "early"} fail code $&fr{c} (RWL $&dtr ps, RBL min $&rbmin V)"')
-    # figures
-    out.append("* ---- figures: the smallest offset at which, and at every larger offset of the sweep, both cycles passed")
     names = []
+    if check:
+        out.append("* ---- failures: tested cycles with any check failed, each input's and all")
+        out.append("let failures = 0")
+    else:
+        out.append("* ---- figures: the smallest offset at which, and at every larger offset of the sweep, both cycles passed")
     for x, lane in (("d", "w"), ("wa", "w"), ("we", "w"), ("ra", "r"), ("re", "r")):
         tests = [t[3] for t in L.w] if lane == "w" else [t[2] for t in L.r]
+        if check:
+            names.append(f"failures_{x}")
+            out.append(f"let failures_{x} = 0")
         for kind in ("setup", "hold"):
             name = f"{kind}_{x}_ns"
-            names.append(name)
-            out += ["let ok = 1", f"let {name} = 99"]
-            for o in GRID[x][0 if kind == "setup" else 1]:
+            if not check:
+                names.append(name)
+                out += ["let ok = 1", f"let {name} = 99"]
+            for o in L.grid[x][0 if kind == "setup" else 1]:
                 cyc = [c for c, t in enumerate(tests) if t == (x, kind, o)]
                 assert len(cyc) == 2, (x, kind, o, cyc)
+                if check:
+                    out.append(f"let failures_{x} = failures_{x} + " + " + ".join(f"(f{lane}{c} ne 0)" for c in cyc))
+                    continue
                 out.append("let ok = ok * " + " * ".join(f"(f{lane}{c} eq 0)" for c in cyc))
                 out.append(f"let {name} = ok*({o}) + (1-ok)*{name}")
+        if check:
+            out.append(f"let failures = failures + failures_{x}")
+    if check:
+        names.insert(0, "failures")
     judged = n - 1
     out.append(f"let cycles = {judged}")
     out.append("let trip_mv = trip*1000")
@@ -481,13 +536,79 @@ def judge(L, nref):
     return out + ["rusage all", ".endc", ".end"]
 
 
+USAGE = """usage: python3 benches/setuphold_deck.py sweep OUT             the sweep (make setuphold-sweep)
+       python3 benches/setuphold_deck.py check FIGURES OUT     the check (make setuphold-check-deck)
+       python3 benches/setuphold_deck.py figures RUNS OUT COND...  the sweep's figures file"""
+
+
+def gather(runs, out, conds):
+    """The figures file from the sweep's runs, RUNS/spec/setuphold/CORNER_vdd_V/run.log (signoff
+    sim ... --out RUNS), at the corners and supplies given (comma lists): each input's worst
+    setup and hold, rounded up to 0.05 ns. Fails where a run or a figure is missing; fails after
+    writing the file where a figure found no passing offset (99) or an early cycle failed."""
+    if len(conds) != 2:
+        sys.exit(USAGE)
+    names = [f"{k}_{x}_ns" for x in PINS for k in ("setup", "hold")] + ["errors"]
+    got, bad = {}, []
+    for corner in conds[0].split(","):
+        for vdd in conds[1].split(","):
+            log = Path(runs) / "spec" / "setuphold" / f"{corner}_vdd_{vdd}" / "run.log"
+            try:
+                lines = log.read_text().splitlines()
+            except OSError:
+                sys.exit(f"setuphold figures: no run at {corner}, {vdd} V ({log})")
+            vals = {}
+            for x in lines:
+                f = x.split(" = ")
+                if len(f) == 2 and f[0] in names:
+                    vals[f[0]] = float(f[1])
+            if sorted(vals) != sorted(names):
+                sys.exit(f"setuphold figures: {log} lacks {sorted(set(names) - set(vals))}")
+            got[(corner, vdd)] = vals
+            bad += [f"{n} = {v:g} at {corner}, {vdd} V" for n, v in vals.items()
+                    if v >= 99 or n == "errors" and v != 0]
+    up = lambda v: math.ceil(round(v / 0.05, 6)) * 0.05
+    worst = {n: max(v[n] for v in got.values()) for n in names}
+    head = [f"# Setup and hold of the macro's inputs against CLK's 50 % point, ns: the timed model's figures.",
+            "# Generated by make setuphold-sweep (benches/setuphold_deck.py figures); do not edit.",
+            "# Each figure is the worst of the sweep's runs, rounded up to 0.05 ns.",
+            f"# Run: signoff sim signoff/bidport.toml setuphold --corner {conds[0]} --at vdd={conds[1]}",
+            f"# ({runs}, {os.popen('date -u +%Y-%m-%d').read().strip()}, commit "
+            f"{os.popen('git rev-parse --short HEAD').read().strip() or 'unknown'}"
+            f"{' with changes' if os.popen('git status --porcelain -uno').read().strip() else ''});"
+            f" failures: {'; '.join(bad) if bad else 'none (pattern errors 0, every figure found)'}.",
+            "# Each run, ns: setup/hold of d, wa, we, ra, re; pattern errors"]
+    for (corner, vdd), v in got.items():
+        head.append(f"#   {corner} {vdd} V: " + ", ".join(f"{v[f'setup_{x}_ns']:g}/{v[f'hold_{x}_ns']:g}" for x in PINS)
+                    + f"; {v['errors']:g}")
+    rows = ["input,setup_ns,hold_ns"] + [f"{x},{up(worst[f'setup_{x}_ns']):g},{up(worst[f'hold_{x}_ns']):g}" for x in PINS]
+    Path(out).write_text("\n".join(head + rows) + "\n")
+    print(f"setuphold figures: wrote {out} from {len(got)} runs")
+    if bad:
+        sys.exit("setuphold figures: " + "; ".join(bad))
+
+
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 benches/setuphold_deck.py OUT")
-    L, nref = build()
-    net, _ = netlist(L, nref)
-    with open(sys.argv[1], "w", newline="\n") as f:
-        f.write("\n".join(net + judge(L, nref)) + "\n")
+    a = sys.argv[1:]
+    if len(a) == 2 and a[0] == "sweep":
+        L, nref = build()
+        check, out = False, a[1]
+    elif len(a) == 3 and a[0] == "check":
+        grid, source = check_grid(a[1])
+        L, nref = build(grid, spacers=False)
+        check, out = True, a[2]
+    elif len(a) >= 3 and a[0] == "figures":
+        return gather(a[1], a[2], a[3:])
+    else:
+        sys.exit(USAGE)
+    net, _ = netlist(L, nref, check)
+    if check:
+        net = [x.replace("from FIGURES;", f"from {a[1]};") for x in net]
+        net[3:3] = [f"* {x}" for x in source] + ["* offsets tested, ns (setup before CLK, hold after it): "
+                    + "; ".join(f"{x} {'/'.join(f'{o:g}' for o in grid[x][0])} and {'/'.join(f'{o:g}' for o in grid[x][1])}" for x in PINS[:3]),
+                    "*   " + "; ".join(f"{x} {'/'.join(f'{o:g}' for o in grid[x][0])} and {'/'.join(f'{o:g}' for o in grid[x][1])}" for x in PINS[3:])]
+    with open(out, "w", newline="\n") as f:
+        f.write("\n".join(net + judge(L, nref, check)) + "\n")
 
 
 if __name__ == "__main__":
