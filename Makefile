@@ -125,7 +125,8 @@ define icarus_run
 endef
 
 # The timed model's own bench in Icarus (tests/model_tb.sv; architecture, The timed model): the
-# expected setup, hold and minimum write voltage from the sign-off rows (tests/model_limits.py),
+# expected setup and hold from model/setuphold_figures.csv and the minimum write voltage from the
+# sign-off rows (tests/model_limits.py),
 # then compile and run. It prints "failures = N" last, which the row model_behaviour judges;
 # it exits non-zero when the limits cannot be read, the compile fails or warns, the run stops
 # ($fatal, a time-out) or reports a run-time error, or the failures line is missing.
@@ -136,7 +137,8 @@ model-tb:
 	$(call icarus_run,model-tb,$(MODEL_TB),model/bp_rf16x16.sv tests/model_tb.sv)
 
 # The March C- controller's bench in Icarus (tests/bist_tb.sv; architecture, The self-test): the
-# timing budget at the controller's macro-facing pins from the sign-off rows (flow/io_budget.py,
+# timing budget at the controller's macro-facing pins from model/setuphold_figures.csv and the
+# sign-off rows (flow/io_budget.py,
 # into build/bist/, never committed), then compile rtl/bp_bist.sv with the timed model and the
 # bench, and run. It prints "failures = N" last, which the row bist_function judges; it exits
 # non-zero when the budget cannot be written, the compile fails or warns, the run stops ($fatal,
@@ -267,7 +269,7 @@ stepcheck-report:
 # The model bench's block runs at each corner (signoff sim ... model --at blocks_only=1: the
 # bench then runs no macro read and prints no access_error_pct, so this mode can never pass
 # the model_access_error row), MODEL_JOBS corners at once, one core each; then model/timing.py
-# writes the table from the five table_entries.csv and the setup and hold rows. signoff's own
+# writes the table from the five table_entries.csv and model/setuphold_figures.csv. signoff's own
 # exit is not the test here (in this mode model_access_error has no figure, and the drift row
 # compares the old table): each corner's CSV is, and timing.py fails without it.
 MODEL_CORNERS = tt ss_cold ff_hot fs_cold sf_hot

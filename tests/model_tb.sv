@@ -3,8 +3,9 @@
 // Every case is a counted check; a failed check prints a line naming it, and the last line is
 // "failures = N", which the sign-off row model_behaviour judges.
 //
-// What the checks expect does not come from the model: setup, hold and the minimum write
-// voltage come from the sign-off rows through limits.svh (tests/model_limits.py), and Q's X
+// What the checks expect does not come from the model: setup and hold come from the sweep's
+// figures (model/setuphold_figures.csv) and the minimum write voltage from the sign-off rows,
+// both through limits.svh (tests/model_limits.py), and Q's X
 // window from the timing table, interpolated here on its own. Any X where a value is expected
 // is a failure ($isunknown: a partly-X word compared with != would match, finding 17).
 `timescale 1ns/1ps
@@ -116,18 +117,18 @@ module model_tb;
     real m, v;
     @(negedge CLK);
 
-    // ---- The model's own figures against the sign-off rows: a table kinder than the rows
-    // (smaller setup or hold) fails; so does a minimum write voltage other than the rows'. ----
-    check(dut.SETUP_D >= EXP_SETUP_D, "table SETUP_D below row setup_d's max");
-    check(dut.HOLD_D >= EXP_HOLD_D, "table HOLD_D below row hold_d's max");
-    check(dut.SETUP_WA >= EXP_SETUP_WA, "table SETUP_WA below row setup_wa's max");
-    check(dut.HOLD_WA >= EXP_HOLD_WA, "table HOLD_WA below row hold_wa's max");
-    check(dut.SETUP_WE >= EXP_SETUP_WE, "table SETUP_WE below row setup_we's max");
-    check(dut.HOLD_WE >= EXP_HOLD_WE, "table HOLD_WE below row hold_we's max");
-    check(dut.SETUP_RA >= EXP_SETUP_RA, "table SETUP_RA below row setup_ra's max");
-    check(dut.HOLD_RA >= EXP_HOLD_RA, "table HOLD_RA below row hold_ra's max");
-    check(dut.SETUP_RE >= EXP_SETUP_RE, "table SETUP_RE below row setup_re's max");
-    check(dut.HOLD_RE >= EXP_HOLD_RE, "table HOLD_RE below row hold_re's max");
+    // ---- The model's own figures against the sweep's and the sign-off rows': a table kinder
+    // than the sweep (smaller setup or hold) fails; so does a minimum write voltage other than the rows'. ----
+    check(dut.SETUP_D >= EXP_SETUP_D, "table SETUP_D below setup_d in the figures file");
+    check(dut.HOLD_D >= EXP_HOLD_D, "table HOLD_D below hold_d in the figures file");
+    check(dut.SETUP_WA >= EXP_SETUP_WA, "table SETUP_WA below setup_wa in the figures file");
+    check(dut.HOLD_WA >= EXP_HOLD_WA, "table HOLD_WA below hold_wa in the figures file");
+    check(dut.SETUP_WE >= EXP_SETUP_WE, "table SETUP_WE below setup_we in the figures file");
+    check(dut.HOLD_WE >= EXP_HOLD_WE, "table HOLD_WE below hold_we in the figures file");
+    check(dut.SETUP_RA >= EXP_SETUP_RA, "table SETUP_RA below setup_ra in the figures file");
+    check(dut.HOLD_RA >= EXP_HOLD_RA, "table HOLD_RA below hold_ra in the figures file");
+    check(dut.SETUP_RE >= EXP_SETUP_RE, "table SETUP_RE below setup_re in the figures file");
+    check(dut.HOLD_RE >= EXP_HOLD_RE, "table HOLD_RE below hold_re in the figures file");
     check(dut.VMIN_WRITE == EXP_VMIN_WRITE, "model VMIN_WRITE is not the locked write rows' lowest supply");
 
     // ---- A word never written reads X ----
