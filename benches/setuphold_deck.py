@@ -242,7 +242,7 @@ def edges(values, tests, name, toggle, inside=None):
     out, cur = [], values[0]
     for c, v in enumerate(values):
         t = tests[c] if tests[c] and tests[c][0] == name else None
-        sh = f"inside_{name}" if inside and t and t[2] in inside[t[1]] else ""
+        sh = f"{t[1]}_in_{name}" if inside and t and t[2] in inside[t[1]] else ""
         if t and t[1] == "setup":
             assert cur != v, f"{name}: cycle {c} has no edge to sweep"
             out.append((clk(c) - t[2], v, sh and "+" + sh))
@@ -329,9 +329,9 @@ def netlist(L, nref, check=False):
     n = len(L.w)
     out = (CHECK_HEAD if check else SWEEP_HEAD).splitlines() + HEAD.splitlines()
     if check:
-        out += ["* inside_X (ns) moves X's tested edges that far towards CLK (0: at the offsets tested; a",
-                "* run with RA inside its setup shows that the check can fail)",
-                ".param " + " ".join(f"inside_{x}=0" for x in PINS)]
+        out += ["* setup_in_X, hold_in_X (ns) move X's tested setup or hold edges that far towards CLK (0: the",
+                "* offsets above; a run with RA inside its setup shows that the check can fail)",
+                ".param " + " ".join(f"{k}_in_{x}=0" for k in ("setup", "hold") for x in PINS)]
     ins = lambda x: {"setup": L.grid[x][0], "hold": L.grid[x][1]} if check else None
     tests_w = [x[3] for x in L.w]
     tests_r = [x[2] for x in L.r]
