@@ -48,3 +48,4 @@ own faults are here too, marked as such.
 | 40 | Flow (bist_flow, the controller of commit 3244eef): the detailed route took 5.7 minutes on one thread (7.4 for the whole flow) where a stand-in of 490 cells took under one: one met3 spacing violation outlasted two "guides tiles" passes and was cleared only by a "stubborn tiles" pass | the cells crowded at the flow's own density: 40 % of the core and a placement density of 0.60 (the detailed router's first pass left 178 violations, 90 of them met1 shorts); the cause was not run apart further | 35 % of the core and a placement density of 0.50 (flow/config.mk): the route ends at its fourth pass, 1.4 minutes on one thread; of the other settings tried, 30 % and 0.45, and the stock ones with a 4 um core margin, also ended at the fourth pass (1.7 and 1.4 minutes), 40 % and 0.50 took 2.7 minutes (one violation through two passes); the whole flow 141 s on two threads (`make bist-flow BIST_RTL=...`) |
 | 41 | Sign-off time: CI's run of commit 34575ea took 70 minutes (06:32 to 07:42) against the 60 that issue 8 allows: `signoff run signoff/bidport.toml` spec 57.9 minutes, faults 7.7, and 3.3 minutes of `make timing` before it; core time 431.1 core-minutes (`make runtimes`). Two helpers' runs (the self-test's flow on two threads, its Icarus bench) shared the machine for part of it | the setup and hold bench's ten runs took 6,181 s, the most of any bench after the macro's: its time points every 20 ps across each cycle's word-line edges are breakpoints, after each of which ngspice restarts its step at a tenth of the gap, so some five points fell in each 20 ps (46,948 points at tt, 1.5 V, 89 cycles); `make timing`, serial, repeated what `make runtimes` reads from the sign-off's own runs; the faults phase waits on one whole standby transient (7.7 minutes for standby_skip_writes) | the forced points every 40 ps (28,602 points, 5.2 to 6.3 minutes a run in place of 8.5 to 11.5; 99 of the 100 figures the same at all ten runs, `signoff sim signoff/bidport.toml setuphold`); `make timing` out of `make test`; the project rows in the configuration reordered longest runs first (the sign-off starts their runs in that order; in this run the setup and hold runs started last, 07:14 to 07:25). Tried and not taken: the standby bench at trtol = 3 in place of 1 (`make stepcheck-standby` in a copy of the tree): 3,993 in place of 5,174 time points at ff_hot, every figure within 0.2 % of a quarter of the step there, but at tt, 1.95 V the drift read 0.70 against 0.63 % at a quarter of the step (11.8 %, over the step check's 2 %) |
 | 42 | Macro (standby, found by a trial run outside any row): at ss_cold, 1.95 V the whole macro drew 6.44 uA at 27 C and 8.30 uA at 55 C in standby, all zeros and all ones alike, where ff_hot drew 0.23 and 0.84 uA (`signoff sim signoff/bidport.toml standby --corner ss_cold,ff_hot`, 2026-12-25); the ctrl bench's periphery alone drew the same 6.44 uA | bp_ctrl's seven dlygate4sd3_1 (the W2 delay element) draw 0.92 uA each (supply of each kit cell metered in a copy of the ctrl deck, ss_cold, 1.95 V, 27 C): the cell's pfet_01v8_hvt of 0.42/0.5 um falls in a bin of the kit's ss model (phighvt_model.46) whose parameters BSIM4's own check rejects as invalid (Dsub = -0.14, Pclm = -0.19: "Fatal" without the sign-off's `ng_nomodcheck`) | not fixed: the locked standby row is at ff_hot, 85 C (2.65 uA), where the bin is sound, and no row holds ss_cold's standby. The same model bin sets the W2 delay's timing at ss_cold, which the write rows there use; replacing the delay cells was not tried. Recorded in the datasheet |
+| 43 | Bench (setuphold_check): the check at the model's setup and hold figures costs 12,675 to 12,990 time points a run, 44 % of the sweep's 28,602 at 89 cycles; its ten runs took 205 to 408 s each, 3,111 s in all (52 core-minutes), two at a time on a machine shared with other runs (`signoff sim signoff/bidport.toml setuphold_check -j 2 --at vdd=1.5,1.95`, 2026-12-25), against the 12 core-minutes for ten runs in CI that the plan allows | 74 % of a run's time points lie in the first 2.5 ns after each CLK rise, which holds the forced points 0.4 to 2.2 ns (8,832 of 12,012 at tt, 1.5 V, counted in 0.5 ns bins): ngspice restarts at a tenth of the gap after each forced point, some 4.5 points every 40 ps, 200 of a cycle's 300; and the write lane's 24 tested cycles (D, WE and WA, two offsets a side, both directions) share a cycle only with the read lane, so that with their reference, hold-reference and closing cycles the deck has 40 | not fixed: 40 cycles in place of 89, some 48 core-minutes in CI (the sweep's 650 s a run there, scaled by the time points); within the lanes' rule the floor is some 37 cycles. Left open for the plan: D and RE beside WA (28 cycles, some 30 % less), if a failing WA may count against D and RE too; forced points only across the edges that a cycle judges (some 7 %) |
