@@ -73,7 +73,7 @@ STEP = 0.1                           # ns, the sweep's grid step: the check also
 
 def check_grid(path):
     """The check deck's offsets from the model's figures: each setup and one step earlier, each
-    hold and one step later; and the figures file's header."""
+    hold and one step later; and a line for the deck naming the figures."""
     figs = setuphold_figures(path)
     grid = {x: tuple([round(f + STEP, 3), round(f, 3)] for f in figs[x]) for x in PINS}
     return grid, [f"the model's figures, {path}: " + ", ".join(f"{x} {figs[x][0]:g}/{figs[x][1]:g}" for x in PINS)]
