@@ -50,6 +50,9 @@ BK_STEP, BK_WINDOW = 0.04, (0.4, 2.2)            # ns: time points across the wo
 # each point is a breakpoint, after which ngspice restarts from a tenth of the gap: 40 ps in place
 # of 20 ps took 39 % of the time points away (46,948 to 28,602 at tt, 1.5 V) and moved one figure
 # of the 100 (sf_hot, 1.5 V: hold_d 0.1 to 0 ns, D changing at CLK's edge, below the window)
+# the check keeps points 80 ps apart: 30 % fewer time points than 40 ps, word-line times within
+# 9 ps of the 40 ps runs at tt and ss_cold, 1.5 V (docs/failures.md)
+BK_CHECK = 0.08
 LIMIT_T = 50e-12                                 # s, selected word line against its reference
 
 # The sweeps' offsets in ns, largest first; setup before CLK, hold after it (negative: the
@@ -282,7 +285,7 @@ HEAD = """\
 * write lane's D and WE; RE low while WA is swept. Cycles 1 to 4 are the reference cycles.
 .param vdd=1.8
 * tmax: the largest time step (the step check runs a quarter of it, design-review finding 19);
-* the word-line edges get time points every 40 ps whatever tmax (VBK, below)
+* the word-line edges get forced time points whatever tmax (VBK, below)
 .param tmax=1n
 .options klu
 VSUP vsup 0 {vdd}
@@ -378,14 +381,14 @@ def netlist(L, nref, check=False):
     out += TAIL_LOADS.splitlines()
     # time points every BK_STEP across each cycle's word-line edges: a word line's 50 % point is
     # judged to 50 ps, finer than the steps that the truncation error allows there
-    pts, lvl2 = [], 0
+    pts, lvl2, step = [], 0, BK_CHECK if check else BK_STEP
     for c in range(n):
         t = clk(c) + BK_WINDOW[0]
         while t <= clk(c) + BK_WINDOW[1] + 1e-9:
             pts.append(f"{t:.3f}n {lvl2}m")
             lvl2 = 1 - lvl2
-            t += BK_STEP
-    out += [f"* time points every {BK_STEP * 1000:g} ps from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise "
+            t += step
+    out += [f"* time points every {step * 1000:g} ps from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise "
             "(a source on a node of its own)", f"VBK bk 0 pwl(0 0 {' '.join(pts)})"]
     out.append("* ---- the cells' data (bp_column's extraction names cell j's A and B xcj_a, xcj_b)")
     for j in range(16):
