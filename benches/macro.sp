@@ -1,35 +1,42 @@
 * macro: the whole Bidport macro at 50 MHz through its source impedance.
-* The checkerboard stands in all 16 words (.ic); then in cycle j its inverse goes to
-* word j while word j+1 is read; then the same downwards, back to the checkerboard,
-* reading word j-1; then every word is read. Each read overlaps a write to another
-* word, and every word is read after writes to the others (benches/stimulus.py).
+* The checkerboard stands in all 16 words (.ic); its inverse is written to the even words,
+* then to the odd ones, and the checkerboard back the same way; eight last cycles write the
+* even words again and read the odd ones. Each cycle reads the neighbour facing the word it
+* writes, so that one row's write word line takes the coupling of the written row's and of
+* its own read word line. Each word is read holding both, each read overlaps a write to
+* another word, and from cycle 8 on each read finds data written eight cycles or more before,
+* but word 15's inverse, read in the cycle after (benches/stimulus.py).
 * Prints: errors (words read wrong at the check time of their read cycle), reads,
 * and the peaks of unselected write and read word lines (design-review finding 8).
 .include rf16x16_top.inc
 .include stim/macro.inc
-.save v(clk) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(fp) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
 + v(xrf.wwl0) v(xrf.wwl1) v(xrf.wwl2) v(xrf.wwl3) v(xrf.wwl4) v(xrf.wwl5) v(xrf.wwl6) v(xrf.wwl7) v(xrf.wwl8) v(xrf.wwl9) v(xrf.wwl10) v(xrf.wwl11) v(xrf.wwl12) v(xrf.wwl13) v(xrf.wwl14) v(xrf.wwl15)
 + v(xrf.rwl0) v(xrf.rwl1) v(xrf.rwl2) v(xrf.rwl3) v(xrf.rwl4) v(xrf.rwl5) v(xrf.rwl6) v(xrf.rwl7) v(xrf.rwl8) v(xrf.rwl9) v(xrf.rwl10) v(xrf.rwl11) v(xrf.rwl12) v(xrf.rwl13) v(xrf.rwl14) v(xrf.rwl15)
 + v(mwwl0) v(mwwl1) v(mwwl2) v(mwwl3) v(mwwl4) v(mwwl5) v(mwwl6) v(mwwl7) v(mwwl8) v(mwwl9) v(mwwl10) v(mwwl11) v(mwwl12) v(mwwl13) v(mwwl14) v(mwwl15)
 + v(mrwl0) v(mrwl1) v(mrwl2) v(mrwl3) v(mrwl4) v(mrwl5) v(mrwl6) v(mrwl7) v(mrwl8) v(mrwl9) v(mrwl10) v(mrwl11) v(mrwl12) v(mrwl13) v(mrwl14) v(mrwl15)
-* 48 cycles: the stimulus ends at 970 ns; the check grid is 1 ns (the tran step, which
-* linearize takes). tmax is the largest time step: a row's or --at value overrides it.
-* trtol = 3 (7 by default) holds the truncation error of each step tight enough that the
-* steps across the fast edges (WEN's fall, where the design review's traffic test saw bp_dio's
-* Q latch flip numerically at a 0.5 ns step, design-review finding 19) are set by the edges,
-* not by tmax. With the default, the word-line peaks moved by 26 to 48 % between 0.25 and
-* 0.0625 ns steps. On the extracted column at tt, 1.8 V (make stepcheck-macro): trtol = 3 gives
-* 8,011 time points at 1 ns and 9,169 at 0.25 ns, word-line peaks 48.35 and 48.13 mV (WWL),
-* 54.94 and 54.57 mV (RWL), 0 words wrong at both; trtol = 1 gave 13,888 points and 48.42 and
-* 53.65 mV for some 60 % more time (docs/review.md, finding 19).
+* 40 cycles: the stimulus ends at 810 ns; the check grid is 1 ns (the tran step, which
+* linearize takes). trtol = 3 (7 by default): at the default the word-line peaks moved by 26 to
+* 48 % between 0.25 and 0.0625 ns steps (design-review finding 19).
+* Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
+* is measured; the stimulus's breakpoint source vfp (benches/stimulus.py, FORCED) holds the
+* forced windows, where no step exceeds 0.1 ns (the run prints its largest): in every cycle
+* 0.2 to 2.8 ns after CLK starts to rise (the word lines) and 10.2 to 18.2 ns (LAT's fall,
+* PCHB's turn-on, WEN's fall and W2's end at every corner from 1.5 to 1.95 V, and the check).
+* tmax: a row's or --at value overrides it; make stepcheck-macro runs the bench at 0.1 ns beside this.
 .options trtol=3
 .param tmax=1n
-.tran 1n 970n 0 {tmax}
+.tran 1n 810n 0 {tmax}
 .control
 run
 let npts = length(time)
 echo "transient of $&npts time points"
+* the largest step inside the forced windows (v(fp) at 1 V there)
+let np = length(time)
+let fpin = (v(fp)[0,np-2] gt 0.999) * (v(fp)[1,np-1] gt 0.999)
+let fine_step = vecmax((time[1,np-1] - time[0,np-2])*fpin)*1e9
+echo "forced windows: largest step $&fine_step ns"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 * Peaks of each word line over the cycles in which its row is not selected.
@@ -65,5 +72,6 @@ let bits_wrong = mean(on * wrong)*length(on)
 echo "errors = $&errors"
 echo "reads = $&reads"
 echo "bits_wrong = $&bits_wrong"
+rusage all
 .endc
 .end

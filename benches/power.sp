@@ -6,16 +6,19 @@
 * errors: words read wrong at the check time of each read cycle (the pattern check).
 .include rf16x16_top.inc
 .include stim/power.inc
-.save v(vdd_s) i(vsup) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(fp) v(vdd_s) i(vsup) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
 * 18 cycles end at 370 ns; the check grid is 1 ns (the tran step, which linearize takes).
-* tmax is the largest time step: a row's or --at value overrides it, and a run at tmax/4
-* shows that the figures do not depend on it (design-review finding 19). trtol = 3 (7 by
-* default): on the extracted column at the default the power read 385.1 uW at 1 ns against
-* 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %, make stepcheck-power), the charge of the drawn
-* lines' fast edges integrated over steps that tmax set. At trtol = 3: 372.52 and 372.56 uW
-* at 1 and 0.25 ns; at trtol = 1: 372.11 and 371.96 uW, for some twice the time
-* (signoff sim signoff/bidport.toml power --corner tt --at tmax=...).
+* trtol = 3 (7 by default): on the extracted column at the default the power read 385.1 uW at
+* 1 ns against 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %), the charge of the drawn lines' fast
+* edges integrated over steps that tmax set; at trtol = 3, 372.52 and 372.56 uW.
+* Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
+* is measured; the stimulus's breakpoint source vfp (benches/stimulus.py, FORCED) holds the
+* forced windows, where no step exceeds 0.1 ns (the run prints its largest): in every cycle
+* 10.2 to 18.2 ns after CLK starts to rise (LAT's fall, PCHB's turn-on, WEN's fall and W2's
+* end at every corner from 1.5 to 1.95 V, and the check).
+* tmax: a row's or --at value overrides it; make stepcheck-power runs the bench at 0.1 ns
+* beside this.
 .options trtol=3
 .param tmax=1n
 .tran 1n 370n 0 {tmax}
@@ -23,6 +26,11 @@
 run
 let npts = length(time)
 echo "transient of $&npts time points"
+* the largest step inside the forced windows (v(fp) at 1 V there)
+let np = length(time)
+let fpin = (v(fp)[0,np-2] gt 0.999) * (v(fp)[1,np-1] gt 0.999)
+let fine_step = vecmax((time[1,np-1] - time[0,np-2])*fpin)*1e9
+echo "forced windows: largest step $&fine_step ns"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 meas tran isup avg i(vsup) from=30n to=350n
@@ -41,5 +49,6 @@ let errors = mean(on * (wrong gt 0.5))*length(on)
 let reads = mean(on)*length(on)
 echo "errors = $&errors"
 echo "reads = $&reads"
+rusage all
 .endc
 .end

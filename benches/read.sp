@@ -8,21 +8,30 @@
 * errors: words read wrong at each read cycle's check time (the pattern check).
 .include rf16x16_top.inc
 .include stim/read.inc
-.save v(clk) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(fp) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 5 cycles: the last check time is 108 ns, and the run ends at 110 ns (it ran on to 130 ns
-* before, with nothing measured after 108.7 ns); the check grid is 10 ps (the tran step,
-* which linearize takes).
-* tmax is the largest time step: a row's or --at value overrides it. At 0.2 ns the access
-* time read 4 % long and t_q_min 8 % long at tt, 1.5 V, 0 C against a quarter of the step;
-* at 0.05 ns both are within 2 % of 0.0125 ns at tt and ss_cold (design-review finding 19,
-* make stepcheck-read).
-.param tmax=0.05n
+* 5 cycles: the last check time is 108 ns, and the run ends at 110 ns; the check grid is 10 ps
+* (the tran step, which linearize takes).
+* Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
+* is measured; the stimulus's breakpoint source vfp (benches/stimulus.py, FORCED) holds the
+* forced windows, where no step exceeds 0.1 ns (the run prints its largest): in cycles 1 to 4,
+* 0.2 to 3.0 ns after CLK starts to rise (Q's edges, 0.6 to 2.7 ns), corners 0.09 ns apart and
+* no step over 0.05 ns; in every cycle 10.2 to 18.2 ns (LAT's fall, PCHB's turn-on, WEN's fall
+* and W2's end at every corner from 1.5 to 1.95 V, and the check). At a 0.2 ns step everywhere
+* the access time read 4 % long and t_q_min 8 % (design-review finding 19).
+* tmax: a row's or --at value overrides it; make stepcheck-read runs the bench at 0.1 ns
+* beside this.
+.param tmax=1n
 .tran 0.01n 110n 0 {tmax}
 .control
 run
 let npts = length(time)
 echo "transient of $&npts time points"
+* the largest step inside the forced windows (v(fp) at 1 V there)
+let np = length(time)
+let fpin = (v(fp)[0,np-2] gt 0.999) * (v(fp)[1,np-1] gt 0.999)
+let fine_step = vecmax((time[1,np-1] - time[0,np-2])*fpin)*1e9
+echo "forced windows: largest step $&fine_step ns"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 linearize v(vdd_s) v(clk) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
@@ -80,5 +89,6 @@ echo "t_access_ns = $&t_access_ns"
 echo "t_q_min_ns = $&t_q_min_ns"
 echo "errors = $&errors"
 echo "reads = $&reads"
+rusage all
 .endc
 .end
