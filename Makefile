@@ -14,8 +14,8 @@
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
 #   make setuphold-deck  writes benches/setuphold.sp again from benches/setuphold_deck.py
 #   make runtimes   each run's time in the last sign-off run, and its core time
-#   make stepcheck  each macro bench at its step and a quarter of it (design-review
-#                   finding 19; not part of make test)
+#   make stepcheck  each macro bench at its own time points and at a fixed 0.1 ns step
+#                   (design-review findings 19 and 21; not part of make test)
 #   make bist       the March C- controller's bench in Icarus (tests/bist_tb.sv, rtl/bp_bist.sv)
 #   make model-table  the timed model's table, model/bp_rf16x16_timing.svh, again: the model
 #                   bench's block runs at the five corners, then model/timing.py
@@ -168,15 +168,17 @@ test: layout check-stim
 	echo "test: signoff/bidport.toml exited $$rc, signoff/bp_column.toml exited $$rc_col"; \
 	[ $$rc -eq 0 ] && [ $$rc_col -eq 0 ]
 
-# ---- Step check of the macro benches (design-review finding 19) ----
-#   make stepcheck          every macro bench below, at most 4 runs at once
+# ---- Step check of the macro benches (design-review findings 19 and 21) ----
+#   make stepcheck          every macro bench below, at most SC_JOBS runs at once
 #   make stepcheck-BENCH    one bench (macro, read, power, standby, lone1)
-# Each bench runs at two conditions, tt and the corner of its worst figure, each with its
-# deck's largest time step (tmax) and with a quarter of it: 4 runs a bench, one thread each,
-# each in its own folder build/stepcheck/BENCH/CORNER_VDDV_TEMPC_tmaxSTEP. The report compares
-# each figure the deck prints at the two steps: counts (errors, pattern_errors, ...) must be
-# equal, every other figure within 2 % of its value at the smaller step. A figure of a few mV
-# or a drift of a few % is printed with both values and judged on the same 2 %.
+# Each bench runs at two conditions, tt and the corner of its worst figure, each at its deck's
+# own time points (its tmax, and the forced points where it has them: 0.1 ns apart or closer
+# across the latch edges and the measured ones) and with tmax at a fixed 0.1 ns everywhere:
+# 4 runs a bench, one thread each, each in its own folder
+# build/stepcheck/BENCH/CORNER_VDDV_TEMPC_tmaxSTEP (STEP "deck" for the deck's own). The report
+# compares each figure the deck prints at the two: counts (errors, pattern_errors, ...) must be
+# equal, every other figure within 2 % of its value at 0.1 ns. A figure of a few mV or a drift
+# of a few % is printed with both values and judged on the same 2 %.
 STEPCHECK = build/stepcheck
 SC_BENCHES = macro read power standby lone1
 # corner:vdd:temp, the rows' own conditions (README's results table)
@@ -185,12 +187,13 @@ SC_COND_read = tt:1.5:0 ss_cold:1.5:0
 SC_COND_power = tt:1.8:27 tt:1.5:27
 SC_COND_standby = ff_hot:1.95:85 tt:1.95:27
 SC_COND_lone1 = ff_hot:1.95:85 tt:1.95:27
-# the deck's tmax (its default) and a quarter of it, in seconds
-SC_STEP_macro = 1e-9 2.5e-10
-SC_STEP_read = 5e-11 1.25e-11
-SC_STEP_power = 1e-9 2.5e-10
-SC_STEP_standby = 1e-9 2.5e-10
-SC_STEP_lone1 = 5e-11 1.25e-11
+# the deck's own step ("deck": no --at tmax) and the fixed 0.1 ns, in seconds
+SC_STEPS = deck 1e-10
+SC_STEP_macro = $(SC_STEPS)
+SC_STEP_read = $(SC_STEPS)
+SC_STEP_power = $(SC_STEPS)
+SC_STEP_standby = $(SC_STEPS)
+SC_STEP_lone1 = $(SC_STEPS)
 # counts that must be equal at both steps
 SC_COUNTS = errors reads bits_wrong pattern_errors q_errors
 SC_JOBS = 4
@@ -218,9 +221,10 @@ $(STEPCHECK)/$(1)/%.done:
 	@mkdir -p $(STEPCHECK)/$(1)
 	@set -- $$$$(echo $$* | sed -E 's/^(.+)_([0-9.]+)V_([0-9.]+)C_tmax(.+)$$$$/\1 \2 \3 \4/'); \
 	out=$(STEPCHECK)/$(1)/$$*; rm -f $$@; \
-	echo "stepcheck: $(1) at $$$$1, $$$$2 V, $$$$3 C, tmax $$$$4 s: $$$$out"; \
+	echo "stepcheck: $(1) at $$$$1, $$$$2 V, $$$$3 C, tmax $$$$4: $$$$out"; \
 	start=$$$$(date +%s.%N); \
-	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 --at tmax=$$$$4 -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
+	if [ $$$$4 = deck ]; then step=; else step="--at tmax=$$$$4"; fi; \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 $$$$step -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
 	end=$$$$(date +%s.%N); wall=$$$$(echo "$$$$end - $$$$start" | bc); \
 	log=$$$$(ls $$$$out/spec/$(1)/*/run.log 2>/dev/null | head -1); \
 	if [ -z "$$$$log" ] || ! grep -q '^transient of' $$$$log; then echo "stepcheck: $$$$out failed (exit $$$$rc, no transient in its log), see $$$$out.log"; exit 1; fi; \
@@ -242,7 +246,7 @@ stepcheck-report:
 	  for c in $$conds; do \
 	    IFS=: read corner vdd temp <<< "$$c"; \
 	    n1=$(STEPCHECK)/$$b/$${corner}_$${vdd}V_$${temp}C_tmax$$s1; n4=$(STEPCHECK)/$$b/$${corner}_$${vdd}V_$${temp}C_tmax$$s4; \
-	    echo "== $$b, $$corner, $$vdd V, $$temp C: tmax $$s1 s against $$s4 s"; \
+	    echo "== $$b, $$corner, $$vdd V, $$temp C: the deck's time points against tmax $$s4 s"; \
 	    if [ ! -f $$n1.done ] || [ ! -f $$n4.done ]; then echo "   FAIL: a run is missing (see $$n1.log, $$n4.log)"; fail=1; continue; fi; \
 	    l1=$$(sed -n 's/^log = //p' $$n1.done); l4=$$(sed -n 's/^log = //p' $$n4.done); \
 	    echo "   wall time: $$(sed -n 's/^wall_s = //p' $$n1.done) s and $$(sed -n 's/^wall_s = //p' $$n4.done) s; $$(grep -h '^transient of' $$l1 | tail -1) and $$(grep -h '^transient of' $$l4 | tail -1 | sed 's/transient of //')"; \
@@ -250,16 +254,16 @@ stepcheck-report:
 	      BEGIN { nc = split(counts, cl, " "); for (i = 1; i <= nc; i++) iscount[cl[i]] = 1 } \
 	      /^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$/ { if (FILENAME == ARGV[1]) { if (!($$1 in a)) order[++n] = $$1; a[$$1] = $$3 } else b[$$1] = $$3 } \
 	      END { bad = 0; \
-	        printf "   %-16s %14s %14s %9s  %s\n", "figure", "tmax", "tmax/4", "diff", "verdict"; \
+	        printf "   %-16s %14s %14s %9s  %s\n", "figure", "deck", "0.1 ns", "diff", "verdict"; \
 	        for (i = 1; i <= n; i++) { f = order[i]; \
-	          if (!(f in b)) { printf "   %-16s %14s %14s %9s  FAIL (missing at tmax/4)\n", f, a[f], "-", "-"; bad = 1; continue } \
+	          if (!(f in b)) { printf "   %-16s %14s %14s %9s  FAIL (missing at 0.1 ns)\n", f, a[f], "-", "-"; bad = 1; continue } \
 	          x = a[f] + 0; y = b[f] + 0; \
 	          if (f in iscount) { v = (x == y) ? "same" : "FAIL (differs)"; if (x != y) bad = 1; \
 	            printf "   %-16s %14s %14s %9s  %s\n", f, a[f], b[f], "", v; continue } \
 	          d = x - y; if (d < 0) d = -d; r = (y != 0) ? d/(y < 0 ? -y : y) : (d == 0 ? 0 : 1e9); \
 	          v = (r <= 0.02) ? "within 2 %" : "FAIL (over 2 %)"; if (r > 0.02) bad = 1; \
 	          printf "   %-16s %14s %14s %8.2f%%  %s\n", f, a[f], b[f], 100*r, v } \
-	        for (f in b) if (!(f in a)) { printf "   %-16s %14s %14s %9s  FAIL (missing at tmax)\n", f, "-", b[f], "-"; bad = 1 } \
+	        for (f in b) if (!(f in a)) { printf "   %-16s %14s %14s %9s  FAIL (missing at the deck step)\n", f, "-", b[f], "-"; bad = 1 } \
 	        exit bad }' $$l1 $$l4 || fail=1; \
 	  done; \
 	done; \
