@@ -48,3 +48,4 @@ own faults are here too, marked as such.
 | 40 | Flow (bist_flow, the controller of commit 3244eef): the detailed route took 5.7 minutes on one thread (7.4 for the whole flow) where a stand-in of 490 cells took under one: one met3 spacing violation outlasted two "guides tiles" passes and was cleared only by a "stubborn tiles" pass | the cells crowded at the flow's own density: 40 % of the core and a placement density of 0.60 (the detailed router's first pass left 178 violations, 90 of them met1 shorts); the cause was not run apart further | 35 % of the core and a placement density of 0.50 (flow/config.mk): the route ends at its fourth pass, 1.4 minutes on one thread; of the other settings tried, 30 % and 0.45, and the stock ones with a 4 um core margin, also ended at the fourth pass (1.7 and 1.4 minutes), 40 % and 0.50 took 2.7 minutes (one violation through two passes); the whole flow 141 s on two threads (`make bist-flow BIST_RTL=...`) |
 | 41 | Sign-off time: CI's run of commit 34575ea took 70 minutes (06:32 to 07:42) against the 60 that issue 8 allows: `signoff run signoff/bidport.toml` spec 57.9 minutes, faults 7.7, and 3.3 minutes of `make timing` before it; core time 431.1 core-minutes (`make runtimes`). Two helpers' runs (the self-test's flow on two threads, its Icarus bench) shared the machine for part of it | the setup and hold bench's ten runs took 6,181 s, the most of any bench after the macro's: its time points every 20 ps across each cycle's word-line edges are breakpoints, after each of which ngspice restarts its step at a tenth of the gap, so some five points fell in each 20 ps (46,948 points at tt, 1.5 V, 89 cycles); `make timing`, serial, repeated what `make runtimes` reads from the sign-off's own runs; the faults phase waits on one whole standby transient (7.7 minutes for standby_skip_writes) | the forced points every 40 ps (28,602 points, 5.2 to 6.3 minutes a run in place of 8.5 to 11.5; 99 of the 100 figures the same at all ten runs, `signoff sim signoff/bidport.toml setuphold`); `make timing` out of `make test`; the project rows in the configuration reordered longest runs first (the sign-off starts their runs in that order; in this run the setup and hold runs started last, 07:14 to 07:25). Tried and not taken: the standby bench at trtol = 3 in place of 1 (`make stepcheck-standby` in a copy of the tree): 3,993 in place of 5,174 time points at ff_hot, every figure within 0.2 % of a quarter of the step there, but at tt, 1.95 V the drift read 0.70 against 0.63 % at a quarter of the step (11.8 %, over the step check's 2 %) |
 | 42 | Macro (standby, found by a trial run outside any row): at ss_cold, 1.95 V the whole macro drew 6.44 uA at 27 C and 8.30 uA at 55 C in standby, all zeros and all ones alike, where ff_hot drew 0.23 and 0.84 uA (`signoff sim signoff/bidport.toml standby --corner ss_cold,ff_hot`, 2026-12-25); the ctrl bench's periphery alone drew the same 6.44 uA | bp_ctrl's seven dlygate4sd3_1 (the W2 delay element) draw 0.92 uA each (supply of each kit cell metered in a copy of the ctrl deck, ss_cold, 1.95 V, 27 C): the cell's pfet_01v8_hvt of 0.42/0.5 um falls in a bin of the kit's ss model (phighvt_model.46) whose parameters BSIM4's own check rejects as invalid (Dsub = -0.14, Pclm = -0.19: "Fatal" without the sign-off's `ng_nomodcheck`) | not fixed: the locked standby row is at ff_hot, 85 C (2.65 uA), where the bin is sound, and no row holds ss_cold's standby. The same model bin sets the W2 delay's timing at ss_cold, which the write rows there use; replacing the delay cells was not tried. Recorded in the datasheet |
+| 43 | Benches (own fault, forced time points, design-review finding 21): a trial read deck that forced its points with an XSPICE triangle oscillator (its corners are temporary breakpoints, 10 GHz inside the windows) took 4,155 time points, 824 of them rejected, 18,555 iterations and 638 s of transient at tt, 1.5 V, 0 C (`signoff sim signoff/bidport.toml read --corner tt --at vdd=1.5 --at temp=0 -j 1`, 2026-12-25, five other runs on the machine), where the former deck at a fixed 0.05 ns took 2,375 points. A first set of latch windows ended at 16.6 ns after CLK | the oscillator sets its next corner from the step it is in, so each window's start backs the step up again and again, and its corners fall 0.05 or 0.1 ns apart at random; ngspice has no step limit by time window. The windows had been read off ff, 1.95 V and ss, 1.5 V, but W2 ends last at sf, 1.5 V, 0 C (17.2 ns after CLK; ctrl deck's edges at every corner, 1.5 and 1.95 V, 0 and 85 C, `build/phases`), not at ss, whose delay cells sit in the faulty model bin of entry 42 | PWL breakpoints 0.18 ns apart (0.09 ns across the read's Q edges) from `benches/stimulus.py` (FORCED): ngspice restarts each at a tenth of the gap and at most doubles the step, so no step inside a window exceeds 0.1 ns, and each deck prints its largest; the latch window runs 10.2 to 18.2 ns after CLK |
