@@ -102,8 +102,7 @@ RA_LEAD = {"read": SETUP * 1e9}
 LATCH, WORDLINES = (10.2, 18.2), (0.2, 2.8)
 FORCED = {"macro": [(*WORDLINES, 0.18, None), (*LATCH, 0.18, None)],
           "read": [(0.2, 3.0, 0.09, range(1, 5)), (*LATCH, 0.18, None)],
-          "power": [(*LATCH, 0.18, None)],
-          "standby": [(10.2, 17.8, 0.18, range(20, 36))]}
+          "power": [(*LATCH, 0.18, None)]}
 
 
 def forced(name, n):
@@ -120,6 +119,7 @@ def forced(name, n):
         if j and t - corners[j - 1][0] > 1.0:     # leave a window: back to 0 V between
             text += [f"{corners[j - 1][0] + 0.5:.4f}n 0", f"{t - 0.5:.4f}n 0"]
         text.append(f"{t:.4f}n {1.001 if odd else 1}")
+    text.append(f"{corners[-1][0] + 0.5:.4f}n 0")
     rows = [" ".join(text[i:i + 12]) for i in range(0, len(text), 12)]
     return ["* Forced time points: breakpoints, 1 V inside the windows (benches/stimulus.py, FORCED)",
             f"vfp fp 0 PWL({rows[0]}"] + [f"+ {r}" for r in rows[1:-1]] + [f"+ {rows[-1]})" if len(rows) > 1 else ")"]
