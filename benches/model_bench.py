@@ -1,29 +1,33 @@
 #!/usr/bin/env python3
-"""The model bench (command `model`; architecture, "The timed model"; design-review findings 12
-and 18). Run by `signoff sim|run` once per corner, in the project's root, with SIGNOFF_CORNER,
-SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER (models, .temp, .param vdd of the corner)
-and SIGNOFF_NETLIST (bp_ctrl, bp_dec4to16, bp_dio schematic, bp_column as its extraction) set.
+"""The model bench (command `model`; architecture, "The timed model"; design-review findings 12,
+18, 22 and 23). Run by `signoff sim|run` once per corner and supply, in the project's root, with
+SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER (models, .temp, .param vdd of
+the corner) and SIGNOFF_NETLIST (bp_ctrl, bp_dec4to16, bp_dio schematic, bp_column as its
+extraction) set. Each run simulates its own supply only, SIGNOFF_VDD:
+  a. a fresh macro read: benches/model_read.sp (the read bench's cycles 1, 2 and 4 after the cycles
+     they follow there, benches/stimulus.py model_read) through the same header and netlist;
+     SIGNOFF_TMAX, when set (--at tmax=...), replaces the deck's largest step (the step check);
+  b. the committed model in Icarus (benches/model_read_tb.sv) replays the same cycles at the
+     corner and supply. Prints the signed differences access_late_ns (model t_access less the
+     transistors') and q_min_early_ns (the transistors' t_q_min less the model's), which the
+     project rows hold at or above 0, and access_error_pct, |model - macro| / macro.
 
-At the corner's temperature, at 1.5 V and at the corner's supply (once where they are equal):
-  a. block runs: benches/model_clk_wl.sp (CLK to RWL15 and to LAT), benches/model_wl_so.sp
+Blocks only (make model-table, row model_table_drift): with SIGNOFF_BLOCKS_ONLY=1 (signoff's
+--at blocks_only=1) it runs no macro read and prints no access figure, so a row on one finds no
+figure and fails. In its place, at the corner's temperature and at the table's three supplies
+(1.5 V, the corner's own, 1.95 V; once where two are equal), whatever SIGNOFF_VDD:
+  c. block runs: benches/model_clk_wl.sp (CLK to RWL15 and to LAT), benches/model_wl_so.sp
      (RWL15 to SO on the extracted column), benches/model_so_q.sp (SO and LAT to Q), each
      replaying the previous one's waveforms on one timeline, so that the stage delays add up
-     to the table's t_access (the later of the word-line path and the LAT path, both data
-     directions) and t_q_min (CLK to Q's first change in a read cycle);
-  b. this corner's fresh entries go to $SIGNOFF_DIR/table_entries.csv (model/timing.py makes the
-     table from five of them), and table_drift_pct is the largest |committed - fresh| / fresh
-     of this corner's entries in the committed model/bp_rf16x16_timing.svh;
-  c. a fresh macro read run: the read bench's own deck and stimulus (benches/read.sp,
-     benches/rf16x16_top.inc, benches/stim/read.inc) through the same header and netlist;
-  d. the committed model in Icarus (benches/model_read_tb.sv) replays the read bench's
-     sequence at the corner and supply; access_error_pct is the worse over the supplies of
-     |model - macro| / macro.
+     to t_access (the later of the word-line path and the LAT path, both data directions) and
+     t_q_min (CLK to Q's first change in a read cycle);
+  d. this corner's raw entries go to $SIGNOFF_DIR/table_entries.csv (model/timing.py makes the
+     table from five of them), and table_drift_pct is the largest |committed - fresh| / fresh of
+     this corner's entries in the committed model/bp_rf16x16_timing.svh, the fresh entries taken
+     with the table's guard (model/timing.py, GUARD) as the table takes them (finding 23).
+Every ngspice run keeps its run.sp and run.log in a folder of its own under $SIGNOFF_DIR.
 Prints figures as "name = number" and exits non-zero when a simulation fails or a figure
 cannot be measured.
-
-Blocks only (make model-table): with SIGNOFF_BLOCKS_ONLY=1 (signoff's --at blocks_only=1) it
-runs a. and b. and prints blocks_only = 1; it never prints access_error_pct or its parts then,
-so a row on them finds no figure and fails.
 """
 
 import csv
@@ -33,13 +37,17 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
 TABLE = ROOT / "model" / "bp_rf16x16_timing.svh"
+LIMITS = ROOT / "signoff" / "bidport.limits.toml"            # the corners' own supplies
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]  # the table's corner index
-LOW = 1.5                                                    # the table's supply index 0, V
+LOW, HIGH = 1.5, 1.95                                        # the table's supply index 0 and 2, V
+sys.path.insert(0, str(ROOT / "model"))
+from timing import GUARD, guarded                            # noqa: E402  (the table's guard)
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -191,7 +199,7 @@ def pwl_sources(cols, names, tol):
     return "\n".join(out) + "\n"
 
 
-# ---- a. the block runs -----------------------------------------------------------------------
+# ---- c. the block runs -----------------------------------------------------------------------
 
 def block_runs(folder, vdd, env):
     folder.mkdir(parents=True, exist_ok=True)
@@ -240,10 +248,10 @@ def block_runs(folder, vdd, env):
     return s
 
 
-# ---- b. the committed table ------------------------------------------------------------------
+# ---- d. the committed table ------------------------------------------------------------------
 
 def committed_entries(corner):
-    """This corner's two entries of t_access and t_q_min in the committed table."""
+    """This corner's three entries of t_access and t_q_min in the committed table."""
     if not TABLE.exists():
         raise BenchError(f"{TABLE} is missing")
     text = TABLE.read_text()
@@ -253,34 +261,52 @@ def committed_entries(corner):
         m = re.search(rf"function automatic real {fn}\b.*?endfunction", text, re.S)
         if not m:
             raise BenchError(f"{TABLE}: no function {fn}")
-        for s in (0, 1):
-            e = re.search(rf"^\s*{c * 2 + s}\s*:\s*(?:return\s+)?({NUM})", m.group(0), re.M)
+        for s in (0, 1, 2):
+            e = re.search(rf"^\s*{c * 3 + s}\s*:\s*(?:return\s+)?({NUM})", m.group(0), re.M)
             if not e:
-                raise BenchError(f"{TABLE}: {fn} has no entry {c * 2 + s}")
+                raise BenchError(f"{TABLE}: {fn} has no entry {c * 3 + s}")
             out[(fn, s)] = float(e.group(1))
     return out
 
 
-# ---- c. the macro read run -------------------------------------------------------------------
+def corner_supply(corner):
+    for c in tomllib.loads(LIMITS.read_text()).get("corner", []):
+        if c.get("name") == corner and "vdd" in c:
+            return float(c["vdd"])
+    raise BenchError(f"corner {corner} has no supply in {LIMITS}")
+
+
+# ---- a. the macro read run -------------------------------------------------------------------
 
 def macro_read(folder, vdd, env):
-    """The read bench's own deck, its includes by their paths in the project."""
-    body = deck_body(BENCHES / "read.sp")
+    """benches/model_read.sp, its includes by their paths in the project."""
+    body = deck_body(BENCHES / "model_read.sp")
     body = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {(BENCHES / m.group(1)).resolve()}",
                   body, flags=re.M)
+    tmax = env.get("SIGNOFF_TMAX")
+    if tmax:
+        body, n = re.subn(r"^\.param tmax=\S+$", f".param tmax={tmax}", body, flags=re.M)
+        if n != 1:
+            raise BenchError("benches/model_read.sp has no single '.param tmax=' line")
     top = (BENCHES / "rf16x16_top.inc").read_text()
     if ".include ../cells/bp_rf16x16.spice" not in top:
         raise BenchError("benches/rf16x16_top.inc does not include ../cells/bp_rf16x16.spice as expected")
-    figs, took = run_ngspice(folder, "read (the read bench's deck)", body, vdd, env)
-    ta, tq, err, reads = need(figs, ["t_access_ns", "t_q_min_ns", "errors", "reads"], "macro read")
-    if err != 0 or reads < 5:
-        raise BenchError(f"macro read at {vdd} V: errors = {err:g}, reads = {reads:g}")
+    figs, took = run_ngspice(folder, "model_read (benches/model_read.sp)", body, vdd, env)
+    ta, tq, err, reads, unforced = need(figs, ["t_access_ns", "t_q_min_ns", "errors", "reads", "unforced_edges"],
+                                        "macro read")
+    if err != 0 or reads != 4:
+        raise BenchError(f"macro read at {vdd} V: errors = {err:g}, reads = {reads:g} (want 0 of 4)")
     if ta <= 0 or tq >= 99:
         raise BenchError(f"macro read at {vdd} V: t_access_ns = {ta:g}, t_q_min_ns = {tq:g}")
-    return ta, tq, took
+    if unforced != 0:
+        raise BenchError(f"macro read at {vdd} V: {unforced:g} latch or Q edges outside the forced time points")
+    m = re.search(r"^transient of (\d+) time points", (folder / "run.log").read_text(), re.M)
+    if not m:
+        raise BenchError(f"macro read at {vdd} V: no 'transient of' line in {folder / 'run.log'}")
+    return ta, tq, took, int(m.group(1))
 
 
-# ---- d. the committed model in Icarus ---------------------------------------------------------
+# ---- b. the committed model in Icarus ---------------------------------------------------------
 
 def model_read(folder, corner, vdd):
     folder.mkdir(parents=True, exist_ok=True)
@@ -302,6 +328,8 @@ def model_read(folder, corner, vdd):
                                   "model_read_tb")
     if errs != 0 or reads < 5 or qmin >= 1e8:
         raise BenchError(f"model read at {vdd} V: {errs:g} reads wrong of {reads:g}, first change {qmin:g} ns")
+    if reads != 4:
+        raise BenchError(f"model read at {vdd} V: {reads:g} reads, want 4 (benches/model_read_tb.sv)")
     return acc, qmin
 
 
@@ -320,25 +348,13 @@ def source_state():
         return "unknown (no git)"
 
 
-def main():
-    env = os.environ
-    for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not env.get(k):
-            sys.exit(f"model bench: {k} is not set (run it through signoff)")
-    corner = env["SIGNOFF_CORNER"]
-    if corner not in CORNERS:
-        sys.exit(f"model bench: corner {corner} is not one of the table's {CORNERS}")
-    out = Path(env["SIGNOFF_DIR"])
-    vdd_c = float(env["SIGNOFF_VDD"])
-    blocks_only = env.get("SIGNOFF_BLOCKS_ONLY", "0") not in ("", "0", "0.0")
-    supplies = [LOW] if abs(vdd_c - LOW) < 1e-9 else [LOW, vdd_c]
-    ok = True
-    # a. block runs
-    fresh = {}
+def blocks(env, out, corner):
+    """c. and d.: block runs at the table's supplies, the raw entries, the committed table's drift."""
+    own = corner_supply(corner)
+    supplies = sorted({LOW, own, HIGH})
+    entries = [(0, LOW), (1, own), (2, HIGH)]
     source = source_state()
-    for v in supplies:
-        fresh[v] = block_runs(out / f"blocks_{v:g}V", v, env)
-    entries = [(0, LOW)] + [(1, supplies[-1])]   # supply index 1 is the corner's own (= 1.5 V at the cold corners)
+    fresh = {v: block_runs(out / f"blocks_{v:g}V", v, env) for v in supplies}
     with open(out / "table_entries.csv", "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["corner", "supply_index", "vdd", "t_access_ns", "t_q_min_ns", "t_clk_rwl_ns",
@@ -348,53 +364,59 @@ def main():
             w.writerow([corner, s, f"{v:g}", f"{e['t_access_ns']:.4f}", f"{e['t_q_min_ns']:.4f}",
                         f"{e['t_clk_rwl_ns']:.4f}", f"{e['t_rwl_so_ns']:.4f}", f"{e['t_so_q_ns']:.4f}",
                         f"{e['t_clk_lat_ns']:.4f}", f"{e['t_lat_q_ns']:.4f}", env.get("SIGNOFF_TEMP", ""), source])
-    for s, v in entries:
-        t = "lo" if s == 0 else "hi"
-        e = fresh[v]
+    for v in supplies:
+        tag = f"{v * 100:.0f}"   # 150, 180, 195: the supply in centivolts
         for k in ("t_access_ns", "t_q_min_ns", "t_clk_rwl_ns", "t_rwl_so_ns", "t_so_q_ns",
                   "t_clk_lat_ns", "t_lat_q_ns"):
-            figure(f"{k[:-3]}_{t}_ns", e[k])
-        figure(f"blocks_{t}_s", e["blocks_s"])
-    # b. the committed table's drift from the fresh entries (design-review finding 18)
-    try:
-        com = committed_entries(corner)
-        drift = 0.0
-        for s, v in entries:
-            if abs(com[("tab_vdd", s)] - v) > 1e-6:
-                raise BenchError(f"committed table: corner {corner} supply {s} is {com[('tab_vdd', s)]} V, not {v} V")
-            for fn, key in (("tab_t_access", "t_access_ns"), ("tab_t_q_min", "t_q_min_ns")):
-                d = abs(com[(fn, s)] - fresh[v][key]) / fresh[v][key] * 100
-                drift = max(drift, d)
+            figure(f"{k[:-3]}_{tag}_ns", fresh[v][k])
+        figure(f"blocks_{tag}_s", fresh[v]["blocks_s"])
+    com = committed_entries(corner)
+    drift = 0.0
+    for s, v in entries:
+        if abs(com[("tab_vdd", s)] - v) > 1e-6:
+            raise BenchError(f"committed table: corner {corner} supply {s} is {com[('tab_vdd', s)]} V, not {v} V")
+        ta, tq = guarded(fresh[v]["t_access_ns"], fresh[v]["t_q_min_ns"])
+        for fn, x in (("tab_t_access", ta), ("tab_t_q_min", tq)):
+            drift = max(drift, abs(com[(fn, s)] - x) / x * 100)
+    return drift
+
+
+def main():
+    env = os.environ
+    for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not env.get(k):
+            sys.exit(f"model bench: {k} is not set (run it through signoff)")
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in CORNERS:
+        sys.exit(f"model bench: corner {corner} is not one of the table's {CORNERS}")
+    out = Path(env["SIGNOFF_DIR"])
+    blocks_only = env.get("SIGNOFF_BLOCKS_ONLY", "0") not in ("", "0", "0.0")
+    if blocks_only:
+        try:
+            drift = blocks(env, out, corner)
+        except BenchError as e:
+            say(f"model bench: {e}")
+            figure("table_drift_pct", 99)
+            return 1
         # the table holds 4 decimals: a drift below 1e-4 % is rounding
         figure("table_drift_pct", round(drift, 4))
-    except BenchError as e:
-        say(f"model bench: {e}")
-        figure("table_drift_pct", 99)
-        ok = False
-    if blocks_only:
         figure("blocks_only", 1)
-        return 0 if ok else 1
-    # c. fresh macro read runs and d. the committed model at the same corner and supply
-    worst = 0.0
-    for i, v in enumerate(supplies):
-        t = "lo" if i == 0 else "hi"
-        ta, tq, took = macro_read(out / f"read_{v:g}V", v, env)
-        acc, qmin = model_read(out / f"model_{v:g}V", corner, v)
-        err = abs(acc - ta) / ta * 100
-        worst = max(worst, err)
-        figure(f"access_macro_{t}_ns", ta)
-        figure(f"t_q_min_macro_{t}_ns", tq)
-        figure(f"access_model_{t}_ns", acc)
-        figure(f"access_error_{t}_pct", err)
-        # Q's hold time: the model's may not be later than the macro's (printed, gates nothing)
-        figure(f"t_q_min_model_{t}_ns", qmin)
-        figure(f"t_q_min_error_{t}_pct", abs(qmin - tq) / tq * 100)
-        figure(f"read_run_{t}_s", took)
-    if len(supplies) == 1:
-        # one supply at this corner: its 'hi' figures are its 'lo' ones
-        figure("access_error_hi_pct", worst)
-    figure("access_error_pct", worst)
-    return 0 if ok else 1
+        return 0
+    v = float(env["SIGNOFF_VDD"])
+    ta, tq, took, points = macro_read(out / f"read_{v:g}V", v, env)
+    acc, qmin = model_read(out / f"model_{v:g}V", corner, v)
+    figure("access_macro_ns", ta)
+    figure("access_model_ns", acc)
+    figure("t_q_min_macro_ns", tq)
+    figure("t_q_min_model_ns", qmin)
+    figure("access_late_ns", acc - ta)
+    figure("q_min_early_ns", tq - qmin)
+    figure("access_late_pct", (acc - ta) / ta * 100)
+    figure("q_min_early_pct", (tq - qmin) / tq * 100)
+    figure("access_error_pct", abs(acc - ta) / ta * 100)
+    figure("read_points", points)
+    figure("read_run_s", took)
+    return 0
 
 
 if __name__ == "__main__":

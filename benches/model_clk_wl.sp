@@ -112,5 +112,6 @@ linearize v(clk) v(rwl14) v(rwl15) v(pchb) v(lat)
 set wr_singlescale
 set wr_vecnames
 wrdata waves_clk_wl.txt v(clk) v(rwl14) v(rwl15) v(pchb) v(lat)
+rusage all
 .endc
 .end

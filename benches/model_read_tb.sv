@@ -1,13 +1,14 @@
-// model_read_tb: the read bench's sequence on the timed model, for the model bench
-// (benches/model_bench.py, part d; architecture, "The timed model"; design-review finding 18).
-// The read bench's cycles (benches/stimulus.py, read()) on the same timeline: CLK rising every
-// 20 ns, inputs changing 5 ns before it, Q checked 18 ns after it. The words that the read
-// bench sets with .ic (the checkerboard, words 13 to 15 as 0xFFFF, 0x0000, 0x0000) are written
-// first through the ports, one a cycle.
+// model_read_tb: the model bench's reference read on the timed model (benches/model_bench.py, part
+// b; benches/model_read.sp; design-review findings 18 and 22): the read bench's cycle 3, then its
+// cycles 4, 1 and 2, as benches/stimulus.py model_read has them, on the same timeline: CLK rising
+// every 20 ns, inputs changing 5 ns before it, Q checked 18 ns after it. The words that the deck
+// sets with .ic (the checkerboard, words 13 to 15 as 0xFFFF, 0x0000, 0x0000) are written first
+// through the ports, one a cycle.
 // Prints model_access_ns: CLK rising to the last change of Q after which Q is right (X is not
-// right), worst over the read bench's measured cycles 1 to 4, as the read bench measures the
-// macro; model_q_min_ns: CLK rising to Q's first change, least over those cycles; model_errors: read cycles whose Q is not the word expected at the check time (of
-// model_reads). Run: vvp ... +VDD=<supply in V>; CORNER by -P model_read_tb.CORNER="...".
+// right), worst over the three measured cycles, as the deck measures the macro; model_q_min_ns:
+// CLK rising to Q's first change, least over those cycles; model_errors: read cycles whose Q is
+// not the word expected at the check time (of model_reads). Run: vvp ... +VDD=<supply in V>;
+// the corner by -DMODEL_CORNER="...".
 `timescale 1ns/1ps
 module model_read_tb;
   parameter string CORNER = "tt";
@@ -79,12 +80,11 @@ module model_read_tb;
     init[13] = 16'hFFFF; init[14] = 16'h0000; init[15] = 16'h0000;
     #(10.0 - SETUP);   // the first edge at 10 ns, as the stimulus's T0
     for (j = 0; j < 16; j = j + 1) cycle(1, j[3:0], init[j], 0, 0, 0);
-    // benches/stimulus.py, read(): cycles 1 to 4 are measured
-    cycle(1, 4'd0, 16'hFFFF, 1, 4'd15, 0);   // warm-up: Q becomes 0x0000
-    cycle(1, 4'd15, 16'hFFFF, 1, 4'd14, 1);  // 0 after 0
-    cycle(1, 4'd0, 16'h0000, 1, 4'd15, 1);   // 1 after 0: rising edge
-    cycle(1, 4'd15, 16'h0000, 1, 4'd13, 1);  // 1 after 1
-    cycle(1, 4'd0, 16'hFFFF, 1, 4'd15, 1);   // 0 after 1: falling edge
+    // benches/stimulus.py, model_read(): the read bench's cycles 3, 4, 1, 2; the last three measured
+    cycle(1, 4'd15, 16'h0000, 1, 4'd13, 0);  // 3, 1 after 1: Q becomes 0xFFFF
+    cycle(1, 4'd0, 16'hFFFF, 1, 4'd15, 1);   // 4, 0 after 1: falling edge
+    cycle(1, 4'd15, 16'hFFFF, 1, 4'd14, 1);  // 1, 0 after 0
+    cycle(1, 4'd0, 16'h0000, 1, 4'd15, 1);   // 2, 1 after 0: rising edge
     cycle(0, 4'd0, 16'h0000, 0, 4'd0, 0);
     $display("model_access_ns = %0.4f", worst);
     $display("model_q_min_ns = %0.4f", first);

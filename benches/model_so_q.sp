@@ -57,5 +57,6 @@ echo "t_qg_first_ns = $&t_qg_first_ns"
 echo "t_sof_ns = $&t_sof_ns"
 echo "t_lat1_ns = $&t_lat1_ns"
 echo "q_errors = $&q_errors"
+rusage all
 .endc
 .end

@@ -67,5 +67,6 @@ linearize v(sof) v(sor) v(sog)
 set wr_singlescale
 set wr_vecnames
 wrdata waves_so.txt v(sof) v(sor) v(sog)
+rusage all
 .endc
 .end

@@ -54,6 +54,15 @@ def read():
             Cycle()]
 
 
+def model_read():
+    """The model bench's transistor reference (benches/model_read.sp): read()'s cycles 3, 4, 1 and
+    2, in that order. Cycle 3 leaves Q at 0xFFFF and word 15 at 0x0000; each measured cycle follows
+    the cycle that it follows in read() (cycle 1 follows cycle 4, a copy of cycle 0). t_access is set
+    in cycle 4, t_q_min in cycle 2 as LAT opens (design-review finding 22)."""
+    r = read()
+    return [r[3], r[4], r[1], r[2]]
+
+
 def power():
     """One write and one read a cycle, data alternating 0x5555 and 0xAAAA; the words start as the
     checkerboard (.ic, see INITIAL), so each read finds alternating data from the first cycle:
@@ -73,9 +82,16 @@ def standby():
 # write cycles, to save cycles of a whole-macro transient: the macro and power benches start
 # from the checkerboard, the standby bench from all zeros (its ones are written), the read
 # bench from the checkerboard with words 13 to 15 as its reads need them.
-INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
-BENCHES = {"macro": macro, "read": read, "power": power, "standby": standby}
+INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000],
+           "model_read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
+BENCHES = {"macro": macro, "read": read, "model_read": model_read, "power": power, "standby": standby}
 STOPPED = {"standby": [(0, 20), (36, 106)]}  # cycles in which CLK stays low
+# Forced time points (design-review finding 21): a source on a node of its own, vbk, with a
+# breakpoint every step across each window (ns after CLK rises), 0 V outside the windows and 1 V
+# or more inside, so that a deck can tell which edges fell inside. ngspice has no piecewise tmax;
+# after each breakpoint it restarts from a tenth of the gap. "latch": every cycle; "q": the
+# measured cycles (all but the first).
+FORCED = {"model_read": {"latch": (9.8, 16.0, 0.1), "q": (0.3, 3.0, 0.05)}}
 # Benches whose RA edges are a parameter, ra_lead, in ns before CLK rises (its default here):
 # the read bench, for the confirming runs of RA's setup (design-review finding 16, case R2-2).
 RA_LEAD = {"read": SETUP * 1e9}
@@ -95,6 +111,27 @@ def pwl(name, node, points):
             level = new
     body = " ".join(text)
     return f"{name} {node} 0 PWL({body})"
+
+
+def forced(windows, rise):
+    spans = []
+    for c, t in enumerate(rise):
+        spans += [(t + a * 1e-9, t + b * 1e-9, s * 1e-9) for key, (a, b, s) in windows.items()
+                  if key == "latch" or c > 0]
+    spans.sort()
+    pts, last = ["0 0"], 0.0
+    for a, b, s in spans:
+        n = max(1, round((b - a) / s))
+        a = max(a, last + s)
+        pts.append(f"{a - s:.5g} 0")
+        for i in range(n + 1):
+            pts.append(f"{a + i * (b - a) / n:.5g} {1 + i % 2}")
+        pts.append(f"{b + s:.5g} 0")
+        last = b + s
+    text = ["* forced time points: " + ", ".join(f"{k} {a:g} to {b:g} ns every {s * 1000:g} ps" for k, (a, b, s) in windows.items())
+            + " after each CLK rise (q: measured cycles only)",
+            f"vbk bk 0 PWL({' '.join(pts)})"]
+    return text
 
 
 def write(name, seq, folder):
@@ -151,6 +188,8 @@ def write(name, seq, folder):
                        [(f"ra{k}", ra[k]) for k in range(4)] + [(f"d{k}", d[k]) for k in range(16)]:
         lines.append(pwl(f"vs_{pin}", f"{pin}_s", points))
         lines.append(f"rs_{pin} {pin}_s {pin} 1k")
+    if name in FORCED:
+        lines += forced(FORCED[name], rise)
     lines.append("* Expectations (drive nothing)")
     lines += [pwl(f"veq{k}", f"eq{k}", eq[k]) for k in range(16)]
     lines.append(pwl("vstrobe", "strobe", strobe))
