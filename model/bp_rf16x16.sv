@@ -15,8 +15,9 @@
 //   - CLK from 0 to X or Z may be an edge: a write or read that may happen gives X;
 //   - a CLK rising edge before the last read has shown (period below t_access): Q is X until the
 //     next read shows.
-// Timing is the table at CORNER, linear in VDD between its 1.5 V entry and the corner's own
-// supply entry, clamped outside. The table (bp_rf16x16_timing.svh) is generated: do not edit it.
+// Timing is the table at CORNER, linear in VDD between neighbouring entries of 1.5 V, the
+// corner's own supply and 1.95 V, clamped outside; the table holds the block runs with its
+// guard (late t_access, early t_q_min). The table (bp_rf16x16_timing.svh) is generated: do not edit it.
 `timescale 1ns/1ps
 module bp_rf16x16 #(parameter string CORNER = "tt")   // tt ss_cold ff_hot fs_cold sf_hot
   (input CLK, input WE, input [3:0] WA, input [15:0] D,
@@ -50,12 +51,14 @@ module bp_rf16x16 #(parameter string CORNER = "tt")   // tt ss_cold ff_hot fs_co
     if (CI < 0)
       $fatal(1, "bp_rf16x16: unknown CORNER \"%s\" (tt ss_cold ff_hot fs_cold sf_hot)", CORNER);
     for (c = 0; c < 5; c = c + 1)
-      for (s = 0; s < 2; s = s + 1) begin
+      for (s = 0; s < 3; s = s + 1) begin
         if (tab_vdd(c, s) < 0.0 || tab_t_access(c, s) < 0.0 || tab_t_q_min(c, s) < 0.0)
           $fatal(1, "bp_rf16x16: negative timing table entry at corner %0d, supply %0d", c, s);
         // Q may not be valid before it first changes.
         if (tab_t_q_min(c, s) > tab_t_access(c, s))
           $fatal(1, "bp_rf16x16: t_q_min above t_access at corner %0d, supply %0d", c, s);
+        if (s > 0 && tab_vdd(c, s) < tab_vdd(c, s - 1))
+          $fatal(1, "bp_rf16x16: supplies out of order at corner %0d, supply %0d", c, s);
       end
     // The checks take each input's window [edge - setup, edge + hold]: the setup must not be
     // negative (the model samples at the edge, or before it with a negative hold) and the window
@@ -67,22 +70,22 @@ module bp_rf16x16 #(parameter string CORNER = "tt")   // tt ss_cold ff_hot fs_co
       $fatal(1, "bp_rf16x16: a setup plus hold window of zero or less in the table");
   end
 
-  // ---- Timing at a supply: linear between the 1.5 V entry and the corner's own supply ----
+  // ---- Timing at a supply: linear between neighbouring entries, clamped outside ----
   // which = 0: t_access (CLK 50 % to Q valid); 1: t_q_min (CLK 50 % to Q's first change).
+  function automatic real entry(input integer which, input integer s);
+    entry = (which == 0) ? tab_t_access(CI, s) : tab_t_q_min(CI, s);
+  endfunction
   function automatic real timing_at(input integer which, input real v);
-    real v0, v1, y0, y1, f;
-    v0 = tab_vdd(CI, 0);
-    v1 = tab_vdd(CI, 1);
-    y0 = (which == 0) ? tab_t_access(CI, 0) : tab_t_q_min(CI, 0);
-    y1 = (which == 0) ? tab_t_access(CI, 1) : tab_t_q_min(CI, 1);
-    if (v1 <= v0)
-      f = 0.0;                        // ss_cold, fs_cold: both entries at 1.5 V
-    else begin
-      f = (v - v0) / (v1 - v0);
-      if (f < 0.0) f = 0.0;           // clamped below 1.5 V (the read is X there anyway)
-      if (f > 1.0) f = 1.0;           // and above the corner's supply
+    integer s;
+    real v0, v1;
+    timing_at = entry(which, 0);      // clamped below 1.5 V (the read is X there anyway)
+    for (s = 0; s < 2; s = s + 1) begin
+      v0 = tab_vdd(CI, s);
+      v1 = tab_vdd(CI, s + 1);
+      if (v1 > v0 && v > v0)          // a repeated entry spans nothing
+        timing_at = (v >= v1) ? entry(which, s + 1)    // clamped above 1.95 V
+                    : entry(which, s) + (v - v0) / (v1 - v0) * (entry(which, s + 1) - entry(which, s));
     end
-    timing_at = y0 + f * (y1 - y0);
   endfunction
 
   function automatic real not_before_now(input real t);   // a delay from now, at least zero

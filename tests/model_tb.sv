@@ -46,14 +46,16 @@ module model_tb;
     check(got === 16'hxxxx, $sformatf("%s (Q %h, expected all X)", name, got));
   endtask
 
-  // Q's times at a supply on the tt table: linear between the 1.5 V entry and the 1.8 V entry,
-  // clamped outside (architecture, The timed model).
+  // Q's times at a supply on the tt table: linear between its neighbouring entries (1.5, 1.8 and
+  // 1.95 V), clamped outside (architecture, The timed model).
   function automatic real exp_time(input bit qmin, input real v);
     real v0, v1, y0, y1, f;
-    v0 = tab_vdd(0, 0);
-    v1 = tab_vdd(0, 1);
-    y0 = qmin ? tab_t_q_min(0, 0) : tab_t_access(0, 0);
-    y1 = qmin ? tab_t_q_min(0, 1) : tab_t_access(0, 1);
+    integer s;
+    s = (v > tab_vdd(0, 1)) ? 1 : 0;
+    v0 = tab_vdd(0, s);
+    v1 = tab_vdd(0, s + 1);
+    y0 = qmin ? tab_t_q_min(0, s) : tab_t_access(0, s);
+    y1 = qmin ? tab_t_q_min(0, s + 1) : tab_t_access(0, s + 1);
     f = (v - v0) / (v1 - v0);
     f = (f < 0.0) ? 0.0 : (f > 1.0) ? 1.0 : f;
     exp_time = y0 + f * (y1 - y0);
@@ -186,8 +188,8 @@ module model_tb;
     // ---- Q's X window: unchanged before t_q_min, X between, valid from t_access ----
     write_word(1, 16'h1111);
     write_word(14, 16'hEEEE);
-    for (k = 0; k < 4; k = k + 1) begin
-      v = (k == 0) ? 1.8 : (k == 1) ? 1.65 : (k == 2) ? 1.5 : 1.95;   // 1.95: clamped to 1.8's
+    for (k = 0; k < 6; k = k + 1) begin
+      v = (k == 0) ? 1.8 : (k == 1) ? 1.65 : (k == 2) ? 1.5 : (k == 3) ? 1.95 : (k == 4) ? 1.875 : 2.0;   // 2.0: clamped to 1.95's
       VDD = 1.8;
       read_word(1, q);
       VDD = v;
