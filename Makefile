@@ -18,7 +18,7 @@
 #                   finding 19; not part of make test)
 #   make bist       the March C- controller's bench in Icarus (tests/bist_tb.sv, rtl/bp_bist.sv)
 #   make model-table  the timed model's table, model/bp_rf16x16_timing.svh, again: the model
-#                   bench's block runs at the five corners, then model/timing.py
+#                   bench's block runs at the five corners and three supplies, then model/timing.py
 #   make bist-flow  the March C- controller (rtl/bp_bist.sv) through the stock OpenROAD flow,
 #                   routed and timed at the slow and fast corners (flow/bist_flow.sh)
 SHELL := /bin/bash
@@ -267,9 +267,11 @@ stepcheck-report:
 
 # ---- The timed model's table (architecture, "The timed model") ----
 # The model bench's block runs at each corner (signoff sim ... model --at blocks_only=1: the
-# bench then runs no macro read and prints no access_error_pct, so this mode can never pass
-# the model_access_error row), MODEL_JOBS corners at once, one core each; then model/timing.py
-# writes the table from the five table_entries.csv and the setup and hold rows. signoff's own
+# bench then runs no macro read and prints no access figure, so this mode can never pass the
+# model_access_error row), at 1.5 V, the corner's supply and 1.95 V whatever the run's supply
+# (--at vdd=1.5 only makes signoff run the bench once a corner, not once for each supply that a
+# row names), MODEL_JOBS corners at once, one core each; then model/timing.py writes the table,
+# with its guard, from the five table_entries.csv and the setup and hold rows. signoff's own
 # exit is not the test here (in this mode model_access_error has no figure, and the drift row
 # compares the old table): each corner's CSV is, and timing.py fails without it.
 MODEL_CORNERS = tt ss_cold ff_hot fs_cold sf_hot
@@ -283,6 +285,6 @@ model-table: layout
 
 $(MODEL_RUNS)/%.done:
 	@echo "model-table: block runs at $*"; start=$$(date +%s); \
-	$(SIGNOFF) sim $(CONFIG) model --corner $* --at blocks_only=1 -j 1 --out $(MODEL_RUNS)/$* > $(MODEL_RUNS)/$*.log 2>&1; \
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --at blocks_only=1 --at vdd=1.5 -j 1 --out $(MODEL_RUNS)/$* > $(MODEL_RUNS)/$*.log 2>&1; \
 	echo "model-table: $* done in $$(( $$(date +%s) - start )) s"; \
 	ls $(MODEL_RUNS)/$*/spec/model/*/table_entries.csv > /dev/null 2>&1 || { echo "model-table: $* gave no table entries, see $(MODEL_RUNS)/$*.log"; exit 1; }; touch $@

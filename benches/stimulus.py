@@ -89,9 +89,11 @@ STOPPED = {"standby": [(0, 20), (36, 106)]}  # cycles in which CLK stays low
 # Forced time points (design-review finding 21): a source on a node of its own, vbk, with a
 # breakpoint every step across each window (ns after CLK rises), 0 V outside the windows and 1 V
 # or more inside, so that a deck can tell which edges fell inside. ngspice has no piecewise tmax;
-# after each breakpoint it restarts from a tenth of the gap. "latch": every cycle; "q": the
-# measured cycles (all but the first).
-FORCED = {"model_read": {"latch": (9.8, 16.0, 0.1), "q": (0.3, 3.0, 0.05)}}
+# after each breakpoint it restarts from a tenth of the gap, so each costs some 4 time points.
+# "latch": every cycle, LAT's fall (10.39 to 10.73 ns), PCHB's turn-on (10.80 to 11.78), WEN's
+# fall (12.50 to 13.85) and W2's end (12.81 to 14.60), ff_hot 1.95 V to ss_cold 1.5 V; "q": the
+# measured cycles (all but the first), Q's edges from t_q_min (0.46 ns) to t_access (2.65 ns).
+FORCED = {"model_read": {"latch": (10.2, 15.2, 0.1), "q": (0.3, 2.9, 0.1)}}
 # Benches whose RA edges are a parameter, ra_lead, in ns before CLK rises (its default here):
 # the read bench, for the confirming runs of RA's setup (design-review finding 16, case R2-2).
 RA_LEAD = {"read": SETUP * 1e9}
