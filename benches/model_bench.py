@@ -326,10 +326,8 @@ def model_read(folder, corner, vdd):
         raise BenchError(f"vvp exited {r.returncode}: {r.stdout[-300:]}{r.stderr[-300:]}")
     acc, qmin, errs, reads = need(figs, ["model_access_ns", "model_q_min_ns", "model_errors", "model_reads"],
                                   "model_read_tb")
-    if errs != 0 or reads < 5 or qmin >= 1e8:
-        raise BenchError(f"model read at {vdd} V: {errs:g} reads wrong of {reads:g}, first change {qmin:g} ns")
-    if reads != 4:
-        raise BenchError(f"model read at {vdd} V: {reads:g} reads, want 4 (benches/model_read_tb.sv)")
+    if errs != 0 or reads != 4 or qmin >= 1e8:
+        raise BenchError(f"model read at {vdd} V: {errs:g} reads wrong of {reads:g} (want 0 of 4), first change {qmin:g} ns")
     return acc, qmin
 
 

@@ -28,10 +28,24 @@ let idx = vector(n)
 * forced windows: vbk is 1 V or more inside them
 let inwin = v(bk)[1,n-1] ge 0.99
 let unforced = 0
-foreach s xrf.lat xrf.wen xrf.w2 xrf.pchb
-  let x = v($s) gt vh
+* each latch edge's first and last time after CLK rises, over the cycles (to place the windows)
+foreach s lat wen w2 pchb
+  let x = v(xrf.$s) gt vh
   let fall = x[0,n-2]*(1 - x[1,n-1])
   let unforced = unforced + mean(fall*(1 - inwin))*(n - 1)
+  let early = 99
+  let late = 0
+  foreach c 0 1 2 3
+    let fw = fall[(10e-9 + $c*20e-9)/dt,(28.5e-9 + $c*20e-9)/dt]
+    let fi = vecmin(vector(length(fw)) + 1e9*(1 - fw))*dt*1e9
+    if fi < early
+      let early = fi
+    end
+    if fi > late
+      let late = fi
+    end
+  end
+  echo "$s falls $&early to $&late ns after CLK rises"
 end
 let t_access = 0
 let t_q_min = 99e-9
@@ -63,7 +77,11 @@ foreach c 1 2 3
     end
     let nq = length(qh)
     let edge = qh[0,nq-2] ne qh[1,nq-1]
-    let unforced = unforced + mean(edge*(1 - win))*(nq - 1)
+    let qout = mean(edge*(1 - win))*(nq - 1)
+    if qout > 0
+      echo "q$k: $&qout edges outside the forced points in cycle $c"
+    end
+    let unforced = unforced + qout
   end
 end
 * Pattern check at the check time of each read cycle, where strobe is high.

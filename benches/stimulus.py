@@ -87,13 +87,17 @@ INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] +
 BENCHES = {"macro": macro, "read": read, "model_read": model_read, "power": power, "standby": standby}
 STOPPED = {"standby": [(0, 20), (36, 106)]}  # cycles in which CLK stays low
 # Forced time points (design-review finding 21): a source on a node of its own, vbk, with a
-# breakpoint every step across each window (ns after CLK rises), 0 V outside the windows and 1 V
-# or more inside, so that a deck can tell which edges fell inside. ngspice has no piecewise tmax;
-# after each breakpoint it restarts from a tenth of the gap, so each costs some 4 time points.
-# "latch": every cycle, LAT's fall (10.39 to 10.73 ns), PCHB's turn-on (10.80 to 11.78), WEN's
-# fall (12.50 to 13.85) and W2's end (12.81 to 14.60), ff_hot 1.95 V to ss_cold 1.5 V; "q": the
-# measured cycles (all but the first), Q's edges from t_q_min (0.46 ns) to t_access (2.65 ns).
-FORCED = {"model_read": {"latch": (10.2, 15.2, 0.1), "q": (0.3, 2.9, 0.1)}}
+# breakpoint every STEP ns across each window (ns after CLK rises), 0 V outside the windows and
+# 1 V or more inside, so that a deck can tell which edges fell inside. ngspice has no piecewise
+# tmax; after each breakpoint it restarts from a tenth of the gap, so each costs some 5 time
+# points. Windows (cycles, from, to): in every cycle LAT's fall (10.39 to 10.73 ns after CLK
+# rises) and PCHB's turn-on (10.80 to 11.78), then WEN's fall (12.50 to 15.49) and W2's end (12.81
+# to 16.15), ff_hot 1.95 V to sf_hot 1.5 V (the W2 delay is longest at tt and sf_hot, 1.5 V);
+# Q's edges in the measured cycles: the falling edge at t_access (1.12 to 2.65 ns), Q's glitch in
+# the 0 after 0 read, its rise at t_q_min (0.46 to 1.11 ns).
+STEP = 0.1
+FORCED = {"model_read": [((0, 1, 2, 3), 10.2, 11.95), ((0, 1, 2, 3), 12.3, 16.35),
+                         ((1,), 0.9, 2.9), ((2,), 0.3, 2.9), ((3,), 0.3, 1.3)]}
 # Benches whose RA edges are a parameter, ra_lead, in ns before CLK rises (its default here):
 # the read bench, for the confirming runs of RA's setup (design-review finding 16, case R2-2).
 RA_LEAD = {"read": SETUP * 1e9}
@@ -116,24 +120,16 @@ def pwl(name, node, points):
 
 
 def forced(windows, rise):
-    spans = []
-    for c, t in enumerate(rise):
-        spans += [(t + a * 1e-9, t + b * 1e-9, s * 1e-9) for key, (a, b, s) in windows.items()
-                  if key == "latch" or c > 0]
-    spans.sort()
-    pts, last = ["0 0"], 0.0
-    for a, b, s in spans:
+    spans = sorted((rise[c] + a * 1e-9, rise[c] + b * 1e-9) for cycles, a, b in windows for c in cycles)
+    pts, s = ["0 0"], STEP * 1e-9
+    for a, b in spans:
         n = max(1, round((b - a) / s))
-        a = max(a, last + s)
         pts.append(f"{a - s:.5g} 0")
-        for i in range(n + 1):
-            pts.append(f"{a + i * (b - a) / n:.5g} {1 + i % 2}")
+        pts += [f"{a + i * (b - a) / n:.5g} {1 + i % 2}" for i in range(n + 1)]
         pts.append(f"{b + s:.5g} 0")
-        last = b + s
-    text = ["* forced time points: " + ", ".join(f"{k} {a:g} to {b:g} ns every {s * 1000:g} ps" for k, (a, b, s) in windows.items())
-            + " after each CLK rise (q: measured cycles only)",
+    return [f"* forced time points every {STEP * 1000:g} ps: " + ", ".join(f"{a:g} to {b:g} ns in cycles {', '.join(map(str, c))}"
+                                                                      for c, a, b in windows) + " (after CLK rises)",
             f"vbk bk 0 PWL({' '.join(pts)})"]
-    return text
 
 
 def write(name, seq, folder):
