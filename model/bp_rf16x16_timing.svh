@@ -3,7 +3,7 @@
 // read bp_dec4to16, the extracted bp_column, bp_dio, at the macro's loads), by
 // `signoff sim signoff/bidport.toml model --corner C --at blocks_only=1`, at each corner's
 // temperature, on the sources of commit 1bc3695bc4b4, 1bc3695bc4b4 (uncommitted changes to cells, benches or layout);
-// guard 5 %: t_access is the block runs' times 1.05, t_q_min times 0.95
+// guard 6 %: t_access is the block runs' times 1.06, t_q_min times 0.94
 // (model/timing.py, GUARD; design-review finding 23).
 // Setup and hold: the max of the project rows setup_* and hold_* in signoff/bidport.toml.
 // Corner index: 0 tt, 1 ss_cold, 2 ff_hot, 3 fs_cold, 4 sf_hot. Supply index: 0 = 1.5 V,
@@ -30,41 +30,41 @@ function automatic real tab_vdd(input integer c, input integer s); // V
 endfunction
 function automatic real tab_t_access(input integer c, input integer s); // ns, CLK 50 % to Q valid
   case (c * 3 + s)
-    0: return 2.1114;  // tt, 1.5 V
-    1: return 1.4127;  // tt, corner supply
-    2: return 1.2332;  // tt, 1.95 V
-    3: return 2.7425;  // ss_cold, 1.5 V
-    4: return 2.7425;  // ss_cold, corner supply
-    5: return 1.4599;  // ss_cold, 1.95 V
-    6: return 1.8419;  // ff_hot, 1.5 V
-    7: return 1.1674;  // ff_hot, corner supply
-    8: return 1.1674;  // ff_hot, 1.95 V
-    9: return 2.1607;  // fs_cold, 1.5 V
-    10: return 2.1607;  // fs_cold, corner supply
-    11: return 1.2381;  // fs_cold, 1.95 V
-    12: return 2.0470;  // sf_hot, 1.5 V
-    13: return 1.2386;  // sf_hot, corner supply
-    14: return 1.2386;  // sf_hot, 1.95 V
+    0: return 2.1316;  // tt, 1.5 V
+    1: return 1.4261;  // tt, corner supply
+    2: return 1.2450;  // tt, 1.95 V
+    3: return 2.7686;  // ss_cold, 1.5 V
+    4: return 2.7686;  // ss_cold, corner supply
+    5: return 1.4738;  // ss_cold, 1.95 V
+    6: return 1.8595;  // ff_hot, 1.5 V
+    7: return 1.1785;  // ff_hot, corner supply
+    8: return 1.1785;  // ff_hot, 1.95 V
+    9: return 2.1813;  // fs_cold, 1.5 V
+    10: return 2.1813;  // fs_cold, corner supply
+    11: return 1.2498;  // fs_cold, 1.95 V
+    12: return 2.0665;  // sf_hot, 1.5 V
+    13: return 1.2504;  // sf_hot, corner supply
+    14: return 1.2504;  // sf_hot, 1.95 V
     default: return -1.0;
   endcase
 endfunction
 function automatic real tab_t_q_min(input integer c, input integer s); // ns, CLK 50 % to Q's first change
   case (c * 3 + s)
-    0: return 0.7936;  // tt, 1.5 V
-    1: return 0.5604;  // tt, corner supply
-    2: return 0.4953;  // tt, 1.95 V
-    3: return 1.0504;  // ss_cold, 1.5 V
-    4: return 1.0504;  // ss_cold, corner supply
-    5: return 0.5929;  // ss_cold, 1.95 V
-    6: return 0.6420;  // ff_hot, 1.5 V
-    7: return 0.4449;  // ff_hot, corner supply
-    8: return 0.4449;  // ff_hot, 1.95 V
-    9: return 0.8372;  // fs_cold, 1.5 V
-    10: return 0.8372;  // fs_cold, corner supply
-    11: return 0.5099;  // fs_cold, 1.95 V
-    12: return 0.7522;  // sf_hot, 1.5 V
-    13: return 0.4870;  // sf_hot, corner supply
-    14: return 0.4870;  // sf_hot, 1.95 V
+    0: return 0.7853;  // tt, 1.5 V
+    1: return 0.5545;  // tt, corner supply
+    2: return 0.4901;  // tt, 1.95 V
+    3: return 1.0394;  // ss_cold, 1.5 V
+    4: return 1.0394;  // ss_cold, corner supply
+    5: return 0.5867;  // ss_cold, 1.95 V
+    6: return 0.6353;  // ff_hot, 1.5 V
+    7: return 0.4402;  // ff_hot, corner supply
+    8: return 0.4402;  // ff_hot, 1.95 V
+    9: return 0.8284;  // fs_cold, 1.5 V
+    10: return 0.8284;  // fs_cold, corner supply
+    11: return 0.5045;  // fs_cold, 1.95 V
+    12: return 0.7443;  // sf_hot, 1.5 V
+    13: return 0.4818;  // sf_hot, corner supply
+    14: return 0.4818;  // sf_hot, 1.95 V
     default: return -1.0;
   endcase
 endfunction

@@ -23,11 +23,12 @@ CHECKS = ["d", "wa", "we", "ra", "re"]
 SUPPLIES = ["1.5 V", "corner supply", "1.95 V"]   # supply index 0, 1, 2
 
 # The guard over the block runs, the one stated figure (design-review finding 23): the table's
-# t_access is the block runs' times (1 + GUARD), its t_q_min times (1 - GUARD). The model read up
-# to 2.46 % early against the macro (fs_cold, 1.5 V) and the committed table may drift 2 % from
-# fresh block runs (row model_table_drift) before a row fails: 1 / (1 - 0.0246) / (1 - 0.02) =
-# 1.046, rounded up. The model bench takes fresh entries with the same guard before the drift.
-GUARD = 0.05
+# t_access is the block runs' times (1 + GUARD), its t_q_min times (1 - GUARD). The block runs read
+# up to 3.3 % early against the reference read (ff_hot, 1.95 V: 1.112 against 1.15 ns; 2.46 %
+# against the read bench) and the committed table may drift 2 % from fresh block runs (row
+# model_table_drift): 1 / (1 - 0.033) / (1 - 0.02) = 1.055, rounded up. The model bench takes
+# fresh entries with the same guard before the drift.
+GUARD = 0.06
 
 
 def guarded(t_access, t_q_min):
