@@ -91,13 +91,12 @@ STOPPED = {"standby": [(0, 20), (36, 106)]}  # cycles in which CLK stays low
 # 1 V or more inside, so that a deck can tell which edges fell inside. ngspice has no piecewise
 # tmax; after each breakpoint it restarts from a tenth of the gap, so each costs some 5 time
 # points. Windows (cycles, from, to): in every cycle LAT's fall (10.39 to 10.73 ns after CLK
-# rises) and PCHB's turn-on (10.80 to 11.78), then WEN's fall (12.50 to 15.49) and W2's end (12.81
-# to 16.15), ff_hot 1.95 V to sf_hot 1.5 V (the W2 delay is longest at tt and sf_hot, 1.5 V);
-# Q's edges in the measured cycles: the falling edge at t_access (1.12 to 2.65 ns), Q's glitch in
-# the 0 after 0 read, its rise at t_q_min (0.46 to 1.11 ns).
+# rises), PCHB's turn-on (10.80 to 11.78), WEN's fall (12.24 to 15.49) and W2's end (12.63 to
+# 16.15), over every corner at 1.5 and 1.95 V (the W2 delay is shortest at ss_cold, 1.95 V and
+# longest at sf_hot, 1.5 V); Q's edges in the measured cycles: the falling edge at t_access (1.12
+# to 2.65 ns), Q's glitch in the 0 after 0 read, its rise at t_q_min (0.46 to 1.12 ns).
 STEP = 0.1
-FORCED = {"model_read": [((0, 1, 2, 3), 10.2, 11.95), ((0, 1, 2, 3), 12.3, 16.35),
-                         ((1,), 0.9, 2.9), ((2,), 0.3, 2.9), ((3,), 0.3, 1.3)]}
+FORCED = {"model_read": [((0, 1, 2, 3), 10.2, 16.35), ((1,), 0.9, 2.9), ((2,), 0.3, 2.9), ((3,), 0.3, 1.3)]}
 # Benches whose RA edges are a parameter, ra_lead, in ns before CLK rises (its default here):
 # the read bench, for the confirming runs of RA's setup (design-review finding 16, case R2-2).
 RA_LEAD = {"read": SETUP * 1e9}
