@@ -64,6 +64,15 @@ def read():
             Cycle()]
 
 
+def model_read():
+    """The model bench's transistor reference (benches/model_read.sp): read()'s cycles 3, 4, 1 and
+    2, in that order. Cycle 3 leaves Q at 0xFFFF and word 15 at 0x0000; each measured cycle follows
+    the cycle that it follows in read() (cycle 1 follows cycle 4, a copy of cycle 0). t_access is set
+    in cycle 4, t_q_min in cycle 2 as LAT opens (design-review finding 22)."""
+    r = read()
+    return [r[3], r[4], r[1], r[2]]
+
+
 def power():
     """One write and one read a cycle, data alternating 0x5555 and 0xAAAA; the words start as the
     checkerboard (.ic, see INITIAL), so each read finds alternating data from the first cycle:
@@ -83,8 +92,9 @@ def standby():
 # write cycles, to save cycles of a whole-macro transient: the macro and power benches start
 # from the checkerboard, the standby bench from all zeros (its ones are written), the read
 # bench from the checkerboard with words 13 to 15 as its reads need them.
-INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
-BENCHES = {"macro": macro, "read": read, "power": power, "standby": standby}
+INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000],
+           "model_read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
+BENCHES = {"macro": macro, "read": read, "model_read": model_read, "power": power, "standby": standby}
 STOPPED = {"standby": [(0, 20), (36, 106)]}  # cycles in which CLK stays low
 # Benches whose RA edges are a parameter, ra_lead, in ns before CLK rises (its default here):
 # the read bench, for the confirming runs of RA's setup (design-review finding 16, case R2-2).
@@ -98,11 +108,16 @@ RA_LEAD = {"read": SETUP * 1e9}
 # 0.099 ns (0.09 ns: 0.05 ns). Latch window: bp_ctrl's LAT fall, PCHB turn-on, WEN fall and
 # W2 end lie within 10.3 to 17.3 ns over the corners from 1.5 to 1.95 V, 0 and 85 C (the ctrl
 # bench's edges, 5 to 95 %; W2 ends last at sf, 1.5 V, 0 C), and it holds the check at 18 ns;
-# word lines rise 0.4 to 2.1 ns.
+# word lines rise 0.4 to 2.1 ns. The model's reference read (model_read) measures no check
+# after W2: its latch window ends at 16.35 ns (W2 ends 12.63 to 16.15 ns at the five corners,
+# 1.5 and 1.95 V, 50 %; the deck counts latch edges outside it), and its Q windows hold Q's
+# edges in the measured cycles: the fall at t_access (1.12 to 2.65 ns), the glitch of the 0
+# after 0 read, the rise at t_q_min (0.46 to 1.12 ns).
 LATCH, WORDLINES = (10.2, 18.2), (0.2, 2.8)
 FORCED = {"macro": [(*WORDLINES, 0.18, None), (*LATCH, 0.18, None)],
           "read": [(0.2, 3.0, 0.09, range(1, 5)), (*LATCH, 0.18, None)],
-          "power": [(*LATCH, 0.18, None)]}
+          "power": [(*LATCH, 0.18, None)],
+          "model_read": [(10.2, 16.35, 0.18, None), (0.9, 2.9, 0.09, (1,)), (0.3, 2.9, 0.09, (2,)), (0.3, 1.3, 0.09, (3,))]}
 
 
 def forced(name, n):
