@@ -50,3 +50,7 @@ own faults are here too, marked as such.
 | 42 | Macro (standby, found by a trial run outside any row): at ss_cold, 1.95 V the whole macro drew 6.44 uA at 27 C and 8.30 uA at 55 C in standby, all zeros and all ones alike, where ff_hot drew 0.23 and 0.84 uA (`signoff sim signoff/bidport.toml standby --corner ss_cold,ff_hot`, 2026-12-25); the ctrl bench's periphery alone drew the same 6.44 uA | bp_ctrl's seven dlygate4sd3_1 (the W2 delay element) draw 0.92 uA each (supply of each kit cell metered in a copy of the ctrl deck, ss_cold, 1.95 V, 27 C): the cell's pfet_01v8_hvt of 0.42/0.5 um falls in a bin of the kit's ss model (phighvt_model.46) whose parameters BSIM4's own check rejects as invalid (Dsub = -0.14, Pclm = -0.19: "Fatal" without the sign-off's `ng_nomodcheck`) | not fixed: the locked standby row is at ff_hot, 85 C (2.65 uA), where the bin is sound, and no row holds ss_cold's standby. The same model bin sets the W2 delay's timing at ss_cold, which the write rows there use; replacing the delay cells was not tried. Recorded in the datasheet |
 | 43 | Bench (setuphold_check): the check at the model's setup and hold figures costs 12,675 to 12,990 time points a run, 44 % of the sweep's 28,602 at 89 cycles; its ten runs took 205 to 408 s each, 3,111 s in all (52 core-minutes), two at a time on a machine shared with other runs (`signoff sim signoff/bidport.toml setuphold_check -j 2 --at vdd=1.5,1.95`, 2026-12-25), against the 12 core-minutes for ten runs in CI that the plan allows | 74 % of a run's time points lie in the first 2.5 ns after each CLK rise, which holds the forced points 0.4 to 2.2 ns (8,832 of 12,012 at tt, 1.5 V, counted in 0.5 ns bins): ngspice restarts at a tenth of the gap after each forced point, some 4.5 points every 40 ps, 200 of a cycle's 300; and the write lane's 24 tested cycles (D, WE and WA, two offsets a side, both directions) share a cycle only with the read lane, so that with their reference, hold-reference and closing cycles the deck has 40 | not fixed: 40 cycles in place of 89, some 48 core-minutes in CI (the sweep's 650 s a run there, scaled by the time points); within the lanes' rule the floor is some 37 cycles. Left open for the plan: D and RE beside WA (28 cycles, some 30 % less), if a failing WA may count against D and RE too; forced points only across the edges that a cycle judges (some 7 %) |
 | 44 | Benches (own fault, forced time points, design-review finding 21): a trial read deck that forced its points with an XSPICE triangle oscillator (its corners are temporary breakpoints, 10 GHz inside the windows) took 4,155 time points, 824 of them rejected, 18,555 iterations and 638 s of transient at tt, 1.5 V, 0 C (`signoff sim signoff/bidport.toml read --corner tt --at vdd=1.5 --at temp=0 -j 1`, 2026-12-25, five other runs on the machine), where the former deck at a fixed 0.05 ns took 2,375 points. A first set of latch windows ended at 16.6 ns after CLK | the oscillator sets its next corner from the step it is in, so each window's start backs the step up again and again, and its corners fall 0.05 or 0.1 ns apart at random; ngspice has no step limit by time window. The windows had been read off ff, 1.95 V and ss, 1.5 V, but W2 ends last at sf, 1.5 V, 0 C (17.2 ns after CLK; ctrl deck's edges at every corner, 1.5 and 1.95 V, 0 and 85 C, `build/phases`), not at ss, whose delay cells sit in the faulty model bin of entry 42 | PWL breakpoints 0.18 ns apart (0.09 ns across the read's Q edges) from `benches/stimulus.py` (FORCED): ngspice restarts each at a tenth of the gap and at most doubles the step, so no step inside a window exceeds 0.1 ns, and each deck prints its largest; the latch window runs 10.2 to 18.2 ns after CLK |
+| 45 | Bench (model, `make model-table`): after the signed model rows came in, the target wrote no table ("3 files build/model-table/ff_hot/spec/model/*/table_entries.csv, want one") and took 356 to 559 s a corner in place of 128 to 177 | `signoff sim ... model --corner C --at blocks_only=1` runs the bench once for each supply that a row of the bench names: the rows at 1.5 and 1.95 V made three blocks-only runs a corner, each with the same table entries | the target adds `--at vdd=1.5` (a blocks-only run simulates the table's three supplies whatever the run's own), so it runs the bench once a corner |
+| 46 | Bench (model, reference read `benches/model_read.sp`): with forced windows placed from two corners' edges (ss_cold 1.5 V and ff_hot 1.95 V: 10.2 to 15.2 ns after CLK rises), the deck's own check counted 4 latch edges outside them at tt, 1.5 V and 8 at sf_hot, 1.5 V (`signoff sim signoff/bidport.toml model --corner tt --at vdd=1.5,1.95 --at blocks_only=0` and `--corner fs_cold,sf_hot --at vdd=1.5`, 2026-12-25); with the windows widened to 12.3 to 16.35 ns for WEN and W2, 4 again at ss_cold, 1.95 V | the W2 delay does not follow the corners' order: WEN fell at 15.15 and 15.47 ns and W2 ended at 15.79 and 16.15 ns at tt and sf_hot, 1.5 V, against 13.85 and 14.60 ns at ss_cold, 1.5 V, and WEN fell at 12.24 ns at ss_cold, 1.95 V, earlier than at ff_hot, 1.95 V (12.50 ns); ss_cold's delay cells sit in the odd ss bin of entry 42 | one window over all four latch edges in every cycle, 10.2 to 16.35 ns, from every corner at 1.5 and 1.95 V; the deck prints where each latch edge fell, and the bench fails on any edge outside the windows |
+| 47 | Bench (model, reference read): the first cut of the short deck, with forced points every 0.1 ns from 9.8 to 16 ns in every cycle and every 50 ps across Q's edges, took 2,137 and 2,202 time points for its 88.6 ns (ss_cold 1.5 V, ff_hot 1.95 V, `signoff sim` of the deck alone, 2026-12-25), about what the read bench takes for 110 ns at a 50 ps step | each breakpoint costs about five time points: ngspice restarts from a tenth of the gap after each | Q windows only where each measured cycle's edges fall, at 0.1 ns: about 1,700 points at every corner, against some 2,120 with a fixed 0.1 ns largest step (the step check); the deck's time remains mostly its forced points and its operating point (entry 48) |
+| 48 | Sign-off time (model bench, not fixed): a full model run took 150 to 370 s on one core with the machine shared (load 5 to 7 on 8 cores), against some 100 s that the budget (30 core-minutes for 11 full and 5 blocks-only runs) allows | the whole-macro operating point: 53 to 75 iterations and 15 to 31 s where Newton converges, 187 to 249 iterations and 73 to 207 s where ngspice falls back to dynamic gmin stepping (ss_cold 1.5 V, tt 1.8 and 1.95 V, ff_hot 1.95 V, fs_cold 1.5 V; rusage of each run); an operating-point iteration costs 0.3 to 1 s against some 0.02 s for a transient one. And the forced points (entry 47) | not fixed. Every whole-macro deck (read, macro, power, standby) starts from the same operating point with the same `.ic`; reported to the lead |
