@@ -6,9 +6,9 @@ design-review findings 12, 18, 22 and 23), from:
     leaves them (make model-table): t_access and t_q_min at 1.5 V, at the corner's supply and at
     1.95 V, from block runs of bp_ctrl with the read decoder, the extracted bp_column and bp_dio,
     taken with the guard below;
-  - the setup and hold bounds: the max of the project rows setup_d, hold_d, ... hold_re in
-    signoff/bidport.toml (not from block runs).
-Fails (non-zero exit) when a corner's file, an entry or a row is missing.
+  - the setup and hold bounds: model/setuphold_figures.csv, which the setup and hold sweep
+    writes (make setuphold-sweep; not from block runs).
+Fails (non-zero exit) when a corner's file, an entry or a figure is missing.
 
 Usage: python3 model/timing.py RUNS OUT   (make model-table: RUNS = build/model-table)
 """
@@ -61,8 +61,7 @@ def entries(runs, corner):
 
 
 def bounds(_config, figures=Path("model/setuphold_figures.csv")):
-    """SETUP_X and HOLD_X (ns) from the setup and hold sweep's figures file (make setuphold-sweep),
-    no longer from the configuration's rows, which left it."""
+    """SETUP_X and HOLD_X (ns) from the setup and hold sweep's figures file (make setuphold-sweep)."""
     try:
         rows = {r["input"]: r for r in csv.DictReader(x for x in figures.open() if not x.startswith("#"))}
         return {f"{k.upper()}_{p.upper()}": float(rows[p][f"{k}_ns"]) for k in ("setup", "hold") for p in CHECKS}
@@ -99,7 +98,7 @@ def main():
              f"// temperature, on the sources of commit {', '.join(sources)};",
              f"// guard {GUARD * 100:g} %: t_access is the block runs' times {1 + GUARD:g}, t_q_min times {1 - GUARD:g}",
              "// (model/timing.py, GUARD; design-review finding 23).",
-             "// Setup and hold: the max of the project rows setup_* and hold_* in signoff/bidport.toml.",
+             "// Setup and hold: model/setuphold_figures.csv (make setuphold-sweep).",
              "// Corner index: 0 tt, 1 ss_cold, 2 ff_hot, 3 fs_cold, 4 sf_hot. Supply index: 0 = 1.5 V,",
              "// 1 = the corner's supply, 2 = 1.95 V (an entry repeats where two are equal)."]
     lines += function("tab_vdd", "V", vdd)
@@ -108,7 +107,7 @@ def main():
     for kind in ("SETUP", "HOLD"):
         for pin in CHECKS:
             name = f"{kind}_{pin.upper()}"
-            lines.append(f"localparam real {name} = {lim[name]:.4f};  // ns, row {name.lower()}")
+            lines.append(f"localparam real {name} = {lim[name]:.4f};  // ns")
     out.write_text("\n".join(lines) + "\n")
     print(f"model/timing.py: wrote {out} from " + ", ".join(str(files[c]) for c in CORNERS))
 
