@@ -2,10 +2,10 @@
 // t_access and t_q_min: the model bench's block runs (benches/model_bench.py: bp_ctrl and the
 // read bp_dec4to16, the extracted bp_column, bp_dio, at the macro's loads), by
 // `signoff sim signoff/bidport.toml model --corner C --at blocks_only=1`, at each corner's
-// temperature, on the sources of commit 1bc3695bc4b4, 1bc3695bc4b4 (uncommitted changes to cells, benches or layout);
+// temperature, on the sources of commit 59148d455fe4;
 // guard 6 %: t_access is the block runs' times 1.06, t_q_min times 0.94
 // (model/timing.py, GUARD; design-review finding 23).
-// Setup and hold: the max of the project rows setup_* and hold_* in signoff/bidport.toml.
+// Setup and hold: model/setuphold_figures.csv (make setuphold-sweep).
 // Corner index: 0 tt, 1 ss_cold, 2 ff_hot, 3 fs_cold, 4 sf_hot. Supply index: 0 = 1.5 V,
 // 1 = the corner's supply, 2 = 1.95 V (an entry repeats where two are equal).
 function automatic real tab_vdd(input integer c, input integer s); // V
@@ -68,13 +68,13 @@ function automatic real tab_t_q_min(input integer c, input integer s); // ns, CL
     default: return -1.0;
   endcase
 endfunction
-localparam real SETUP_D = 0.2000;  // ns, row setup_d
-localparam real SETUP_WA = 0.0000;  // ns, row setup_wa
-localparam real SETUP_WE = 0.0000;  // ns, row setup_we
-localparam real SETUP_RA = 0.5000;  // ns, row setup_ra
-localparam real SETUP_RE = 0.3000;  // ns, row setup_re
-localparam real HOLD_D = 0.1000;  // ns, row hold_d
-localparam real HOLD_WA = 0.3000;  // ns, row hold_wa
-localparam real HOLD_WE = 0.3000;  // ns, row hold_we
-localparam real HOLD_RA = 0.1000;  // ns, row hold_ra
-localparam real HOLD_RE = 0.1000;  // ns, row hold_re
+localparam real SETUP_D = 0.2000;  // ns
+localparam real SETUP_WA = 0.0000;  // ns
+localparam real SETUP_WE = 0.0000;  // ns
+localparam real SETUP_RA = 0.5000;  // ns
+localparam real SETUP_RE = 0.3000;  // ns
+localparam real HOLD_D = 0.1000;  // ns
+localparam real HOLD_WA = 0.3000;  // ns
+localparam real HOLD_WE = 0.3000;  // ns
+localparam real HOLD_RA = 0.1000;  // ns
+localparam real HOLD_RE = 0.1000;  // ns
