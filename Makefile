@@ -197,21 +197,24 @@ test: layout check-stim setuphold-check-deck
 
 # ---- Step check of the macro benches (design-review findings 19 and 21) ----
 #   make stepcheck          every macro bench below, at most SC_JOBS runs at once
-#   make stepcheck-BENCH    one bench (macro, read, power, standby, lone1)
-# Each bench runs at two conditions, tt and the corner of its worst figure, each at its deck's
-# own time points (its tmax, and the forced points where it has them: 0.1 ns apart or closer
-# across the latch edges and the measured ones) and with tmax at a fixed 0.1 ns everywhere:
-# 4 runs a bench, one thread each, each in its own folder
+#   make stepcheck-BENCH    one bench (macro, read, power, model, standby, lone1)
+# Each bench (the model bench: its reference read) runs at two conditions, tt and the corner of
+# its worst figure, each at its deck's own time points (its tmax, and its forced windows where
+# it has them, no step over 0.1 ns across the latch edges and the measured ones) and with tmax
+# at a fixed 0.1 ns everywhere (the forced windows kept): 4 runs a bench, one thread each, each
+# in its own folder
 # build/stepcheck/BENCH/CORNER_VDDV_TEMPC_tmaxSTEP (STEP "deck" for the deck's own). The report
 # compares each figure the deck prints at the two: counts (errors, pattern_errors, ...) must be
 # equal, every other figure within 2 % of its value at 0.1 ns. A figure of a few mV or a drift
 # of a few % is printed with both values and judged on the same 2 %.
 STEPCHECK = build/stepcheck
-SC_BENCHES = macro read power standby lone1
+SC_BENCHES = macro read power model standby lone1
 # corner:vdd:temp, the rows' own conditions (README's results table)
 SC_COND_macro = tt:1.8:27 sf_hot:1.95:85
 SC_COND_read = tt:1.5:0 ss_cold:1.5:0
 SC_COND_power = tt:1.8:27 tt:1.5:27
+# the model bench's reference read (benches/model_read.sp) at its earliest block runs' corner
+SC_COND_model = tt:1.5:27 ff_hot:1.95:85
 SC_COND_standby = ff_hot:1.95:85 tt:1.95:27
 SC_COND_lone1 = ff_hot:1.95:85 tt:1.95:27
 # the deck's own step ("deck": no --at tmax) and the fixed 0.1 ns, in seconds
@@ -219,11 +222,18 @@ SC_STEPS = deck 1e-10
 SC_STEP_macro = $(SC_STEPS)
 SC_STEP_read = $(SC_STEPS)
 SC_STEP_power = $(SC_STEPS)
+SC_STEP_model = $(SC_STEPS)
 SC_STEP_standby = $(SC_STEPS)
 SC_STEP_lone1 = $(SC_STEPS)
 # counts that must be equal at both steps
 SC_COUNTS = errors reads bits_wrong pattern_errors q_errors
 SC_JOBS = 4
+# the model bench: a full run only (its block runs take no tmax), its figures in command.log;
+# its run times and time points are not compared
+SC_AT_model = --at blocks_only=0
+SC_LOG_model = command.log
+SC_DONE_model = ^access_macro_ns =
+SC_SKIP = (_s|_points)$$
 
 sc_name = $(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))V_$(word 3,$(subst :, ,$(1)))C_tmax$(2)
 sc_runs = $(foreach c,$(SC_COND_$(1)),$(foreach s,$(SC_STEP_$(1)),$(STEPCHECK)/$(1)/$(call sc_name,$(c),$(s)).done))
@@ -251,10 +261,10 @@ $(STEPCHECK)/$(1)/%.done:
 	echo "stepcheck: $(1) at $$$$1, $$$$2 V, $$$$3 C, tmax $$$$4: $$$$out"; \
 	start=$$$$(date +%s.%N); \
 	if [ $$$$4 = deck ]; then step=; else step="--at tmax=$$$$4"; fi; \
-	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 $$$$step -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 $$$$step $(SC_AT_$(1)) -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
 	end=$$$$(date +%s.%N); wall=$$$$(echo "$$$$end - $$$$start" | bc); \
-	log=$$$$(ls $$$$out/spec/$(1)/*/run.log 2>/dev/null | head -1); \
-	if [ -z "$$$$log" ] || ! grep -q '^transient of' $$$$log; then echo "stepcheck: $$$$out failed (exit $$$$rc, no transient in its log), see $$$$out.log"; exit 1; fi; \
+	log=$$$$(ls $$$$out/spec/$(1)/*/$(or $(SC_LOG_$(1)),run.log) 2>/dev/null | head -1); \
+	if [ -z "$$$$log" ] || ! grep -q '$(or $(SC_DONE_$(1)),^transient of)' $$$$log; then echo "stepcheck: $$$$out failed (exit $$$$rc, no finished run in its log), see $$$$out.log"; exit 1; fi; \
 	echo "wall_s = $$$$wall" > $$@; echo "log = $$$$log" >> $$@; echo "signoff_exit = $$$$rc" >> $$@; \
 	echo "stepcheck: $$$$out done in $$$$wall s"
 endef
@@ -267,6 +277,7 @@ stepcheck-report:
 	  case $$b in macro) conds="$(SC_COND_macro)"; steps="$(SC_STEP_macro)";; \
 	    read) conds="$(SC_COND_read)"; steps="$(SC_STEP_read)";; \
 	    power) conds="$(SC_COND_power)"; steps="$(SC_STEP_power)";; \
+	    model) conds="$(SC_COND_model)"; steps="$(SC_STEP_model)";; \
 	    standby) conds="$(SC_COND_standby)"; steps="$(SC_STEP_standby)";; \
 	    lone1) conds="$(SC_COND_lone1)"; steps="$(SC_STEP_lone1)";; esac; \
 	  set -- $$steps; s1=$$1; s4=$$2; \
@@ -276,10 +287,10 @@ stepcheck-report:
 	    echo "== $$b, $$corner, $$vdd V, $$temp C: the deck's time points against tmax $$s4 s"; \
 	    if [ ! -f $$n1.done ] || [ ! -f $$n4.done ]; then echo "   FAIL: a run is missing (see $$n1.log, $$n4.log)"; fail=1; continue; fi; \
 	    l1=$$(sed -n 's/^log = //p' $$n1.done); l4=$$(sed -n 's/^log = //p' $$n4.done); \
-	    echo "   wall time: $$(sed -n 's/^wall_s = //p' $$n1.done) s and $$(sed -n 's/^wall_s = //p' $$n4.done) s; $$(grep -h '^transient of' $$l1 | tail -1) and $$(grep -h '^transient of' $$l4 | tail -1 | sed 's/transient of //')"; \
-	    awk -v counts="$(SC_COUNTS)" ' \
+	    echo "   wall time: $$(sed -n 's/^wall_s = //p' $$n1.done) s and $$(sed -n 's/^wall_s = //p' $$n4.done) s; $$(grep -h '^transient of\|^read_points' $$l1 | tail -1) and $$(grep -h '^transient of\|^read_points' $$l4 | tail -1)"; \
+	    awk -v counts="$(SC_COUNTS)" -v skip='$(SC_SKIP)' ' \
 	      BEGIN { nc = split(counts, cl, " "); for (i = 1; i <= nc; i++) iscount[cl[i]] = 1 } \
-	      /^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$/ { if (FILENAME == ARGV[1]) { if (!($$1 in a)) order[++n] = $$1; a[$$1] = $$3 } else b[$$1] = $$3 } \
+	      /^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$/ && $$1 !~ skip { if (FILENAME == ARGV[1]) { if (!($$1 in a)) order[++n] = $$1; a[$$1] = $$3 } else b[$$1] = $$3 } \
 	      END { bad = 0; \
 	        printf "   %-16s %14s %14s %9s  %s\n", "figure", "deck", "0.1 ns", "diff", "verdict"; \
 	        for (i = 1; i <= n; i++) { f = order[i]; \

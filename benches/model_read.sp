@@ -3,8 +3,8 @@
 * cycle 3 first, unmeasured, then its cycles 4, 1 and 2, each after the cycle it follows there.
 * t_access in cycle 4 (0 after 1, word line path), t_q_min in cycle 2 (1 after 0, LAT opening);
 * design-review finding 22. Measured as the read bench measures them.
-* Time points: a coarse largest step (tmax), and the breakpoints of vfp (benches/stimulus.py,
-* FORCED), no step over 0.1 ns, across LAT's fall, WEN's fall, W2's end and PCHB's turn-on in
+* Time points: a coarse largest step (tmax), and the stimulus's sines gated by vfp
+* (benches/stimulus.py, FORCED), no step over 0.1 ns (0.05 across Q's edges), across LAT's fall, WEN's fall, W2's end and PCHB's turn-on in
 * every cycle and across Q's edges in the measured cycles (design-review finding 21).
 * unforced_edges counts those edges that fell outside the forced windows; it must be 0.
 .include rf16x16_top.inc
@@ -14,6 +14,8 @@
 + v(xrf.lat) v(xrf.wen) v(xrf.w2) v(xrf.pchb)
 * the last check is 18 ns after the fourth edge, 88 ns
 .param tmax=1n
+* forced-step sines: frequency for the default trtol = 7 (benches/stimulus.py, FORCED)
+.param fp_hz=1.5e9
 .tran 0.01n 88.6n 0 {tmax}
 .control
 run

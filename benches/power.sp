@@ -13,7 +13,7 @@
 * 1 ns against 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %), the charge of the drawn lines' fast
 * edges integrated over steps that tmax set; at trtol = 3, 372.52 and 372.56 uW.
 * Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
-* is measured; the stimulus's breakpoint source vfp (benches/stimulus.py, FORCED) holds the
+* is measured; the stimulus's sines, gated by vfp (benches/stimulus.py, FORCED), hold the
 * forced windows, where no step exceeds 0.1 ns (the run prints its largest): in every cycle
 * 10.2 to 18.2 ns after CLK starts to rise (LAT's fall, PCHB's turn-on, WEN's fall and W2's
 * end at every corner from 1.5 to 1.95 V, and the check).
@@ -21,6 +21,8 @@
 * beside this.
 .options trtol=3
 .param tmax=1n
+* forced-step sines: frequency for trtol = 3 (benches/stimulus.py, FORCED)
+.param fp_hz=1.0e9
 .tran 1n 370n 0 {tmax}
 .control
 run

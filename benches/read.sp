@@ -13,15 +13,17 @@
 * 5 cycles: the last check time is 108 ns, and the run ends at 110 ns; the check grid is 10 ps
 * (the tran step, which linearize takes).
 * Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
-* is measured; the stimulus's breakpoint source vfp (benches/stimulus.py, FORCED) holds the
+* is measured; the stimulus's sines, gated by vfp (benches/stimulus.py, FORCED), hold the
 * forced windows, where no step exceeds 0.1 ns (the run prints its largest): in cycles 1 to 4,
-* 0.2 to 3.0 ns after CLK starts to rise (Q's edges, 0.6 to 2.7 ns), corners 0.09 ns apart and
-* no step over 0.05 ns; in every cycle 10.2 to 18.2 ns (LAT's fall, PCHB's turn-on, WEN's fall
+* 0.2 to 3.0 ns after CLK starts to rise (Q's edges, 0.6 to 2.7 ns), no step over 0.05 ns;
+* in every cycle 10.2 to 18.2 ns (LAT's fall, PCHB's turn-on, WEN's fall
 * and W2's end at every corner from 1.5 to 1.95 V, and the check). At a 0.2 ns step everywhere
 * the access time read 4 % long and t_q_min 8 % (design-review finding 19).
 * tmax: a row's or --at value overrides it; make stepcheck-read runs the bench at 0.1 ns
 * beside this.
 .param tmax=1n
+* forced-step sines: frequency for the default trtol = 7 (benches/stimulus.py, FORCED)
+.param fp_hz=1.5e9
 .tran 0.01n 110n 0 {tmax}
 .control
 run

@@ -50,9 +50,10 @@ BK_STEP, BK_WINDOW = 0.04, (0.4, 2.2)            # ns: time points across the wo
 # each point is a breakpoint, after which ngspice restarts from a tenth of the gap: 40 ps in place
 # of 20 ps took 39 % of the time points away (46,948 to 28,602 at tt, 1.5 V) and moved one figure
 # of the 100 (sf_hot, 1.5 V: hold_d 0.1 to 0 ns, D changing at CLK's edge, below the window)
-# the check keeps points 80 ps apart: 30 % fewer time points than 40 ps, word-line times within
-# 9 ps of the 40 ps runs at tt and ss_cold, 1.5 V (docs/failures.md)
-BK_CHECK = 0.08
+# the check holds its steps to 40 ps there by sines on capacitors at four phases (their charges'
+# truncation error; benches/stimulus.py, FORCED) in place of breakpoints, some 28 points a ns
+# against 57 for breakpoints 80 ps apart (docs/failures.md)
+CHECK_HZ = 3.3e9
 LIMIT_T = 50e-12                                 # s, selected word line against its reference
 
 # The sweeps' offsets in ns, largest first; setup before CLK, hold after it (negative: the
@@ -285,7 +286,7 @@ HEAD = """\
 * write lane's D and WE; RE low while WA is swept. Cycles 1 to 4 are the reference cycles.
 .param vdd=1.8
 * tmax: the largest time step (the step check runs a quarter of it, design-review finding 19);
-* the word-line edges get forced time points whatever tmax (VBK, below)
+* the word-line edges get forced time points whatever tmax (below)
 .param tmax=1n
 .options klu
 VSUP vsup 0 {vdd}
@@ -381,15 +382,23 @@ def netlist(L, nref, check=False):
     out += TAIL_LOADS.splitlines()
     # time points every BK_STEP across each cycle's word-line edges: a word line's 50 % point is
     # judged to 50 ps, finer than the steps that the truncation error allows there
-    pts, lvl2, step = [], 0, BK_CHECK if check else BK_STEP
-    for c in range(n):
-        t = clk(c) + BK_WINDOW[0]
-        while t <= clk(c) + BK_WINDOW[1] + 1e-9:
-            pts.append(f"{t:.3f}n {lvl2}m")
-            lvl2 = 1 - lvl2
-            t += step
-    out += [f"* time points every {step * 1000:g} ps from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise "
-            "(a source on a node of its own)", f"VBK bk 0 pwl(0 0 {' '.join(pts)})"]
+    if check:
+        env = " ".join(f"{clk(c) + t:.3f}n {v}" for c in range(n) for t, v in
+                       ((BK_WINDOW[0] - 0.1, 0), (BK_WINDOW[0], 1), (BK_WINDOW[1], 1), (BK_WINDOW[1] + 0.1, 0)))
+        out += [f"* steps of 40 ps or less from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise: sines on 1 pF,"
+                " gated by vfp", f"vfp fp 0 pwl(0 0 {env})"]
+        out += [f"bfp{k} fp{k} 0 v = v(fp)*sin({2 * math.pi * CHECK_HZ:.6g}*time + {math.pi * k / 4:.6f})\ncfp{k} fp{k} 0 1p"
+                for k in range(4)]
+    else:
+        pts, lvl2 = [], 0
+        for c in range(n):
+            t = clk(c) + BK_WINDOW[0]
+            while t <= clk(c) + BK_WINDOW[1] + 1e-9:
+                pts.append(f"{t:.3f}n {lvl2}m")
+                lvl2 = 1 - lvl2
+                t += BK_STEP
+        out += [f"* time points every {BK_STEP * 1000:g} ps from {BK_WINDOW[0]:g} to {BK_WINDOW[1]:g} ns after each CLK rise "
+                "(a source on a node of its own)", f"VBK bk 0 pwl(0 0 {' '.join(pts)})"]
     out.append("* ---- the cells' data (bp_column's extraction names cell j's A and B xcj_a, xcj_b)")
     for j in range(16):
         a, b = ("{vdd}", "0") if INIT[j] else ("0", "{vdd}")
@@ -397,7 +406,7 @@ def netlist(L, nref, check=False):
     tstop = clk(n - 1) + 19.5
     out = [x.replace("TSTOP", f"{tstop:g}n") for x in out]
     out.append(f".tran {DT}n {tstop:g}n 0 {{tmax}}")
-    out.append(".save " + " ".join(f"v({s})" for s in SAVES))
+    out.append(".save " + " ".join(f"v({s})" for s in SAVES + (["fp"] if check else [])))
     return out, tstop
 
 
@@ -440,8 +449,12 @@ def judge(L, nref, check=False):
     out = [".control",
            "run",
            "let npts = length(time)",
-           'echo "transient of $&npts time points"',
-           "linearize " + " ".join(f"v({s})" for s in SAVES),
+           'echo "transient of $&npts time points"']
+    if check:
+        out += ["let fpin = (v(fp)[0,npts-2] gt 0.999) * (v(fp)[1,npts-1] gt 0.999)",
+                "let fine_step = vecmax((time[1,npts-1] - time[0,npts-2])*fpin)*1e9",
+                'echo "forced windows: largest step $&fine_step ns"']
+    out += ["linearize " + " ".join(f"v({s})" for s in SAVES),
            "let vdd = v(vref)[0]",
            "let vh = vdd/2",
            f"let dt = {DT}e-9",

@@ -33,22 +33,44 @@ class Cycle:
         self.read = read    # (address, checked) or None
 
 
+# Rows whose write word lines face each other in the drawn column (rows 2k + 1 and 2k + 2, and
+# 15 with 0 across the wrap), ordered so that the write address turns over all four bits in 7
+# of the 34 changes.
+PAIRS = [(15, 0), (1, 2), (3, 4), (13, 14), (11, 12), (5, 6), (7, 8), (9, 10)]
+
+
 def macro():
-    """The checkerboard in all words (set by .ic, see INITIAL); then its inverse is written to the
-    even words and then to the odd ones, and the checkerboard back the same way; eight last
-    cycles write the even words again (2 to 14, then 0) and read the odd ones. Each cycle reads
-    the neighbour that faces the word it writes (2k + 1 beside 2k + 2: their write word lines
-    couple, and each row's read word line couples into its write word line), so that word line
-    takes both; rows 0 and 15 pair across the wrap. The write address turns over all four bits
-    at 14 to 1 and 15 to 0. From cycle 8 on, each read finds data written eight cycles or more
-    before, except word 15's inverse, written in cycle 15 and read in cycle 16 beside the write
-    of word 0. Every word is read holding the inverse and the checkerboard (design-review
-    finding 8)."""
-    order = list(range(0, 16, 2)) + list(range(1, 16, 2))
-    beside = lambda j: (j - 1) % 16 if j % 2 == 0 else (j + 1) % 16
-    seq = [Cycle(write=(j, INV[j]), read=(beside(j), True)) for j in order]
-    seq += [Cycle(write=(j, CB[j]), read=(beside(j), True)) for j in order]
-    seq += [Cycle(write=(j, CB[j]), read=(beside(j), True)) for j in order[1:8] + [0]]
+    """The checkerboard in all words (set by .ic, see INITIAL); its inverse written to every word,
+    then the checkerboard back, then three cycles to read the last words written. Each read
+    finds data written two cycles or more before, with a write to another word between, and
+    lies beside a write of another word (design-review finding 8). Each row is read once while
+    the row facing it is written, so that its write word line takes the coupling of the written
+    row's and of its own read word line. Pair k's first row is written, then, two cycles or more
+    later, its second, which reads it; the checkerboard goes back the other way round. A cycle
+    whose facing row holds nothing left to read reads the word that must be read soonest."""
+    first, second = [p[0] for p in PAIRS], [p[1] for p in PAIRS]
+    facing = {x: y for p in PAIRS for x, y in (p, p[::-1])}
+    order = first[:2] + [second[0]] + [w for k in range(2, 8) for w in (first[k], second[k - 1])] + [second[7]]
+    writes = [(w, INV[w]) for w in order] + [(facing[w], CB[facing[w]]) for w in order] + [(w, CB[w]) for w in second[5:]]
+    last = {}                                   # word: (cycle written, data)
+    due = {(w, d): None for w in range(16) for d in ("inv", "cb")}
+    seq = []
+    for c, (w, word) in enumerate(writes):
+        ready = [(x, "inv" if last[x][1] == INV[x] else "cb") for x in last if x != w and last[x][0] <= c - 2]
+        ready = [r for r in ready if r in due]
+        f = facing[w]
+        kind = f in last and (f, "inv" if last[f][1] == INV[f] else "cb")
+        if kind not in ready:
+            # the next write of a word ends its read; a read that a later write of the facing
+            # row can make waits for it
+            nxt = lambda x: next((k for k in range(c + 1, len(writes)) if writes[k][0] == x), 99)
+            later = lambda r: nxt(facing[r[0]]) < nxt(r[0])
+            kind = min([r for r in ready if not later(r)], key=lambda r: (nxt(r[0]) if r[1] == "inv" else 99, r[0]), default=(f, None))
+        seq.append(Cycle(write=(w, word), read=(kind[0], True)))
+        due.pop(kind, None)
+        last[w] = (c, word)
+    assert not due, f"words not read: {sorted(due)}"
+    assert all(any(s.write[0] == facing[r] and s.read[0] == r for s in seq) for r in range(16))
     return seq
 
 
@@ -91,7 +113,15 @@ def standby():
 # Words set by .ic (never uic) on each cell's A and B before the first cycle, in place of
 # write cycles, to save cycles of a whole-macro transient: the macro and power benches start
 # from the checkerboard, the standby bench from all zeros (its ones are written), the read
-# bench from the checkerboard with words 13 to 15 as its reads need them.
+# bench from the checkerboard with words 13 to 15 as its reads need them. An .ic holds its node
+# through every iteration of the operating point, and each costs ngspice a pass over the whole
+# matrix row there: 0.7 s an iteration with A and B of 256 cells against 0.02 s with none (read
+# deck, tt, 1.5 V). The benches in A_ONLY set A alone (B follows through the cell's own
+# inverter) and start the operating point at gmin stepping (noopiter), where the direct Newton
+# iteration gives up after 100 iterations at ss_cold: 50 s in place of 128 s there and 45 s in
+# place of 57 s at tt (read deck, 1.5 V, 0 C, nine runs on the machine). The Q latches of bp_dio
+# may start the other way; every measured cycle follows a read. Standby keeps both nodes.
+A_ONLY = {"macro", "power", "read", "model_read"}
 INITIAL = {"macro": CB, "power": CB, "standby": [0x0000] * 16, "read": CB[:13] + [0xFFFF, 0x0000, 0x0000],
            "model_read": CB[:13] + [0xFFFF, 0x0000, 0x0000]}
 BENCHES = {"macro": macro, "read": read, "model_read": model_read, "power": power, "standby": standby}
@@ -102,42 +132,63 @@ RA_LEAD = {"read": SETUP * 1e9}
 
 
 # Forced time points (design-review findings 19 and 21): windows in ns after CLK starts to
-# rise, each with its breakpoint spacing, in the cycles listed (None: every cycle). Each PWL
-# corner is a breakpoint: ngspice lands on it, restarts at a tenth of the smaller of the last
-# step and the gap, and at most doubles each step, so corners 0.18 ns apart leave no step over
-# 0.099 ns (0.09 ns: 0.05 ns). Latch window: bp_ctrl's LAT fall, PCHB turn-on, WEN fall and
-# W2 end lie within 10.3 to 17.3 ns over the corners from 1.5 to 1.95 V, 0 and 85 C (the ctrl
-# bench's edges, 5 to 95 %; W2 ends last at sf, 1.5 V, 0 C), and it holds the check at 18 ns;
-# word lines rise 0.4 to 2.1 ns. The model's reference read (model_read) measures no check
-# after W2: its latch window ends at 16.35 ns (W2 ends 12.63 to 16.15 ns at the five corners,
-# 1.5 and 1.95 V, 50 %; the deck counts latch edges outside it), and its Q windows hold Q's
-# edges in the measured cycles: the fall at t_access (1.12 to 2.65 ns), the glitch of the 0
-# after 0 read, the rise at t_q_min (0.46 to 1.12 ns).
+# rise, each with its largest step, in the cycles listed (None: every cycle). ngspice has no
+# step limit by time window, and a breakpoint costs some five time points (the step restarts
+# at a tenth of the gap after each). Here sines on capacitors hold the step instead, through
+# their charges' truncation error: four phases, so that one is always near its peak, gated by
+# the window's envelope, at fp_hz (a deck parameter: 1.0 GHz at trtol = 3, 1.5 GHz at the
+# default 7; twice that in the 0.05 ns windows). In a test deck of two 8 ns windows they gave
+# no step over 0.088 ns at some 14 points a ns, 8 to 34 of them rejected, where breakpoints
+# 0.18 ns apart gave 26 a ns; each deck prints its largest step inside the windows.
+# Latch window: bp_ctrl's LAT fall, PCHB turn-on, WEN fall and W2 end lie within 10.3 to
+# 17.3 ns over the corners from 1.5 to 1.95 V, 0 and 85 C (the ctrl bench's edges, 5 to 95 %;
+# W2 ends last at sf, 1.5 V, 0 C), and it holds the check at 18 ns; word lines rise 0.4 to
+# 2.1 ns. The model's reference read (model_read) measures no check after W2: its latch window
+# ends at 16.35 ns (W2 ends 12.63 to 16.15 ns at the five corners, 1.5 and 1.95 V, 50 %; the
+# deck counts latch edges outside it), and its Q windows hold Q's edges in the measured
+# cycles: the fall at t_access (1.12 to 2.65 ns), the glitch of the 0 after 0 read, the rise at
+# t_q_min (0.46 to 1.12 ns).
 LATCH, WORDLINES = (10.2, 18.2), (0.2, 2.8)
-FORCED = {"macro": [(*WORDLINES, 0.18, None), (*LATCH, 0.18, None)],
-          "read": [(0.2, 3.0, 0.09, range(1, 5)), (*LATCH, 0.18, None)],
-          "power": [(*LATCH, 0.18, None)],
-          "model_read": [(10.2, 16.35, 0.18, None), (0.9, 2.9, 0.09, (1,)), (0.3, 2.9, 0.09, (2,)), (0.3, 1.3, 0.09, (3,))]}
+FINE, RAMP = 0.05, 0.1   # ns: the step of the fine windows; the envelopes' edges
+FORCED = {"macro": [(*WORDLINES, 0.1, None), (*LATCH, 0.1, None)],
+          "read": [(0.2, 3.0, FINE, range(1, 5)), (*LATCH, 0.1, None)],
+          "power": [(*LATCH, 0.1, None)],
+          "model_read": [(10.2, 16.35, 0.1, None), (0.9, 2.9, FINE, (1,)), (0.3, 2.9, FINE, (2,)), (0.3, 1.3, FINE, (3,))]}
+
+
+def envelope(node, windows):
+    """A PWL source at 1 V inside the windows (ns), 0 V outside, with RAMP-long edges."""
+    merged = []
+    for a, b in sorted(windows):
+        if merged and a - RAMP <= merged[-1][1] + RAMP:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    text = ["0 0"] + [f"{t:.4f}n {v}" for a, b in merged for t, v in ((a - RAMP, 0), (a, 1), (b, 1), (b + RAMP, 0))]
+    rows = [" ".join(text[i:i + 12]) for i in range(0, len(text), 12)]
+    out = [f"v{node} {node} 0 PWL({rows[0]}"] + [f"+ {r}" for r in rows[1:]]
+    out[-1] += ")"
+    return out
 
 
 def forced(name, n):
-    """The breakpoint source: 1 V with a 1 mV sawtooth inside each window, 0 V between."""
-    corners = []
+    """The window envelopes (vfp: every window, vfq: the fine ones) and the sines they gate."""
+    spans = {"fp": [], "fq": []}
     for c in range(n):
-        for start, end, gap, cycles in FORCED[name]:
+        t = T0 * 1e9 + c * PERIOD * 1e9
+        for start, end, step, cycles in FORCED[name]:
             if cycles is None or c in cycles:
-                k = math.ceil((end - start) / gap - 1e-9)
-                corners += [(T0 * 1e9 + c * PERIOD * 1e9 + start + i * (end - start) / k, i % 2) for i in range(k + 1)]
-    corners.sort()
-    text = ["0 0"]
-    for j, (t, odd) in enumerate(corners):
-        if j and t - corners[j - 1][0] > 1.0:     # leave a window: back to 0 V between
-            text += [f"{corners[j - 1][0] + 0.5:.4f}n 0", f"{t - 0.5:.4f}n 0"]
-        text.append(f"{t:.4f}n {1.001 if odd else 1}")
-    text.append(f"{corners[-1][0] + 0.5:.4f}n 0")
-    rows = [" ".join(text[i:i + 12]) for i in range(0, len(text), 12)]
-    return ["* Forced time points: breakpoints, 1 V inside the windows (benches/stimulus.py, FORCED)",
-            f"vfp fp 0 PWL({rows[0]}"] + [f"+ {r}" for r in rows[1:-1]] + [f"+ {rows[-1]})" if len(rows) > 1 else ")"]
+                spans["fp"].append((t + start, t + end))
+                if step <= FINE:
+                    spans["fq"].append((t + start, t + end))
+    lines = ["* Forced time points (benches/stimulus.py, FORCED): window envelopes, 1 V inside"]
+    lines += envelope("fp", spans["fp"]) + envelope("fq", spans["fq"])
+    lines.append("* sines at four phases on 1 pF each, gated by the envelopes, at fp_hz and twice it")
+    for node, mult in (("fp", 1), ("fq", 2)):
+        for k in range(4):
+            lines += [f"b{node}{k} {node}{k} 0 v = v({node})*sin({2 * math.pi * mult:.6f}*{{fp_hz}}*time + {math.pi * k / 4:.6f})",
+                      f"c{node}{k} {node}{k} 0 1p"]
+    return lines
 
 
 def pwl(name, node, points):
@@ -218,14 +269,16 @@ def write(name, seq, folder):
     if name in FORCED:
         lines += forced(name, n)
     if name in INITIAL:
-        lines.append("* Initial words: A of cell j in column k is bit k of word j; B is its complement.")
+        lines.append("* Initial words: A of cell j in column k is bit k of word j; B, where set, is its complement.")
         lines.append("* bp_column is simulated as its extraction, a flat netlist in which cell j's node a is")
         lines.append("* xcj_a (the sign-off's naming of an extracted net, x1/n as x1_n): the macro's columns")
         lines.append("* are one level down, where the sign-off does not map schematic names")
+        if name in A_ONLY:
+            lines.append(".options noopiter")
         for j, word in enumerate(INITIAL[name]):
             for k in range(16):
                 a, b = ("{vdd}", "0") if word >> k & 1 else ("0", "{vdd}")
-                lines.append(f".ic v(xrf.xcol{k}.xc{j}_a)={a} v(xrf.xcol{k}.xc{j}_b)={b}")
+                lines.append(f".ic v(xrf.xcol{k}.xc{j}_a)={a}" + ("" if name in A_ONLY else f" v(xrf.xcol{k}.xc{j}_b)={b}"))
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
 
 
