@@ -180,29 +180,39 @@ machine with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list `signoff/pending`; that is where the project stands.
 
-- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 17
+- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 18
   minutes on one core; figure in the run-time table) and prints its pattern check
   (`errors = 0`). It draws the column first (`make layout`).
 - `make layout` draws the column (`layout/bp_column.tcl`, Magic in batch) into
   `build/gds/bp_column.gds`; the sign-off extracts it.
 - `make test` runs the tests, the same command that `.ci/run` calls: the column's layout,
-  the stimulus files and generated decks are what their generators write, the whole sign-off
-  of the macro `signoff run signoff/bidport.toml` (then each run's time, `make runtimes`) and
-  the drawn column's own `signoff run signoff/bp_column.toml` (DRC, LVS, extraction, the
-  column bench and the planted layout fault); it fails if either fails. (`make timing`, one
-  core's timed runs of each sampled bench and one macro transient, is no longer part of it.)
-- `make stepcheck` runs each macro bench (macro, read, power, standby, lone1) at tt and at the
-  corner of its worst figure, at its largest step and at a quarter of it, and compares every
-  figure (design-review finding 19; about an hour on 4 cores; not part of `make test`).
+  the stimulus files and generated decks are what their generators write, the setup and hold
+  check's deck (`make setuphold-check-deck`), the whole sign-off of the macro `signoff run
+  signoff/bidport.toml`, then each run's profile against the budget (`make runtimes`), and the
+  drawn column's own `signoff run signoff/bp_column.toml` (DRC, LVS, extraction, the column
+  bench and the planted layout fault); it fails if either sign-off or `make runtimes` fails.
+- `make runtimes` reads the last sign-off run's folders: per bench the runs, the time a run
+  (ngspice's own), time points, iterations, transient time, peak memory, how many runs shared
+  the machine, and the core-minutes against the architecture's budget; it fails on a run with
+  no profile.
+- `make curves` runs the datasheet's curves (`signoff/curves.toml`: write and read against
+  supply, standby against temperature) with `signoff sim` into `build/curves/` (some 15
+  minutes on 4 cores); they gate nothing and are not part of `make test`.
+- `make stepcheck` runs each changed macro deck (macro, read, power, the model bench's
+  reference read; standby and lone1 by name) at tt and at the corner of its worst figure, at
+  its own time points and at a fixed 0.1 ns step, and compares every figure (design-review
+  findings 19 and 21; not part of `make test`).
+- `make setuphold-sweep` sweeps each input's setup and hold at every corner, 1.5 and 1.95 V
+  (some 108 core-minutes) and writes `model/setuphold_figures.csv`, the figures that the model,
+  its table, the check and the self-test's constraints read.
 - `make model-tb` runs the timed model's own bench in Icarus (about a second); `make
-  model-table` writes the model's timing table again from block runs at the five corners
-  (some 2 minutes on 5 cores; after a change to a read-path cell); `make setuphold-deck`
-  writes the setup and hold bench (`benches/setuphold.sp`) again from its generator.
+  model-table` writes the model's timing table again from block runs at the five corners and
+  three supplies (some 2.5 minutes on 5 cores; after a change to a read-path cell).
 - `make bist` runs the self-test controller's bench around the timed model in Icarus (some
   seconds); `make bist-flow` takes the controller alone through the stock OpenROAD flow at
   `$FLOW_HOME` and prints its setup and hold slack and violations (some 3 minutes on 2
   threads); `make datasheet-plots` draws the datasheet's curves from the last sign-off's
-  `spec/values.csv`.
+  `spec/values.csv` and those of `make curves`.
 - `bash .ci/run` installs what it uses (make, patch, bc, python3, Icarus; it checks that
   signoff, ngspice, magic, netgen, klayout, yosys, openroad and the stock flow are there),
   runs `make test`, prints `signoff/pending` and passes only when both configurations end in
@@ -230,8 +240,8 @@ corners); any other stops the run with `$fatal`. Its rules:
   below 1.5 V gives X.
 - A read and a write of one address in one cycle: the read gives X (it sees the row lifted in
   W1); the write happens. A write to an unknown address makes that cycle's read X too.
-- t_access and t_q_min come from the table at the corner, linear in VDD between its 1.5 V entry
-  and the corner's own supply, clamped outside.
+- t_access and t_q_min come from the table at the corner, linear in VDD between its entries at
+  1.5 V, the corner's own supply and 1.95 V, clamped outside.
 - Setup and hold are checked by the model itself (Icarus runs no `$setup`/`$hold`,
   design-review finding 17): the time of each input's last change is kept, compared at CLK
   rising with the setup and after it with the hold. A violation of D makes the bits that broke
@@ -242,14 +252,17 @@ corners); any other stops the run with `$fatal`. Its rules:
 The timing table `model/bp_rf16x16_timing.svh` is generated by `model/timing.py`
 (`make model-table`): t_access and t_q_min from the model bench's block runs at each corner
 (CLK to RWL15 and to LAT through bp_ctrl and the read decoder at the macro's loads, RWL to SO
-on the extracted column, SO and LAT to Q through bp_dio with 20 fF), at 1.5 V and at the
-corner's supply; setup and hold from the maxima of the project rows setup_* and hold_*,
-which hold the setup and hold bench's figures at every corner, 1.5 and 1.95 V. Do not edit it.
+on the extracted column, SO and LAT to Q through bp_dio with 20 fF), at 1.5 V, the corner's
+supply and 1.95 V, each taken with one guard of 6 %: t_access times 1.06, t_q_min times 0.94
+(design-review finding 23; the block runs read up to 3.3 % early against the reference read,
+and the table may drift 2 % from fresh block runs). Setup and hold come from
+`model/setuphold_figures.csv`, the maxima of the setup and hold sweep at every corner, 1.5 and
+1.95 V (`make setuphold-sweep`). Do not edit it.
 
-The model's own checks are `tests/model_tb.sv` (`make model-tb`, row model_behaviour): 70
+The model's own checks are `tests/model_tb.sv` (`make model-tb`, row model_behaviour): 78
 checks of read, idle, read; the collision; X 10 mV below VMIN_WRITE and none at it; Q's X
-window at four supplies; each input's setup and hold 20 ps either side of the rows' figures
-(read from `signoff/bidport.toml`, not from the table); a word never written.
+window at six supplies from 1.5 to 2.0 V; each input's setup and hold 20 ps either side of the
+figures (read from `model/setuphold_figures.csv`, not from the table); a word never written.
 
 ## Self-test
 
@@ -270,8 +283,8 @@ in `docs/datasheet.md`.
 - `flow/` (`make bist-flow`, rows bist_setup_slack, bist_hold_slack, bist_route_violations):
   `flow/bist_flow.sh` runs the controller alone through the stock flow (sky130hd,
   `flow/config.mk`) with the hand-written `flow/bp_bist.sdc`, whose macro-facing budgets
-  `flow/io_budget.py` writes from the sign-off rows (setup_* and hold_* maxima, read_access's
-  limit and q_hold_time's), repairs at the slow and fast Liberty corners, routes, and times
+  `flow/io_budget.py` writes from `model/setuphold_figures.csv` and the sign-off rows
+  (read_access's limit and q_hold_time's), repairs at the slow and fast Liberty corners, routes, and times
   the routed database with one corner loaded at a time and a 5 % derate.
 - `tests/faults/bist_overlap.patch` (a deliberate test bug): the overlapped schedule that
   reads k + 1 in the cycle that writes k; bist_function must fail on it.
