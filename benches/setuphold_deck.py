@@ -455,22 +455,22 @@ def judge(L, nref, check=False):
                 "let fine_step = vecmax((time[1,npts-1] - time[0,npts-2])*fpin)*1e9",
                 'echo "forced windows: largest step $&fine_step ns"']
     out += ["linearize " + " ".join(f"v({s})" for s in SAVES),
-           "let vdd = v(vref)[0]",
-           "let vh = vdd/2",
-           f"let dt = {DT}e-9",
-           "* ---- the sense trip: RBL where SO rises through vdd/2 as RBL falls; 99 when it never does",
-           "let hit = v(sot) ge vh",
-           "let iy = vector(length(hit))",
-           "let k = vecmin(iy + 1e9*(1-hit))",
-           "let trip = 99",
-           "if k < 1e8",
-           "  if k > 0",
-           "    let ka = k - 1",
-           "    let trip = v(rbt)[ka] + (vh - v(sot)[ka])*(v(rbt)[k] - v(rbt)[ka])/(v(sot)[k] - v(sot)[ka])",
-           "  end",
-           "end",
-           f"let ix = vector({idx(20) + 1})",
-           "let errors = 0"]
+            "let vdd = v(vref)[0]",
+            "let vh = vdd/2",
+            f"let dt = {DT}e-9",
+            "* ---- the sense trip: RBL where SO rises through vdd/2 as RBL falls; 99 when it never does",
+            "let hit = v(sot) ge vh",
+            "let iy = vector(length(hit))",
+            "let k = vecmin(iy + 1e9*(1-hit))",
+            "let trip = 99",
+            "if k < 1e8",
+            "  if k > 0",
+            "    let ka = k - 1",
+            "    let trip = v(rbt)[ka] + (vh - v(sot)[ka])*(v(rbt)[k] - v(rbt)[ka])/(v(sot)[k] - v(sot)[ka])",
+            "  end",
+            "end",
+            f"let ix = vector({idx(20) + 1})",
+            "let errors = 0"]
     mem = list(INIT)   # only used to pick nothing: the checks read the cells' own state
     for name, port, row, c in L.refs + [("rwl0", "rwl", 0, 1), ("rwl15", "rwl", 15, 2)]:
         out += crossing_ref(name, port, row, c)
