@@ -249,8 +249,10 @@ $(addprefix stepcheck-,$(SC_BENCHES)): stepcheck-%: layout
 	@$(MAKE) --no-print-directory stepcheck-report SC_REPORT="$*"
 
 # One run: signoff sim at one corner, supply, temperature and tmax, one core, timed.
-# NAME.done holds the wall time and signoff's exit (not 0 where a row forced to this corner
-# is missed: standby_flat holds ff_hot only); a run whose log holds no finished transient
+# NAME.done holds the wall time, signoff's exit (not 0 where a row forced to this corner is
+# missed: standby_flat holds ff_hot only) and the log compared: the run at the condition alone
+# (the shortest folder name; the read bench's RA rows add runs with their own RA lead), and
+# a run whose log holds no finished transient
 # leaves NAME.log and no NAME.done. A run
 # that is done is not run again: after a change to a deck or a cell, rm -rf build/stepcheck.
 define sc_rule
@@ -263,7 +265,7 @@ $(STEPCHECK)/$(1)/%.done:
 	if [ $$$$4 = deck ]; then step=; else step="--at tmax=$$$$4"; fi; \
 	$(SIGNOFF) sim $(CONFIG) $(1) --corner $$$$1 --samples 0 --at vdd=$$$$2 --at temp=$$$$3 $$$$step $(SC_AT_$(1)) -j 1 --out $$$$out > $$$$out.log 2>&1; rc=$$$$?; \
 	end=$$$$(date +%s.%N); wall=$$$$(echo "$$$$end - $$$$start" | bc); \
-	log=$$$$(ls $$$$out/spec/$(1)/*/$(or $(SC_LOG_$(1)),run.log) 2>/dev/null | head -1); \
+	log=$$$$(ls $$$$out/spec/$(1)/*/$(or $(SC_LOG_$(1)),run.log) 2>/dev/null | awk '{ print length($$$$0), $$$$0 }' | sort -n | head -1 | cut -d' ' -f2); \
 	if [ -z "$$$$log" ] || ! grep -q '$(or $(SC_DONE_$(1)),^transient of)' $$$$log; then echo "stepcheck: $$$$out failed (exit $$$$rc, no finished run in its log), see $$$$out.log"; exit 1; fi; \
 	echo "wall_s = $$$$wall" > $$@; echo "log = $$$$log" >> $$@; echo "signoff_exit = $$$$rc" >> $$@; \
 	echo "stepcheck: $$$$out done in $$$$wall s"
