@@ -229,11 +229,13 @@ SC_STEP_lone1 = $(SC_STEPS)
 SC_COUNTS = errors reads bits_wrong pattern_errors q_errors
 SC_JOBS = 4
 # the model bench: a full run only (its block runs take no tmax), its figures in command.log;
-# its run times and time points are not compared
+# its run times and time points are not compared, nor the model's own figures and their
+# differences from the transistors' (access_macro_ns and t_q_min_macro_ns set them)
 SC_AT_model = --at blocks_only=0
 SC_LOG_model = command.log
 SC_DONE_model = ^access_macro_ns =
 SC_SKIP = (_s|_points)$$
+SC_SKIP_model = (_s|_points|_model_ns|_late_ns|_early_ns|_pct)$$
 
 sc_name = $(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))V_$(word 3,$(subst :, ,$(1)))C_tmax$(2)
 sc_runs = $(foreach c,$(SC_COND_$(1)),$(foreach s,$(SC_STEP_$(1)),$(STEPCHECK)/$(1)/$(call sc_name,$(c),$(s)).done))
@@ -290,7 +292,8 @@ stepcheck-report:
 	    if [ ! -f $$n1.done ] || [ ! -f $$n4.done ]; then echo "   FAIL: a run is missing (see $$n1.log, $$n4.log)"; fail=1; continue; fi; \
 	    l1=$$(sed -n 's/^log = //p' $$n1.done); l4=$$(sed -n 's/^log = //p' $$n4.done); \
 	    echo "   wall time: $$(sed -n 's/^wall_s = //p' $$n1.done) s and $$(sed -n 's/^wall_s = //p' $$n4.done) s; $$(grep -h '^transient of\|^read_points' $$l1 | tail -1) and $$(grep -h '^transient of\|^read_points' $$l4 | tail -1)"; \
-	    awk -v counts="$(SC_COUNTS)" -v skip='$(SC_SKIP)' ' \
+	    case $$b in model) skip='$(SC_SKIP_model)';; *) skip='$(SC_SKIP)';; esac; \
+	    awk -v counts="$(SC_COUNTS)" -v skip="$$skip" ' \
 	      BEGIN { nc = split(counts, cl, " "); for (i = 1; i <= nc; i++) iscount[cl[i]] = 1 } \
 	      /^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$/ && $$1 !~ skip { if (FILENAME == ARGV[1]) { if (!($$1 in a)) order[++n] = $$1; a[$$1] = $$3 } else b[$$1] = $$3 } \
 	      END { bad = 0; \
