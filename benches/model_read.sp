@@ -16,7 +16,9 @@
 .param tmax=1n
 * forced-step sines: frequency for the default trtol = 7 (benches/stimulus.py, FORCED)
 .param fp_hz=1.5e9
-.tran 0.01n 88.6n 0 {tmax}
+* the check grid is 5 ps (the tran step, which linearize takes): t_q_min is some 0.48 ns at
+* ff_hot, 1.95 V, where a 10 ps grid is 2 %
+.tran 0.005n 88.6n 0 {tmax}
 .control
 run
 let npts = length(time)
@@ -29,7 +31,7 @@ echo "forced windows: largest step $&fine_step ns"
 linearize v(vdd_s) v(clk) v(strobe) v(fp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15) v(xrf.lat) v(xrf.wen) v(xrf.w2) v(xrf.pchb)
 let full = vecmax(v(vdd_s))
 let vh = full/2
-let dt = 0.01e-9
+let dt = 0.005e-9
 let n = length(time)
 let idx = vector(n)
 * forced windows: vfp is 1 V or more inside them
