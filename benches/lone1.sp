@@ -233,5 +233,6 @@ let qerr = (q1 lt vh) + (q0 gt vh)
 echo "q_errors = $&qerr"
 let margin_mv = rblmin_mv - $tripv
 echo "margin_mv = $&margin_mv"
+rusage all
 .endc
 .end

@@ -65,5 +65,6 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "pattern_errors = $&pattern_errors"
+rusage all
 .endc
 .end

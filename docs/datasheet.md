@@ -50,12 +50,24 @@ step-checked.
 | VDD, VSS | | supply, 1.5 to 1.95 V; ground | |
 
 Setup and hold are judged by what the macro does, not by what a register captured
-(`benches/setuphold.sp`, design-review finding 16): word-line glitches below 200 mV, the
-selected word line's 50 % point within 50 ps of its time with early inputs, RBL above the
-sense trip in an unselected '1' column, the data written and read, LAT and Q still when RE is
-late and low. A hold of 0 or a setup of 0 means that the sweep's offset at the edge passed;
-rows setup_* and hold_* hold each figure at or under the value in this table, which the timed
-model checks and the self-test flow takes as its constraints. Each input is driven through
+(design-review finding 16): word-line glitches below 200 mV, the selected word line's 50 %
+point within 50 ps of its time with early inputs, RBL above the sense trip in an unselected
+'1' column, the data written and read, LAT and Q still when RE is late and low. The figures
+come from the setup and hold sweep (`make setuphold-sweep`, `benches/setuphold_deck.py`), each
+input's edge stepped towards CLK over successive cycles, both directions, at every corner, 1.5
+and 1.95 V; the table holds the worst of its ten runs, rounded up to 0.05 ns, as
+`model/setuphold_figures.csv` keeps them. Its run: CI's run of commit 818bffe (2026-12-25), in
+which the sweep was still part of the sign-off: pattern errors 0 at all ten runs, each figure
+the offset nearest CLK that passed at its worst run; RA's 0.5 ns is
+set at ss_cold,
+1.5 V by the selected read word line more than 50 ps late (0.3 ns: 153 ps late, with Q still
+right; the data fail only from 0.1 ns). A sweep at tt, 1.5 V alone through `make
+setuphold-sweep` (2026-12-25) gave the same figures there. A hold or setup of 0 means that the
+sweep's offset at the edge passed. Every sign-off checks the table: the setup and hold check
+(row setuphold_check) changes each input, both directions, exactly at its setup and 0.1 ns
+earlier, and exactly at its hold and 0.1 ns later, at every corner, 1.5 and 1.95 V, and must
+count 0 failures. The timed model checks the same figures, and the self-test flow takes them
+as its constraints. Each input is driven through
 1 kOhm with 0.2 ns edges in every bench; each Q drives 20 fF.
 
 ## Cycle timing (CLK rising at 0, period 20 ns)
