@@ -95,10 +95,13 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 ## Results
 
 Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-818bffe, which runs `make test`: `signoff run signoff/bidport.toml` and
-`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`); every
-row that CI's runs of 34575ea and 8762e9e had as well gave the same figure (the setup and hold
-bench's forced time points were 20 ps apart in the run of 34575ea and are 40 ps now). Every
+3376db2, which runs `make test`: `signoff run signoff/bidport.toml` and
+`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Against
+CI's run of 818bffe, before issue 14 changed the macro benches' time points, the macro bench's
+pattern (35 cycles in place of 48) and the model's table and reference read, every locked row
+but the model's is within 0.6 % (power 370.6 against 372.5 uW; read_access 2.66 against
+2.67 ns) and every count is equal; CI's run of 9ba32ae, which differs only in two decks'
+closing profile line and one fault's patch, gave the same figure in every row. Every
 macro bench (read, macro, power, standby, lone1) and the vmin bench simulate the extracted
 column (capacitance only) with the rest of the macro on the schematic; signoff's table calls
 such a row "met on the schematic", as the other blocks are schematic. The write and hold rows
@@ -109,10 +112,10 @@ row holds tt; "worst" is over every corner, temperature and sample that the row 
 
 | row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
 |---|---|---|---|---|---|
-| read_access (<= 6 ns; stretch read_access_4ns <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 2.27 ns (ss_cold, 0 C) | 2.08 ns (0 C), 2.00 ns (85 C) | 2.67 ns (ss_cold, 0 C) | met |
+| read_access (<= 6 ns; stretch read_access_4ns <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 2.27 ns (ss_cold, 0 C) | 2.09 ns (0 C), 1.99 ns (85 C) | 2.66 ns (ss_cold, 0 C) | met |
 | lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V, 85 C | 939 mV (ff_hot) | | 927 mV (ff_hot); sf_hot 1005 mV | met |
 | function_50mhz (0 words wrong) | every corner | 0 | 0 | 0 at all 5 corners | met |
-| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 372.5 uW | | met (93 % of the limit) |
+| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 370.6 uW | | met (93 % of the limit) |
 | standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 2.65 uA | | 2.65 uA (all zeros; all ones 0.035 uA) | met |
 | write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 2.28 ns (fs_cold, 0 C, sample 117) | 1.28 ns (worst sample, 0 C) | 2.94 ns (fs_cold, 0 C, sample 117) | met |
 | write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | 1 | | 200 of 200 fail (share 1) | met |
@@ -121,7 +124,7 @@ row holds tt; "worst" is over every corner, temperature and sample that the row 
 | hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV | 6.0 mV (0 C), 5.7 mV (85 C) | 6.2 mV (ss_cold, 0 C) | met |
 | hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | 359 mV | | 357 mV | met |
 | vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 2 (fs_cold, sample 6); 25 samples fail at fs_cold, 2 at ss_cold | missed (stretch; `signoff/pending`) |
-| model_access_error (<= 15 %) | every corner, 1.5 V and the corner's supply: the committed model in Icarus against a fresh macro read run | | 1.42 % (1.5 V), 1.82 % (1.8 V) | 2.46 % (fs_cold, 1.5 V: 2.058 against 2.11 ns); ss_cold 2.17 %, ff_hot 2.46 % (1.95 V), sf_hot 1.67 % | met |
+| model_access_error (<= 15 %) | every corner at its supply: the committed model in Icarus against a fresh macro read (the reference read, `benches/model_read.sp`) | | 4.85 % (1.8 V: 1.426 against 1.36 ns) | 4.85 % (tt); ss_cold 4.10 %, fs_cold 3.86 %, ff_hot 3.79 %, sf_hot 3.73 %: the model is now later than the transistors everywhere, by its 6 % guard less the block runs' early reading | met |
 | model_behaviour (0 failed checks) | model_tb in Icarus, 70 checks | | 0 | | met |
 | bist_function (0 failed checks) | March C- controller around the model in Icarus, four harnesses, 750 checks | | 0 | | met |
 | bist_setup_slack, bist_hold_slack (>= 0 ns) | the controller routed by the stock OpenROAD flow, slow and fast Liberty corners, 5 % derate | | | setup 1.946 ns (slow; fast 8.60), hold 0.153 ns (fast; slow 1.36) | met |
@@ -131,9 +134,9 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 
 | row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
 |---|---|---|---|---|---|
-| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 56.4 mV, 59.8 mV | 64.7 mV, 75.0 mV (sf_hot) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
+| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 56.1 mV, 60.5 mV | 65.9 mV, 74.5 mV (sf_hot) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
 | read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 | met |
-| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.49 ns | | 0.50 ns | met |
+| q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.49 ns | | 0.49 ns (0.50 ns in CI's run of 818bffe, one step of the read bench's 10 ps grid) | met |
 | power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | 0 | met |
 | standby_flat (<= 2 %) | ff_hot, 1.95 V | 1.36 % | | 1.55 % | met |
 | write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | 121.6 mV (sample 140) | | 121.2 mV (sample 140; the plateau now read settled, `docs/failures.md` entry 26) | met |
@@ -143,12 +146,13 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 | write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | 0 | met |
 | one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 32 mV, 43 mV | | met: the lift collapses with one phase |
 | device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
-| model_table_drift (<= 2 %, new) | model bench's block runs alone, every corner, against the committed table | | 0 % | 0 % at all five | met |
-| setup_d, hold_d, setup_wa, hold_wa, setup_we, hold_we, setup_ra, hold_ra, setup_re, hold_re (new; each at most the model's figure) | setup and hold bench, every corner, 1.5 and 1.95 V | | 1.5 V: 0.1/0, 0/0.2, 0/0.2, 0.3/0.1, 0.2/0.1 ns | 0.2/0.1, 0/0.3, 0/0.3, 0.5/0.1, 0.3/0.1 ns (ss_cold, 1.5 V, but hold_d 0.1 at 1.95 V) | met |
-| setuphold_pattern (0 checks, new) | as above | | 0 | 0 | met |
-| ra_setup_confirm (0 words, new) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.68 ns) | met |
-| ra_setup_inside_fails (at least 1 word, new) | the same, RA 0.3 ns before CLK | | | 0 (t_access 2.83 ns) | missed: listed in `signoff/pending` with three recorded attempts (design-review finding 16) |
-| curve_write_vdd, curve_read_vdd, curve_hold_margin_samples, curve_standby_temp (new; printed, for the datasheet) | the nominal twin's macro drive at fs_cold and ss_cold, 0 C, 1.5 to 1.95 V; read at ss_cold, 0 C, 1.8 and 1.95 V; the hold rows' samples at tt; standby at ff_hot, 1.95 V, 27 and 55 C | | hold 200 samples at 0 and 85 C | write 1.78 ns (fs_cold, 1.5 V) to 0.30 ns (1.95 V); read 1.66 ns (1.8 V), 1.41 ns (1.95 V); standby 0.23 uA (27 C), 0.84 uA (55 C) | printed (`docs/datasheet.md`) |
+| model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.003 % | 0.009 % (sf_hot) | met |
+| model_access_late, model_q_min_early (>= 0 ns, new) | the committed model against the reference read, every corner, 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.092 ns, 0.070 ns (1.5 V); 0.050 ns, 0.050 ns (1.95 V) | 0.043 ns (ff_hot, 1.95 V: 1.178 against 1.135 ns), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
+| setuphold_check (0 cycles failed, new) | setup and hold check, every corner, 1.5 and 1.95 V: each input at the model's setup and hold and 0.1 ns beyond, both directions | | 0 (1.5 and 1.95 V) | 0 at all ten | met |
+| setuphold_check_pattern (0 checks, new) | as above | | 0 | 0 | met |
+| ra_setup_confirm (0 words) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.67 ns) | met |
+| ra_setup_inside_fails (at least 1 word) | the same, RA 0.3 ns before CLK | | | 0 (t_access 2.81 ns) | missed: listed in `signoff/pending` with three recorded attempts (design-review finding 16) |
+| curve_hold_margin_samples (printed, for the datasheet) | the hold rows' 200 samples at tt, 0 and 85 C | | the locked hold rows' own runs | | printed (`docs/datasheet.md`) |
 
 The drawn column's own configuration (`signoff/bp_column.toml`, kind analog, same five corners),
 same CI run: **SIGNOFF PASS**. DRC (the kit's KLayout deck and Magic's full rules): no
@@ -164,14 +168,21 @@ WWL 1.7 to 2.0 fF, RWL 2.3 fF and VSL 2.1 fF a column. Its rows:
 | column_pattern (0 cells) | every corner | 0 | 0 | met |
 | planted fault column_rbl_via_missing (`tests/faults/`) | bp_cell drawn without the via between MR1's drain and RBL | | caught by LVS | caught |
 
-The step of each macro bench is checked by `make stepcheck` (design-review finding 19; results
-in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
+The step of each macro bench is checked by `make stepcheck` (design-review findings 19 and 21;
+results in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
 two-phase write at tt, on the write deck's bounded sources) and `docs/read_tt_1v5.png` (reads
 of both data edges at tt, on the extracted column), both drawn again from the committed benches
 after CI's run of 8762e9e; the layout views `docs/bp_column.png` and `docs/bp_cell_pair.png`
-come from `make layout-png`. The datasheet's curves `docs/ds_write_read_vdd.png`,
-`docs/ds_standby_temp.png` and `docs/ds_hold_margin.png` are drawn by `docs/datasheet_plots.py`
-(`make datasheet-plots VALUES=...`) from the `spec/values.csv` of CI's run of 818bffe.
+come from `make layout-png`. The datasheet's curves left the sign-off (issue 14; they gate
+nothing): `make curves` runs curve_write_vdd, curve_read_vdd and curve_standby_temp
+(`signoff/curves.toml`) with `signoff sim`; its run of 2026-12-25 on the tree of commit 54b38a5
+(whose write_twin, read and standby benches are this commit's but for standby's closing profile
+line): write '1' over '0' on the macro's drive 1.78, 0.77, 0.44 and 0.30 ns at fs_cold and
+1.72, 0.80, 0.47 and 0.33 ns at ss_cold (1.5, 1.65, 1.8 and 1.95 V, 0 C); read access at
+ss_cold, 0 C 1.66 ns (1.8 V) and 1.43 ns (1.95 V); standby at ff_hot, 1.95 V 0.235 uA (27 C)
+and 0.842 uA (55 C). `docs/ds_write_read_vdd.png`, `docs/ds_standby_temp.png` and
+`docs/ds_hold_margin.png` are drawn by `docs/datasheet_plots.py` (`make datasheet-plots`) from
+the `spec/values.csv` of CI's run of 3376db2 and of that curves run.
 
 ## Use
 

@@ -9,16 +9,17 @@ buffer a cell; the row being written has its cells' source lifted by a diode-con
 SystemVerilog model and a March C- self-test controller that goes through the kit's stock
 OpenROAD flow.
 
-Every figure here is from one sign-off run, **CI's run of commit 818bffe, 2026-12-25** (`bash .ci/run` on a clean clone:
+Every figure here is from one sign-off run, **CI's run of commit 3376db2, 2026-12-25** (`bash .ci/run` on a clean clone:
 `signoff run signoff/bidport.toml` and `signoff run signoff/bp_column.toml`), unless its line
 names another. "Extracted" marks a row whose bench simulates the drawn column's extraction
 (capacitance) with the rest of the macro on the schematic; "schematic" a row on the schematic
 cell, as the specification names it. Each macro bench's time step was shown not to move its
-figures (design-review finding 19, `docs/review.md`; `make stepcheck`); the setup and hold
-bench was run at a quarter of its largest step at ss_cold, 1.5 V with its forced time points
-20 ps apart (identical figures), and with the points 40 ps apart, as now, against 20 ps at all
-ten runs, where one run's D hold moved from 0.1 to 0 ns and no row's worst figure moved (review
-finding 16). The model bench's block runs, which give the model's table below, were not
+figures by more than 2 % (design-review findings 19 and 21, `docs/review.md`; `make
+stepcheck`): the macro, read and power benches and the model's reference read against a fixed
+0.1 ns step at tt and their worst corner; standby and lone1 against a quarter of their step
+before. The setup and hold check's forced steps (40 ps or less) were compared with breakpoints
+at tt and ss_cold, 1.5 V (0 failures and the same sense trip at both, `docs/failures.md`
+entry 51). The model bench's block runs, which give the model's table below, were not
 step-checked.
 
 ## At a glance
@@ -28,10 +29,10 @@ step-checked.
 | supply VDD | 1.5 | 1.8 | 1.95 | V |
 | temperature | 0 | 27 | 85 | C |
 | clock | | 50 | 50 | MHz |
-| read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.08 (1.5 V, 0 C) | 2.67 (ss_cold, 0 C) | ns |
-| Q hold, CLK to Q's first change in a read (extracted) | 0.50 (ff_hot, 1.95 V) | | | ns |
+| read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.09 (1.5 V, 0 C) | 2.66 (ss_cold, 0 C) | ns |
+| Q hold, CLK to Q's first change in a read (extracted) | 0.49 (ff_hot, 1.95 V) | | | ns |
 | write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.94 (fs_cold, 0 C) | ns |
-| power, one read and one write a cycle, alternating data, 50 MHz (extracted) | | 372.5 (1.8 V, 27 C) | | uW |
+| power, one read and one write a cycle, alternating data, 50 MHz (extracted) | | 370.6 (1.8 V, 27 C) | | uW |
 | standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C (schematic cell) | | | 2.65 | uA |
 | hold noise margin, mean - 4 sigma of 200 samples, 1.5 V | 357 | | | mV |
 | drawn column, bp_column (16 cells and its periphery) | | 458.6 | | um2 |
@@ -91,24 +92,28 @@ Rules of use:
 - Below 1.5 V no write is guaranteed (the mismatch write rows are met from 1.5 V; at 1.35 V
   25 of 200 samples fail at fs_cold and 2 at ss_cold, stretch row vmin_1v35, open).
 
-Read access and Q hold, at 1.5 V and at each corner's own supply, as the timed model's table
-holds them (block runs, `model/bp_rf16x16_timing.svh`, generated on commit beb3832; the
-committed table's drift from fresh block runs is 0 % at every corner in CI's run of 818bffe):
+Read access and Q hold as the timed model's table holds them (`model/bp_rf16x16_timing.svh`,
+written by `make model-table` on commit 59148d4): the model bench's block runs at 1.5 V, the
+corner's own supply and 1.95 V, each taken with the table's guard of 6 % (t_access times 1.06,
+t_q_min times 0.94), so that the model is never optimistic (design-review findings 22 and 23).
+The committed table's drift from fresh block runs is at most 0.009 % in CI's run of 3376db2.
 
-| corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there |
-|---|---|---|---|---|---|
-| tt (27 C) | 2.01 | 0.84 | 1.8 V | 1.35 | 0.59 |
-| ss_cold (0 C) | 2.61 | 1.11 | 1.5 V | 2.61 | 1.11 |
-| ff_hot (85 C) | 1.75 | 0.68 | 1.95 V | 1.11 | 0.47 |
-| fs_cold (0 C) | 2.06 | 0.88 | 1.5 V | 2.06 | 0.88 |
-| sf_hot (85 C) | 1.95 | 0.79 | 1.95 V | 1.18 | 0.51 |
+| corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there | t_access 1.95 V | t_q_min 1.95 V |
+|---|---|---|---|---|---|---|---|
+| tt (27 C) | 2.13 | 0.79 | 1.8 V | 1.43 | 0.55 | 1.25 | 0.49 |
+| ss_cold (0 C) | 2.77 | 1.04 | 1.5 V | 2.77 | 1.04 | 1.47 | 0.59 |
+| ff_hot (85 C) | 1.86 | 0.64 | 1.95 V | 1.18 | 0.44 | 1.18 | 0.44 |
+| fs_cold (0 C) | 2.18 | 0.83 | 1.5 V | 2.18 | 0.83 | 1.25 | 0.50 |
+| sf_hot (85 C) | 2.07 | 0.74 | 1.95 V | 1.25 | 0.48 | 1.25 | 0.48 |
 
-The whole macro's read bench (extracted column, 1.5 V) reads 1 to 2.5 % later than these block
-runs at every corner (row model_access_error).
+Against the whole macro's reference read (extracted column) at every corner, 1.5 and 1.95 V,
+the table's t_access is 0.043 to 0.109 ns later than the transistors' and its t_q_min 0.040 to
+0.086 ns earlier (rows model_access_late and model_q_min_early), 3.7 to 4.9 % off at each
+corner's supply (row model_access_error).
 
 ## The specification's rows
 
-Limits are the specification's (locked); figures from CI's run of 818bffe. "Where" names the corner,
+Limits are the specification's (locked); figures from CI's run of 3376db2. "Where" names the corner,
 temperature and sample of the worst figure.
 
 | row | limit | figure (where) | netlist | status |
@@ -116,32 +121,35 @@ temperature and sample of the worst figure.
 | write_1_over_0: write '1' over '0', worst of 200 samples, 1.5 V, 0 and 85 C | <= 5 ns | 2.94 ns (fs_cold, 0 C, sample 117) | schematic cell, extracted wire loads | met |
 | write_unassisted_fails: the same with the source control tied to ground, fs_cold, 0 C | share >= 0.005 | 1 (200 of 200 fail) | schematic | met |
 | write_0_over_1: '0' over '1' in the macro's cycle, 200 samples | 0 samples wrong | 0 of 2,000 | schematic | met |
-| read_access: clock to valid data, 1.5 V, 0 and 85 C | <= 6 ns | 2.67 ns (ss_cold, 0 C) | extracted column | met |
-| read_access_4ns (stretch) | <= 4 ns | 2.67 ns | extracted column | met |
+| read_access: clock to valid data, 1.5 V, 0 and 85 C | <= 6 ns | 2.66 ns (ss_cold, 0 C) | extracted column | met |
+| read_access_4ns (stretch) | <= 4 ns | 2.66 ns | extracted column | met |
 | hold_margin_mean: hold noise margin, mean of 200 samples, 1.5 V | >= 120 mV | 382 mV (sf_hot, 85 C) | schematic | met |
 | hold_margin_sigma | <= 25 mV | 6.2 mV (ss_cold, 0 C) | schematic | met |
 | hold_margin_4sigma (goal): mean - 4 sigma | >= 120 mV | 357 mV | schematic | met |
 | standby_current: whole macro, 1.95 V, ff, 85 C | <= 6 uA | 2.65 uA (all zeros; all ones 0.035 uA) | schematic (array and periphery) | met |
 | lone_one_margin: RBL above the sense trip for 20 ns, 1.95 V, 85 C | >= 200 mV | 927 mV (ff_hot); sf_hot 1005 mV | extracted column | met |
-| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 372.5 uW | extracted column | met |
+| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 370.6 uW | extracted column | met |
 | function_50mhz: checkerboard and inverse on all words, reads overlapping writes, every corner | 0 words wrong | 0 at all five | extracted column | met |
-| model_access_error: the timed model against the transistors, every corner | <= 15 % | 2.46 % (fs_cold) | model against extracted column | met |
-| model_behaviour: X rules of the model | 0 failed checks | 0 of 70 | model | met |
+| model_access_error: the timed model against the transistors, every corner | <= 15 % | 4.85 % (tt, 1.8 V; the model later) | model against extracted column | met |
+| model_behaviour: X rules of the model | 0 failed checks | 0 of 78 | model | met |
 | bist_function: March C- around the model | 0 failed checks | 0 of 750 checks | controller and model | met |
 | bist_setup_slack: routed controller, slow and fast corners, 5 % derate | >= 0 ns | 1.946 ns (slow corner; fast 8.60 ns) | OpenROAD | met |
 | bist_hold_slack | >= 0 ns | 0.153 ns (fast corner; slow 1.36 ns) | OpenROAD | met |
 | bist_route_violations: route DRC and antenna | 0 | 0 (route DRC 0, antenna 0) | OpenROAD | met |
 | vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 2 failures in one sample (fs_cold, sample 6); 25 of 200 samples fail at fs_cold, 2 at ss_cold | extracted column | missed (open) |
 
-The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of 818bffe): DRC (the kit's KLayout deck
+The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of 3376db2): DRC (the kit's KLayout deck
 and Magic's rules) and LVS clean (140 devices and 56 ports matched in CI's run of 8762e9e; the
 layout script has not changed since), the farthest cell's read, RWL to SO,
-0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (setup and
-hold, word-line glitches, the write deck's bounds, pattern checks) are in the README's results.
+0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (the setup and
+hold check, the model's signed errors, word-line glitches, the write deck's bounds, pattern checks) are in the README's results.
 
 ## Curves
 
-From the `spec/values.csv` of CI's run of 818bffe by `docs/datasheet_plots.py` (`make datasheet-plots`):
+From the `spec/values.csv` of CI's run of 3376db2 and of `make curves` (its run of 2026-12-25 on the tree
+of commit 54b38a5, whose write_twin, read and standby benches are 3376db2's but for standby's
+closing profile line; the curves gate nothing and are not part of the sign-off) by
+`docs/datasheet_plots.py` (`make datasheet-plots`):
 
 ![write and read against supply](ds_write_read_vdd.png)
 
@@ -182,8 +190,10 @@ writes at CLK rising; gives Q X from t_q_min to t_access after a read edge and h
 otherwise; X on a read and a write of one address in one cycle; X for a word written below
 1.5 V or never written; and makes the captured value X when an input breaks the setup or hold
 of the pin table (Icarus runs no `$setup`/`$hold`, so the model checks each input's last
-change itself). Its read access is within 2.5 % of the transistors at every corner (CI's run of 818bffe,
-model_access_error); the README's "Timed model" gives every rule.
+change itself). Its t_access is never earlier and its t_q_min never later than the transistors'
+at any corner, 1.5 or 1.95 V, and its read access is within 4.9 % of theirs (CI's run of
+3376db2, rows model_access_late, model_q_min_early and model_access_error); the README's "Timed
+model" gives every rule.
 
 ## The self-test
 
@@ -217,6 +227,6 @@ by the read access limit (6 ns) and Q hold (0.1 ns) rows (`flow/io_budget.py`).
 
 `signoff/pending` lists everything not met: the stretch row vmin_1v35 (above); the listed miss
 ra_setup_inside_fails (a read with RA 0.2 ns inside its setup still reads right, 0.15 ns
-slower: the setup figure is set by the word line's time, not by the data, review finding 16);
-and the sign-off's time: 539.8 core-minutes against an aim of 200, and 77.5 minutes for the
-whole CI run against a budget of 60.
+slower: the setup figure is set by the word line's time, not by the data, review finding 16).
+The sign-off's time is within its budget (300 core-minutes, 45 minutes of `.ci/run` on 8 cores;
+the README's "Run time").
