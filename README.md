@@ -302,37 +302,37 @@ in `docs/datasheet.md`.
 
 ## Run time
 
-Measured in CI's run of 2026-12-25 (commit 818bffe) on this machine's 8 cores: `bash .ci/run`
-took 77.5 minutes (08:50:47 to 10:08:17), of which `signoff run signoff/bidport.toml` took
-some 77 (spec 66.9, faults 10.0) and `signoff run signoff/bp_column.toml` under a minute (DRC,
-LVS, extraction, 17 column runs and its fault). The budget is 60 minutes (CI has 120): **not
-met** (`signoff/pending`, `signoff_wall_time`); CI's run of 8762e9e, before the setup and hold
-bench, the model bench and the self-test, took 48.9. Where the time goes, from `make runtimes`
-in that run's log (each run's deck written to its log last written, one thread each, 8 runs
-sharing the machine):
+Measured in CI's run of 2026-12-25 (commit 3376db2) on this machine's 8 cores: `bash .ci/run`
+took 42.0 minutes, of which `signoff run signoff/bidport.toml` took some 41.5 (spec 33.3,
+faults 8.2) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture, "Sign-off
+time, measured again"): 300 core-minutes and 45 minutes of `.ci/run`, both **met**; the aim of
+250 and 40 is not. `make runtimes` in that run's log (each figure from the deck's own run
+profile, `rusage all`; "at once" is the median number of runs that shared the machine during a
+run; every run on one thread; no run waited between its deck's write and its start):
 
-| bench | runs | one run (median) | core time | CI of 8762e9e |
-|---|---|---|---|---|
-| write | 2,210 | 1.18 s (longest 2.0 s) | 2,841 s | 1.01 s, 2,188 s (budget 2 s: met) |
-| write_twin (with curve_write_vdd) | 16 | 82 s | 1,299 s | 10 runs, 73 s, 724 s |
-| macro (function, glitches), trtol 3 | 5 | 1,308 s (longest 1,389 s) | 6,604 s | 1,104 s, 5,671 s |
-| read (with the RA and curve rows) | 15 | 337 s (at most 514 s) | 5,132 s | 11 runs, 323 s, 3,801 s |
-| setuphold (new), forced points 40 ps | 10 | 650 s (at most 692 s) | 6,482 s | |
-| model (new): block runs and 8 macro read runs | 5 corners and 5 blocks-only | macro reads 252 to 419 s | 3,657 s | |
-| standby (with curve_standby_temp), power, lone1, devices, write_1phase | 11 | standby 758 s, power 597 s | 2,921 s | 10 runs, 1,241 s |
-| vmin (extracted column) | 1,000 | 1.63 s | 1,753 s | 1.28 s, 1,265 s |
-| hnm | 2,000 | 0.28 s | 622 s | 0.25 s, 473 s (budget 0.5 s: met) |
-| faults (six, of which one standby transient and five corners of block runs) | | | 1,079 s | 571 s |
-| all of bidport | 5,360 | | 32,388 s = 539.8 core-minutes | 265.6; aim 200 (unmet, `signoff/pending`) |
+| bench | runs | time a run, median (longest) | time points | iterations | transient | peak memory | at once | core-minutes | budget |
+|---|---|---|---|---|---|---|---|---|---|
+| macro (35 cycles) | 5 | 904 s (934 s) | 10,944 | 45,557 | 869 s | 2,616 MB | 7.8 | 74.2 | 80 |
+| write | 2,210 | 0.92 s (1.2 s) | 407 | 1,335 | 0.48 s | 157 MB | 7.7 | 34.0 | 47 |
+| vmin | 1,000 | 1.38 s (1.8 s) | 518 | 1,568 | 0.49 s | 124 MB | 7.9 | 23.5 | 29 |
+| read (10 locked, 2 RA, 1 Q hold) | 13 | 144 s (155 s) | 1,326 | 5,637 | 109 s | 2,611 MB | 8.0 | 31.3 | 40 |
+| model (15 full runs, 5 blocks-only; ngspice runs) | 48 | 27 s (143 s) | 977 | 4,240 | 22 s | 2,614 MB | 7.9 | 37.0 | 30: over |
+| setuphold_check | 10 | 141 s (151 s) | 7,714 | 37,618 | 137 s | 760 MB | 8.0 | 23.4 | 12: over |
+| standby, power, lone1, devices, write_1phase | 11 | standby 549 s, power 450 s, lone1 19 s | | | | 2,628 MB | 7.9 | 17.3 | 25 |
+| write_twin | 10 | 53 s (60 s) | 4,149 | 11,366 | 49 s | 793 MB | 8.0 | 8.9 | 14 |
+| hnm | 2,000 | 0.23 s (0.3 s) | | | | 34 MB | 7.3 | 7.6 | 10 |
+| faults (six; one standby transient, five corners of block runs) | 44 | 9 s (492 s) | 1,766 | 4,953 | 7.7 s | 2,627 MB | 2.0 | 15.0 | 13: over |
+| all of bidport | 5,351 | | | | | | | 272.2 | 300 |
 
-Not counted by `make runtimes` (not ngspice runs): the self-test's flow (157 s on two threads)
-and the Icarus benches (seconds). Every whole-circuit run went slower with eight at once than
-alone: the setup and hold bench took 23 ms a time point in this run and 12 ms when its ten
-runs had the machine to themselves (`signoff sim signoff/bidport.toml setuphold`, eight at
-once), and the macro bench 1,308 s a run against 1,104 s in CI of 8762e9e. Cuts
-made for this run (`docs/failures.md` entry 41): the setup and hold bench's forced time points
-40 ps apart in place of 20 ps (39 % fewer points), `make timing` (3.3 minutes, serial) out of
-`make test`, the project rows ordered longest runs first; tried and not taken: the standby
-bench at trtol = 3 (its drift at tt moved 11.8 % with the step). The spec phase's floor on 8
-cores is its core time over 8, some 65 minutes here; a 2-core machine would need some 270
-minutes, over CI's 120 (`signoff/pending`, `signoff_core_time`).
+Time points, iterations and transient are a run's medians. Not counted by `make runtimes`
+(not ngspice runs): the self-test's flow (some 2.5 minutes on two threads) and the Icarus
+benches (seconds). The model bench makes 15 full runs where 11 conditions are asked: the locked
+model_access_error runs at each corner's own supply, and signoff runs "ss_cold" and "ss_cold at
+1.5 V" apart, so four reference reads are made twice (some 8 core-minutes). What took the time
+down from CI's run of 818bffe (539.8 core-minutes, 77.5 minutes; `docs/failures.md` entries 41
+and 43 to 51): the curves out of the sign-off (`make curves`), the setup and hold check (10
+runs of 40 cycles) in place of the sweep (`make setuphold-sweep`), the model's reference read
+(4 cycles) in place of read bench runs, forced time points by sines in place of breakpoints,
+the operating point's `.ic` on each cell's A with gmin stepping from the start, and the macro
+bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 136 minutes of
+core time over two; CI's 120 would need the aim of 200 core-minutes.

@@ -57,3 +57,4 @@ own faults are here too, marked as such.
 | 49 | Benches (own fault, forced time points, design-review finding 21): with the breakpoints of entry 44 the forced decks cost more than a fixed 0.1 ns step everywhere: the read bench at tt, 1.5 V, 0 C took 2,058 time points and 168 s of transient against 1,286 points and 120 s at tmax 0.1 ns without windows; the macro bench at tt 16,908 points and 1,647 s (`signoff sim signoff/bidport.toml read --corner tt --at vdd=1.5 --at temp=0`, with and without `--at tmax=1e-10`, and `macro --corner tt`, 2026-12-25, four to seven runs on the machine) | each breakpoint costs some five time points (26 a ns inside the windows against 10 for a 0.1 ns step). The fixed step is no way out: it read t_q_min 0.95 against 0.86 ns (10 % long; Q's edges want 0.05 ns) | sines on capacitors, gated by the windows' envelopes, hold the step through their charges' truncation error (`benches/stimulus.py`, FORCED): read at tt 1,274 points and 50 rejected, 118 s of transient, t_access 2.09 and t_q_min 0.87 ns, largest step 0.088 ns; macro at tt 10,665 points and 1,966 rejected, 1,064 s, where 0.1 ns everywhere took 10,816 and 1,039 s (the macro's own edges at trtol = 3 set most of its steps). A first cut with two phases on a 4 V offset took 1,402 points but rejected 415 (150 s): its charge tolerance shrinks as the step grows |
 | 50 | Sign-off time (operating point): the whole-macro decks spent 50 s at tt and 110 to 120 s at ss_cold, 1.5 V, 0 C in their operating point (68 and 187 iterations; read deck), a quarter to a half of a read run | an `.ic` holds its node through every iteration of the operating point, and for each such node ngspice passes over its whole matrix row: 0.7 s an iteration with 512 `.ic` nodes (A and B of 256 cells) against 0.02 s with none (the same deck without `.ic`: 195 iterations in 5.6 s, with the cells in no set state). At ss_cold the direct Newton iteration gives up after its 100 iterations and gmin stepping starts over | `.ic` on each cell's A alone (B follows through the cell's own inverter) and `.options noopiter` (gmin stepping from the start) in the macro, power, read and model reference decks: 45 s in place of 57 s at tt and 50 s in place of 128 s at ss_cold (trials of the read deck's operating point, nine runs on the machine); bp_dio's Q latches start the other way at some corners, and every measured cycle follows a read. Tried: noopiter alone (71 s at tt, 79 s at ss_cold), A alone (57 and 87 s). Standby keeps both nodes and the direct iteration (its deck is not changed in this issue) |
 | 51 | Sign-off time (setup and hold check, entry 43 continued): the check's ten runs took 205 to 408 s each with its forced points 40 ps apart | its 40 cycles hold 1.8 ns of breakpoints each | points 80 ps apart: 8,613 to 8,975 time points (30 % fewer), 130 to 163 s, the word-line times within 9 ps of the 40 ps runs and 0 failures at tt and ss_cold, 1.5 V; 180 ps apart gave 6,858 points but moved the word-line times by up to 21 ps and was not taken. Then sines at 3.3 GHz in place of the breakpoints (no step over 0.04 ns in the windows): 6,787 and 6,584 points, 150 s against 169 s at tt and ss_cold, 1.5 V, 0 failures and the same sense trip (655.60 and 622.21 mV) at both; with RA 0.2 ns inside its setup (`--at setup_in_ra=0.2`, ss_cold) 2 failures, as with breakpoints (`signoff sim signoff/bidport.toml setuphold_check`, 2026-12-25) |
+| 52 | CI (own fault): CI's run of 9ba32ae ended SIGNOFF FAIL: the faults check could not apply `tests/faults/model_setup_halved.patch` (1 of 1 hunk failed), and `make runtimes` failed on four runs with no profile (standby at ff_hot and its fault's run, lone1 at ff_hot and sf_hot); every row and the other five faults were as before (spec 39 of 40, the 40th the listed miss ra_setup_inside_fails) | the table written again by `make model-table` (model/timing.py) no longer names a row in its setup and hold lines' comments, which were the patch's context; the standby and lone1 decks were the only ngspice decks without `rusage all` | the patch's context follows the table (the patched model still fails model_tb, 3 failures, `make model-tb` on a patched copy); both decks end on `rusage all`, a print after every measurement |
