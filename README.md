@@ -191,7 +191,7 @@ machine with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT
 line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list `signoff/pending`; that is where the project stands.
 
-- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 18
+- `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 15
   minutes on one core; figure in the run-time table) and prints its pattern check
   (`errors = 0`). It draws the column first (`make layout`).
 - `make layout` draws the column (`layout/bp_column.tcl`, Magic in batch) into
