@@ -228,14 +228,15 @@ SC_STEP_lone1 = $(SC_STEPS)
 # counts that must be equal at both steps
 SC_COUNTS = errors reads bits_wrong pattern_errors q_errors
 SC_JOBS = 4
-# the model bench: a full run only (its block runs take no tmax), its figures in command.log;
-# its run times and time points are not compared, nor the model's own figures and their
+# each deck's largest step in its forced windows differs by design; the model bench: a full
+# run only (its block runs take no tmax), its figures in command.log; its run times and time
+# points are not compared, nor the model's own figures and their
 # differences from the transistors' (access_macro_ns and t_q_min_macro_ns set them)
 SC_AT_model = --at blocks_only=0
 SC_LOG_model = command.log
 SC_DONE_model = ^access_macro_ns =
-SC_SKIP = (_s|_points)$$
-SC_SKIP_model = (_s|_points|_model_ns|_late_ns|_early_ns|_pct)$$
+SC_SKIP = (_s|_points|_step_ns)$$
+SC_SKIP_model = (_s|_points|_step_ns|_model_ns|_late_ns|_early_ns|_pct)$$
 
 sc_name = $(word 1,$(subst :, ,$(1)))_$(word 2,$(subst :, ,$(1)))V_$(word 3,$(subst :, ,$(1)))C_tmax$(2)
 sc_runs = $(foreach c,$(SC_COND_$(1)),$(foreach s,$(SC_STEP_$(1)),$(STEPCHECK)/$(1)/$(call sc_name,$(c),$(s)).done))

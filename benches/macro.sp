@@ -34,9 +34,9 @@ let npts = length(time)
 echo "transient of $&npts time points"
 * the largest step inside the forced windows (v(fp) at 1 V there)
 let np = length(time)
-let fpin = (v(fp)[0,np-2] gt 0.999) * (v(fp)[1,np-1] gt 0.999)
-let fine_step = vecmax((time[1,np-1] - time[0,np-2])*fpin)*1e9
-echo "forced windows: largest step $&fine_step ns"
+let dts = time[1,np-1] - time[0,np-2]
+let fine_step_ns = vecmax(dts*(v(fp)[0,np-2] gt 0.999)*(v(fp)[1,np-1] gt 0.999))*1e9
+echo "fine_step_ns = $&fine_step_ns"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 * Peaks of each word line over the cycles in which its row is not selected.

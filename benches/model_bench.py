@@ -7,6 +7,8 @@ extraction) set. Each run simulates its own supply only, SIGNOFF_VDD:
   a. a fresh macro read: benches/model_read.sp (the read bench's cycles 1, 2 and 4 after the cycles
      they follow there, benches/stimulus.py model_read) through the same header and netlist;
      SIGNOFF_TMAX, when set (--at tmax=...), replaces the deck's largest step (the step check);
+     the run fails where a latch or Q edge falls outside the forced windows, or a step inside
+     them exceeds 0.1 ns (0.05 ns across Q's edges; design-review finding 21);
   b. the committed model in Icarus (benches/model_read_tb.sv) replays the same cycles at the
      corner and supply. Prints the signed differences access_late_ns (model t_access less the
      transistors') and q_min_early_ns (the transistors' t_q_min less the model's), which the
@@ -292,14 +294,17 @@ def macro_read(folder, vdd, env):
     if ".include ../cells/bp_rf16x16.spice" not in top:
         raise BenchError("benches/rf16x16_top.inc does not include ../cells/bp_rf16x16.spice as expected")
     figs, took = run_ngspice(folder, "model_read (benches/model_read.sp)", body, vdd, env)
-    ta, tq, err, reads, unforced = need(figs, ["t_access_ns", "t_q_min_ns", "errors", "reads", "unforced_edges"],
-                                        "macro read")
+    ta, tq, err, reads, unforced, step, qstep = need(
+        figs, ["t_access_ns", "t_q_min_ns", "errors", "reads", "unforced_edges", "fine_step_ns", "q_step_ns"], "macro read")
     if err != 0 or reads != 4:
         raise BenchError(f"macro read at {vdd} V: errors = {err:g}, reads = {reads:g} (want 0 of 4)")
     if ta <= 0 or tq >= 99:
         raise BenchError(f"macro read at {vdd} V: t_access_ns = {ta:g}, t_q_min_ns = {tq:g}")
     if unforced != 0:
         raise BenchError(f"macro read at {vdd} V: {unforced:g} latch or Q edges outside the forced time points")
+    if step > 0.1 or qstep > 0.05:
+        raise BenchError(f"macro read at {vdd} V: steps of {step:g} ns in the forced windows and {qstep:g} ns across "
+                         "Q's edges, over 0.1 and 0.05 ns (design-review finding 21)")
     m = re.search(r"^transient of (\d+) time points", (folder / "run.log").read_text(), re.M)
     if not m:
         raise BenchError(f"macro read at {vdd} V: no 'transient of' line in {folder / 'run.log'}")

@@ -8,7 +8,7 @@
 * errors: words read wrong at each read cycle's check time (the pattern check).
 .include rf16x16_top.inc
 .include stim/read.inc
-.save v(clk) v(fp) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(fp) v(fq) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
 * 5 cycles: the last check time is 108 ns, and the run ends at 110 ns; the check grid is 10 ps
 * (the tran step, which linearize takes).
@@ -31,9 +31,12 @@ let npts = length(time)
 echo "transient of $&npts time points"
 * the largest step inside the forced windows (v(fp) at 1 V there)
 let np = length(time)
-let fpin = (v(fp)[0,np-2] gt 0.999) * (v(fp)[1,np-1] gt 0.999)
-let fine_step = vecmax((time[1,np-1] - time[0,np-2])*fpin)*1e9
-echo "forced windows: largest step $&fine_step ns"
+let dts = time[1,np-1] - time[0,np-2]
+let fine_step_ns = vecmax(dts*(v(fp)[0,np-2] gt 0.999)*(v(fp)[1,np-1] gt 0.999))*1e9
+echo "fine_step_ns = $&fine_step_ns"
+* and inside the fine ones (v(fq) at 1 V), across Q's edges
+let q_step_ns = vecmax(dts*(v(fq)[0,np-2] gt 0.999)*(v(fq)[1,np-1] gt 0.999))*1e9
+echo "q_step_ns = $&q_step_ns"
 let full = vecmax(v(vdd_s))
 let vh = full/2
 linearize v(vdd_s) v(clk) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)

@@ -50,7 +50,7 @@ BK_STEP, BK_WINDOW = 0.04, (0.4, 2.2)            # ns: time points across the wo
 # each point is a breakpoint, after which ngspice restarts from a tenth of the gap: 40 ps in place
 # of 20 ps took 39 % of the time points away (46,948 to 28,602 at tt, 1.5 V) and moved one figure
 # of the 100 (sf_hot, 1.5 V: hold_d 0.1 to 0 ns, D changing at CLK's edge, below the window)
-# the check holds its steps to 40 ps there by sines on capacitors at four phases (their charges'
+# the check holds its steps to some 40 ps there by sines on capacitors at four phases (their charges'
 # truncation error; benches/stimulus.py, FORCED) in place of breakpoints, some 28 points a ns
 # against 57 for breakpoints 80 ps apart (docs/failures.md)
 CHECK_HZ = 3.3e9
@@ -451,9 +451,10 @@ def judge(L, nref, check=False):
            "let npts = length(time)",
            'echo "transient of $&npts time points"']
     if check:
-        out += ["let fpin = (v(fp)[0,npts-2] gt 0.999) * (v(fp)[1,npts-1] gt 0.999)",
-                "let fine_step = vecmax((time[1,npts-1] - time[0,npts-2])*fpin)*1e9",
-                'echo "forced windows: largest step $&fine_step ns"']
+        out += ["* the largest step inside the forced windows (v(fp) at 1 V there)",
+                "let fpin = (v(fp)[0,npts-2] gt 0.999) * (v(fp)[1,npts-1] gt 0.999)",
+                "let fine_step_ns = vecmax((time[1,npts-1] - time[0,npts-2])*fpin)*1e9",
+                'echo "fine_step_ns = $&fine_step_ns"']
     out += ["linearize " + " ".join(f"v({s})" for s in SAVES),
             "let vdd = v(vref)[0]",
             "let vh = vdd/2",
