@@ -14,9 +14,12 @@ Usage: python3 model/timing.py RUNS OUT   (make model-table: RUNS = build/model-
 """
 
 import csv
+import os
 import sys
-import tomllib
 from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests"))
+from model_limits import setuphold_figures  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 CHECKS = ["d", "wa", "we", "ra", "re"]
@@ -60,13 +63,10 @@ def entries(runs, corner):
     return found[0], out
 
 
-def bounds(_config, figures=Path("model/setuphold_figures.csv")):
+def bounds():
     """SETUP_X and HOLD_X (ns) from the setup and hold sweep's figures file (make setuphold-sweep)."""
-    try:
-        rows = {r["input"]: r for r in csv.DictReader(x for x in figures.open() if not x.startswith("#"))}
-        return {f"{k.upper()}_{p.upper()}": float(rows[p][f"{k}_ns"]) for k in ("setup", "hold") for p in CHECKS}
-    except (OSError, KeyError, TypeError, ValueError) as e:
-        fail(f"{figures}: no setup or hold figure for each of {CHECKS} ({e!r})")
+    figs = setuphold_figures()
+    return {f"{k.upper()}_{p.upper()}": figs[p][i] for i, k in enumerate(("setup", "hold")) for p in CHECKS}
 
 
 def function(name, unit, values):
@@ -85,7 +85,7 @@ def main():
     table, files = {}, {}
     for c in CORNERS:
         files[c], table[c] = entries(runs, c)
-    lim = bounds(Path("signoff/bidport.toml"))
+    lim = bounds()
     sources = sorted(set().union(*(table[c].pop("source") for c in CORNERS)))
     vdd = [table[c][s][0] for c in CORNERS for s in (0, 1, 2)]
     g = [guarded(table[c][s][1], table[c][s][2]) for c in CORNERS for s in (0, 1, 2)]
