@@ -95,13 +95,13 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 ## Results
 
 Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-3376db2, which runs `make test`: `signoff run signoff/bidport.toml` and
+c5a6492, which runs `make test`: `signoff run signoff/bidport.toml` and
 `signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Against
 CI's run of 818bffe, before issue 14 changed the macro benches' time points, the macro bench's
 pattern (35 cycles in place of 48) and the model's table and reference read, every locked row
 but the model's is within 0.6 % (power 370.6 against 372.5 uW; read_access 2.66 against
-2.67 ns) and every count is equal; CI's run of 9ba32ae, which differs only in two decks'
-closing profile line and one fault's patch, gave the same figure in every row. Every
+2.67 ns) and every count is equal; CI's runs of 9ba32ae and 3376db2, before the forced-step
+rows and the figures' print lines, gave the same figure in every row. Every
 macro bench (read, macro, power, standby, lone1) and the vmin bench simulate the extracted
 column (capacitance only) with the rest of the macro on the schematic; signoff's table calls
 such a row "met on the schematic", as the other blocks are schematic. The write and hold rows
@@ -148,6 +148,7 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 | device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
 | model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.003 % | 0.009 % (sf_hot) | met |
 | model_access_late, model_q_min_early (>= 0 ns, new) | the committed model against the reference read, every corner, 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.092 ns, 0.070 ns (1.5 V); 0.050 ns, 0.050 ns (1.95 V) | 0.043 ns (ff_hot, 1.95 V: 1.178 against 1.135 ns), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
+| forced_step_macro, forced_step_read, forced_step_power (<= 0.1 ns), forced_step_read_q (<= 0.05 ns), forced_step_setuphold (<= 0.045 ns) (new) | the largest time step inside each bench's forced windows, at the runs of its rows above (design-review finding 21) | | macro 0.087 ns; read 0.088 and 0.044 ns (0 C); power 0.087 ns; setup and hold check 0.040 ns (1.5 V) | macro 0.087 ns; read 0.089 ns, across Q's edges 0.044 ns; setup and hold check 0.041 ns | met |
 | setuphold_check (0 cycles failed, new) | setup and hold check, every corner, 1.5 and 1.95 V: each input at the model's setup and hold and 0.1 ns beyond, both directions | | 0 (1.5 and 1.95 V) | 0 at all ten | met |
 | setuphold_check_pattern (0 checks, new) | as above | | 0 | 0 | met |
 | ra_setup_confirm (0 words) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.67 ns) | met |
@@ -176,13 +177,13 @@ after CI's run of 8762e9e; the layout views `docs/bp_column.png` and `docs/bp_ce
 come from `make layout-png`. The datasheet's curves left the sign-off (issue 14; they gate
 nothing): `make curves` runs curve_write_vdd, curve_read_vdd and curve_standby_temp
 (`signoff/curves.toml`) with `signoff sim`; its run of 2026-12-25 on the tree of commit 54b38a5
-(whose write_twin, read and standby benches are this commit's but for standby's closing profile
-line): write '1' over '0' on the macro's drive 1.78, 0.77, 0.44 and 0.30 ns at fs_cold and
+(whose write_twin, read and standby benches differ from c5a6492's only in lines that print:
+the decks' run profile and largest step): write '1' over '0' on the macro's drive 1.78, 0.77, 0.44 and 0.30 ns at fs_cold and
 1.72, 0.80, 0.47 and 0.33 ns at ss_cold (1.5, 1.65, 1.8 and 1.95 V, 0 C); read access at
 ss_cold, 0 C 1.66 ns (1.8 V) and 1.43 ns (1.95 V); standby at ff_hot, 1.95 V 0.235 uA (27 C)
 and 0.842 uA (55 C). `docs/ds_write_read_vdd.png`, `docs/ds_standby_temp.png` and
 `docs/ds_hold_margin.png` are drawn by `docs/datasheet_plots.py` (`make datasheet-plots`) from
-the `spec/values.csv` of CI's run of 3376db2 and of that curves run.
+the `spec/values.csv` of CI's run of c5a6492 and of that curves run.
 
 ## Use
 
@@ -302,27 +303,30 @@ in `docs/datasheet.md`.
 
 ## Run time
 
-Measured in CI's run of 2026-12-25 (commit 3376db2) on this machine's 8 cores: `bash .ci/run`
-took 42.0 minutes, of which `signoff run signoff/bidport.toml` took some 41.5 (spec 33.3,
-faults 8.2) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture, "Sign-off
-time, measured again"): 300 core-minutes and 45 minutes of `.ci/run`, both **met**; the aim of
-250 and 40 is not. `make runtimes` in that run's log (each figure from the deck's own run
-profile, `rusage all`; "at once" is the median number of runs that shared the machine during a
-run; every run on one thread; no run waited between its deck's write and its start):
+Measured in CI's run of 2026-12-25 (commit c5a6492) on this machine's 8 cores: `bash .ci/run`
+took 44.2 minutes, of which `signoff run signoff/bidport.toml` took some 43.7 (spec 35.3,
+faults 8.4) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture,
+"Sign-off time, measured again"): 300 core-minutes and 45 minutes of `.ci/run`, both **met**,
+with little to spare; the aim of 250 and 40 is not. CI's run of 3376db2, the same runs with the
+same time points, took 272.2 core-minutes and 42.0 minutes: a run's time moved by some 6 %
+between the two with nothing changed in it. `make runtimes` in the run of c5a6492 (each figure
+from the deck's own run profile, `rusage all`; "at once" is the median number of runs that
+shared the machine during a run; every run on one thread; no run waited between its deck's
+write and its start):
 
 | bench | runs | time a run, median (longest) | time points | iterations | transient | peak memory | at once | core-minutes | budget |
 |---|---|---|---|---|---|---|---|---|---|
-| macro (35 cycles) | 5 | 904 s (934 s) | 10,944 | 45,557 | 869 s | 2,616 MB | 7.8 | 74.2 | 80 |
-| write | 2,210 | 0.92 s (1.2 s) | 407 | 1,335 | 0.48 s | 157 MB | 7.7 | 34.0 | 47 |
-| vmin | 1,000 | 1.38 s (1.8 s) | 518 | 1,568 | 0.49 s | 124 MB | 7.9 | 23.5 | 29 |
-| read (10 locked, 2 RA, 1 Q hold) | 13 | 144 s (155 s) | 1,326 | 5,637 | 109 s | 2,611 MB | 8.0 | 31.3 | 40 |
-| model (15 full runs, 5 blocks-only; ngspice runs) | 48 | 27 s (143 s) | 977 | 4,240 | 22 s | 2,614 MB | 7.9 | 37.0 | 30: over |
-| setuphold_check | 10 | 141 s (151 s) | 7,714 | 37,618 | 137 s | 760 MB | 8.0 | 23.4 | 12: over |
-| standby, power, lone1, devices, write_1phase | 11 | standby 549 s, power 450 s, lone1 19 s | | | | 2,628 MB | 7.9 | 17.3 | 25 |
-| write_twin | 10 | 53 s (60 s) | 4,149 | 11,366 | 49 s | 793 MB | 8.0 | 8.9 | 14 |
-| hnm | 2,000 | 0.23 s (0.3 s) | | | | 34 MB | 7.3 | 7.6 | 10 |
-| faults (six; one standby transient, five corners of block runs) | 44 | 9 s (492 s) | 1,766 | 4,953 | 7.7 s | 2,627 MB | 2.0 | 15.0 | 13: over |
-| all of bidport | 5,351 | | | | | | | 272.2 | 300 |
+| macro (35 cycles) | 5 | 945 s (991 s) | 10,944 | 45,557 | 908 s | 2,616 MB | 7.8 | 78.0 | 80 |
+| write | 2,210 | 1.00 s (1.2 s) | 407 | 1,335 | 0.52 s | 157 MB | 7.7 | 36.8 | 47 |
+| vmin | 1,000 | 1.40 s (1.9 s) | 518 | 1,568 | 0.50 s | 124 MB | 7.9 | 24.1 | 29 |
+| read (10 locked, 2 RA, 1 Q hold) | 13 | 156 s (199 s) | 1,326 | 5,637 | 115 s | 2,611 MB | 8.0 | 34.3 | 40 |
+| model (15 full runs, 5 blocks-only; ngspice runs) | 48 | 28 s (132 s) | 977 | 4,240 | 23 s | 2,614 MB | 7.9 | 38.6 | 30: over |
+| setuphold_check | 10 | 151 s (161 s) | 7,714 | 37,618 | 147 s | 760 MB | 8.0 | 25.4 | 12: over |
+| standby, power, lone1, devices, write_1phase | 11 | standby 576 s, power 487 s, lone1 21 s | | | | 2,628 MB | 7.9 | 18.4 | 25 |
+| write_twin | 10 | 56 s (60 s) | 4,149 | 11,366 | 52 s | 793 MB | 7.9 | 9.2 | 14 |
+| hnm | 2,000 | 0.24 s (0.3 s) | | | | 34 MB | 7.5 | 7.9 | 10 |
+| faults (six; one standby transient, five corners of block runs) | 44 | 9 s (502 s) | 1,766 | 4,953 | 7.7 s | 2,627 MB | 2.0 | 15.4 | 13: over |
+| all of bidport | 5,351 | | | | | | | 288.3 | 300 |
 
 Time points, iterations and transient are a run's medians. Not counted by `make runtimes`
 (not ngspice runs): the self-test's flow (some 2.5 minutes on two threads) and the Icarus
@@ -334,5 +338,5 @@ and 43 to 51): the curves out of the sign-off (`make curves`), the setup and hol
 runs of 40 cycles) in place of the sweep (`make setuphold-sweep`), the model's reference read
 (4 cycles) in place of read bench runs, forced time points by sines in place of breakpoints,
 the operating point's `.ic` on each cell's A with gmin stepping from the start, and the macro
-bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 136 minutes of
+bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 144 minutes of
 core time over two; CI's 120 would need the aim of 200 core-minutes.

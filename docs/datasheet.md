@@ -9,7 +9,7 @@ buffer a cell; the row being written has its cells' source lifted by a diode-con
 SystemVerilog model and a March C- self-test controller that goes through the kit's stock
 OpenROAD flow.
 
-Every figure here is from one sign-off run, **CI's run of commit 3376db2, 2026-12-25** (`bash .ci/run` on a clean clone:
+Every figure here is from one sign-off run, **CI's run of commit c5a6492, 2026-12-25** (`bash .ci/run` on a clean clone:
 `signoff run signoff/bidport.toml` and `signoff run signoff/bp_column.toml`), unless its line
 names another. "Extracted" marks a row whose bench simulates the drawn column's extraction
 (capacitance) with the rest of the macro on the schematic; "schematic" a row on the schematic
@@ -96,7 +96,7 @@ Read access and Q hold as the timed model's table holds them (`model/bp_rf16x16_
 written by `make model-table` on commit 59148d4): the model bench's block runs at 1.5 V, the
 corner's own supply and 1.95 V, each taken with the table's guard of 6 % (t_access times 1.06,
 t_q_min times 0.94), so that the model is never optimistic (design-review findings 22 and 23).
-The committed table's drift from fresh block runs is at most 0.009 % in CI's run of 3376db2.
+The committed table's drift from fresh block runs is at most 0.009 % in CI's run of c5a6492.
 
 | corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there | t_access 1.95 V | t_q_min 1.95 V |
 |---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ corner's supply (row model_access_error).
 
 ## The specification's rows
 
-Limits are the specification's (locked); figures from CI's run of 3376db2. "Where" names the corner,
+Limits are the specification's (locked); figures from CI's run of c5a6492. "Where" names the corner,
 temperature and sample of the worst figure.
 
 | row | limit | figure (where) | netlist | status |
@@ -138,7 +138,7 @@ temperature and sample of the worst figure.
 | bist_route_violations: route DRC and antenna | 0 | 0 (route DRC 0, antenna 0) | OpenROAD | met |
 | vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 2 failures in one sample (fs_cold, sample 6); 25 of 200 samples fail at fs_cold, 2 at ss_cold | extracted column | missed (open) |
 
-The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of 3376db2): DRC (the kit's KLayout deck
+The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of c5a6492): DRC (the kit's KLayout deck
 and Magic's rules) and LVS clean (140 devices and 56 ports matched in CI's run of 8762e9e; the
 layout script has not changed since), the farthest cell's read, RWL to SO,
 0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (the setup and
@@ -146,9 +146,9 @@ hold check, the model's signed errors, word-line glitches, the write deck's boun
 
 ## Curves
 
-From the `spec/values.csv` of CI's run of 3376db2 and of `make curves` (its run of 2026-12-25 on the tree
-of commit 54b38a5, whose write_twin, read and standby benches are 3376db2's but for standby's
-closing profile line; the curves gate nothing and are not part of the sign-off) by
+From the `spec/values.csv` of CI's run of c5a6492 and of `make curves` (its run of 2026-12-25 on the tree
+of commit 54b38a5, whose write_twin, read and standby benches differ from c5a6492's only in lines
+that print; the curves gate nothing and are not part of the sign-off) by
 `docs/datasheet_plots.py` (`make datasheet-plots`):
 
 ![write and read against supply](ds_write_read_vdd.png)
@@ -192,7 +192,7 @@ otherwise; X on a read and a write of one address in one cycle; X for a word wri
 of the pin table (Icarus runs no `$setup`/`$hold`, so the model checks each input's last
 change itself). Its t_access is never earlier and its t_q_min never later than the transistors'
 at any corner, 1.5 or 1.95 V, and its read access is within 4.9 % of theirs (CI's run of
-3376db2, rows model_access_late, model_q_min_early and model_access_error); the README's "Timed
+c5a6492, rows model_access_late, model_q_min_early and model_access_error); the README's "Timed
 model" gives every rule.
 
 ## The self-test
