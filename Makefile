@@ -18,6 +18,8 @@
 #                   make test makes it first, for the row setuphold_check)
 #   make setuphold-sweep  the setup and hold sweep at every corner, 1.5 and 1.95 V, which writes
 #                   model/setuphold_figures.csv again (not part of make test; some 108 core-minutes)
+#   make vmin-sweep  the vmin bench at 200 samples, 25 mV steps down from 1.5 V, at the cold
+#                   corners: the lowest supply with no failure (not part of make test)
 #   make runtimes   each bench's runs, time a run, time points and memory in the last
 #                   sign-off run, against the budget, and its core time
 #   make stepcheck  each macro bench at its own time points and at a fixed 0.1 ns step
@@ -33,7 +35,7 @@ COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: all function stim ctrl-deck setuphold-check-deck setuphold-sweep plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow curves datasheet-plots
+.PHONY: vmin-sweep all function stim ctrl-deck setuphold-check-deck setuphold-sweep plots layout-png check-stim timing runtimes test layout model-tb model-table bist bist-flow curves datasheet-plots
 
 all: function
 
@@ -367,3 +369,17 @@ setuphold-sweep: layout
 	@echo "setuphold-sweep: $(SIGNOFF) sim $(CONFIG) setuphold --corner $(SWEEP_CORNERS) --at vdd=$(SWEEP_VDD) -j $(SWEEP_JOBS) (log $(SWEEP_RUNS).log)"
 	-@$(SIGNOFF) sim $(CONFIG) setuphold --corner $(SWEEP_CORNERS) --at vdd=$(SWEEP_VDD) -j $(SWEEP_JOBS) --out $(SWEEP_RUNS) > $(SWEEP_RUNS).log 2>&1
 	$(PYTHON) benches/setuphold_deck.py figures $(SWEEP_RUNS) $(SWEEP_FIGURES) $(SWEEP_CORNERS) $(SWEEP_VDD)
+
+# ---- Vmin (architecture, "Vmin 1.35 V: the cell re-centred for the drooping supply")
+# The vmin bench (the row vmin_1v35's, on the extracted column) at VMIN_SWEEP_CORNERS, 200
+# samples each, at every supply of VMIN_SWEEP_VDD; then a table of the failing samples and the
+# lowest supply with none at it or above. fs_cold and ss_cold are the corners where samples
+# failed at 1.35 V. It fails where a supply lacks its 200 samples or none fails.
+VMIN_SWEEP_CORNERS ?= fs_cold,ss_cold
+VMIN_SWEEP_VDD ?= 1.5,1.475,1.45,1.425,1.4,1.375,1.35,1.325,1.3,1.275,1.25,1.225,1.2,1.175,1.15
+VMIN_SWEEP_JOBS ?= 8
+VMIN_RUNS = build/vmin-sweep
+vmin-sweep: layout
+	@echo "vmin-sweep: $(SIGNOFF) sim $(CONFIG) vmin --corner $(VMIN_SWEEP_CORNERS) --at vdd=... -j $(VMIN_SWEEP_JOBS) (log $(VMIN_RUNS).log)"
+	-@$(SIGNOFF) sim $(CONFIG) vmin --corner $(VMIN_SWEEP_CORNERS) --at vdd=$(VMIN_SWEEP_VDD) -j $(VMIN_SWEEP_JOBS) --out $(VMIN_RUNS) > $(VMIN_RUNS).log 2>&1
+	$(PYTHON) benches/vmin_sweep.py $(VMIN_RUNS)

@@ -308,15 +308,15 @@ CQ q 0 20f
 XTRIP rbt vdd sot vdd 0 bp_rsense
 VRBT rbt 0 pwl(0 {vdd} 5n {vdd} TSTOP 0)
 * ---- the other 15 columns as loads, from the drawn column's extraction (signoff extract
-* signoff/bidport.toml bp_column; wiring capacitors a column, times 15): each WWL 0.82 fF to
-* ground (0.92 row 0, 1.09 row 15) and 0.57 fF to its RWL; odd WWL 2j+1 0.56 fF to WWL 2j+2;
+* signoff/bidport.toml bp_column; wiring capacitors a column, times 15): each WWL 0.97 fF to
+* ground (1.08 row 0, 1.24 row 15) and 0.57 fF to its RWL; odd WWL 2j+1 0.56 fF to WWL 2j+2;
 * each RWL 1.15 fF to ground and 0.56 fF to its VSL; each VSL 0.94 fF, even VSL 2j 0.55 fF to
 * VSL 2j+1. Devices a column, estimated as in the write deck (one-device run, tt, 1.5 V,
-* 27 C): MA gate 0.74 fF on WWL, MR1 gate (0.55/0.15) 0.51 fF on RWL, MN1 source 0.2 fF on VSL.
+* 27 C): MA's two gates 1.49 fF on WWL, MR1 gate (0.55/0.15) 0.51 fF on RWL, MN1 source 0.2 fF on VSL.
 * Rows 1 to 15 get their own bp_srcctl (in the macro, column k's serves row k) with its
 * wiring: 1.18 fF on WWL, 0.73 fF WWL to VSL, 1.58 fF on VSL."""
 
-WIRE_WWL = {0: 0.924, 15: 1.094}
+WIRE_WWL = {0: 1.075, 15: 1.244}
 TAIL_LOADS = """\
 * W1: 15 columns' SCW1 wiring, 1.63 fF and 0.22 fF to WWL0, 27.7 fF (the source controls' gates
 * are in the deck); PCHB: 15 columns' wiring 1.30 + 0.28 + 0.09 fF and the precharge gate (0.88 fF,
@@ -367,7 +367,7 @@ def netlist(L, nref, check=False):
         out += [f"V{name} {name}_s 0 {pwl(v0, e, lvl)}", f"R{name} {name}_s {name} 1k"]
     out += BLOCKS.splitlines()
     for k in range(16):
-        out += [f"CGW{k} wwl{k} 0 {15 * (WIRE_WWL.get(k, 0.824) + 0.74):.1f}f",
+        out += [f"CGW{k} wwl{k} 0 {15 * (WIRE_WWL.get(k, 0.968) + 1.49):.1f}f",
                 f"CGR{k} rwl{k} 0 {15 * (1.15 + 0.51):.1f}f",
                 f"CGV{k} vsl{k} 0 {15 * (0.94 + 0.2):.1f}f",
                 f"CWR{k} wwl{k} rwl{k} {15 * 0.568:.2f}f",

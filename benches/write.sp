@@ -25,7 +25,7 @@
 *   pattern_errors  cells of the row that end wrong (x0 '0', x1..x15 '1') at 39.8 ns
 *   plateau_mv   A's W1 plateau (DC), same instances, 40 to 80 ns: WWL and the source control's
 *                W1 input forced to vdd, B of x0 forced to vdd (MP1 off, MN1 on), the other 15
-*                holding '1': A where MA's pull-up meets MN1 and the row's diode. VSL (35.8 fF)
+*                holding '1': A where MA's pull-up meets MN1 and the row's diode. VSL (37.1 fF)
 *                creeps up the diode's exponential tail, time constant about 7.3 ns at fs_cold,
 *                0 C: A at 79.9 ns is within 1 mV of the DC operating point (0.44 mV below it in
 *                the worst sample of the margin row, fs_cold sample 140, which read 3.9 mV low

@@ -27,25 +27,25 @@ rd0 sd0 d0 1k
 xctrl clk we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 waq0 waq1 waq2 waq3 raq0 raq1 raq2 raq3 wen ren w1 w2 lat pchb vdd 0 bp_ctrl
 xdec waq0 waq1 waq2 waq3 wen wwl wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 bp_dec4to16
 * the other 15 word lines. Wiring (signoff run signoff/bp_column.toml, pex): 16 columns' WWLk
-* and column k's SCWWL, 2.77 fF: 16 x 1.97 + 2.77 = 34.3 fF for rows 1 to 14, 16 x 1.68
-* + 2.77 = 29.7 fF for row 15. Devices, not instantiated here, so still estimated: 16 MA gates
-* (0.74 fF each) and the source control's WWL input (1.57 fF), 13.4 fF (one-device run, tt,
-* 1.5 V, 27 C). 47.7 fF and 43.1 fF in all.
-cwl1 wl1 0 47.7f
-cwl2 wl2 0 47.7f
-cwl3 wl3 0 47.7f
-cwl4 wl4 0 47.7f
-cwl5 wl5 0 47.7f
-cwl6 wl6 0 47.7f
-cwl7 wl7 0 47.7f
-cwl8 wl8 0 47.7f
-cwl9 wl9 0 47.7f
-cwl10 wl10 0 47.7f
-cwl11 wl11 0 47.7f
-cwl12 wl12 0 47.7f
-cwl13 wl13 0 47.7f
-cwl14 wl14 0 47.7f
-cwl15 wl15 0 43.1f
+* and column k's SCWWL, 2.77 fF: 16 x 2.12 + 2.77 = 36.7 fF for rows 1 to 14, 16 x 1.84
+* + 2.77 = 32.2 fF for row 15. Devices, not instantiated here, so still estimated: 16 cells'
+* two MA gates (1.49 fF a cell) and the source control's WWL input (1.57 fF), 25.4 fF
+* (one-device runs, tt, 1.5 V, 27 C). 62.1 fF and 57.6 fF in all.
+cwl1 wl1 0 62.1f
+cwl2 wl2 0 62.1f
+cwl3 wl3 0 62.1f
+cwl4 wl4 0 62.1f
+cwl5 wl5 0 62.1f
+cwl6 wl6 0 62.1f
+cwl7 wl7 0 62.1f
+cwl8 wl8 0 62.1f
+cwl9 wl9 0 62.1f
+cwl10 wl10 0 62.1f
+cwl11 wl11 0 62.1f
+cwl12 wl12 0 62.1f
+cwl13 wl13 0 62.1f
+cwl14 wl14 0 62.1f
+cwl15 wl15 0 57.6f
 * phase loads in the macro. W1: wiring of 16 columns' SCW1, 16 x 2.71 = 43.4 fF (signoff run
 * signoff/bp_column.toml, pex), and 15 more bp_srcctl W1 inputs (their row's WWL low), 2.0 fF
 * each, 30.4 fF, estimated (one-device run, tt, 1.5 V, 27 C): 73.8 fF.

@@ -8,16 +8,23 @@
 * wide lvt MN2 against a long, weak MP2. The hold lobe of '0' is about the trip, with
 * 250 mV or more to spare, so the skew is bound by the '0' write's B rise (MP2) and the
 * standby leakage of MN2, not by hold.
-* Drawing: every device is one finger but MN2 (two); MR1 and MR2 share their middle node R.
+* Drawing: every device is one finger but MA and MN2 (two each); MA's fingers and MN1 share
+* one diffusion, and MR1 and MR2 their middle node R.
 * Junctions: 0.29 um of diffusion beside each gate (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
 .subckt bp_cell WWL WBL RWL RBL VSL VDD VSS
-* MA: access, 0.8/0.15: wider than minimum for sigma Vt, and a higher W1 plateau against
-* MN1 and the row's diode; in W2 it pulls A below INV2's trip against MP1.
-XMA  A   WWL WBL VSS sky130_fd_pr__nfet_01v8     w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* MN1: A's pull-down, source on VSL (lifted in W1); 0.55/0.15 for sigma Vt.
-XMN1 A   B   VSL VSS sky130_fd_pr__nfet_01v8     w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-* MP1: A's pull-up, long so that MA wins the '0' write in W2 and it leaks little when off.
-XMP1 A   B   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MA: access, two 0.85/0.15 fingers either side of one shared WBL strip (1.7 um in all):
+* the W1 plateau rides MA's threshold, and at 1.35 V, fs, 0 C one 0.8 um finger left A so
+* little above INV2's trip that B fell in up to 10 ns, past W1 (the vmin bench's samples,
+* docs/failures.md). The second finger's A strip is MN1's drain.
+XMAa A   WWL WBL VSS sky130_fd_pr__nfet_01v8     w=0.85 l=0.15 ad=0.247 as=0.123 pd=2.28 ps=1.14
+XMAb A   WWL WBL VSS sky130_fd_pr__nfet_01v8     w=0.85 l=0.15 ad=0.123 as=0.123 pd=1.14 ps=1.14
+* MN1: A's pull-down, source on VSL (lifted in W1); 0.85/0.15, the fingers' height, so
+* that the three share one diffusion; with VSL lifted its strength hardly moves the write.
+XMN1 A   B   VSL VSS sky130_fd_pr__nfet_01v8     w=0.85 l=0.15 ad=0.123 as=0.247 pd=1.14 ps=2.28
+* MP1: A's pull-up, 0.42/0.5: weak enough that MA wins the '0' write in W2, and strong enough
+* to finish the write of '1' once WWL has fallen (L = 1 left A under vdd/2 5 ns after WWL fell
+* in some samples at 1.35 V, fs, 0 C).
+XMP1 A   B   VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 * MN2: B's pull-down, lvt, 4/0.15 in all: skews INV2's trip low (564 mV at fs, 0 C, 1.5 V)
 * and cuts its sigma. Drawn folded, as two 2 um fingers either side of one shared drain B
 * (a 4 um finger would set the cell's height alone); one instance a finger, as the layout

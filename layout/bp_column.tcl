@@ -10,7 +10,7 @@
 # RBL 1.40-1.60, VSS 3.40-3.80 (shield between the bitlines), WBL 5.60-5.80; word lines, VSLk
 # and rails horizontal, reaching both side edges.
 #
-# bp_cell, bottom to top: VSS rail with ptaps on y = 0; the nfet row (MR2 MR1 | MN2 | MA MN1);
+# bp_cell, bottom to top: VSS rail with ptaps on y = 0; the nfet row (MR2 MR1 | MN2 | MAa MAb MN1);
 # an nwell band from y = 1.93 with MP2 and MP1; the VDD rail with ntaps on y = H. A mirrored
 # pair shares its VDD rail and nwell; pairs share the VSS rail.
 
@@ -91,7 +91,7 @@ foreach yl [list $yWWL $yRWL $yVSL] {rect m3 0 [lindex $yl 0] $W [lindex $yl 1]}
 
 # Devices (sizes as cells/bp_cell.spice). nfet row: diffusion from y 0.74 (a gate contact
 # below it 0.235 from the ptaps, licon.9), MN2 from 0.42 (0.27 from the ptaps); the read stack
-# under RBL, MN2 under the VSS line, MA by WBL (0.19 from MN2's gate contacts, licon.14).
+# under RBL, MN2 under the VSS line, MA by WBL (0.31 from MN2's gate contacts, licon.14).
 dev bp_cell_mr2  sky130_fd_pr__nfet_01v8     0.50 1.015 0 w 0.55 l 0.15 nf 1 topc 1 botc 0
 dev bp_cell_mr1  sky130_fd_pr__nfet_01v8     1.50 1.015 0 w 0.55 l 0.15 nf 1 topc 0 botc 1
 # MN2: two 2 um fingers on their side, sharing the drain strip B at y 1.005, gate contacts at
@@ -99,11 +99,15 @@ dev bp_cell_mr1  sky130_fd_pr__nfet_01v8     1.50 1.015 0 w 0.55 l 0.15 nf 1 top
 # puts a 0.15 gate's contacts at opposite ends; these give the schematic's junctions as well.
 dev bp_cell_mn2a sky130_fd_pr__nfet_01v8_lvt 3.45 1.225 1 w 2 l 0.15 nf 1 topc 1 botc 0
 dev bp_cell_mn2b sky130_fd_pr__nfet_01v8_lvt 3.45 0.785 1 w 2 l 0.15 nf 1 topc 1 botc 0
-dev bp_cell_ma   sky130_fd_pr__nfet_01v8     5.37 1.14  0 w 0.8  l 0.15 nf 1 topc 0 botc 1
-dev bp_cell_mn1  sky130_fd_pr__nfet_01v8     6.37 1.015 0 w 0.55 l 0.15 nf 1 topc 0 botc 0
+# MAa, MAb and MN1: one diffusion, gates 0.44 apart (A | MAa | WBL | MAb | A | MN1 | VSL), y 0.74
+# to 1.59 (0.34 under the nwell); MAb's gate joins MAa's gate contact by poly under it.
+dev bp_cell_maa  sky130_fd_pr__nfet_01v8     5.49 1.165 0 w 0.85 l 0.15 nf 1 topc 0 botc 1
+dev bp_cell_mab  sky130_fd_pr__nfet_01v8     5.93 1.165 0 w 0.85 l 0.15 nf 1 topc 0 botc 0
+dev bp_cell_mn1  sky130_fd_pr__nfet_01v8     6.37 1.165 0 w 0.85 l 0.15 nf 1 topc 0 botc 0
+rect poly 5.415 0.46 6.005 0.665
 # pfets in the nwell: diffusion y 2.24-2.66; MP2's gate above MN2's gate contacts, MP1's above MN1.
 dev bp_cell_mp2  sky130_fd_pr__pfet_01v8     4.60 2.45  0 w 0.42 l 0.5  nf 1 topc 0 botc 0
-dev bp_cell_mp1  sky130_fd_pr__pfet_01v8     6.23 2.45  0 w 0.42 l 1.0  nf 1 topc 0 botc 0
+dev bp_cell_mp1  sky130_fd_pr__pfet_01v8     6.23 2.45  0 w 0.42 l 0.5  nf 1 topc 0 botc 0
 
 # VSS: MR2's source and MN2's lower source to the rail; MN2's upper source to the VSS line.
 rect m1 0.165 0.17 0.395 0.74
@@ -112,51 +116,50 @@ via1 3.60 1.445 x y
 via1 3.60 0 y x
 # VDD: MP2's and MP1's sources to the rail, the rail to the VDD line.
 rect m1 4.09 2.60 4.32 2.92
-rect m1 6.76 2.60 6.99 2.92
+rect m1 6.51 2.60 6.74 2.92
 via1 0.60 $H y x
 # R: MR2's drain to MR1's source.
 rect m1 0.605 0.91 1.395 1.12
 # RBL: MR1's drain to the RBL line.
 rect m2 1.40 0.855 1.85 1.175
 via1 1.72 1.015 y y
-# WBL: MA's drain to the WBL line.
-rect m2 5.46 0.98 5.80 1.30
-via1 5.59 1.14 y y
+# WBL: MA's shared strip to the WBL line.
+via1 5.71 1.14 y y
 # RWL: MR1's gate contact to the RWL line (metal2 in the channel between RBL and VSS).
 rect m1 1.355 0.335 2.29 0.595
 via1 2.13 0.465 x y
 rect m2 2.00 0.305 2.28 1.725
 via2 2.14 1.54
 # WWL: MA's gate contact to the WWL line (metal2 0.14 from WBL).
-rect m1 5.17 0.335 5.515 0.595
+rect m1 5.17 0.335 5.635 0.595
 via1 5.33 0.465 x y
 via2 5.32 0.50
 # VSL: MN1's source to the VSL line (metal2 right of WBL).
 via1 6.59 1.015 y y
 rect m2 6.46 0.855 6.74 2.765
 via2 6.60 2.58
-# A (metal1): MN2's two gate contacts joined, riser to a bus at y 1.70-1.98 that takes MA's and
+# A (metal1): MN2's two gate contacts joined, riser to a bus at y 1.75-2.02 that takes MA's and
 # MN1's drains and MP1's drain; MP2's gate is poly down to MN2's gate contacts.
 rect poly 4.56 0.95 4.89 1.06
 rect li 4.64 0.95 4.81 1.06
-rect m1 4.61 0.64 4.84 1.98
-rect m1 4.61 1.70 6.265 1.98
-rect m1 5.035 1.50 5.265 1.72
-rect m1 6.035 1.26 6.265 1.72
-rect m1 5.47 1.90 5.70 2.28
+rect m1 4.61 0.64 4.84 2.02
+rect m1 4.61 1.75 6.265 2.02
+rect m1 5.155 1.50 5.385 1.77
+rect m1 6.035 1.50 6.265 1.77
+rect m1 5.72 1.90 5.95 2.28
 rect poly 4.60 1.30 4.85 2.18
 # B (li, under the metal1 of A): MN1's and MP1's gates joined by poly with a contact between
-# the rows (0.19 from MN1's diffusion, licon.14); a li bus at y 1.76-1.93 to MP2's drain,
+# the rows (0.19 from MN1's diffusion, licon.14); a li bus at y 1.80-1.97 to MP2's drain,
 # MN2's shared drain and MR2's gate contact.
-rect poly 6.295 1.36 6.445 2.18
-rect poly 6.235 1.40 6.505 1.73
-rect li 6.205 1.48 6.535 1.93
-rect pc 6.285 1.48 6.455 1.65
-rect li 0.335 1.76 6.535 1.93
-rect li 4.91 1.76 5.08 2.35
+rect poly 6.295 1.60 6.445 2.18
+rect poly 6.235 1.70 6.505 2.165
+rect li 6.205 1.78 6.535 2.03
+rect pc 6.285 1.78 6.455 1.95
+rect li 0.335 1.80 6.535 1.97
+rect li 4.91 1.80 5.08 2.35
 rect li 2.05 0.92 2.45 1.09
-rect li 2.05 0.92 2.22 1.93
-rect li 0.335 1.48 0.665 1.93
+rect li 2.05 0.92 2.22 1.97
+rect li 0.335 1.48 0.665 1.97
 rect m1 0.355 1.45 0.645 1.74           ;# MR2's unused gate-contact metal1 up to the 0.083 um2 minimum area
 
 pin WWL m3 0 [lindex $yWWL 0] 0.40 [lindex $yWWL 1] 1

@@ -27,7 +27,8 @@ module bp_rf16x16 #(parameter string CORNER = "tt")   // tt ss_cold ff_hot fs_co
 
   // Lowest supply at which the locked mismatch write rows (write_1_over_0, write_0_over_1: 200
   // samples, every corner, 0 and 85 C) are met: 1.5 V. Below it some cell of the word may keep
-  // its old bit, so the written word is X (design-review finding 12). 1.35 V once vmin_1v35 is met.
+  // its old bit, so the written word is X (design-review finding 12). The cell under ideal
+  // phases writes down to 1.35 V (vmin_1v35), but the control and the table start at 1.5 V.
   localparam real VMIN_WRITE = 1.5;
 
   // The table's corner: its index in the generated table's order, -1 if unknown (a string

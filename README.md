@@ -52,7 +52,7 @@ is listed in `signoff/pending`, which CI prints.
 
 | block (`cells/`) | what it is |
 |---|---|
-| bp_cell | 5T write core + 2T read buffer; INV2 skewed low (lvt MN2 4/0.15 as two 2 um fingers, one instance a finger as drawn; MP2 0.42/0.5), long MP1 (0.42/1) |
+| bp_cell | 5T write core + 2T read buffer; access MA 1.7/0.15 as two 0.85 um fingers on one WBL strip, for the write of '1' down to 1.35 V; INV2 skewed low (lvt MN2 4/0.15 as two 2 um fingers, one instance a finger as drawn; MP2 0.42/0.5); INV1 MP1 0.42/0.5, MN1 0.85/0.15 |
 | bp_srcctl | per-row source control: switch NMOS grounds VSL except while WWL and W1 are high; then a diode-connected NMOS holds it |
 | bp_wdrv | inverter write driver, WBL = not WDB |
 | bp_rsense | precharge PMOS, half-latch keeper (0.42/1), trip-high sense inverter |
@@ -80,7 +80,8 @@ finding 14). Notes: `docs/devices.md` (one-device figures), `docs/review.md` (re
 
 `layout/bp_column.tcl` (`make layout`: Magic in batch, about a second) draws bp_cell once from
 the kit's device generators, every device with the schematic's finger count and finger width
-(MN2 as two 2 um lvt fingers sharing the drain B), and places it 16 times as rows 0 to 15,
+(MN2 as two 2 um lvt fingers sharing the drain B; MA as two 0.85 um fingers sharing WBL, in one
+diffusion with MN1), and places it 16 times as rows 0 to 15,
 rows 2j+1 mirrored about the VDD rail and nwell that they share with row 2j. bp_srcctl,
 bp_rsense and bp_wdrv sit below the array at the column's 7.20 um pitch. Metal 2 runs
 vertical (VDD, RBL, a grounded line between the two bitlines, WBL), metal 3 horizontal (each

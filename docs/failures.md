@@ -58,3 +58,7 @@ own faults are here too, marked as such.
 | 50 | Sign-off time (operating point): the whole-macro decks spent 50 s at tt and 110 to 120 s at ss_cold, 1.5 V, 0 C in their operating point (68 and 187 iterations; read deck), a quarter to a half of a read run | an `.ic` holds its node through every iteration of the operating point, and for each such node ngspice passes over its whole matrix row: 0.7 s an iteration with 512 `.ic` nodes (A and B of 256 cells) against 0.02 s with none (the same deck without `.ic`: 195 iterations in 5.6 s, with the cells in no set state). At ss_cold the direct Newton iteration gives up after its 100 iterations and gmin stepping starts over | `.ic` on each cell's A alone (B follows through the cell's own inverter) and `.options noopiter` (gmin stepping from the start) in the macro, power, read and model reference decks: 45 s in place of 57 s at tt and 50 s in place of 128 s at ss_cold (trials of the read deck's operating point, nine runs on the machine); bp_dio's Q latches start the other way at some corners, and every measured cycle follows a read. Tried: noopiter alone (71 s at tt, 79 s at ss_cold), A alone (57 and 87 s). Standby keeps both nodes and the direct iteration (its deck is not changed in this issue) |
 | 51 | Sign-off time (setup and hold check, entry 43 continued): the check's ten runs took 205 to 408 s each with its forced points 40 ps apart | its 40 cycles hold 1.8 ns of breakpoints each | points 80 ps apart: 8,613 to 8,975 time points (30 % fewer), 130 to 163 s, the word-line times within 9 ps of the 40 ps runs and 0 failures at tt and ss_cold, 1.5 V; 180 ps apart gave 6,858 points but moved the word-line times by up to 21 ps and was not taken. Then sines at 3.3 GHz in place of the breakpoints (no step over 0.04 ns in the windows): 6,787 and 6,584 points, 150 s against 169 s at tt and ss_cold, 1.5 V, 0 failures and the same sense trip (655.60 and 622.21 mV) at both; with RA 0.2 ns inside its setup (`--at setup_in_ra=0.2`, ss_cold) 2 failures, as with breakpoints (`signoff sim signoff/bidport.toml setuphold_check`, 2026-12-25) |
 | 52 | CI (own fault): CI's run of 9ba32ae ended SIGNOFF FAIL: the faults check could not apply `tests/faults/model_setup_halved.patch` (1 of 1 hunk failed), and `make runtimes` failed on four runs with no profile (standby at ff_hot and its fault's run, lone1 at ff_hot and sf_hot); every row and the other five faults were as before (spec 39 of 40, the 40th the listed miss ra_setup_inside_fails) | the table written again by `make model-table` (model/timing.py) no longer names a row in its setup and hold lines' comments, which were the patch's context; the standby and lone1 decks were the only ngspice decks without `rusage all` | the patch's context follows the table (the patched model still fails model_tb, 3 failures, `make model-tb` on a patched copy); both decks end on `rusage all`, a print after every measurement |
+| 53 | Cell (vmin bench, stretch row vmin_1v35, extracted column of db71319): at 1.35 V, 25 of 200 samples failed at fs_cold (samples 6 and 185 twice) and 2 of 200 at ss_cold (6 and 185), none at tt, ff_hot and sf_hot (`signoff sim signoff/bidport.toml vmin --corner fs_cold` and `ss_cold`, 2026-12-25). Taken apart by running each failing sample's deck again with A, B and VSL saved every 50 ps: in fs_cold 6 and 185 B was still at 0.84 and 0.88 V when W1 ended (20.5 ns) and 0.68 and 0.74 V when WWL fell (24.2 ns), and the cell went back to '0' (write and read failed); in the other 25 B had fallen far enough for the read of '1' to be right, but A was 0.45 to 0.67 V at 29 ns, under vdd/2, the cell near its metastable point (fs_cold 159: A 505 mV and B 549 mV from 25 to 40 ns). The write time (WWL's 50 % to B's fall through vdd/2) over the 200 samples: fs_cold mean 6.57 ns, sigma 1.74 ns, 97th percentile 10.2 ns, against the 9.4 ns from WWL's rise to W1's end; ss_cold mean 5.07 ns, largest 9.66 ns | time, not the DC margin: A creeps up MA's subthreshold tail (fs_cold 6: 516 mV at 13 ns, 566 mV at W1's end, VSL 503 mV), some tens of mV above INV2's trip, so INV2 is overdriven weakly and B falls at about 80 mV a ns. What ends the write: W1's end grounds VSL (A drops some 20 mV through MN1), then WWL's fall takes MA away and couples A down 50 to 60 mV, and MP1 (gate B, long) must finish alone from wherever B is. Sizes tried one at a time in trial runs of the 400 samples (the extracted netlist of db71319 with each size rewritten in all 16 cells, 2026-12-25; failing samples fs_cold and ss_cold, write time's mean and largest at fs_cold): as drawn 25 and 2, 6.57 and over 9.4 ns; MA 0.85 um 13 and 1; MA 1.0 um 2 and 0, 5.50 and 9.82 ns; MA 1.2 um 0 and 0, 4.49 and 7.52 ns; MA 1.6 um 0 and 0, 3.49 and 5.43 ns; MN2 2 x 2.5 um 13 and 1; MN2 2 x 1 um 127 and 47; MP2 L 1.0 um 28 and 2 (INV2's trip 34 mV lower in a DC run at fs, 0 C, but the write slower: A carries the longer gate); MP1 L 0.5 um 6 and 0; MN1 0.42 um 23 and 2; the diode MD L 1.0 um 26 and 2. MA's width moves the write most: it sets how fast and how far A climbs | MA re-centred (entries 54 and 55) |
+| 54 | Cell, attempt 1 of 3 (vmin_1v35): MA as two 0.8/0.15 fingers (1.6 um) on the fingered schematic, the rest as drawn: at 1.35 V no sample failed at any corner (1,000 samples); at 1.5 V write_1_over_0 2.21 ns worst (2.94 ns before, CI of c5a6492), write_unassisted_fails 200 of 200 samples failing, write_0_over_1 and the write pattern met, write_margin 151.4 mV (121.2 mV before), hold_margin_mean at least 382.0 mV and sigma at most 5.78 mV, every write_bound_* row met (least slack 5.3 ps, write_bound_t_write1 at ff_hot, 0 C), one_phase_lift_collapse 52.4 mV (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase --schematic` in a copy of the tree, 2026-12-25). Not taken: it cannot be drawn in the cell's 7.20 x 3.08 um | the cell's nfet row has no room for a third separate diffusion; joined in one diffusion (A, MAa, WBL, MAb, A, MN1, VSL), MN1's 0.55 um gate sits beside the 0.8 um strip that it shares with MAb, and its poly's end would touch that diffusion (poly spacing to diffusion, 0.075 um) | MN1 at the fingers' height (entry 55) |
+| 55 | Cell, attempt 2 of 3 (vmin_1v35): MA as two 0.8/0.15 fingers and MN1 0.8/0.15, the three in one diffusion (drawn: DRC and LVS clean, the cell still 7.20 x 3.08 um). On the fingered schematic no sample failed at 1.35 V at any corner (1,000), and at 1.5 V every bound held (write_1_over_0 2.30 ns, write_margin 145.5 mV, hold_margin_mean at least 382.4 mV, sigma at most 5.73 mV, least write_bound_* slack 5.6 ps). On the extracted column 2 of 200 samples failed at fs_cold (7 and 144: A 630 and 602 mV at 29 ns, B through vdd/2 8.6 and 8.8 ns after WWL's rise), none at the other corners; the write time at fs_cold: mean 4.82 ns, largest 8.78 ns (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase lone1`, with and without `--schematic`, in a copy of the tree, 2026-12-25) | the trial runs of entry 53 wrote MA as one 1.6 um device, and the kit's nfet_01v8 gives a narrow device much less current a um: at the plateau's bias (fs, 0 C, Vgs 0.77 V, Vsb 0.58 V; DC run of one device) 0.28 uA/um at W = 0.8 um, 0.33 at 1.0, 0.43 at 1.2 and 0.57 at 1.6 um, so two 0.8 um fingers give half the current of one 1.6 um device; and the drawn wiring loads A (2.04 fF) and B (2.78 fF) | the fingers as tall as the nwell allows, 0.85 um, and a shorter MP1 (entry 56; trial runs on this extraction with those sizes: none of 400 failed, fs_cold mean 4.52 ns, largest 7.99 ns). A single wide MA drawn on its side (1.6 um: largest 5.4 ns in the trial runs) does not fit the 7.20 um pitch with its gate contact; it was not drawn |
+| 56 | Cell, attempt 3 of 3, taken (vmin_1v35): MA as two 0.85/0.15 fingers (1.7 um), MN1 0.85/0.15 in the same diffusion, MP1 0.42/0.5 in place of 0.42/1; the cell stays 7.20 x 3.08 um (the A and B buses moved up 0.04 um over the taller fingers). At 1.35 V no sample fails: 0 of 400 on the fingered schematic (fs_cold and ss_cold), 0 of 1,000 on the extracted column at all five corners; the write time on the extracted column at fs_cold: mean 4.44 ns, sigma 0.94 ns, 97th percentile 6.12 ns, largest 8.51 ns (one sample; W1 ends 9.4 ns after WWL's rise), at ss_cold mean 3.51 ns and largest 6.44 ns. Write deck at fs_cold, 0 C, 1.35 V, nominal: plateau 648 mV, INV2's trip 507 mV, DC margin 141 mV, '1' written in 4.56 ns (627 mV, 512 mV, 115 mV and 6.23 ns before). At 1.5 V: write_1_over_0 2.11 ns worst (fs_cold, 0 C, sample 143), write_unassisted_fails 200 of 200, write_0_over_1 0 of 2,000, write_margin 149.4 mV, hold_margin_mean at least 380.2 mV, sigma at most 5.72 mV, write_bound_* least slack 4.6 ps (t_write1) and 1.38 ps (t_write0), one_phase_lift_collapse 55.5 mV, lone_one_margin 927.3 mV (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase lone1` and `vmin --schematic --corner fs_cold,ss_cold` in a copy of the tree, 2026-12-25) | | the cell as drawn; the whole sign-off in CI (README, Results) |

@@ -27,7 +27,7 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 | 12 | The model's X voltage and timing were tied to nothing | VMIN_WRITE = 1.5 V in the model, the lowest supply of the locked mismatch write rows, which `tests/model_limits.py` reads from the configuration for model_tb; the table at 1.5 V and at each corner's supply from the model bench's block runs (`model/timing.py`); the reference a fresh macro read run (model bench) | model_tb: a write at 1.49 V reads back X, one at 1.5 V its data; a read at 1.49 V gives X; the planted `tests/faults/model_vmin_low.patch` (VMIN_WRITE 50 mV low) makes model_tb count 2 failures (run on a patched copy, `make model-tb`). Access against the fresh macro read, both supplies, all five corners: worst 2.46 % (fs_cold, 1.5 V; `signoff sim signoff/bidport.toml model`, 2026-12-25) | shown |
 | 13 | Sign-off run time was not budgeted | `make runtimes` after the sign-off in CI (`make test`) prints each run's time from the sign-off's run folders, every bench's sum and the core time; README's Run time gives them with the whole run's wall time. `make timing` (two samples of each sampled bench and one macro run, one core each) made the first projection and is no longer part of CI | see README, "Run time" | shown |
 | 14 | The bounds on the sampled write deck's ideal phases do not bound the '0' write's real window | the sampled write deck (`benches/write.sp`) on bounded sources (`benches/write_phases.inc`); its nominal twin `benches/write_twin.sp` (the macro's bp_ctrl, write decoder and bp_dio beside the same bounded sources, one run) prints W1's overlap with WWL, the '0' window (WBL0 through vdd/2 to WWL through 0.45 V), the guard (WWL through 0.45 V to WBL0 rising) and WWL's 10-90 % edges by the same probes (`benches/write_intervals.inc`); project rows write_bound_w1_overlap, write_bound_w0_window, write_bound_guard, write_bound_wwl_rise, write_bound_wwl_fall (slack >= 0: macro's interval less the bounded one, or the reverse for the rising edge) | twin at 5 corners, 1.5 V, 0 and 85 C (`signoff sim signoff/bidport.toml write_twin -j 4`, fingered cell): least slacks W1 overlap 0.55 ns (ss_cold, 0 C: macro 8.86, bounded 8.30 ns), '0' window 0.17 ns (ss_cold, 0 C: 2.32 against 2.15 ns), guard 0.15 ns (ff_hot, 85 C: 0.43 against 0.29 ns), WWL rise 4.0 ps and fall 0.2 ps (ff_hot, 0 C; the same bp_wldrv in both halves). The sampled deck's own intervals, nominal, every corner, 0 and 85 C (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): W1 overlap 8.35 to 8.41 ns, '0' window 2.06 to 2.17 ns, guard 0.28 to 0.33 ns, WWL rise 0.19 to 0.30 ns, fall 0.11 to 0.15 ns. The first bounded sources were kinder than the macro (`docs/failures.md` entry 11). With the drawn column's wire loads in the fixture (`docs/failures.md` entries 24 and 25) the bounded drive wrote '1' over '0' up to 15 ps faster than the macro's while every interval row was met, so the write times are bounded too: project rows write_bound_t_write1 and write_bound_t_write0 (the bounded write no shorter than the macro's), each drive of the twin on its own supply, the bounded W1 along the lower envelope of the macro's W1, WEN on all three inputs of the bounded word-line driver rising in 1.2 ns, and a 0.15 mA sink for the control's supply current. Twin at 5 corners, 1.5 V, 0 and 85 C (`signoff sim signoff/bidport.toml write_twin --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 --at vdd=1.5 --at temp=0,85`): least slacks W1 overlap 0.985 ns (ss_cold, 0 C), '0' window 0.385 ns (ss_cold, 0 C), guard 0.028 ns (ff_hot, 85 C), WWL rise 6.08 ps (sf_hot, 0 C), fall 22.6 ps (fs_cold, 85 C), '1' write 10.3 ps (ff_hot, 0 C), '0' write 1.45 ps (ff_hot, 85 C); the same least slacks in CI's run of 2026-12-25 (commit 8762e9e). Not bounded: the sampled deck's own 1 ns largest step reads its nominal '1' write 28 to 69 ps long (the unkind side) and its '0' write 21 ps short against its 0.01 ns twin; no row takes the '0' write's time (write_0_over_1 counts failures), and its window has 0.385 ns of slack at least | shown on the schematic cell with the drawn loads; the '0' write's time step open as said |
-| 15 | MN2 folded into narrow fingers raises INV2's trip, and no row sees it | MN2 drawn as two 2 um fingers either side of a shared drain, one instance a finger in `cells/bp_cell.spice` (every other cell device is one finger); write, write_margin, hnm and vmin rerun on that cell | fs_cold, 1.5 V, 0 C, nominal: trip 554 mV unfolded, 564 mV folded; plateau 746 mV in both; margin 192 mV unfolded, 182 mV folded. Worst of 200 samples on the new write deck: 141.4 mV unfolded, 121.6 mV folded (sample 140 in both; mean 190.5 and 181.8 mV, sigma 25.4 and 25.7 mV), against 110.5 mV (sample 187) on the old deck and unfolded cell, whose deck had other instances and so other draws; no re-centring (limit 100 mV). On the folded cell, all rows of write, hnm and vmin (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): write_1_over_0 worst 2.28 ns (fs_cold, 0 C, sample 117), write_0_over_1 0 wrong, hold_margin_mean worst 382 mV (sf_hot, 85 C), sigma worst 6.2 mV, mean - 4 sigma worst 359 mV; vmin_1v35 (stretch) 3 samples failing at fs_cold, 1.35 V (samples 15, 122 and 168; the unfolded cell failed in sample 122 only in CI's run of 2026-12-24, and a cell with another instance count draws its mismatch otherwise). Standby of the whole macro at ff_hot, 1.95 V: all zeros 2.65 uA folded against 1.00 uA unfolded (limit 6 uA): the kit's 2 um bin leaks 2.6 nA/um off against 0.9 for 4 um (`make stepcheck-standby`; `cells/bp_cell.spice`). LVS of the drawn column (`signoff run signoff/bp_column.toml`, 2026-12-24): 140 devices and 56 ports match; every device is drawn one finger at a time with the schematic's finger width (`layout/bp_column.tcl`), and the extraction holds 32 nfet_01v8_lvt of w = 2, l = 0.15 (two a cell, ad 0.29 and as 0.58 as in the schematic) and no other width of MN2. LVS alone would pass a 4 um MN2 too (it merges parallel devices), so the extraction's device list is what shows the fingers | shown |
+| 15 | MN2 folded into narrow fingers raises INV2's trip, and no row sees it | MN2 drawn as two 2 um fingers either side of a shared drain, one instance a finger in `cells/bp_cell.spice` (every other cell device is one finger); write, write_margin, hnm and vmin rerun on that cell | fs_cold, 1.5 V, 0 C, nominal: trip 554 mV unfolded, 564 mV folded; plateau 746 mV in both; margin 192 mV unfolded, 182 mV folded. Worst of 200 samples on the new write deck: 141.4 mV unfolded, 121.6 mV folded (sample 140 in both; mean 190.5 and 181.8 mV, sigma 25.4 and 25.7 mV), against 110.5 mV (sample 187) on the old deck and unfolded cell, whose deck had other instances and so other draws; no re-centring (limit 100 mV). On the folded cell, all rows of write, hnm and vmin (`signoff sim signoff/bidport.toml write hnm vmin -j 8`): write_1_over_0 worst 2.28 ns (fs_cold, 0 C, sample 117), write_0_over_1 0 wrong, hold_margin_mean worst 382 mV (sf_hot, 85 C), sigma worst 6.2 mV, mean - 4 sigma worst 359 mV; vmin_1v35 (stretch) 3 samples failing at fs_cold, 1.35 V (samples 15, 122 and 168; the unfolded cell failed in sample 122 only in CI's run of 2026-12-24, and a cell with another instance count draws its mismatch otherwise). Standby of the whole macro at ff_hot, 1.95 V: all zeros 2.65 uA folded against 1.00 uA unfolded (limit 6 uA): the kit's 2 um bin leaks 2.6 nA/um off against 0.9 for 4 um (`make stepcheck-standby`; `cells/bp_cell.spice`). LVS of the drawn column (`signoff run signoff/bp_column.toml`, 2026-12-24): 140 devices and 56 ports match; every device is drawn one finger at a time with the schematic's finger width (`layout/bp_column.tcl`), and the extraction holds 32 nfet_01v8_lvt of w = 2, l = 0.15 (two a cell, ad 0.29 and as 0.58 as in the schematic) and no other width of MN2. LVS alone would pass a 4 um MN2 too (it merges parallel devices), so the extraction's device list is what shows the fingers. Issue 15 folded MA too, as two 0.85 um fingers on one WBL strip, with the schematic one instance a finger; the same rows ran on that cell before and after drawing it (`docs/failures.md`, entries 54 to 56) | shown |
 | 16 | Setup and hold judged by what the registers captured misses the read port's real failure | the setup and hold bench (`benches/setuphold.sp`, written by `benches/setuphold_deck.py`): bp_ctrl, both decoders, the extracted bp_column and its bp_dio at the macro's loads, each input's edge stepped over successive cycles in both directions, judged by word-line peaks, the selected word line's 50 % point within 50 ps of its time with early inputs, RBL against the sense trip, the data written and read, LAT and Q in cycles without a read; rows setup_* and hold_* at every corner, 1.5 and 1.95 V; the confirming macro read runs at ss_cold, 1.5 V (rows ra_setup_confirm, ra_setup_inside_fails) | worst of the ten runs (`signoff sim signoff/bidport.toml setuphold`, commit beb3832): setup/hold of D 0.2/0.1, WA 0/0.3, WE 0/0.3, RA 0.5/0.1, RE 0.3/0.1 ns, RA's setup set by the selected read word line more than 50 ps late at ss_cold, 1.5 V; pattern check 0 at all ten. The read bench with RA 0.5 ns before CLK reads every word right (t_access 2.68 ns); with RA 0.3 ns before it (0.2 ns inside) also right, 0.15 ns slower (2.83 ns); the data fail only from 0.1 ns (3 of 5 reads wrong; 0.2 ns: right, 3.22 ns). The setup and hold bench itself, whose RA moves all four bits between rows 0 and 15, reads the '1' row right at 0.3 and 0.2 ns too (RBL stays at 1.496 V; only the word line's time fails, 153 and 257 ps late) and fails its data from 0.1 ns (ss_cold, 1.5 V). Its forced time points were then spaced 40 ps in place of 20 ps (`docs/failures.md` entry 41; 39 % fewer time points): at all ten runs every figure was the same but one, D's hold at sf_hot, 1.5 V (0.1 to 0 ns: D changing at CLK's edge itself, before the forced window), and each row's worst figure is unchanged (`signoff sim signoff/bidport.toml setuphold`, 2026-12-25). Issue 14 took the sweep out of the sign-off (`make setuphold-sweep`, which writes `model/setuphold_figures.csv` with the figures above) and put in its place the setup and hold check (`benches/setuphold_deck.py check`, row setuphold_check): each input, both directions, changing exactly at the model's setup and 0.1 ns earlier and exactly at its hold and 0.1 ns later, by the same criteria, 40 cycles: 0 failures and 0 pattern errors at all ten conditions (CI's run of c5a6492); with RA's tested setup 0.2 ns nearer CLK (`--at setup_in_ra=0.2`, ss_cold, 1.5 V) it counts 2 failures, the read word line late | open: ra_setup_inside_fails missed, listed in `signoff/pending` with three recorded attempts |
 | 17 | Icarus does not run `$setup`/`$hold` | the timed model's behavioural checks: each input's last change kept, compared with the setup at CLK rising and the hold after it, the captured value made X; model_tb's cases at each input's setup and hold plus and minus 20 ps, placed from the rows' figures (not from the table), every expected value checked with `$isunknown` | model_tb: 29 setup and hold checks of D, WA, WE, RA and RE, 0 fail (70 checks in all); the planted `tests/faults/model_setup_halved.patch` (SETUP_RA 0.5 to 0.25 ns in the generated table) makes model_tb count 3 failures (run on a patched copy). The self-test's bench (`tests/bist_tb.sv`, `make bist`) delays the controller's macro-facing outputs by the earliest and by the latest clock to output that the flow holds them to (`flow/io_budget.py`: the hold rows' maxima; the period less the setup rows' maxima) and counts any X on a compared Q as a failure, so that an X which the controller's compare would take as a match still fails: 750 checks, 0 fail (`signoff sim signoff/bidport.toml bist`). Its first runs counted up to 400 of 400 reads X with outputs exactly at the budget's edges: the model's checks compared `$realtime` differences by rounding, and now allow half a 1 ps tick (`docs/failures.md` entry 36); 1 ps outside the window every compared read is X (256 failures), 1 ps inside none | shown |
 | 18 | The model row tests a freshly generated table, not the committed one | the model bench (`benches/model_bench.py`): block runs at the corner at 1.5 V and the corner's supply, the committed table's drift from them (row model_table_drift, at most 2 %, every corner, the block runs alone), then the committed model in Icarus against a fresh macro read run at both supplies (model_access_error, the worse of the two) | drift 0 % at all five corners; access error 1.8 % (tt), 2.2 % (ss_cold), 2.5 % (ff_hot), 2.5 % (fs_cold), 1.7 % (sf_hot), the model 1 to 2.5 % earlier than the macro everywhere (`signoff sim signoff/bidport.toml model`, 2026-12-25). The planted `tests/faults/read_path_slip.patch` (bp_dio's output buffer inv_1) moved the fresh entries 14.4 % from the committed table at ss_cold (t_q_min 1.106 to 1.291 ns). Since issue 14 (findings 22 and 23) the block runs give three supplies (1.5 V, the corner's and 1.95 V), each entry taken with the table's 6 % guard, fresh entries too before the drift is taken, and the fresh macro read is the reference read (`benches/model_read.sp`): CI's run of c5a6492: drift at most 0.009 % (sf_hot); model_access_error 3.7 to 4.9 % (tt, 1.8 V: 1.426 against 1.36 ns), the model now later than the transistors at every corner. The planted read-path slip is still caught (model_table_drift fails on it in the same run) | shown |
