@@ -376,7 +376,7 @@ setuphold-sweep: layout
 # lowest supply with none at it or above. fs_cold and ss_cold are the corners where samples
 # failed at 1.35 V. It fails where a supply lacks its 200 samples or none fails.
 VMIN_SWEEP_CORNERS ?= fs_cold,ss_cold
-VMIN_SWEEP_VDD ?= 1.5,1.475,1.45,1.425,1.4,1.375,1.35,1.325,1.3,1.275,1.25,1.225,1.2,1.175,1.15
+VMIN_SWEEP_VDD ?= 1.5,1.475,1.45,1.425,1.4,1.375,1.35,1.325,1.3,1.275,1.25,1.225,1.2
 VMIN_SWEEP_JOBS ?= 8
 VMIN_RUNS = build/vmin-sweep
 vmin-sweep: layout

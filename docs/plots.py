@@ -15,6 +15,7 @@ Usage: python3 docs/plots.py   (needs matplotlib, signoff, ngspice and the kit)
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -51,10 +52,18 @@ def raw(path):
 def main():
     for bench, (png, t0, t1, nodes, title) in PLOTS.items():
         out = ROOT / "build/plots" / bench
+        # signoff sim exits 1 where a row held elsewhere is forced to tt and misses (the read
+        # bench's ra_setup_inside_fails): the plot needs only the prepared deck
         subprocess.run(["signoff", "sim", "signoff/bidport.toml", bench, "--corner", "tt", "--samples", "0",
-                        "--at", "vdd=1.5", "--at", "temp=27", "-j", "1", "--out", str(out)], cwd=ROOT, check=True,
+                        "--at", "vdd=1.5", "--at", "temp=27", "-j", "1", "--out", str(out)], cwd=ROOT,
                        stdout=subprocess.DEVNULL)
-        run = next((out / "spec" / bench).glob("*/run.sp"))
+        # the plain run at tt, 1.5 V, 27 C (the write with its assist on): rows with a parameter of
+        # their own (RA's lead) add others
+        runs = [r for r in (out / "spec" / bench).glob("*/run.sp")
+                if re.fullmatch(r"tt_(assist_1_)?(temp_[\d.]+_)?vdd_[\d.]+", r.parent.name)]
+        if len(runs) != 1:
+            sys.exit(f"plots: {len(runs)} plain decks of {bench} at tt under {out}, want one")
+        run = runs[0]
         deck = run.read_text()
         vectors = " ".join(f"v({node})" for node in nodes)
         # after the transient, before anything else of the control section

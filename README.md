@@ -3,7 +3,8 @@
 Bidport is a 16-word by 16-bit two-port register file on SKY130: one synchronous write
 port and one synchronous read port, one write and one read each cycle at 50 MHz, from
 1.95 V down to 1.5 V, 0 to 85 C. It is the sample buffer of a wearable ECG/PPG chip,
-whose filter core runs from a low, drooping supply.
+whose filter core runs from a low, drooping supply; its cell, inside the write's phases,
+writes, reads and holds down to 1.35 V with no failure in 200 samples at every corner.
 
 Its cell is a single-ended 5T write core with a 2T read buffer. Writing '1' over '0'
 through one NMOS access is the cell's weak point at low voltage; a per-row source control
@@ -96,13 +97,18 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 ## Results
 
 Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-c5a6492, which runs `make test`: `signoff run signoff/bidport.toml` and
-`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Against
-CI's run of 818bffe, before issue 14 changed the macro benches' time points, the macro bench's
-pattern (35 cycles in place of 48) and the model's table and reference read, every locked row
-but the model's is within 0.6 % (power 370.6 against 372.5 uW; read_access 2.66 against
-2.67 ns) and every count is equal; CI's runs of 9ba32ae and 3376db2, before the forced-step
-rows and the figures' print lines, gave the same figure in every row. Every
+1974be6, which runs `make test`: `signoff run signoff/bidport.toml` and
+`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Issue 15
+re-centred the cell for 1.35 V (`docs/failures.md`, entries 53 to 56): MA as two 0.85 um fingers
+in place of one of 0.8 um, MN1 0.85/0.15 in place of 0.55/0.15, MP1 0.42/0.5 in place of
+0.42/1; the cell and the row pitch stay 7.20 x 3.08 um. Against CI's run of c5a6492, before it:
+vmin_1v35 is met (0 of 1,000 samples fail at 1.35 V, against 27), write_1_over_0 fell from 2.94
+to 2.11 ns and write_margin rose from 121.2 to 149.4 mV (MA drives A higher and faster in W1);
+power rose from 370.6 to 382.8 uW, 96 % of its limit (the second MA gate adds some 0.8 fF a
+cell to the write word line and 0.3 fF to WBL, one-device runs; how the 12.2 uW divide among
+the lines and the cells was not run); the hold rows moved
+by 2 mV or less (mean 380 against 382 mV, sigma 5.7 against 6.2 mV), standby by 0.01 uA, and
+read_access, lone_one_margin and function_50mhz not at all. Every
 macro bench (read, macro, power, standby, lone1) and the vmin bench simulate the extracted
 column (capacitance only) with the rest of the macro on the schematic; signoff's table calls
 such a row "met on the schematic", as the other blocks are schematic. The write and hold rows
@@ -116,16 +122,16 @@ row holds tt; "worst" is over every corner, temperature and sample that the row 
 | read_access (<= 6 ns; stretch read_access_4ns <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 2.27 ns (ss_cold, 0 C) | 2.09 ns (0 C), 1.99 ns (85 C) | 2.66 ns (ss_cold, 0 C) | met |
 | lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V, 85 C | 939 mV (ff_hot) | | 927 mV (ff_hot); sf_hot 1005 mV | met |
 | function_50mhz (0 words wrong) | every corner | 0 | 0 | 0 at all 5 corners | met |
-| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 370.6 uW | | met (93 % of the limit) |
-| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 2.65 uA | | 2.65 uA (all zeros; all ones 0.035 uA) | met |
-| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 2.28 ns (fs_cold, 0 C, sample 117) | 1.28 ns (worst sample, 0 C) | 2.94 ns (fs_cold, 0 C, sample 117) | met |
+| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 382.8 uW | | met (96 % of the limit; 370.6 uW before issue 15) |
+| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 2.65 uA | | 2.66 uA (all zeros; all ones 0.041 uA) | met |
+| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 2.28 ns (fs_cold, 0 C, sample 117) | 0.94 ns (worst sample) | 2.11 ns (fs_cold, 0 C, sample 143; 2.94 ns before issue 15) | met |
 | write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | 1 | | 200 of 200 fail (share 1) | met |
 | write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 in all 2,000 | met |
-| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 382 mV (sf_hot, 85 C) | 466 mV (0 C), 441 mV (85 C) | 382 mV (sf_hot, 85 C) | met |
-| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV | 6.0 mV (0 C), 5.7 mV (85 C) | 6.2 mV (ss_cold, 0 C) | met |
-| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | 359 mV | | 357 mV | met |
-| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 2 (fs_cold, sample 6); 25 samples fail at fs_cold, 2 at ss_cold | missed (stretch; `signoff/pending`) |
-| model_access_error (<= 15 %) | every corner at its supply: the committed model in Icarus against a fresh macro read (the reference read, `benches/model_read.sp`) | | 4.85 % (1.8 V: 1.426 against 1.36 ns) | 4.85 % (tt); ss_cold 4.10 %, fs_cold 3.86 %, ff_hot 3.79 %, sf_hot 3.73 %: the model is now later than the transistors everywhere, by its 6 % guard less the block runs' early reading | met |
+| hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 382 mV (sf_hot, 85 C) | 465 mV (0 C), 439 mV (85 C) | 380 mV (sf_hot, 85 C) | met |
+| hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV | 5.5 mV (0 C), 5.3 mV (85 C) | 5.7 mV (ss_cold, 0 C) | met |
+| hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | 359 mV | | 359 mV (sf_hot, 85 C) | met |
+| vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 0 at all five corners (before issue 15: 25 samples failed at fs_cold, 2 at ss_cold) | met (stretch) |
+| model_access_error (<= 15 %) | every corner at its supply: the committed model in Icarus against a fresh macro read (the reference read, `benches/model_read.sp`) | | 4.85 % (1.8 V: 1.426 against 1.36 ns) | 4.85 % (tt); ss_cold 3.90 %, fs_cold 3.86 %, ff_hot 3.79 %, sf_hot 3.73 %: the model is now later than the transistors everywhere, by its 6 % guard less the block runs' early reading | met |
 | model_behaviour (0 failed checks) | model_tb in Icarus, 70 checks | | 0 | | met |
 | bist_function (0 failed checks) | March C- controller around the model in Icarus, four harnesses, 750 checks | | 0 | | met |
 | bist_setup_slack, bist_hold_slack (>= 0 ns) | the controller routed by the stock OpenROAD flow, slow and fast Liberty corners, 5 % derate | | | setup 1.946 ns (slow; fast 8.60), hold 0.153 ns (fast; slow 1.36) | met |
@@ -135,21 +141,21 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 
 | row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
 |---|---|---|---|---|---|
-| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 56.1 mV, 60.5 mV | 65.9 mV, 74.5 mV (sf_hot) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
+| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 52.7 mV, 60.2 mV | 62.5 mV, 72.5 mV (sf_hot) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
 | read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 | met |
 | q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.49 ns | | 0.49 ns (0.50 ns in CI's run of 818bffe, one step of the read bench's 10 ps grid) | met |
 | power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | 0 | met |
-| standby_flat (<= 2 %) | ff_hot, 1.95 V | 1.36 % | | 1.55 % | met |
-| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | 121.6 mV (sample 140) | | 121.2 mV (sample 140; the plateau now read settled, `docs/failures.md` entry 26) | met |
-| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 1.40 ns (fs_cold, 0 C) | 0.94 ns (0 C), 0.71 ns (85 C) | 1.94 ns (fs_cold, 0 C) | met |
-| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | 0.55 ns, 0.17 ns, 0.15 ns, 4.0 ps, 0.2 ps | | 0.98 ns (ss_cold, 0 C), 0.39 ns (ss_cold, 0 C), 0.028 ns (ff_hot, 85 C), 6.1 ps (sf_hot, 0 C), 22.6 ps (fs_cold, 85 C) | met |
-| write_bound_t_write1, _t_write0 (new; slack >= 0) | as above: the sampled deck's write time less the macro's | | 64.5 ps, 2.6 ps (0 C) | 10.3 ps (ff_hot, 0 C), 1.45 ps (ff_hot, 85 C) | met |
+| standby_flat (<= 2 %) | ff_hot, 1.95 V | 1.36 % | | 1.32 % | met |
+| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | 121.6 mV (sample 140) | | 149.4 mV (sample 122; 121.2 mV before issue 15) | met |
+| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 1.40 ns (fs_cold, 0 C) | 0.73 ns (0 C), 0.56 ns (85 C) | 1.42 ns (fs_cold, 0 C) | met |
+| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | 0.55 ns, 0.17 ns, 0.15 ns, 4.0 ps, 0.2 ps | 1.19 ns, 2.20 ns, 0.115 ns, 6.3 ps, 29.6 ps (0 C) | 0.99 ns (ss_cold, 0 C), 0.39 ns (ss_cold, 0 C), 0.027 ns (ff_hot, 85 C), 6.1 ps (fs_cold, 0 C), 20.8 ps (fs_cold, 85 C) | met |
+| write_bound_t_write1, _t_write0 (slack >= 0) | as above: the sampled deck's write time less the macro's | | 38.4 ps, 2.4 ps (0 C) | 4.6 ps (ff_hot, 0 C), 1.38 ps (ff_hot, 85 C) | met |
 | write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | 0 | met |
-| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 32 mV, 43 mV | | met: the lift collapses with one phase |
+| one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 43 mV, 55 mV | | met: the lift collapses with one phase |
 | device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
-| model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.003 % | 0.009 % (sf_hot) | met |
+| model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.117 % | 0.134 % (ff_hot; the table was written before issue 15 changed the cell) | met |
 | model_access_late, model_q_min_early (>= 0 ns, new) | the committed model against the reference read, every corner, 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.092 ns, 0.070 ns (1.5 V); 0.050 ns, 0.050 ns (1.95 V) | 0.043 ns (ff_hot, 1.95 V: 1.178 against 1.135 ns), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
-| forced_step_macro, forced_step_read, forced_step_power (<= 0.1 ns), forced_step_read_q (<= 0.05 ns), forced_step_setuphold (<= 0.045 ns) (new) | the largest time step inside each bench's forced windows, at the runs of its rows above (design-review finding 21) | | macro 0.087 ns; read 0.088 and 0.044 ns (0 C); power 0.087 ns; setup and hold check 0.040 ns (1.5 V) | macro 0.087 ns; read 0.089 ns, across Q's edges 0.044 ns; setup and hold check 0.041 ns | met |
+| forced_step_macro, forced_step_read, forced_step_power (<= 0.1 ns), forced_step_read_q (<= 0.05 ns), forced_step_setuphold (<= 0.045 ns) | the largest time step inside each bench's forced windows, at the runs of its rows above (design-review finding 21) | | macro 0.087 ns; read 0.088 and 0.044 ns (0 C); power 0.087 ns; setup and hold check 0.040 ns (1.5 V) | macro 0.087 ns; read 0.089 ns, across Q's edges 0.044 ns; setup and hold check 0.041 ns | met |
 | setuphold_check (0 cycles failed, new) | setup and hold check, every corner, 1.5 and 1.95 V: each input at the model's setup and hold and 0.1 ns beyond, both directions | | 0 (1.5 and 1.95 V) | 0 at all ten | met |
 | setuphold_check_pattern (0 checks, new) | as above | | 0 | 0 | met |
 | ra_setup_confirm (0 words) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.67 ns) | met |
@@ -158,10 +164,11 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 
 The drawn column's own configuration (`signoff/bp_column.toml`, kind analog, same five corners),
 same CI run: **SIGNOFF PASS**. DRC (the kit's KLayout deck and Magic's full rules): no
-violation. LVS: 140 devices and 56 ports match. Area (bounding box) 458.6 um2 (7.45 x 61.6 um
-with implants; the pitch is 7.20 um, the cell 7.20 x 3.08 um). Wiring 195.9 fF in all: WBL
-17.8 fF, RBL 17.6 fF, WBL to RBL 0 fF (a grounded metal 2 line runs between them), each row's
-WWL 1.7 to 2.0 fF, RWL 2.3 fF and VSL 2.1 fF a column. Its rows:
+violation. LVS: 156 devices and 56 ports match (140 before issue 15's second MA finger). Area
+(bounding box) 458.6 um2 (7.45 x 61.6 um with implants; the pitch is 7.20 um, the cell 7.20 x
+3.08 um, both unchanged by issue 15). Wiring 197.0 fF in all: WBL 18.6 fF, RBL 17.6 fF, WBL to
+RBL 0 fF (a grounded metal 2 line runs between them), each row's WWL 1.9 to 2.1 fF, RWL 2.3 fF
+and VSL 2.2 fF a column. Its rows:
 
 | row (limit) | conditions | tt | worst (where) | status |
 |---|---|---|---|---|
@@ -174,17 +181,18 @@ The step of each macro bench is checked by `make stepcheck` (design-review findi
 results in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
 two-phase write at tt, on the write deck's bounded sources) and `docs/read_tt_1v5.png` (reads
 of both data edges at tt, on the extracted column), both drawn again from the committed benches
-after CI's run of 8762e9e; the layout views `docs/bp_column.png` and `docs/bp_cell_pair.png`
+after CI's run of 1974be6; the layout views `docs/bp_column.png` and `docs/bp_cell_pair.png`
 come from `make layout-png`. The datasheet's curves left the sign-off (issue 14; they gate
 nothing): `make curves` runs curve_write_vdd, curve_read_vdd and curve_standby_temp
-(`signoff/curves.toml`) with `signoff sim`; its run of 2026-12-25 on the tree of commit 54b38a5
-(whose write_twin, read and standby benches differ from c5a6492's only in lines that print:
-the decks' run profile and largest step): write '1' over '0' on the macro's drive 1.78, 0.77, 0.44 and 0.30 ns at fs_cold and
-1.72, 0.80, 0.47 and 0.33 ns at ss_cold (1.5, 1.65, 1.8 and 1.95 V, 0 C); read access at
-ss_cold, 0 C 1.66 ns (1.8 V) and 1.43 ns (1.95 V); standby at ff_hot, 1.95 V 0.235 uA (27 C)
-and 0.842 uA (55 C). `docs/ds_write_read_vdd.png`, `docs/ds_standby_temp.png` and
-`docs/ds_hold_margin.png` are drawn by `docs/datasheet_plots.py` (`make datasheet-plots`) from
-the `spec/values.csv` of CI's run of c5a6492 and of that curves run.
+(`signoff/curves.toml`) with `signoff sim`. Its write and read curves were run again on commit
+1974be6 (2026-12-25): write '1' over '0' on the macro's drive 1.31, 0.58, 0.34 and 0.23 ns at
+fs_cold and 1.30, 0.61, 0.37 and 0.26 ns at ss_cold (1.5, 1.65, 1.8 and 1.95 V, 0 C; 1.78 to
+0.30 and 1.72 to 0.33 ns before issue 15); read access at ss_cold, 0 C 1.66 ns (1.8 V) and
+1.43 ns (1.95 V), as before. The standby curve is its run of 2026-12-25 on the tree of commit
+54b38a5, not run again: ff_hot, 1.95 V 0.235 uA (27 C) and 0.842 uA (55 C).
+`docs/ds_write_read_vdd.png`, `docs/ds_standby_temp.png` and `docs/ds_hold_margin.png` are
+drawn by `docs/datasheet_plots.py` (`make datasheet-plots`) from the `spec/values.csv` of CI's
+run of 1974be6 and of those curves runs.
 
 ## Use
 
@@ -218,6 +226,9 @@ that failed is on the pending list `signoff/pending`; that is where the project 
 - `make setuphold-sweep` sweeps each input's setup and hold at every corner, 1.5 and 1.95 V
   (some 108 core-minutes) and writes `model/setuphold_figures.csv`, the figures that the model,
   its table, the check and the self-test's constraints read.
+- `make vmin-sweep` runs the vmin bench at 200 samples at fs_cold and ss_cold from 1.5 down to
+  1.2 V in 25 mV steps, and prints the failing samples and the lowest supply with none (some
+  5,200 runs, some 18 minutes on 8 cores; not part of `make test`; its run is in the datasheet).
 - `make model-tb` runs the timed model's own bench in Icarus (about a second); `make
   model-table` writes the model's timing table again from block runs at the five corners and
   three supplies (some 2.5 minutes on 5 cores; after a change to a read-path cell).
@@ -304,30 +315,33 @@ in `docs/datasheet.md`.
 
 ## Run time
 
-Measured in CI's run of 2026-12-25 (commit c5a6492) on this machine's 8 cores: `bash .ci/run`
-took 44.2 minutes, of which `signoff run signoff/bidport.toml` took some 43.7 (spec 35.3,
-faults 8.4) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture,
-"Sign-off time, measured again"): 300 core-minutes and 45 minutes of `.ci/run`, both **met**,
-with little to spare; the aim of 250 and 40 is not. CI's run of 3376db2, the same runs with the
-same time points, took 272.2 core-minutes and 42.0 minutes: a run's time moved by some 6 %
-between the two with nothing changed in it. `make runtimes` in the run of c5a6492 (each figure
-from the deck's own run profile, `rusage all`; "at once" is the median number of runs that
-shared the machine during a run; every run on one thread; no run waited between its deck's
-write and its start):
+Measured in CI's run of 2026-12-25 (commit 1974be6) on this machine's 8 cores: `bash .ci/run`
+took 46.2 minutes, of which `signoff run signoff/bidport.toml` took some 45.7 (spec 36.2,
+faults 9.5) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture,
+"Sign-off time, measured again"): 300 core-minutes, **met** (295.4), and 45 minutes of
+`.ci/run`, **missed** by 1.2 minutes (listed in `signoff/pending`); the aim of 250 and 40 is
+not met. Issue 15's cell has 16 more transistors a column, 256 more in the macro (4,240 in place
+of 3,984), and every whole-macro run costs its time points times its devices: the macro bench
+took 82.2 core-minutes against 78.0, and the sign-off 295.4 against 288.3 in CI's run of
+c5a6492 (44.2 minutes). CI's runs of c5a6492 and 3376db2, the same runs with the same time
+points, took 288.3 and 272.2 core-minutes: a run's time moves by some 6 % between CI runs with
+nothing changed in it. `make runtimes` in the run of 1974be6 (each figure from the deck's own
+run profile, `rusage all`; "at once" is the median number of runs that shared the machine
+during a run; every run on one thread; no run waited between its deck's write and its start):
 
 | bench | runs | time a run, median (longest) | time points | iterations | transient | peak memory | at once | core-minutes | budget |
 |---|---|---|---|---|---|---|---|---|---|
-| macro (35 cycles) | 5 | 945 s (991 s) | 10,944 | 45,557 | 908 s | 2,616 MB | 7.8 | 78.0 | 80 |
-| write | 2,210 | 1.00 s (1.2 s) | 407 | 1,335 | 0.52 s | 157 MB | 7.7 | 36.8 | 47 |
-| vmin | 1,000 | 1.40 s (1.9 s) | 518 | 1,568 | 0.50 s | 124 MB | 7.9 | 24.1 | 29 |
-| read (10 locked, 2 RA, 1 Q hold) | 13 | 156 s (199 s) | 1,326 | 5,637 | 115 s | 2,611 MB | 8.0 | 34.3 | 40 |
-| model (15 full runs, 5 blocks-only; ngspice runs) | 48 | 28 s (132 s) | 977 | 4,240 | 23 s | 2,614 MB | 7.9 | 38.6 | 30: over |
-| setuphold_check | 10 | 151 s (161 s) | 7,714 | 37,618 | 147 s | 760 MB | 8.0 | 25.4 | 12: over |
-| standby, power, lone1, devices, write_1phase | 11 | standby 576 s, power 487 s, lone1 21 s | | | | 2,628 MB | 7.9 | 18.4 | 25 |
-| write_twin | 10 | 56 s (60 s) | 4,149 | 11,366 | 52 s | 793 MB | 7.9 | 9.2 | 14 |
-| hnm | 2,000 | 0.24 s (0.3 s) | | | | 34 MB | 7.5 | 7.9 | 10 |
-| faults (six; one standby transient, five corners of block runs) | 44 | 9 s (502 s) | 1,766 | 4,953 | 7.7 s | 2,627 MB | 2.0 | 15.4 | 13: over |
-| all of bidport | 5,351 | | | | | | | 288.3 | 300 |
+| macro (35 cycles) | 5 | 992 s (1,071 s) | 10,996 | 45,969 | 951 s | 2,810 MB | 7.8 | 82.2 | 80: over |
+| write | 2,210 | 1.11 s (1.5 s) | 407 | 1,337 | 0.59 s | 170 MB | 7.7 | 41.3 | 47 |
+| vmin | 1,000 | 1.63 s (2.6 s) | 518 | 1,567 | 0.51 s | 136 MB | 7.9 | 27.9 | 29 |
+| read (10 locked, 2 RA, 1 Q hold) | 13 | 170 s (194 s) | 1,326 | 5,656 | 129 s | 2,805 MB | 8.0 | 36.4 | 40 |
+| model (15 full runs, 5 blocks-only; ngspice runs) | 48 | 23 s (139 s) | 973 | 4,246 | 19 s | 2,808 MB | 7.9 | 36.2 | 30: over |
+| setuphold_check | 10 | 114 s (123 s) | 7,690 | 37,497 | 110 s | 772 MB | 8.0 | 19.2 | 12: over |
+| standby, power, lone1, devices, write_1phase | 11 | standby 660 s, power 493 s, lone1 22 s | | | | 2,822 MB | 7.9 | 20.0 | 25 |
+| write_twin | 10 | 47 s (53 s) | 4,149 | 11,358 | 43 s | 820 MB | 7.9 | 7.8 | 14 |
+| hnm | 2,000 | 0.25 s (0.4 s) | | | | 35 MB | 7.6 | 8.5 | 10 |
+| faults (six; one standby transient, five corners of block runs) | 44 | 9.5 s (569 s) | 1,766 | 4,958 | 8.1 s | 2,821 MB | 2.0 | 15.9 | 13: over |
+| all of bidport | 5,351 | | | | | | | 295.4 | 300 |
 
 Time points, iterations and transient are a run's medians. Not counted by `make runtimes`
 (not ngspice runs): the self-test's flow (some 2.5 minutes on two threads) and the Icarus
@@ -339,5 +353,5 @@ and 43 to 51): the curves out of the sign-off (`make curves`), the setup and hol
 runs of 40 cycles) in place of the sweep (`make setuphold-sweep`), the model's reference read
 (4 cycles) in place of read bench runs, forced time points by sines in place of breakpoints,
 the operating point's `.ic` on each cell's A with gmin stepping from the start, and the macro
-bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 144 minutes of
+bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 148 minutes of
 core time over two; CI's 120 would need the aim of 200 core-minutes.

@@ -9,7 +9,7 @@ buffer a cell; the row being written has its cells' source lifted by a diode-con
 SystemVerilog model and a March C- self-test controller that goes through the kit's stock
 OpenROAD flow.
 
-Every figure here is from one sign-off run, **CI's run of commit c5a6492, 2026-12-25** (`bash .ci/run` on a clean clone:
+Every figure here is from one sign-off run, **CI's run of commit 1974be6, 2026-12-25** (`bash .ci/run` on a clean clone:
 `signoff run signoff/bidport.toml` and `signoff run signoff/bp_column.toml`), unless its line
 names another. "Extracted" marks a row whose bench simulates the drawn column's extraction
 (capacitance) with the rest of the macro on the schematic; "schematic" a row on the schematic
@@ -31,10 +31,10 @@ step-checked.
 | clock | | 50 | 50 | MHz |
 | read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.09 (1.5 V, 0 C) | 2.66 (ss_cold, 0 C) | ns |
 | Q hold, CLK to Q's first change in a read (extracted) | 0.49 (ff_hot, 1.95 V) | | | ns |
-| write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.94 (fs_cold, 0 C) | ns |
-| power, one read and one write a cycle, alternating data, 50 MHz (extracted) | | 370.6 (1.8 V, 27 C) | | uW |
-| standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C (schematic cell) | | | 2.65 | uA |
-| hold noise margin, mean - 4 sigma of 200 samples, 1.5 V | 357 | | | mV |
+| write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.11 (fs_cold, 0 C) | ns |
+| power, one read and one write a cycle, alternating data, 50 MHz (extracted) | | 382.8 (1.8 V, 27 C) | | uW |
+| standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C (schematic cell) | | | 2.66 | uA |
+| hold noise margin, mean - 4 sigma of 200 samples, 1.5 V | 359 | | | mV |
 | drawn column, bp_column (16 cells and its periphery) | | 458.6 | | um2 |
 
 ## Pins
@@ -89,14 +89,16 @@ Rules of use:
 - Q changes only in read cycles: from t_q_min after the edge (the hold of whatever samples it)
   to t_access it may move; from t_access it is the word read.
 - Standby: CLK held low, WE = RE = 0, inputs at fixed levels; the data stay.
-- Below 1.5 V no write is guaranteed (the mismatch write rows are met from 1.5 V; at 1.35 V
-  25 of 200 samples fail at fs_cold and 2 at ss_cold, stretch row vmin_1v35, open).
+- Below 1.5 V no write is guaranteed by the macro: the mismatch write rows, the control's
+  phases and the model's table start at 1.5 V, and the model returns X below it. The cell
+  alone, under the phases' timing, writes, reads and holds with no failure in 200 samples down
+  to 1.35 V (below, "Minimum supply").
 
 Read access and Q hold as the timed model's table holds them (`model/bp_rf16x16_timing.svh`,
 written by `make model-table` on commit 59148d4): the model bench's block runs at 1.5 V, the
 corner's own supply and 1.95 V, each taken with the table's guard of 6 % (t_access times 1.06,
 t_q_min times 0.94), so that the model is never optimistic (design-review findings 22 and 23).
-The committed table's drift from fresh block runs is at most 0.009 % in CI's run of c5a6492.
+The committed table's drift from fresh block runs is at most 0.134 % in CI's run of 1974be6.
 
 | corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there | t_access 1.95 V | t_q_min 1.95 V |
 |---|---|---|---|---|---|---|---|
@@ -107,28 +109,28 @@ The committed table's drift from fresh block runs is at most 0.009 % in CI's run
 | sf_hot (85 C) | 2.07 | 0.74 | 1.95 V | 1.25 | 0.48 | 1.25 | 0.48 |
 
 Against the whole macro's reference read (extracted column) at every corner, 1.5 and 1.95 V,
-the table's t_access is 0.043 to 0.109 ns later than the transistors' and its t_q_min 0.040 to
+the table's t_access is 0.043 to 0.104 ns later than the transistors' and its t_q_min 0.040 to
 0.086 ns earlier (rows model_access_late and model_q_min_early), 3.7 to 4.9 % off at each
 corner's supply (row model_access_error).
 
 ## The specification's rows
 
-Limits are the specification's (locked); figures from CI's run of c5a6492. "Where" names the corner,
+Limits are the specification's (locked); figures from CI's run of 1974be6. "Where" names the corner,
 temperature and sample of the worst figure.
 
 | row | limit | figure (where) | netlist | status |
 |---|---|---|---|---|
-| write_1_over_0: write '1' over '0', worst of 200 samples, 1.5 V, 0 and 85 C | <= 5 ns | 2.94 ns (fs_cold, 0 C, sample 117) | schematic cell, extracted wire loads | met |
+| write_1_over_0: write '1' over '0', worst of 200 samples, 1.5 V, 0 and 85 C | <= 5 ns | 2.11 ns (fs_cold, 0 C, sample 143) | schematic cell, extracted wire loads | met |
 | write_unassisted_fails: the same with the source control tied to ground, fs_cold, 0 C | share >= 0.005 | 1 (200 of 200 fail) | schematic | met |
 | write_0_over_1: '0' over '1' in the macro's cycle, 200 samples | 0 samples wrong | 0 of 2,000 | schematic | met |
 | read_access: clock to valid data, 1.5 V, 0 and 85 C | <= 6 ns | 2.66 ns (ss_cold, 0 C) | extracted column | met |
 | read_access_4ns (stretch) | <= 4 ns | 2.66 ns | extracted column | met |
-| hold_margin_mean: hold noise margin, mean of 200 samples, 1.5 V | >= 120 mV | 382 mV (sf_hot, 85 C) | schematic | met |
-| hold_margin_sigma | <= 25 mV | 6.2 mV (ss_cold, 0 C) | schematic | met |
-| hold_margin_4sigma (goal): mean - 4 sigma | >= 120 mV | 357 mV | schematic | met |
-| standby_current: whole macro, 1.95 V, ff, 85 C | <= 6 uA | 2.65 uA (all zeros; all ones 0.035 uA) | schematic (array and periphery) | met |
+| hold_margin_mean: hold noise margin, mean of 200 samples, 1.5 V | >= 120 mV | 380 mV (sf_hot, 85 C) | schematic | met |
+| hold_margin_sigma | <= 25 mV | 5.7 mV (ss_cold, 0 C) | schematic | met |
+| hold_margin_4sigma (goal): mean - 4 sigma | >= 120 mV | 359 mV (sf_hot, 85 C) | schematic | met |
+| standby_current: whole macro, 1.95 V, ff, 85 C | <= 6 uA | 2.66 uA (all zeros; all ones 0.041 uA) | schematic (array and periphery) | met |
 | lone_one_margin: RBL above the sense trip for 20 ns, 1.95 V, 85 C | >= 200 mV | 927 mV (ff_hot); sf_hot 1005 mV | extracted column | met |
-| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 370.6 uW | extracted column | met |
+| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 382.8 uW | extracted column | met |
 | function_50mhz: checkerboard and inverse on all words, reads overlapping writes, every corner | 0 words wrong | 0 at all five | extracted column | met |
 | model_access_error: the timed model against the transistors, every corner | <= 15 % | 4.85 % (tt, 1.8 V; the model later) | model against extracted column | met |
 | model_behaviour: X rules of the model | 0 failed checks | 0 of 78 | model | met |
@@ -136,20 +138,48 @@ temperature and sample of the worst figure.
 | bist_setup_slack: routed controller, slow and fast corners, 5 % derate | >= 0 ns | 1.946 ns (slow corner; fast 8.60 ns) | OpenROAD | met |
 | bist_hold_slack | >= 0 ns | 0.153 ns (fast corner; slow 1.36 ns) | OpenROAD | met |
 | bist_route_violations: route DRC and antenna | 0 | 0 (route DRC 0, antenna 0) | OpenROAD | met |
-| vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 2 failures in one sample (fs_cold, sample 6); 25 of 200 samples fail at fs_cold, 2 at ss_cold | extracted column | missed (open) |
+| vmin_1v35 (stretch): no failed write, read or hold in 200 samples at 1.35 V | 0 | 0 at all five corners (1,000 samples) | extracted column | met |
 
-The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of c5a6492): DRC (the kit's KLayout deck
-and Magic's rules) and LVS clean (140 devices and 56 ports matched in CI's run of 8762e9e; the
-layout script has not changed since), the farthest cell's read, RWL to SO,
+The drawn column's own sign-off (`signoff/bp_column.toml`, CI's run of 1974be6): DRC (the kit's KLayout deck
+and Magic's rules) and LVS clean (156 devices and 56 ports matched), the farthest cell's read, RWL to SO,
 0.94 ns worst (ss_cold, 85 C; limit 1.2 ns), SIGNOFF PASS. The project's own rows (the setup and
 hold check, the model's signed errors, word-line glitches, the write deck's bounds, pattern checks) are in the README's results.
 
+## Minimum supply
+
+The vmin bench (`benches/vmin.sp`): one cell of the extracted column written '1' over '0',
+read, written '0' over '1' and read inside the 50 MHz phases (ideal sources timed as bp_ctrl
+times them at tt), then its hold butterfly against a 50 mV floor; a sample fails on any of the
+five. Stretch row vmin_1v35 (1.35 V, every corner, 200 samples): 0 failures at all five corners
+in CI's run of 1974be6. `make vmin-sweep` (`benches/vmin_sweep.py`), its run of 2026-12-25 on
+commit 1974be6: samples failing in 200 at the two corners where samples failed at 1.35 V before
+the cell was re-centred.
+
+| VDD (V) | fs_cold, 0 C | ss_cold, 0 C |
+|---|---|---|
+| 1.500 to 1.350 (25 mV steps) | 0 | 0 |
+| 1.325 | 1 (sample 64) | 0 |
+| 1.300 | 31 | 2 |
+| 1.275 | 120 | 53 |
+| 1.250 | 185 | 144 |
+| 1.225 | 199 | 194 |
+| 1.200 | 200 | 199 |
+
+The lowest supply with no failure in 200 samples at both corners is **1.35 V**, set by fs_cold
+(slow NMOS, fast PMOS, cold). What fails first is the write of '1' over '0': A climbs through MA
+to a plateau near VDD less MA's threshold and must pass INV2's trip early enough for B to fall
+before W1 ends (`docs/failures.md`, entries 53 to 56). At 1.35 V, fs_cold, the slowest of 200
+samples writes '1' 8.5 ns after WWL rises, of the 9.4 ns until W1 ends (trial runs of the vmin
+bench with B saved; mean 4.4 ns).
+
 ## Curves
 
-From the `spec/values.csv` of CI's run of c5a6492 and of `make curves` (its run of 2026-12-25 on the tree
-of commit 54b38a5, whose write_twin, read and standby benches differ from c5a6492's only in lines
-that print; the curves gate nothing and are not part of the sign-off) by
-`docs/datasheet_plots.py` (`make datasheet-plots`):
+From the `spec/values.csv` of CI's run of 1974be6 and of `make curves` (the write and read
+curves from its run of 2026-12-25 on commit 1974be6; the standby curve from its run of
+2026-12-25 on the tree of commit 54b38a5, before issue 15 changed the cell, not run again: the
+locked standby row moved from 2.65 to 2.66 uA between CI's runs of c5a6492 and 1974be6; the
+curves gate nothing and are not part of the sign-off) by `docs/datasheet_plots.py` (`make
+datasheet-plots`):
 
 ![write and read against supply](ds_write_read_vdd.png)
 
@@ -192,7 +222,7 @@ otherwise; X on a read and a write of one address in one cycle; X for a word wri
 of the pin table (Icarus runs no `$setup`/`$hold`, so the model checks each input's last
 change itself). Its t_access is never earlier and its t_q_min never later than the transistors'
 at any corner, 1.5 or 1.95 V, and its read access is within 4.9 % of theirs (CI's run of
-c5a6492, rows model_access_late, model_q_min_early and model_access_error); the README's "Timed
+1974be6, rows model_access_late, model_q_min_early and model_access_error); the README's "Timed
 model" gives every rule.
 
 ## The self-test
@@ -225,8 +255,8 @@ by the read access limit (6 ns) and Q hold (0.1 ns) rows (`flow/io_budget.py`).
 
 ## Open
 
-`signoff/pending` lists everything not met: the stretch row vmin_1v35 (above); the listed miss
-ra_setup_inside_fails (a read with RA 0.2 ns inside its setup still reads right, 0.15 ns
-slower: the setup figure is set by the word line's time, not by the data, review finding 16).
-The sign-off's time is within its budget (300 core-minutes, 45 minutes of `.ci/run` on 8 cores;
-the README's "Run time").
+`signoff/pending` lists everything not met: the listed miss ra_setup_inside_fails (a read with
+RA 0.2 ns inside its setup still reads right, 0.15 ns slower: the setup figure is set by the
+word line's time, not by the data, review finding 16), and the sign-off's wall time: CI's run
+of 1974be6 took 46.2 minutes of `.ci/run` on 8 cores against 45, and 295.4 of its 300
+core-minutes (the README's "Run time").

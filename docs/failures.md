@@ -62,3 +62,5 @@ own faults are here too, marked as such.
 | 54 | Cell, attempt 1 of 3 (vmin_1v35): MA as two 0.8/0.15 fingers (1.6 um) on the fingered schematic, the rest as drawn: at 1.35 V no sample failed at any corner (1,000 samples); at 1.5 V write_1_over_0 2.21 ns worst (2.94 ns before, CI of c5a6492), write_unassisted_fails 200 of 200 samples failing, write_0_over_1 and the write pattern met, write_margin 151.4 mV (121.2 mV before), hold_margin_mean at least 382.0 mV and sigma at most 5.78 mV, every write_bound_* row met (least slack 5.3 ps, write_bound_t_write1 at ff_hot, 0 C), one_phase_lift_collapse 52.4 mV (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase --schematic` in a copy of the tree, 2026-12-25). Not taken: it cannot be drawn in the cell's 7.20 x 3.08 um | the cell's nfet row has no room for a third separate diffusion; joined in one diffusion (A, MAa, WBL, MAb, A, MN1, VSL), MN1's 0.55 um gate sits beside the 0.8 um strip that it shares with MAb, and its poly's end would touch that diffusion (poly spacing to diffusion, 0.075 um) | MN1 at the fingers' height (entry 55) |
 | 55 | Cell, attempt 2 of 3 (vmin_1v35): MA as two 0.8/0.15 fingers and MN1 0.8/0.15, the three in one diffusion (drawn: DRC and LVS clean, the cell still 7.20 x 3.08 um). On the fingered schematic no sample failed at 1.35 V at any corner (1,000), and at 1.5 V every bound held (write_1_over_0 2.30 ns, write_margin 145.5 mV, hold_margin_mean at least 382.4 mV, sigma at most 5.73 mV, least write_bound_* slack 5.6 ps). On the extracted column 2 of 200 samples failed at fs_cold (7 and 144: A 630 and 602 mV at 29 ns, B through vdd/2 8.6 and 8.8 ns after WWL's rise), none at the other corners; the write time at fs_cold: mean 4.82 ns, largest 8.78 ns (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase lone1`, with and without `--schematic`, in a copy of the tree, 2026-12-25) | the trial runs of entry 53 wrote MA as one 1.6 um device, and the kit's nfet_01v8 gives a narrow device much less current a um: at the plateau's bias (fs, 0 C, Vgs 0.77 V, Vsb 0.58 V; DC run of one device) 0.28 uA/um at W = 0.8 um, 0.33 at 1.0, 0.43 at 1.2 and 0.57 at 1.6 um, so two 0.8 um fingers give half the current of one 1.6 um device; and the drawn wiring loads A (2.04 fF) and B (2.78 fF) | the fingers as tall as the nwell allows, 0.85 um, and a shorter MP1 (entry 56; trial runs on this extraction with those sizes: none of 400 failed, fs_cold mean 4.52 ns, largest 7.99 ns). A single wide MA drawn on its side (1.6 um: largest 5.4 ns in the trial runs) does not fit the 7.20 um pitch with its gate contact; it was not drawn |
 | 56 | Cell, attempt 3 of 3, taken (vmin_1v35): MA as two 0.85/0.15 fingers (1.7 um), MN1 0.85/0.15 in the same diffusion, MP1 0.42/0.5 in place of 0.42/1; the cell stays 7.20 x 3.08 um (the A and B buses moved up 0.04 um over the taller fingers). At 1.35 V no sample fails: 0 of 400 on the fingered schematic (fs_cold and ss_cold), 0 of 1,000 on the extracted column at all five corners; the write time on the extracted column at fs_cold: mean 4.44 ns, sigma 0.94 ns, 97th percentile 6.12 ns, largest 8.51 ns (one sample; W1 ends 9.4 ns after WWL's rise), at ss_cold mean 3.51 ns and largest 6.44 ns. Write deck at fs_cold, 0 C, 1.35 V, nominal: plateau 648 mV, INV2's trip 507 mV, DC margin 141 mV, '1' written in 4.56 ns (627 mV, 512 mV, 115 mV and 6.23 ns before). At 1.5 V: write_1_over_0 2.11 ns worst (fs_cold, 0 C, sample 143), write_unassisted_fails 200 of 200, write_0_over_1 0 of 2,000, write_margin 149.4 mV, hold_margin_mean at least 380.2 mV, sigma at most 5.72 mV, write_bound_* least slack 4.6 ps (t_write1) and 1.38 ps (t_write0), one_phase_lift_collapse 55.5 mV, lone_one_margin 927.3 mV (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase lone1` and `vmin --schematic --corner fs_cold,ss_cold` in a copy of the tree, 2026-12-25) | | the cell as drawn; the whole sign-off in CI (README, Results) |
+| 57 | Sign-off time: CI's run of 1974be6 (issue 15's cell) took 46.2 minutes of `.ci/run` against the 45 on 8 cores, and 295.4 of its 300 core-minutes (`make runtimes`); CI's run of c5a6492 had taken 44.2 minutes and 288.3 core-minutes | the cell's second MA finger: 16 more transistors a column, 4,240 in the macro in place of 3,984, and a whole-macro run costs its time points times its devices (the macro bench 82.2 core-minutes against 78.0, at 10,996 time points a run against 10,944); with a run-to-run spread of some 6 % between CI runs (c5a6492 and 3376db2, the same runs: 288.3 and 272.2 core-minutes), the 45 minutes held by 0.8 before had no room for it | not fixed: listed in `signoff/pending` (signoff_wall_time) with the cuts not yet tried |
+| 58 | Plots (own fault, `make plots`): the read plot stopped with `signoff sim ... read --corner tt` exiting 1, and the script took the first prepared deck it found, of three (the plain read and the two with RA's lead of the ra_setup rows) | `signoff sim` exits 1 where a row held at another corner is forced to tt and misses (ra_setup_inside_fails); the script asked for the exit status, and for any deck | `docs/plots.py` takes the prepared decks whatever the exit status and plots the one plain run at tt, 1.5 V, 27 C, failing unless there is exactly one |
