@@ -10,7 +10,7 @@
 #   make plots  writes the PNG plots in docs/ again (docs/plots.py)
 #   make curves the datasheet's curves against supply and temperature (signoff/curves.toml)
 #   make datasheet-plots  the datasheet's plots from the last sign-off's and make curves' values
-#   make layout the column's GDS, build/gds/bp_column.gds (layout/bp_column.tcl, Magic)
+#   make layout the drawn cells' GDS, build/gds/NAME.gds (layout/NAME.tcl, Magic)
 #   make layout-png  the PNG views of the drawn column in docs/ (docs/layout_png.py)
 #   make ctrl-deck  writes benches/ctrl.sp again from benches/ctrl_deck.py
 #   make setuphold-check-deck  the setup and hold check's deck, build/benches/setuphold_check.sp
@@ -131,13 +131,19 @@ timing:
 runtimes:
 	$(PYTHON) tests/runtimes.py build/signoff/bidport
 
-# The column's layout (architecture, "bp_column drawn"): Magic in batch runs
-# layout/bp_column.tcl, which writes build/gds/bp_column.gds. The old GDS goes first, so
-# that a script that stops early leaves none and the target fails.
+# The drawn layouts, in LAYOUTS' order (a parent after the cells it places): Magic in batch
+# runs layout/NAME.tcl, which writes build/gds/NAME.gds. The old GDS goes first, so that a
+# script that stops early leaves none and the target fails.
+LAYOUTS = bp_column
+MAGIC_RC = $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	@mkdir -p build/gds; rm -f build/gds/bp_column.gds
-	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bp_column.tcl < /dev/null
-	@test -s build/gds/bp_column.gds || { echo "layout: no build/gds/bp_column.gds was written"; exit 1; }
+	@mkdir -p build/gds
+	@for c in $(LAYOUTS); do \
+	  rm -f build/gds/$$c.gds; \
+	  echo "layout: $$c (layout/$$c.tcl)"; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$c.tcl < /dev/null > build/gds/$$c.log 2>&1; \
+	  test -s build/gds/$$c.gds || { tail -20 build/gds/$$c.log; echo "layout: no build/gds/$$c.gds was written"; exit 1; }; \
+	done
 
 # An Icarus bench of the model (model-tb, bist): $(1) its name, $(2) its folder (which holds
 # its generated include), $(3) its sources. It fails when the compile fails or warns, the run

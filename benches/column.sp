@@ -1,32 +1,5 @@
-* column: one bp_column alone, under ideal word-line, phase and precharge drive
-* The column's own sign-off bench (architecture, "bp_column drawn"): it runs on the
-* schematic or on the column's extraction, with nothing of the periphery but the column.
-* Prints:
-*   pattern_errors  cells not holding what was written through the ports, 4 ns before
-*                   the first read (each cell starts at the opposite value, so a write
-*                   that does not flip its cell shows here)
-*   t_rwl_so_ns     read of the farthest cell, cell 15 (the top of the array, the most
-*                   bitline between its stack and the sense), holding '0': RWL15 50 %
-*                   rising to SO 50 % rising; 99 if SO does not rise. The architecture's
-*                   budget for RWL to SO is 1.2 ns.
-*   margin_mv       the lone '1': cell 0 holds '1' under 15 zeros and is read with RWL0
-*                   high for 20 ns; lowest RBL from RWL0's 50 % rise to 1 ns after its
-*                   fall (before the precharge opens), minus trip_mv. Only the keeper
-*                   holds RBL there, against the 15 leaking '0' stacks and RWL0's edges.
-*                   Cell 0 sits next to the sense, so its RWL edges reach the sense's
-*                   input through the least bitline.
-*   trip_mv         the sense trip: the RBL at which SO crosses vdd/2, from a DC sweep of
-*                   RBL forced through a switch (closed in the sweep, 1e13 Ohm in the
-*                   transient) on this same column; 99 V if SO does not cross (the margin
-*                   then fails rather than voids). rbl_min_mv is printed beside it.
-* Writes: one row a 20 ns cycle, as bp_ctrl times its phases: W1 (WBL high; row 0's VSL
-* lifted by the column's own source control) writes '1', then W2 with WDB high pulls WBL
-* low and writes '0'; the word line spans both. Row 0 is written '1' in cycle 0, rows 1..15 '0' in cycles 1..15.
-* Precharge stays on (PCHB low) through the writes. Edges 0.2 ns. SO drives bp_dio's
-* latch input in the macro (the kit cell's D pin, 1.8 fF in its typical Liberty): 2 fF.
-* Step: tmax, the transient's largest step, 0.05 ns as the lone '1' bench of the macro
-* (a coarser step rings on SO's read edge); a row's or --at value overrides it, and a run
-* at tmax/4 shows that the figures do not depend on it (design-review finding 19).
+* column: one bp_column alone under ideal word-line, phase and precharge drive (docs/benches.md, column)
+* tmax 0.05 ns: a coarser step rings on SO's read edge
 .param vdd=1.8
 .param tmax=50p
 .csparam tmax={tmax}

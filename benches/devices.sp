@@ -1,6 +1,5 @@
-* devices: threshold and off current per micron of the three device kinds the cell may use
-* Threshold by constant current (100 nA x W/L) at |Vds| = 0.1 V; off current at Vgs = 0, |Vds| = vdd.
-* Each device is 1 um wide; nfet_01v8_lvt has no model under 0.42 um, so all are 1 um.
+* devices: threshold and off current per micron of the device kinds the cell may use (docs/benches.md, devices)
+* 1 um wide each: nfet_01v8_lvt has no model under 0.42 um
 .param vdd=1.8
 vd  dn  0 0.1
 vdp dp  0 {vdd-0.1}

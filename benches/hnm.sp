@@ -1,22 +1,4 @@
-* hnm: hold noise margin of one bp_cell (butterfly, largest square in the smaller lobe)
-* Hold bias: WWL = RWL = 0, VSL = 0, WBL = RBL = vdd.
-* Method: the two curves of the butterfly, in the plane x = A, y = B, are
-*   C1: B = f2(A) (INV2) and C2: A = f1(B) (INV1, with MA's leakage from WBL).
-* Both fall monotonically, so the largest axis-parallel square in a lobe has one
-* corner on each curve, on a line of slope +1 (y = x + c). Each DC sweep runs c
-* from -vdd to vdd and solves the curve's crossing with that line directly:
-*   sweep 1 forces A = v(B) - c (B free, so B = f2(A)): x1(c) = v(A)
-*   sweep 2 forces B = v(A) + c (A free, so A = f1(B)): x2(c) = v(A)
-* The square on line c has side x1 - x2: positive in the A = 0 lobe (upper left),
-* negative in the A = 1 lobe. Outside the lobes the wrong-signed side is only a
-* rail offset (a few mV), so each lobe is the largest side of its sign.
-* Both forcings act on the same instance through a switched transconductance
-* (1 kS when on, 0 when off), so one mismatch draw serves both curves.
-* Step: 0.02 of vdd (101 points a sweep). Under the sign-off's HSPICE compatibility each
-* DC point costs some 14 Newton iterations however close it is to the last, so the point
-* count sets the run time. The side is smooth near each lobe's peak (it falls about 0.3 mV
-* 0.01 of vdd away from it), so the peak is refined by a parabola through the largest
-* point and its two neighbours: within 0.1 mV of a 0.001 sweep.
+* hnm: hold noise margin of one bp_cell, butterfly by two forced sweeps (docs/benches.md, hnm)
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vwbl wbl 0 {vdd}

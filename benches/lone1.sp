@@ -1,26 +1,5 @@
-* lone1: a lone '1' under 15 zeros on one bp_column, with its bp_dio bit
-* Words 0..14 are written '0' and word 15 '1' through the ports, in real two-phase write
-* cycles (W1 with the row's VSL lifted by its bp_srcctl, then W2 with WDB), one row a cycle.
-* Then word 0 (a '0') is read: t_rwl_so_ns, RWL 50 % rising to SO 50 % rising, shows that the
-* keeper loses to one read stack; t_pre_ns is the precharge after it. Then word 15 is read
-* with its RWL high for 20 ns (CLK high stretched to 22 ns): only the keeper holds RBL against
-* the 15 other stacks (RWL low, cell '0', so MR2 on and MR1 leaking) and against the selected
-* RWL's rising and falling edges (MR1's overlap, and charge sharing with the stack's middle
-* node). margin_mv = lowest RBL from RWL's 50 % rise to 1 ns after its fall (21.1 ns, before
-* PCHB opens) minus trip_mv, the sense trip: the RBL at which SO crosses vdd/2 in a DC sweep
-* of RBL on this same bp_rsense, forced through a switch that is closed for the sweep (run
-* first) and open (1e13 Ohm) in the transient. The phases are ideal sources here, timed as
-* bp_ctrl times them (CLK rising at 5 ns of each 20 ns cycle); WDB comes from the bp_dio
-* bit (W2 and not D). Edges 0.2 ns.
-* Run time: the transient's step stays 0.05 ns (at 0.1 ns the trapezoidal rule rings on SO's
-* read edge, 90 mV over VDD at ff_hot). tmax is that largest step, taken into the control
-* block's tran by .csparam: a row's or --at value overrides it, and a run at tmax/4 shows
-* that the figures do not depend on it (design-review finding 19). The trip is found in two sweeps: 0.05 V
-* steps over 0..2 V, then 0.002 V steps over the 0.1 V around the coarse crossing (SO falls
-* monotonically with the forced RBL), as each DC point of this circuit costs some 37 Newton
-* iterations under the sign-off's HSPICE compatibility.
-* Measures are guarded: a time whose event never happens prints 99, a trip that cannot be
-* found prints 99 V (99000 mV), which fails the margin rather than voiding it.
+* lone1: a lone '1' under 15 zeros on one bp_column with its bp_dio bit (docs/benches.md, lone1)
+* tmax 0.05 ns: at 0.1 ns the trapezoidal rule rings on SO's read edge
 .param vdd=1.8
 .param tmax=50p
 .csparam tmax={tmax}

@@ -1,11 +1,4 @@
-* macro: the whole Bidport macro at 50 MHz through its source impedance.
-* The checkerboard stands in all 16 words (.ic); its inverse is written to every word, then
-* the checkerboard back, in 35 cycles (benches/stimulus.py, macro). Each read finds data written
-* two cycles or more before, with a write to another word between, and overlaps a write to
-* another word; each row is read once while the row facing it is written, so that its write
-* word line takes the coupling of the written row's and of its own read word line.
-* Prints: errors (words read wrong at the check time of their read cycle), reads,
-* and the peaks of unselected write and read word lines (design-review finding 8).
+* macro: the whole macro at 50 MHz, checkerboard and inverse through every word (docs/benches.md, macro)
 .include rf16x16_top.inc
 .include stim/macro.inc
 .save v(clk) v(fp) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -14,15 +7,9 @@
 + v(xrf.rwl0) v(xrf.rwl1) v(xrf.rwl2) v(xrf.rwl3) v(xrf.rwl4) v(xrf.rwl5) v(xrf.rwl6) v(xrf.rwl7) v(xrf.rwl8) v(xrf.rwl9) v(xrf.rwl10) v(xrf.rwl11) v(xrf.rwl12) v(xrf.rwl13) v(xrf.rwl14) v(xrf.rwl15)
 + v(mwwl0) v(mwwl1) v(mwwl2) v(mwwl3) v(mwwl4) v(mwwl5) v(mwwl6) v(mwwl7) v(mwwl8) v(mwwl9) v(mwwl10) v(mwwl11) v(mwwl12) v(mwwl13) v(mwwl14) v(mwwl15)
 + v(mrwl0) v(mrwl1) v(mrwl2) v(mrwl3) v(mrwl4) v(mrwl5) v(mrwl6) v(mrwl7) v(mrwl8) v(mrwl9) v(mrwl10) v(mrwl11) v(mrwl12) v(mrwl13) v(mrwl14) v(mrwl15)
-* 35 cycles: the stimulus ends at 710 ns; the check grid is 1 ns (the tran step, which
-* linearize takes). trtol = 3 (7 by default): at the default the word-line peaks moved by 26 to
-* 48 % between 0.25 and 0.0625 ns steps (design-review finding 19).
-* Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
-* is measured; the stimulus's sines, gated by vfp (benches/stimulus.py, FORCED), hold the
-* forced windows, where no step exceeds 0.1 ns (the run prints its largest): in every cycle
-* 0.2 to 2.8 ns after CLK starts to rise (the word lines) and 10.2 to 18.2 ns (LAT's fall,
-* PCHB's turn-on, WEN's fall and W2's end at every corner from 1.5 to 1.95 V, and the check).
-* tmax: a row's or --at value overrides it; make stepcheck-macro runs the bench at 0.1 ns beside this.
+* 35 cycles to 710 ns; check grid 1 ns
+* trtol 3: at the default the word-line peaks moved with the step (finding 19)
+* tmax outside the forced windows, 0.1 ns inside (docs/benches.md, time points)
 .options trtol=3
 .param tmax=1n
 * forced-step sines: frequency for trtol = 3 (benches/stimulus.py, FORCED)

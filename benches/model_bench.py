@@ -1,36 +1,7 @@
 #!/usr/bin/env python3
-"""The model bench (command `model`; architecture, "The timed model"; design-review findings 12,
-18, 22 and 23). Run by `signoff sim|run` once per corner and supply, in the project's root, with
-SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER (models, .temp, .param vdd of
-the corner) and SIGNOFF_NETLIST (bp_ctrl, bp_dec4to16, bp_dio schematic, bp_column as its
-extraction) set. Each run simulates its own supply only, SIGNOFF_VDD:
-  a. a fresh macro read: benches/model_read.sp (the read bench's cycles 1, 2 and 4 after the cycles
-     they follow there, benches/stimulus.py model_read) through the same header and netlist;
-     SIGNOFF_TMAX, when set (--at tmax=...), replaces the deck's largest step (the step check);
-     the run fails where a latch or Q edge falls outside the forced windows, or a step inside
-     them exceeds 0.1 ns (0.05 ns across Q's edges; design-review finding 21);
-  b. the committed model in Icarus (benches/model_read_tb.sv) replays the same cycles at the
-     corner and supply. Prints the signed differences access_late_ns (model t_access less the
-     transistors') and q_min_early_ns (the transistors' t_q_min less the model's), which the
-     project rows hold at or above 0, and access_error_pct, |model - macro| / macro.
-
-Blocks only (make model-table, row model_table_drift): with SIGNOFF_BLOCKS_ONLY=1 (signoff's
---at blocks_only=1) it runs no macro read and prints no access figure, so a row on one finds no
-figure and fails. In its place, at the corner's temperature and at the table's three supplies
-(1.5 V, the corner's own, 1.95 V; once where two are equal), whatever SIGNOFF_VDD:
-  c. block runs: benches/model_clk_wl.sp (CLK to RWL15 and to LAT), benches/model_wl_so.sp
-     (RWL15 to SO on the extracted column), benches/model_so_q.sp (SO and LAT to Q), each
-     replaying the previous one's waveforms on one timeline, so that the stage delays add up
-     to t_access (the later of the word-line path and the LAT path, both data directions) and
-     t_q_min (CLK to Q's first change in a read cycle);
-  d. this corner's raw entries go to $SIGNOFF_DIR/table_entries.csv (model/timing.py makes the
-     table from five of them), and table_drift_pct is the largest |committed - fresh| / fresh of
-     this corner's entries in the committed model/bp_rf16x16_timing.svh, the fresh entries taken
-     with the table's guard (model/timing.py, GUARD) as the table takes them (finding 23).
-Every ngspice run keeps its run.sp and run.log in a folder of its own under $SIGNOFF_DIR.
-Prints figures as "name = number" and exits non-zero when a simulation fails or a figure
-cannot be measured.
-"""
+"""The model bench: a fresh macro read against the committed timed model, or with
+blocks_only = 1 the block runs that make and check the timing table (docs/benches.md, model;
+design-review findings 12, 18, 22 and 23)."""
 
 import csv
 import math

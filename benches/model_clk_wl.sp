@@ -1,16 +1,4 @@
-* model_clk_wl: the model's first block run, clock to word line and clock to LAT.
-* bp_ctrl and the read bp_dec4to16 at the macro's loads; benches/model_bench.py runs it at
-* the corner through the sign-off's header and netlist (its run deck puts them and the supply
-* before this text) and replays what it writes in the next two block runs
-* (architecture, "The timed model").
-* Two read cycles, CLK rising at 10 and 30 ns: cycle 0 reads word 14, cycle 1 word 15, the
-* farthest, as the read bench does (benches/stimulus.py, read). The later blocks replay the
-* whole timeline, so cycle 0 sets the Q latch's state before the measured cycle 1.
-* Prints (ns, absolute times of 50 % crossings): t_clk1 (CLK rising in cycle 1), t_rwl15
-* (RWL15 rising), t_lat1 (LAT rising), and writes waves_clk_wl.txt (clk, rwl14, rwl15,
-* pchb, lat on a 10 ps grid).
-* Supply and inputs as every macro bench: VDD through 10 Ohm, each input through 1 kOhm
-* from a source with 0.2 ns edges (architecture, "Benches").
+* model_clk_wl: the model's first block run, clock to word line and to LAT (docs/benches.md, model)
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 10
 vs_clk clk_s 0 PWL(0 0 10n 0 10.2n {vdd} 20n {vdd} 20.2n 0 30n 0 30.2n {vdd} 40n {vdd} 40.2n 0)

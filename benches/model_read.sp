@@ -1,12 +1,4 @@
-* model_read: the timed model's transistor reference, the shortest whole-macro read that holds
-* the read bench's measured cycles 1, 2 and 4 (benches/stimulus.py, model_read): the read bench's
-* cycle 3 first, unmeasured, then its cycles 4, 1 and 2, each after the cycle it follows there.
-* t_access in cycle 4 (0 after 1, word line path), t_q_min in cycle 2 (1 after 0, LAT opening);
-* design-review finding 22. Measured as the read bench measures them.
-* Time points: a coarse largest step (tmax), and the stimulus's sines gated by vfp
-* (benches/stimulus.py, FORCED), no step over 0.1 ns (0.05 across Q's edges), across LAT's fall, WEN's fall, W2's end and PCHB's turn-on in
-* every cycle and across Q's edges in the measured cycles (design-review finding 21).
-* unforced_edges counts those edges that fell outside the forced windows; it must be 0.
+* model_read: the timed model's transistor reference, a short whole-macro read (docs/benches.md, model)
 .include rf16x16_top.inc
 .include stim/model_read.inc
 .save v(clk) v(vdd_s) v(strobe) v(fp) v(fq) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -1,14 +1,4 @@
-// model_read_tb: the model bench's reference read on the timed model (benches/model_bench.py, part
-// b; benches/model_read.sp; design-review findings 18 and 22): the read bench's cycle 3, then its
-// cycles 4, 1 and 2, as benches/stimulus.py model_read has them, on the same timeline: CLK rising
-// every 20 ns, inputs changing 5 ns before it, Q checked 18 ns after it. The words that the deck
-// sets with .ic (the checkerboard, words 13 to 15 as 0xFFFF, 0x0000, 0x0000) are written first
-// through the ports, one a cycle.
-// Prints model_access_ns: CLK rising to the last change of Q after which Q is right (X is not
-// right), worst over the three measured cycles, as the deck measures the macro; model_q_min_ns:
-// CLK rising to Q's first change, least over those cycles; model_errors: read cycles whose Q is
-// not the word expected at the check time (of model_reads). Run: vvp ... +VDD=<supply in V>;
-// the corner by -DMODEL_CORNER="...".
+// model_read_tb: the model bench's reference read replayed on the timed model (docs/benches.md, model).
 `timescale 1ns/1ps
 module model_read_tb;
   parameter string CORNER = "tt";

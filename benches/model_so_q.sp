@@ -1,15 +1,4 @@
-* model_so_q: the model's third block run, SO to Q and LAT to Q.
-* Three bp_dio, 20 fF on each Q (the macro's load), on the timeline of model_clk_wl: CLK
-* and LAT are replayed from that run (model_waves.inc), each SO from column F, R or G of
-* model_wl_so (model_so.inc); both written by benches/model_bench.py. Cycle 0 leaves each Q
-* latch as the read bench's previous cycle does, so that cycle 1 is:
-*   F: 0 after 1, Q falls as SO rises (the word-line path);
-*   R: 1 after 0, Q rises as LAT opens on a low SO (the LAT path);
-*   G: 0 after 0, Q glitches up as LAT opens and falls back as SO rises.
-* Prints (absolute ns, CLK's cycle-1 edge is model_clk_wl's t_clk1): Q's last crossing of
-* vdd/2 in cycle 1 of each (t_qf_last, t_qr_last, t_qg_last; the access after which Q
-* stays right) and the first of R and G (t_qr_first, t_qg_first; Q's hold time). The
-* window is CLK's cycle-1 rise to 41 ns (LAT closes at 40 ns).
+* model_so_q: the model's third block run, SO to Q and LAT to Q on three bp_dio (docs/benches.md, model)
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 10
 .include model_waves.inc

@@ -1,21 +1,4 @@
-* model_wl_so: the model's second block run, word line to SO.
-* Three bp_column (the sign-off's extraction of the drawn column) read on the timeline of
-* model_clk_wl: RWL14, RWL15, PCHB and LAT are replayed from that run's waveforms
-* (model_waves.inc, written by benches/model_bench.py), so the word-line edge is shaped as
-* the decoder gives it at the macro's load, and the precharge turns off as bp_ctrl turns it off.
-* The read is of cell 15, the farthest from the sense (the most bitline between its stack and
-* bp_rsense), as in the read bench. The three columns give the three orders of data that the
-* read bench's measured cycles hold (benches/stimulus.py, read):
-*   F: cell 14 '1', cell 15 '0': Q falls in cycle 1 (0 after 1), through RBL and SO;
-*   R: cell 14 '0', cell 15 '1': Q rises in cycle 1 (1 after 0), through LAT alone;
-*   G: cells 14 and 15 '0': Q glitches up as LAT opens and falls as SO rises (0 after 0).
-* The other cells hold the read bench's initial data of bit 0 (the checkerboard: even
-* words '1', odd words '0'); their stacks are off with their word lines low.
-* SO's load is what it drives in the macro: one bp_dio's latch (a whole bp_dio, its Q at
-* 20 fF). Write word lines, source lines and the source control are at ground (a read
-* cycle's levels); WDB low holds WBL high.
-* Prints t_so_f (SO of column F rising through vdd/2 in cycle 1, absolute ns) and writes
-* waves_so.txt (sof, sor, sog on a 10 ps grid).
+* model_wl_so: the model's second block run, word line to SO on three columns (docs/benches.md, model)
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 10
 .include model_waves.inc

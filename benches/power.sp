@@ -1,24 +1,11 @@
-* power: supply power of the whole macro at 50 MHz with one write and one read a
-* cycle, data alternating 0x5555 and 0xAAAA (benches/stimulus.py, power).
-* p_uw: vdd times the mean current of the ideal supply source (ahead of its 10 Ohm)
-* over cycles 1 to 16, 320 ns (cycle 0 leaves the operating point behind; the words start
-* as the checkerboard, so every read finds alternating data).
-* errors: words read wrong at the check time of each read cycle (the pattern check).
+* power: the whole macro at 50 MHz, one write and one read a cycle, 0x5555 and 0xAAAA (docs/benches.md, power)
 .include rf16x16_top.inc
 .include stim/power.inc
 .save v(fp) v(vdd_s) i(vsup) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 18 cycles end at 370 ns; the check grid is 1 ns (the tran step, which linearize takes).
-* trtol = 3 (7 by default): on the extracted column at the default the power read 385.1 uW at
-* 1 ns against 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %), the charge of the drawn lines' fast
-* edges integrated over steps that tmax set; at trtol = 3, 372.52 and 372.56 uW.
-* Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
-* is measured; the stimulus's sines, gated by vfp (benches/stimulus.py, FORCED), hold the
-* forced windows, where no step exceeds 0.1 ns (the run prints its largest): in every cycle
-* 10.2 to 18.2 ns after CLK starts to rise (LAT's fall, PCHB's turn-on, WEN's fall and W2's
-* end at every corner from 1.5 to 1.95 V, and the check).
-* tmax: a row's or --at value overrides it; make stepcheck-power runs the bench at 0.1 ns
-* beside this.
+* 18 cycles to 370 ns; check grid 1 ns
+* trtol 3: at the default the extracted lines' edges moved the power 2.2 % with the step
+* tmax outside the forced windows, 0.1 ns inside (docs/benches.md, time points)
 .options trtol=3
 .param tmax=1n
 * forced-step sines: frequency for trtol = 3 (benches/stimulus.py, FORCED)

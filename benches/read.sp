@@ -1,26 +1,10 @@
-* read: read access and Q's hold time of the whole macro (benches/stimulus.py, read).
-* Word 15, the farthest, is read on both data edges of Q, and each read overlaps a
-* write of the opposite data to another word (design-review finding 7); cycles 1
-* to 4 are measured (0 after 0, 1 after 0, 1 after 1, 0 after 1).
-* t_access_ns: CLK at 50 % to the last crossing of Q's 50 % level after which Q
-* stays right, worst bit and cycle. t_q_min_ns: CLK at 50 % to the first change
-* of any Q in a read cycle (Q's hold time, design-review finding 6).
-* errors: words read wrong at each read cycle's check time (the pattern check).
+* read: read access and Q's hold time of the whole macro, word 15 on both edges of Q (docs/benches.md, read)
 .include rf16x16_top.inc
 .include stim/read.inc
 .save v(clk) v(fp) v(fq) v(vdd_s) v(strobe) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(eq0) v(eq1) v(eq2) v(eq3) v(eq4) v(eq5) v(eq6) v(eq7) v(eq8) v(eq9) v(eq10) v(eq11) v(eq12) v(eq13) v(eq14) v(eq15)
-* 5 cycles: the last check time is 108 ns, and the run ends at 110 ns; the check grid is 10 ps
-* (the tran step, which linearize takes).
-* Time points (design-review findings 19 and 21): tmax, the largest step, holds where nothing
-* is measured; the stimulus's sines, gated by vfp (benches/stimulus.py, FORCED), hold the
-* forced windows, where no step exceeds 0.1 ns (the run prints its largest): in cycles 1 to 4,
-* 0.2 to 3.0 ns after CLK starts to rise (Q's edges, 0.6 to 2.7 ns), no step over 0.05 ns;
-* in every cycle 10.2 to 18.2 ns (LAT's fall, PCHB's turn-on, WEN's fall
-* and W2's end at every corner from 1.5 to 1.95 V, and the check). At a 0.2 ns step everywhere
-* the access time read 4 % long and t_q_min 8 % (design-review finding 19).
-* tmax: a row's or --at value overrides it; make stepcheck-read runs the bench at 0.1 ns
-* beside this.
+* 5 cycles to 110 ns; check grid 10 ps
+* tmax outside the forced windows, 0.1 ns inside, 0.05 ns across Q (docs/benches.md, time points)
 .param tmax=1n
 * forced-step sines: frequency for the default trtol = 7 (benches/stimulus.py, FORCED)
 .param fp_hz=1.5e9

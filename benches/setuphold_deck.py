@@ -1,39 +1,7 @@
 #!/usr/bin/env python3
-"""Setup and hold of D, WA, WE, RA and RE against CLK, judged by what the macro does (architecture,
-"Setup, hold and the model's timing"; design-review finding 16): the sweep that finds the figures,
-the check that holds the macro to them, and the figures file.
-
-The circuit is bp_ctrl with both bp_dec4to16, one bp_column (the drawn one: the sign-off
-simulates its extraction) and its bp_dio, at the macro's loads (the other 15 columns and bits
-as capacitors on the word lines, VSL, W1, PCHB, W2, LAT and CLK, taken from the extraction).
-
-Two lanes run side by side, one cycle of 20 ns each: the write lane sweeps D (row 5), then WE
-(row 10), then WA (rows 0 and 15); the read lane sweeps RA (rows 0 and 15), then RE, while the
-write lane sweeps D and WE, and stays idle (RE low) while WA is swept, since a WA glitch can
-write rows 0 and 15, which the read lane reads. A write of row 5 or 10 cannot disturb a read
-of row 0 or 15, nor a read a write.
-
-In a setup cycle the swept input's 50 % point lies `offset` before CLK's 50 % (it arrives late);
-in a hold cycle `offset` after it (it leaves early); every other input changes 5 ns before CLK.
-Each input toggles in every cycle of its sweep, so each offset is taken twice, rising and
-falling (an address between rows whose bits all rise and rows whose bits all fall). A cycle is
-judged by what the macro does, each check against the state at the cycle's start, so that one
-failing cycle does not fail the next: unselected WWL and RWL peaks below 200 mV; the selected
-word line's 50 % point within 50 ps of its time in the reference cycles (all inputs early; for
-the hold parts of the WE and WA sweeps, two cycles of the hold pattern with the input leaving
-3 ns after CLK);
-RBL above the sense trip (a bp_rsense in the same deck, its RBL swept slowly) unless the row read
-holds '0'; every cell's A after the cycle; Q at the check time; LAT below 200 mV and Q on its
-side of vdd/2 when RE is low.
-
-sweep: the offsets of GRID; a figure is the smallest offset of its sweep at which, and at every
-larger offset of the sweep, both cycles passed; 99 when the largest fails (89 cycles).
-check: the same lanes and judgement at two offsets a side, the model's figure and one grid step
-beyond (model/setuphold_figures.csv), with no spacer cycles; it prints the tested cycles that
-failed, each input's and all (failures), and the early cycles' pattern check (errors).
-figures: the sweep's runs gathered into the figures file: each input's worst setup and hold,
-rounded up to 0.05 ns.
-"""
+"""Setup and hold of D, WA, WE, RA and RE against CLK, judged by what the macro does:
+two lanes of 20 ns cycles on bp_ctrl, both decoders, one bp_column and its bp_dio
+(docs/benches.md, setuphold; design-review finding 16)."""
 
 import math
 import os

@@ -1,26 +1,10 @@
-* standby: supply current of the whole macro with the clock stopped low, WE = RE = 0
-* and the inputs at fixed levels (benches/stimulus.py, standby). All zeros stand in the
-* array (.ic) while the clock stays low for 400 ns; then all ones are written through the
-* ports, and the clock stops again for 1,400 ns: the write that turns B low couples each
-* read stack's middle node below ground, and MR1 leaks from RBL until that node recovers by
-* leakage, over microseconds (docs/failures.md, entry 9); the all-ones window is the last 200 ns.
-* i_zeros_ua and i_ones_ua: mean current of the ideal supply source over the last
-* 200 ns of each stop, ending before the inputs of the next cycle move (5 ns ahead of CLK); i_standby_ua: the larger. drift_pct: the larger change
-* between the two halves of a window (the current must be flat).
-* pattern_errors: cells whose node A is not the data written, at the end of each stop. Node A
-* of cell j in column k is xrf.xcolk.xcj_a: bp_column is simulated as its flat extraction
-* (the sign-off names an extracted net x1/n as x1_n, and maps schematic names only at the top).
+* standby: the whole macro with the clock stopped low, WE = RE = 0 (docs/benches.md, standby)
 .include rf16x16_top.inc
 .include stim/standby.inc
 .save v(vdd_s) i(vsup)
 + v(xrf.xcol0.xc0_a) v(xrf.xcol0.xc1_a) v(xrf.xcol0.xc2_a) v(xrf.xcol0.xc3_a) v(xrf.xcol0.xc4_a) v(xrf.xcol0.xc5_a) v(xrf.xcol0.xc6_a) v(xrf.xcol0.xc7_a) v(xrf.xcol0.xc8_a) v(xrf.xcol0.xc9_a) v(xrf.xcol0.xc10_a) v(xrf.xcol0.xc11_a) v(xrf.xcol0.xc12_a) v(xrf.xcol0.xc13_a) v(xrf.xcol0.xc14_a) v(xrf.xcol0.xc15_a) v(xrf.xcol1.xc0_a) v(xrf.xcol1.xc1_a) v(xrf.xcol1.xc2_a) v(xrf.xcol1.xc3_a) v(xrf.xcol1.xc4_a) v(xrf.xcol1.xc5_a) v(xrf.xcol1.xc6_a) v(xrf.xcol1.xc7_a) v(xrf.xcol1.xc8_a) v(xrf.xcol1.xc9_a) v(xrf.xcol1.xc10_a) v(xrf.xcol1.xc11_a) v(xrf.xcol1.xc12_a) v(xrf.xcol1.xc13_a) v(xrf.xcol1.xc14_a) v(xrf.xcol1.xc15_a) v(xrf.xcol2.xc0_a) v(xrf.xcol2.xc1_a) v(xrf.xcol2.xc2_a) v(xrf.xcol2.xc3_a) v(xrf.xcol2.xc4_a) v(xrf.xcol2.xc5_a) v(xrf.xcol2.xc6_a) v(xrf.xcol2.xc7_a) v(xrf.xcol2.xc8_a) v(xrf.xcol2.xc9_a) v(xrf.xcol2.xc10_a) v(xrf.xcol2.xc11_a) v(xrf.xcol2.xc12_a) v(xrf.xcol2.xc13_a) v(xrf.xcol2.xc14_a) v(xrf.xcol2.xc15_a) v(xrf.xcol3.xc0_a) v(xrf.xcol3.xc1_a) v(xrf.xcol3.xc2_a) v(xrf.xcol3.xc3_a) v(xrf.xcol3.xc4_a) v(xrf.xcol3.xc5_a) v(xrf.xcol3.xc6_a) v(xrf.xcol3.xc7_a) v(xrf.xcol3.xc8_a) v(xrf.xcol3.xc9_a) v(xrf.xcol3.xc10_a) v(xrf.xcol3.xc11_a) v(xrf.xcol3.xc12_a) v(xrf.xcol3.xc13_a) v(xrf.xcol3.xc14_a) v(xrf.xcol3.xc15_a) v(xrf.xcol4.xc0_a) v(xrf.xcol4.xc1_a) v(xrf.xcol4.xc2_a) v(xrf.xcol4.xc3_a) v(xrf.xcol4.xc4_a) v(xrf.xcol4.xc5_a) v(xrf.xcol4.xc6_a) v(xrf.xcol4.xc7_a) v(xrf.xcol4.xc8_a) v(xrf.xcol4.xc9_a) v(xrf.xcol4.xc10_a) v(xrf.xcol4.xc11_a) v(xrf.xcol4.xc12_a) v(xrf.xcol4.xc13_a) v(xrf.xcol4.xc14_a) v(xrf.xcol4.xc15_a) v(xrf.xcol5.xc0_a) v(xrf.xcol5.xc1_a) v(xrf.xcol5.xc2_a) v(xrf.xcol5.xc3_a) v(xrf.xcol5.xc4_a) v(xrf.xcol5.xc5_a) v(xrf.xcol5.xc6_a) v(xrf.xcol5.xc7_a) v(xrf.xcol5.xc8_a) v(xrf.xcol5.xc9_a) v(xrf.xcol5.xc10_a) v(xrf.xcol5.xc11_a) v(xrf.xcol5.xc12_a) v(xrf.xcol5.xc13_a) v(xrf.xcol5.xc14_a) v(xrf.xcol5.xc15_a) v(xrf.xcol6.xc0_a) v(xrf.xcol6.xc1_a) v(xrf.xcol6.xc2_a) v(xrf.xcol6.xc3_a) v(xrf.xcol6.xc4_a) v(xrf.xcol6.xc5_a) v(xrf.xcol6.xc6_a) v(xrf.xcol6.xc7_a) v(xrf.xcol6.xc8_a) v(xrf.xcol6.xc9_a) v(xrf.xcol6.xc10_a) v(xrf.xcol6.xc11_a) v(xrf.xcol6.xc12_a) v(xrf.xcol6.xc13_a) v(xrf.xcol6.xc14_a) v(xrf.xcol6.xc15_a) v(xrf.xcol7.xc0_a) v(xrf.xcol7.xc1_a) v(xrf.xcol7.xc2_a) v(xrf.xcol7.xc3_a) v(xrf.xcol7.xc4_a) v(xrf.xcol7.xc5_a) v(xrf.xcol7.xc6_a) v(xrf.xcol7.xc7_a) v(xrf.xcol7.xc8_a) v(xrf.xcol7.xc9_a) v(xrf.xcol7.xc10_a) v(xrf.xcol7.xc11_a) v(xrf.xcol7.xc12_a) v(xrf.xcol7.xc13_a) v(xrf.xcol7.xc14_a) v(xrf.xcol7.xc15_a) v(xrf.xcol8.xc0_a) v(xrf.xcol8.xc1_a) v(xrf.xcol8.xc2_a) v(xrf.xcol8.xc3_a) v(xrf.xcol8.xc4_a) v(xrf.xcol8.xc5_a) v(xrf.xcol8.xc6_a) v(xrf.xcol8.xc7_a) v(xrf.xcol8.xc8_a) v(xrf.xcol8.xc9_a) v(xrf.xcol8.xc10_a) v(xrf.xcol8.xc11_a) v(xrf.xcol8.xc12_a) v(xrf.xcol8.xc13_a) v(xrf.xcol8.xc14_a) v(xrf.xcol8.xc15_a) v(xrf.xcol9.xc0_a) v(xrf.xcol9.xc1_a) v(xrf.xcol9.xc2_a) v(xrf.xcol9.xc3_a) v(xrf.xcol9.xc4_a) v(xrf.xcol9.xc5_a) v(xrf.xcol9.xc6_a) v(xrf.xcol9.xc7_a) v(xrf.xcol9.xc8_a) v(xrf.xcol9.xc9_a) v(xrf.xcol9.xc10_a) v(xrf.xcol9.xc11_a) v(xrf.xcol9.xc12_a) v(xrf.xcol9.xc13_a) v(xrf.xcol9.xc14_a) v(xrf.xcol9.xc15_a) v(xrf.xcol10.xc0_a) v(xrf.xcol10.xc1_a) v(xrf.xcol10.xc2_a) v(xrf.xcol10.xc3_a) v(xrf.xcol10.xc4_a) v(xrf.xcol10.xc5_a) v(xrf.xcol10.xc6_a) v(xrf.xcol10.xc7_a) v(xrf.xcol10.xc8_a) v(xrf.xcol10.xc9_a) v(xrf.xcol10.xc10_a) v(xrf.xcol10.xc11_a) v(xrf.xcol10.xc12_a) v(xrf.xcol10.xc13_a) v(xrf.xcol10.xc14_a) v(xrf.xcol10.xc15_a) v(xrf.xcol11.xc0_a) v(xrf.xcol11.xc1_a) v(xrf.xcol11.xc2_a) v(xrf.xcol11.xc3_a) v(xrf.xcol11.xc4_a) v(xrf.xcol11.xc5_a) v(xrf.xcol11.xc6_a) v(xrf.xcol11.xc7_a) v(xrf.xcol11.xc8_a) v(xrf.xcol11.xc9_a) v(xrf.xcol11.xc10_a) v(xrf.xcol11.xc11_a) v(xrf.xcol11.xc12_a) v(xrf.xcol11.xc13_a) v(xrf.xcol11.xc14_a) v(xrf.xcol11.xc15_a) v(xrf.xcol12.xc0_a) v(xrf.xcol12.xc1_a) v(xrf.xcol12.xc2_a) v(xrf.xcol12.xc3_a) v(xrf.xcol12.xc4_a) v(xrf.xcol12.xc5_a) v(xrf.xcol12.xc6_a) v(xrf.xcol12.xc7_a) v(xrf.xcol12.xc8_a) v(xrf.xcol12.xc9_a) v(xrf.xcol12.xc10_a) v(xrf.xcol12.xc11_a) v(xrf.xcol12.xc12_a) v(xrf.xcol12.xc13_a) v(xrf.xcol12.xc14_a) v(xrf.xcol12.xc15_a) v(xrf.xcol13.xc0_a) v(xrf.xcol13.xc1_a) v(xrf.xcol13.xc2_a) v(xrf.xcol13.xc3_a) v(xrf.xcol13.xc4_a) v(xrf.xcol13.xc5_a) v(xrf.xcol13.xc6_a) v(xrf.xcol13.xc7_a) v(xrf.xcol13.xc8_a) v(xrf.xcol13.xc9_a) v(xrf.xcol13.xc10_a) v(xrf.xcol13.xc11_a) v(xrf.xcol13.xc12_a) v(xrf.xcol13.xc13_a) v(xrf.xcol13.xc14_a) v(xrf.xcol13.xc15_a) v(xrf.xcol14.xc0_a) v(xrf.xcol14.xc1_a) v(xrf.xcol14.xc2_a) v(xrf.xcol14.xc3_a) v(xrf.xcol14.xc4_a) v(xrf.xcol14.xc5_a) v(xrf.xcol14.xc6_a) v(xrf.xcol14.xc7_a) v(xrf.xcol14.xc8_a) v(xrf.xcol14.xc9_a) v(xrf.xcol14.xc10_a) v(xrf.xcol14.xc11_a) v(xrf.xcol14.xc12_a) v(xrf.xcol14.xc13_a) v(xrf.xcol14.xc14_a) v(xrf.xcol14.xc15_a) v(xrf.xcol15.xc0_a) v(xrf.xcol15.xc1_a) v(xrf.xcol15.xc2_a) v(xrf.xcol15.xc3_a) v(xrf.xcol15.xc4_a) v(xrf.xcol15.xc5_a) v(xrf.xcol15.xc6_a) v(xrf.xcol15.xc7_a) v(xrf.xcol15.xc8_a) v(xrf.xcol15.xc9_a) v(xrf.xcol15.xc10_a) v(xrf.xcol15.xc11_a) v(xrf.xcol15.xc12_a) v(xrf.xcol15.xc13_a) v(xrf.xcol15.xc14_a) v(xrf.xcol15.xc15_a)
-* 106 cycles end at 2130 ns; the check grid is 1 ns (the tran step, which linearize takes).
-* tmax is the largest time step: a row's or --at value overrides it. trtol = 1 (7 by default)
-* holds each step's truncation error tight: with the default the all-ones current read 33.6,
-* 33.2 and 29.8 nA (ff_hot, 1.95 V) at 1, 0.25 and 0.0625 ns steps, as the coupling of B's
-* fall into R was resolved by the step; with trtol = 1 it reads 33.7 nA at 1 and 0.25 ns and
-* the drift within 0.5 % (design-review finding 19, make stepcheck-standby), for about twice
-* the run time.
+* 106 cycles to 2130 ns; check grid 1 ns
+* trtol 1: at the default the all-ones current moved with the step (finding 19)
 .options trtol=1
 .param tmax=1n
 .tran 1n 2130n 0 {tmax}

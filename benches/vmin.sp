@@ -1,25 +1,4 @@
-* vmin: one cell written, read and held at the row's supply (the row vmin_1v35 sets
-* 1.35 V), on a column with mismatch in every device, judged inside the 50 MHz phases.
-* Cell 0 of a bp_column starts at '0' (.ic, never uic); the other 15 cells hold '0', so
-* their read stacks leak onto RBL. Cycle c has CLK rising at 10 + 20c ns:
-*   c0 writes '1' over '0' (W1 with the row's VSL lifted by the column's own bp_srcctl,
-*      the only cell on that VSL, which is the weakest lift), c1 reads it,
-*   c2 writes '0' over '1' (W2 pulls WBL low), c3 reads it.
-* The phases are ideal sources timed as bp_ctrl times them at tt: W1 from 0.5 ns after
-* CLK rises to 0.5 ns after it falls; WWL from 1 ns to 10 ns + tw2; W2 from 10.5 ns for
-* tw2 + 1 ns, so it ends after WWL; RWL from 1 ns to 10.5 ns; PCHB off while CLK is high
-* and 1.5 ns after it falls. A read is judged on SO at CLK fall (where LAT closes), a
-* write on A after its WWL has fallen. Hold: the butterfly of cell 0 at hold bias, by two
-* DC sweeps through switched forcing (as the hnm bench), against a floor of 50 mV, the
-* least square that leaves room for supply and coupling noise at this supply.
-* Prints failures (writes, reads and the hold that failed, 0 to 5) and the analog levels
-* that decide them: A after each write, SO at each read's judging edge, the hold square.
-* Run time: the transient's step is 0.25 ns (its edges are 0.2 ns ramps whose corners are
-* breakpoints, and every level is judged after it has settled). The hold sweeps take 0.04
-* of vdd (51 points each) with the peak refined by a parabola, as the hnm bench: under the
-* sign-off's HSPICE compatibility each DC point costs some 15 Newton iterations of the
-* whole column, so the point count sets the run time. hold_mv is within 1.5 mV of a 0.001
-* sweep at 350 to 470 mV; a lobe near the 50 mV floor would span only a few points.
+* vmin: one cell written, read and held at the row's supply, mismatch in every device (docs/benches.md, vmin)
 .param vdd=1.35 tw2=4n
 vvdd vdd 0 {vdd}
 xcol wwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -1,48 +1,4 @@
-* write: writing '1' over '0' and '0' over '1' in one full row of Bidport, 1 cell under test
-* The sampled deck of the write rows (200 samples a corner and temperature). On transistors: what
-* the write goes through, the row (write_row.inc: 16 bp_cell on one VSL, the row's bp_srcctl,
-* 16 bp_wdrv and bitlines), row 0's word-line driver of the write decoder and column 0's WDB
-* gate (write_phases.inc). The phases whose timing bp_ctrl sets come from ideal sources bounded
-* to be no kinder than the macro's own bp_ctrl, write decoder and bp_dio at every corner and
-* temperature, with a sink on VDD for the control's supply current (design-review finding 14);
-* the nominal twin write_twin.sp runs both drives side by side and holds each interval and
-* each write time (rows write_bound_*). This deck prints its own intervals by the
-* same probes (write_intervals.inc).
-* Start (.ic, no uic): the cell under test (x0) holds '0', the other 15 hold '1'.
-* Cycle 1 (CLK rising at 0, 20 ns period) writes 0xFFFF: x0 is written '1' over '0' in W1 while
-* the other 15 hold '1', the weakest lift of VSL. Cycle 2 writes x0 '0' (W2), the others '1'.
-* assist = 0 holds W1 low at the source control's input (VSL stays grounded).
-* Figures (judged after WWL falls; a time whose event never happens prints 99):
-*   t_write_ns   WWL 50 % rising to x0's B falling through vdd/2, cycle 1
-*   failed       1 if x0 does not hold '1' at 19.5 ns (after WWL fell, before cycle 2)
-*   t_write0_ns  x0's WBL 50 % falling (start of its W2) to B rising through vdd/2, cycle 2
-*                (99 also when B was already high before W2: cycle 1 left x0 at '0')
-*   failed0      1 if x0 does not hold '0' at 39.8 ns
-*   vsl_peak_mv  VSL's peak in cycle 1 (W1)
-*   w2_width_ns  W2's width in cycle 2, as its area over vdd (its width at vdd/2 for like edges)
-*   w1_overlap_ns, w0_window_ns, guard_ns, wwl_rise_ns, wwl_fall_ns  the intervals the cell
-*                sees (write_intervals.inc)
-*   pattern_errors  cells of the row that end wrong (x0 '0', x1..x15 '1') at 39.8 ns
-*   plateau_mv   A's W1 plateau (DC), same instances, 40 to 80 ns: WWL and the source control's
-*                W1 input forced to vdd, B of x0 forced to vdd (MP1 off, MN1 on), the other 15
-*                holding '1': A where MA's pull-up meets MN1 and the row's diode. VSL (37.1 fF)
-*                creeps up the diode's exponential tail, time constant about 7.3 ns at fs_cold,
-*                0 C: A at 79.9 ns is within 1 mV of the DC operating point (0.44 mV below it in
-*                the worst sample of the margin row, fs_cold sample 140, which read 3.9 mV low
-*                at 63.9 ns; settled by a run of this deck with the plateau held to
-*                300 ns)
-*   trip_mv      INV2's trip (DC), same instance, 80 to 82 ns (WWL low, VSL grounded): A forced
-*                to follow B, so INV2 biases itself where B = A (a stable loop: B falls as A
-*                rises; settled well within 1 ns); A at 81.9 ns
-*   margin_mv    plateau - trip (DC write margin)
-* Probes that must cross are built to cross: past the judging time an offset pushes them
-* through the level, and a crossing found there prints 99. Forcing is by switched
-* transconductances (1 kS when on, 0 until 40 ns).
-* Steps: 1 ns at most; trtol = 4 (7 by default) resolves the logic's edges better for about
-* 13 % more iterations; xmu = 0.4 damps the trapezoidal rule's ringing of the self-biased INV2 (a
-* stiff node).
-* noopiter: the start's operating point goes straight to gmin stepping (plain Newton fails here
-* after its 100 iterations); about half the iterations, the same point.
+* write: one row, cell x0 written '1' over '0' then '0' (docs/benches.md, write)
 .param vdd=1.8 assist=1
 vsup vsup 0 {vdd}
 rsup vsup vdd 10
@@ -64,12 +20,12 @@ voff2 off2 0 pwl(0 0 39.5n 0 39.6n 1)
 bwx wwlx 0 v = v(wwl_b) + {vdd}*v(off1)
 bbx bx 0 v = v(xrb.x0.b) - {vdd}*v(off1)
 bwb wblx 0 v = v(wbl0_b) - {vdd}*v(off2)
-* x0's B as cycle 2 sees it: held at 0 until 20 ns, so that a B already high (the '1' of
-* cycle 1 never written) crosses at 20.05 ns, before W2, and prints 99 below
+* x0's B for cycle 2: a B already high crosses before W2 and prints 99
 varm2 arm2 0 pwl(0 0 20n 0 20.1n 1)
 bb2 bx2 0 v = v(xrb.x0.b)*v(arm2) + {vdd}*v(off2)
 .ic v(xrb.x0.a)=0 v(xrb.x0.b)={vdd} v(xrb.x1.a)={vdd} v(xrb.x1.b)=0 v(xrb.x2.a)={vdd} v(xrb.x2.b)=0 v(xrb.x3.a)={vdd} v(xrb.x3.b)=0 v(xrb.x4.a)={vdd} v(xrb.x4.b)=0 v(xrb.x5.a)={vdd} v(xrb.x5.b)=0 v(xrb.x6.a)={vdd} v(xrb.x6.b)=0 v(xrb.x7.a)={vdd} v(xrb.x7.b)=0 v(xrb.x8.a)={vdd} v(xrb.x8.b)=0 v(xrb.x9.a)={vdd} v(xrb.x9.b)=0 v(xrb.x10.a)={vdd} v(xrb.x10.b)=0 v(xrb.x11.a)={vdd} v(xrb.x11.b)=0 v(xrb.x12.a)={vdd} v(xrb.x12.b)=0 v(xrb.x13.a)={vdd} v(xrb.x13.b)=0 v(xrb.x14.a)={vdd} v(xrb.x14.b)=0 v(xrb.x15.a)={vdd} v(xrb.x15.b)=0
 .nodeset v(xrb.x1.a)={vdd} v(xrb.x1.b)=0 v(xrb.x2.a)={vdd} v(xrb.x2.b)=0 v(xrb.x3.a)={vdd} v(xrb.x3.b)=0 v(xrb.x4.a)={vdd} v(xrb.x4.b)=0 v(xrb.x5.a)={vdd} v(xrb.x5.b)=0 v(xrb.x6.a)={vdd} v(xrb.x6.b)=0 v(xrb.x7.a)={vdd} v(xrb.x7.b)=0 v(xrb.x8.a)={vdd} v(xrb.x8.b)=0 v(xrb.x9.a)={vdd} v(xrb.x9.b)=0 v(xrb.x10.a)={vdd} v(xrb.x10.b)=0 v(xrb.x11.a)={vdd} v(xrb.x11.b)=0 v(xrb.x12.a)={vdd} v(xrb.x12.b)=0 v(xrb.x13.a)={vdd} v(xrb.x13.b)=0 v(xrb.x14.a)={vdd} v(xrb.x14.b)=0 v(xrb.x15.a)={vdd} v(xrb.x15.b)=0
+* xmu 0.4: damps the self-biased INV2's ringing; noopiter: plain Newton fails at the start
 .options trtol=4 xmu=0.4 noopiter
 .control
 tran 1n 82n

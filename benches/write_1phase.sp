@@ -1,14 +1,4 @@
-* write_1phase: the write row with the lift on for the whole write (design-review finding 0)
-* The row of write.sp (write_row.inc) on ideal phases: one write, WWL high from 1 to 13 ns
-* (through 300 Ohm, about the decoder's word-line driver at 1.5 V), the source control's W1 high all through it, and the
-* data on every WBL at once: cell 0 is written '1' over '0' (WBL0 high) while cells 1..15, which
-* hold '0', are written '0' (WBL at 0 V). Each of those 15 ties VSL to ground through its on MN1
-* and MA, so the lift collapses: this is what the two-phase write (W1 then W2) avoids.
-* Start (.ic, no uic): all 16 cells hold '0'.
-* Figures (judged after WWL falls; a time whose event never happens prints 99):
-*   vsl_peak_mv  VSL's peak while WWL and W1 are high
-*   t_write_ns   WWL 50 % rising to cell 0's B falling through vdd/2
-*   failed       1 if cell 0 does not hold '1' at 19.5 ns
+* write_1phase: the write row with the lift on for the whole write (docs/benches.md, write_1phase)
 .param vdd=1.8
 vsup vsup 0 {vdd}
 rsup vsup vdd 10

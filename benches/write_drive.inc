@@ -1,10 +1,4 @@
-* write_drive.inc: the write row's drive through the macro's own blocks (subcircuit
-* write_drive, the drive of the nominal twin write_twin.sp): bp_ctrl (phases), the write
-* bp_dec4to16 (WWL of row 0) and column 0's bp_dio (D register, WDB = W2 and not Dq), at the
-* macro's loads. Each input is driven through 1 kOhm with 0.2 ns edges.
-* Cycle 1 (CLK rising at 0): WE = 1, WA = 0, D = 0xFFFF. Cycle 2 (CLK rising at 20 ns):
-* WE = 1, WA = 0, D0 = 0 and D1..D15 = 1. Reads off (RE = 0).
-* Ports: WWL, W1 (bp_ctrl's W1), W2, WDB0..WDB15, VDD.
+* write_drive.inc: the write row's drive through the macro's own bp_ctrl, write bp_dec4to16 and bp_dio (docs/benches.md, write fixtures)
 .subckt write_drive WWL W1 W2 WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15 VDD
 vsclk sclk 0 pwl(0 0 0.2n {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 30n {vdd} 30.2n 0)
 rclk sclk clk 1k

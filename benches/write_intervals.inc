@@ -1,18 +1,4 @@
-* write_intervals.inc: the phase intervals that the cell under test sees in the write bench
-* (design-review finding 14), the same probes for the sampled deck (write.sp) and for both
-* drives of its nominal twin (write_twin.sp). Included inside .control, once a drive, with
-* the variable s naming the drive ("r" the macro's real drive, "b" the bounded sources): it
-* probes the nets wwl_$s (the row's word line), w1_$s (W1 as bp_ctrl, or its source, drives
-* the source control, before the bench's assist switch) and wbl0_$s (the cell's bitline), and
-* needs the vectors half (vdd/2) and vd (vdd). Cycle 1 (CLK rising at 0) writes '1' over '0',
-* cycle 2 (CLK rising at 20 ns) writes '0' over '1'. Vectors made, in ns:
-*   ov_$s   W1's overlap with WWL, cycle 1: W1 falling through vdd/2 less the later of WWL
-*           and W1 rising through vdd/2
-*   w0_$s   the '0' write's window, cycle 2: WBL0 falling through vdd/2 to WWL falling
-*           through 0.45 V (MA's threshold)
-*   gd_$s   the rewrite guard, cycle 2: WWL falling through 0.45 V to WBL0 rising through vdd/2
-*   er_$s   WWL's rising edge, 10 % to 90 % of vdd, cycle 1
-*   ef_$s   WWL's falling edge, 90 % to 10 % of vdd, cycle 2
+* write_intervals.inc: the phase intervals the cell under test sees, one drive named by s (docs/benches.md, write fixtures)
 let v10 = 0.1*vd
 let v90 = 0.9*vd
 meas tran pwr_{$s} when v(wwl_{$s})=$&half rise=1

@@ -1,17 +1,4 @@
-* write_phases.inc: the sampled write deck's drive (subcircuit write_phases): ideal phase
-* sources into what the write goes through on transistors: row 0's word-line driver of the
-* write decoder (bp_wldrv) and column 0's WDB gate of bp_dio (and2_1: WDB = W2 and not Dq).
-* Columns 1..15 write '1' in both cycles: their WDB stay low.
-* Cycle 1 (CLK rising at 0) writes 0xFFFF; cycle 2 (CLK rising at 20 ns) writes D0 = 0 and
-* D1..D15 = 1. Edge times are given in ns after each CLK rise (design-review finding 14): the
-* sources are bounded to be no kinder to the cell than the macro's own bp_ctrl, write decoder
-* and bp_dio at every corner and temperature, on the intervals the cell sees (write_intervals.inc):
-* W1's overlap with WWL, the '0' write's window, the rewrite guard, and WWL's edges (rising no
-* faster, falling no slower), and on the write times themselves, '1' over '0' and '0' over '1'
-* (no shorter). The nominal twin (write_twin.sp) runs this drive beside the real one at every
-* corner, 1.5 V, 0 and 85 C, each on its own supply, and prints each slack (rows write_bound_*).
-* Figures below: the twin at the ten conditions (least slack), as in CI's run of commit 8762e9e.
-* Ports: WWL, W1, W2, WDB0..WDB15, VDD.
+* write_phases.inc: the sampled write deck's bounded phase sources into row 0's bp_wldrv and column 0's WDB gate (docs/benches.md, write fixtures)
 .param wp_en_r=1.0 wp_en_tr=1.2 wp_en_f=12.85 wp_en_tf=0.01
 .param wp_w1_r=1.9 wp_w1_f=9.95 wp_w2_r=10.8 wp_w2_f=13.1 wp_dq=0.3
 .subckt write_phases WWL W1 W2 WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15 VDD

@@ -1,16 +1,5 @@
-* write_row.inc: one row of Bidport's write port as a bench fixture (subcircuit write_row),
-* shared by write.sp, write_twin.sp and write_1phase.sp.
-* 16 bp_cell on one WWL and one VSL (cell x0 = the cell under test), the row's bp_srcctl,
-* and each column's bp_wdrv with its write bitline. Each bitline's load, lumped as cwbk at the
-* far end where the cell under test sits: the wiring of the drawn column's whole bitline,
-* 18.6 fF (net wbl with its coupling, signoff run signoff/bp_column.toml, pex), and its other
-* 15 cells' MA drain strip and the overlap of both fingers' gates, not instantiated here, so
-* estimated (one-device run, tt, 1.5 V, 27 C): 15 x 0.83 fF = 12.5 fF. 31.0 fF in all. The 40 Ohm (rwbk) stays estimated: the extraction is
-* capacitance only.
-* Ports: WWL (row word line), W1S (source control's W1 input), VSL, WDB0..WDB15 (driver
-* inputs), WBL0 (cell 0's bitline at the row, for probes), VDD. Probes reach the cells as
-* XROW.X0.A and the other bitlines as XROW.WBLk.
-* RBL precharged (VDD), RWL low: the read stacks load B as in the array.
+* write_row.inc: one row of the write port, 16 bp_cell on one WWL and VSL with bp_srcctl and 16 bp_wdrv (docs/benches.md, write fixtures)
+* bitline load 31.0 fF: 18.6 fF drawn wire (bp_column extraction) + 15 x 0.83 fF of cells not instantiated; 40 Ohm estimated
 .subckt write_row WWL W1S VSL WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15 WBL0 VDD
 vrbl rbl VDD 0
 vrwl rwl 0 0

@@ -1,23 +1,5 @@
-* write_twin: the nominal twin of the sampled write deck (design-review finding 14).
-* Two copies of the write row (write_row.inc), side by side in one run: row xrr driven by the
-* macro's own bp_ctrl, write bp_dec4to16 and bp_dio (write_drive.inc, subscript r), and row
-* xrb driven by the sampled deck's bounded sources (write_phases.inc, subscript b). Both start
-* with x0 at '0' and x1..x15 at '1' (.ic, no uic), and both write cycle 1 (0xFFFF) and
-* cycle 2 (D0 = 0) as the write bench does. Each drive and its row have their own 10 Ohm from
-* the supply, as the write bench's row has: on one shared 10 Ohm the macro's control drooped
-* the bounded row's supply too, which the sampled deck never sees (it hid up to 0.7 ps of a
-* faster bounded '0' write). The same probes (write_intervals.inc) measure each drive's
-* intervals at the cell; each slack is real less bounded for a window (the real one may not be
-* shorter) and for WWL's falling edge (the real one may not be faster), and bounded less real
-* for WWL's rising edge and for the write times (the bounded one may not be faster):
-*   w1_overlap_slack_ns, w0_window_slack_ns, guard_slack_ns, wwl_rise_slack_ns,
-*   wwl_fall_slack_ns, t_write1_slack_ps, t_write0_slack_ps   each at least 0 (rows
-*                       write_bound_*, every corner, 1.5 V, 0 and 85 C)
-* and the intervals themselves (*_r, *_b, ns), and each drive's t_write_ns (WWL 50 % rising
-* to x0's B falling through vdd/2, cycle 1, '1' over '0') and t_write0_ns (WBL0 falling
-* through vdd/2 to B rising through vdd/2, cycle 2, '0' over '1'), as the write bench takes them.
-* Steps: 0.01 ns at most: the two drives share the word-line driver, so WWL's edges agree to
-* within a ps or two, and a coarser step (0.05 ns) put more than that between them.
+* write_twin: the sampled write deck's row beside the macro's own drive (docs/benches.md, write_twin)
+* steps 0.01 ns: both halves' WWL edges must agree within a ps
 .param vdd=1.8
 vsup vsup 0 {vdd}
 rsupr vsup vddr 10

@@ -1,31 +1,19 @@
-* bp_ctrl: input registers and the clock phases of Bidport.
-* Kit cells (sky130_fd_sc_hd, their transistor netlists), pins VGND VNB VPB VPWR = VSS VSS VDD VDD.
-*
-* Internal timing nodes (CLK rising at 0, falling at 10 ns, at 50 MHz):
-*   CK   buffered CLK.
-*   CKD  CK delayed by t_en: the write address is settled at the predecoder by then (flop
-*        clock-to-Q and two predecode stages), at every corner: WEN and W1 start from it.
-*   PCH  = not (CLK or CKD): high from t_en after CLK falls (RWL is then low) to CLK rise.
-*        Gate of the read-port latches (transparent while PCH is high); inverted, it is PCHB.
-*   CKW  CK delayed by t_W2: THE W2 DELAY ELEMENT; WEN (so WWL) ends when it falls.
-*   WENX WEN delayed by t_x: W2 ends when it falls, after the decoder has pulled WWL below
-*        threshold (t_x covers the decoder's NAND3 and driver).
-*
-* Phases:
-*   REN  = REQ and CK               RWL of the read row from CLK rise to CLK fall.
-*   LAT  = REQ and CK               Q latch open only in read cycles, closes at CLK fall.
-*   PCHB = CLK or CKD               precharge off while CLK is high (off before RWL rises), on
-*                                   t_en after CLK falls (RWL low, LAT closed) and in standby.
-*   WEN  = WEQ and (CKD or CKW)     WWL from t_en to 10 ns + t_W2.
-*   W1   = WEQ and CK and CKD       all WBL high, row's VSL lifted, t_en to 10 ns.
-*   W2   = not CKD and WENX         '0' bits' WBL low, 10 ns + t_en to 10 ns + t_W2 + t_x.
-*
-* Registers: WE and WA are edge-triggered flops (WWL is held into CLK low, through W2).
-* RE and RA are latches that close at CLK rise (transparent while PCH is high): the read
-* address is at the predecoder before CLK rises, so REN can follow CLK directly (the read
-* access budget); PCH opens them only t_en after CLK falls, when REN and LAT are already low.
-* Their outputs hold the value at the CLK rise for as long as the read port uses it (setup as
-* a flop; hold until CLK rise plus one NOR2).
+* bp_ctrl: input registers and clock phases (architecture, Phases); CLK rises at 0, falls at 10 ns
+* kit cells sky130_fd_sc_hd, pins VGND VNB VPB VPWR = VSS VSS VDD VDD
+*   CK   = CLK buffered
+*   CKD  = CK delayed by t_en: the write address has settled at the predecoder
+*   PCH  = not (CLK or CKD): read-latch gate, t_en after CLK falls (RWL low) to CLK rise
+*   CKW  = CK delayed by t_W2: the W2 delay element; WEN ends when it falls
+*   WENX = WEN delayed by t_x: W2 ends after the decoder has pulled WWL below threshold
+*   REN  = REQ and CK                RWL from CLK rise to CLK fall
+*   LAT  = REQ and CK                Q latch open only in read cycles
+*   PCHB = CLK or CKD                precharge off while CLK is high, on t_en after it falls
+*   WEN  = WEQ and (CKD or CKW)      WWL from t_en to 10 ns + t_W2
+*   W1   = WEQ and CK and CKD        all WBL high, the row's VSL lifted, t_en to 10 ns
+*   W2   = not CKD and WENX          '0' bits' WBL low, 10 ns + t_en to 10 ns + t_W2 + t_x
+* WE, WA: flops on CLK rising, so WWL is held through W2.
+* RE, RA: latches closed from CLK rise to t_en after CLK falls: the read address is at the
+* predecoder before CLK rises, so REN follows CLK directly (the read budget).
 .subckt bp_ctrl CLK WE RE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 WAQ0 WAQ1 WAQ2 WAQ3 RAQ0 RAQ1 RAQ2 RAQ3 WEN REN W1 W2 LAT PCHB VDD VSS
 * ---- clock buffer: CLK pin sees one clkbuf input; CK feeds 5 flops, 5 latch gates, the phase gates
 XCB  CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4

@@ -1,30 +1,9 @@
-// bp_bist: March C- self-test controller for the Bidport macro (architecture, The self-test).
-//
-// March C-, six elements, '0' = the background and '1' = its complement:
+// bp_bist: March C- over five data backgrounds and their complements, one access a cycle.
 //   M0 up(w0); M1 up(r0,w1); M2 up(r1,w0); M3 down(r0,w1); M4 down(r1,w0); M5 up(r0)
-// over the backgrounds 0x0000, 0x5555, 0x3333, 0x0F0F, 0x00FF (index 0 to 4), each with its
-// complement (second review, case R2-1: solid data never puts two bits of one word at opposite
-// values, so a coupling between bits of one word needs the other four).
-//
-// Schedule: each read and each write of an element takes its own cycle, and a cycle that
-// writes never reads (design-review finding 11: reading k + 1 while writing k masks an
-// idempotent coupling fault from k to k + 1). So an element with a read and a write costs two
-// cycles an address, read k then write k; M0 and M5 one. 5 x (16 + 4 x 32 + 16) = 800 cycles.
-//
-// Timing at the macro: the macro reads and writes at CLK rising. Every output is a register,
-// so what this controller sets at its edge n reaches the macro's pins within the cycle and is
-// taken at edge n + 1; Q is valid t_access after that edge, within the cycle, and is compared
-// here at edge n + 2. Two pipeline stages carry each read's address, element, background and
-// expected polarity to its compare edge.
-//
-// Report: at the first mismatch fail = 1 and done = 1 at the compare edge, with the word read,
-// the lowest failing bit, the element and the background; no further access is issued. Without
-// a mismatch, done = 1 at the compare edge of the last read (801 edges after the start edge).
-// done, fail and the report hold until the next reset; start is ignored until then.
-//
-// One clock, synchronous active-high reset that sets every register, so each output is known
-// from the first clock edge with rst = 1, whatever start and mem_q are.
-// The time unit is for simulation beside the timed model only; the logic has no delays.
+//   backgrounds 0x0000 0x5555 0x3333 0x0F0F 0x00FF: in-word coupling needs all five (case R2-1)
+// a cycle that writes never reads (finding 11): 5 x (16 + 4 x 32 + 16) = 800 cycles.
+// registered outputs: the macro takes an access one edge after issue, Q is compared at the next.
+// time unit for simulation beside the timed model only; the logic has no delays.
 `timescale 1ns/1ps
 module bp_bist (
   input  logic        clk, rst,          // rst: synchronous, active high

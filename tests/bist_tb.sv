@@ -1,32 +1,4 @@
-// bist_tb: the March C- controller (rtl/bp_bist.sv) around the timed model (model/bp_rf16x16.sv)
-// in Icarus (architecture, The self-test; design-review findings 11 and 17; second review, case
-// R2-1). make -s bist builds and runs it; the sign-off row bist_function judges its last line,
-// "failures = N": the count of failed checks, each printed on a FAILED line before it.
-//
-// Four harnesses, one after the other: the model at ss_cold, 1.5 V (the table's longest
-// t_access) and at ff_hot, 1.95 V (its shortest t_q_min), each with the controller's
-// macro-facing outputs delayed by the budget's minimum clock to output (the hold figures,
-// "early") and by its maximum (period less setup, "late"). The budget is flow/io_budget.py's,
-// generated into build/bist/io_budget.svh: the flow holds the real delays inside it (design-
-// review finding 17), so the two runs bound them. CLK is the budget's 20 ns (50 MHz).
-//
-// In each harness: a clean run, a reset in the middle of a run, and one run for each fault
-// placed in the model's array. Every run starts with the reset test: three edges in reset with
-// start and the controller's Q input unknown, three edges out of reset with start low; at
-// each, every output must be known and idle. Then start is held high until done, and:
-//   - every output is known at every edge; busy is high from the start edge to done;
-//   - every Q that the controller compares (the edge after each read that the model takes) is
-//     known (an X in one bit would compare as a match, finding 17);
-//   - no edge writes word k while reading k - 1, k or k + 1 (finding 11, and the down elements);
-//   - the accesses that the model takes are March C- over the five backgrounds, in order, as
-//     this bench lists them (its own list, not the controller's);
-//   - a clean run: done, no fail, 801 cycles from the start edge to done, 400 reads and 400
-//     writes; a faulty run: done and fail, with the victim's word and bit, and the element and
-//     background that must find it (worked out below, beside each fault);
-//   - after done, four edges with start high and four with it toggling: done, fail and the
-//     report hold, busy and both enables stay low.
-// The simulation stops with $fatal only when it cannot run to the end (a harness's cycle count
-// past its limit); a failed check is counted and the run goes on.
+// bist_tb: the March C- controller around the timed model, four harnesses (docs/benches.md, bist_tb).
 `timescale 1ns/1ps
 
 // CORNER: the model's corner as the timing table's index (0 tt, 1 ss_cold, 2 ff_hot, 3 fs_cold,

@@ -1,13 +1,5 @@
-// model_tb: the timed model's own bench in Icarus (architecture, The timed model; design-review
-// findings 6, 12 and 17). The model at tt, VDD = 1.8 V unless a case sets it, CLK at 50 MHz.
-// Every case is a counted check; a failed check prints a line naming it, and the last line is
-// "failures = N", which the sign-off row model_behaviour judges.
-//
-// What the checks expect does not come from the model: setup and hold come from the sweep's
-// figures (model/setuphold_figures.csv) and the minimum write voltage from the sign-off rows,
-// both through limits.svh (tests/model_limits.py), and Q's X
-// window from the timing table, interpolated here on its own. Any X where a value is expected
-// is a failure ($isunknown: a partly-X word compared with != would match, finding 17).
+// model_tb: the timed model at tt, 1.8 V, 50 MHz; each case a counted check (docs/benches.md, model_tb).
+// expectations come from the sweep's figures, the sign-off rows and the table, never the model.
 `timescale 1ns/1ps
 module model_tb;
 `include "limits.svh"               // EXP_SETUP_D ... EXP_HOLD_RE, EXP_VMIN_WRITE
