@@ -98,7 +98,9 @@ rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GD
 
 Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
 1974be6, which runs `make test`: `signoff run signoff/bidport.toml` and
-`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`). Issue 15
+`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`); CI's run
+of 44395be (the signed model rows split by supply, the design unchanged) gave every figure of the
+table again, worst case by worst case. Issue 15
 re-centred the cell for 1.35 V (`docs/failures.md`, entries 53 to 56): MA as two 0.85 um fingers
 in place of one of 0.8 um, MN1 0.85/0.15 in place of 0.55/0.15, MP1 0.42/0.5 in place of
 0.42/1; the cell and the row pitch stay 7.20 x 3.08 um. Against CI's run of c5a6492, before it:
@@ -154,7 +156,7 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 | one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 43 mV, 55 mV | | met: the lift collapses with one phase |
 | device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
 | model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.117 % | 0.134 % (ff_hot; the table was written before issue 15 changed the cell) | met |
-| model_access_late, model_q_min_early (>= 0 ns, new) | the committed model against the reference read, every corner, 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.092 ns, 0.070 ns (1.5 V); 0.050 ns, 0.050 ns (1.95 V) | 0.043 ns (ff_hot, 1.95 V: 1.178 against 1.135 ns), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
+| model_access_late, model_q_min_early, each with its _1v5 and _1v95 rows (>= 0 ns) | the committed model against the reference read, every corner at its own supply and at 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.092 ns, 0.070 ns (1.5 V); 0.050 ns, 0.050 ns (1.95 V) | 0.043 ns (ff_hot, 1.95 V: 1.178 against 1.135 ns), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
 | forced_step_macro, forced_step_read, forced_step_power (<= 0.1 ns), forced_step_read_q (<= 0.05 ns), forced_step_setuphold (<= 0.045 ns) | the largest time step inside each bench's forced windows, at the runs of its rows above (design-review finding 21) | | macro 0.087 ns; read 0.088 and 0.044 ns (0 C); power 0.087 ns; setup and hold check 0.040 ns (1.5 V) | macro 0.087 ns; read 0.089 ns, across Q's edges 0.044 ns; setup and hold check 0.041 ns | met |
 | setuphold_check (0 cycles failed, new) | setup and hold check, every corner, 1.5 and 1.95 V: each input at the model's setup and hold and 0.1 ns beyond, both directions | | 0 (1.5 and 1.95 V) | 0 at all ten | met |
 | setuphold_check_pattern (0 checks, new) | as above | | 0 | 0 | met |
@@ -315,43 +317,47 @@ in `docs/datasheet.md`.
 
 ## Run time
 
-Measured in CI's run of 2026-12-25 (commit 1974be6) on this machine's 8 cores: `bash .ci/run`
-took 46.2 minutes, of which `signoff run signoff/bidport.toml` took some 45.7 (spec 36.2,
-faults 9.5) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture,
-"Sign-off time, measured again"): 300 core-minutes, **met** (295.4), and 45 minutes of
-`.ci/run`, **missed** by 1.2 minutes (listed in `signoff/pending`); the aim of 250 and 40 is
-not met. Issue 15's cell has 16 more transistors a column, 256 more in the macro (4,240 in place
-of 3,984), and every whole-macro run costs its time points times its devices: the macro bench
-took 82.2 core-minutes against 78.0, and the sign-off 295.4 against 288.3 in CI's run of
-c5a6492 (44.2 minutes). CI's runs of c5a6492 and 3376db2, the same runs with the same time
-points, took 288.3 and 272.2 core-minutes: a run's time moves by some 6 % between CI runs with
-nothing changed in it. `make runtimes` in the run of 1974be6 (each figure from the deck's own
-run profile, `rusage all`; "at once" is the median number of runs that shared the machine
-during a run; every run on one thread; no run waited between its deck's write and its start):
+Measured in CI's run of 2026-12-26 (commit 44395be) on this machine's 8 cores: `bash .ci/run`
+took 44.3 minutes, of which `signoff run signoff/bidport.toml` took some 43.8 (spec 34.6,
+faults 9.2) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture,
+"Sign-off time, measured again"): 300 core-minutes, **met** (282.2), and 45 minutes of
+`.ci/run`, **met** with 0.7 minutes to spare; the aim of 250 and 40 is not met. In CI's run of
+1974be6 (issue 15's cell, 4,240 transistors in the macro in place of 3,984) the same sign-off
+took 46.2 minutes and 295.4 core-minutes: the model bench made 15 macro reads where 11
+conditions were asked, since the locked model_access_error runs at each corner's own supply
+and signoff runs "ss_cold" and "ss_cold at 1.5 V" apart. The signed model rows now run at each
+corner's own supply (model_access_late, model_q_min_early: the same runs as
+model_access_error) and at 1.5 or 1.95 V where that is not the corner's own (the _1v5 and _1v95
+rows), so every corner is still held at 1.5 and 1.95 V, in 11 reads (model bench 30.0
+core-minutes against 36.2). The faults take 9.2 minutes of the wall time on about two cores:
+the planted standby fault's one whole-macro run (549 s) sets it. A run's time moves by some 6 %
+between CI runs with nothing changed in it (CI's runs of c5a6492 and 3376db2, 288.3 and 272.2
+core-minutes), so the 45 minutes hold with little room. `make runtimes` in the run of 44395be
+(each figure from the deck's own run profile, `rusage all`; "at once" is the median number of
+runs that shared the machine during a run; every run on one thread; no run waited between its
+deck's write and its start):
 
 | bench | runs | time a run, median (longest) | time points | iterations | transient | peak memory | at once | core-minutes | budget |
 |---|---|---|---|---|---|---|---|---|---|
-| macro (35 cycles) | 5 | 992 s (1,071 s) | 10,996 | 45,969 | 951 s | 2,810 MB | 7.8 | 82.2 | 80: over |
-| write | 2,210 | 1.11 s (1.5 s) | 407 | 1,337 | 0.59 s | 170 MB | 7.7 | 41.3 | 47 |
-| vmin | 1,000 | 1.63 s (2.6 s) | 518 | 1,567 | 0.51 s | 136 MB | 7.9 | 27.9 | 29 |
-| read (10 locked, 2 RA, 1 Q hold) | 13 | 170 s (194 s) | 1,326 | 5,656 | 129 s | 2,805 MB | 8.0 | 36.4 | 40 |
-| model (15 full runs, 5 blocks-only; ngspice runs) | 48 | 23 s (139 s) | 973 | 4,246 | 19 s | 2,808 MB | 7.9 | 36.2 | 30: over |
-| setuphold_check | 10 | 114 s (123 s) | 7,690 | 37,497 | 110 s | 772 MB | 8.0 | 19.2 | 12: over |
-| standby, power, lone1, devices, write_1phase | 11 | standby 660 s, power 493 s, lone1 22 s | | | | 2,822 MB | 7.9 | 20.0 | 25 |
-| write_twin | 10 | 47 s (53 s) | 4,149 | 11,358 | 43 s | 820 MB | 7.9 | 7.8 | 14 |
-| hnm | 2,000 | 0.25 s (0.4 s) | | | | 35 MB | 7.6 | 8.5 | 10 |
-| faults (six; one standby transient, five corners of block runs) | 44 | 9.5 s (569 s) | 1,766 | 4,958 | 8.1 s | 2,821 MB | 2.0 | 15.9 | 13: over |
-| all of bidport | 5,351 | | | | | | | 295.4 | 300 |
+| macro (35 cycles) | 5 | 921 s (983 s) | 10,996 | 45,969 | 889 s | 2,810 MB | 7.8 | 77.5 | 80 |
+| write | 2,210 | 1.12 s (2.2 s) | 407 | 1,337 | 0.54 s | 170 MB | 7.7 | 42.7 | 47 |
+| vmin | 1,000 | 1.76 s (2.7 s) | 518 | 1,567 | 0.51 s | 136 MB | 7.9 | 29.6 | 29: over |
+| read (10 locked, 2 RA, 1 Q hold) | 13 | 147 s (157 s) | 1,326 | 5,656 | 108 s | 2,805 MB | 8.0 | 31.9 | 40 |
+| model (11 full runs, 5 blocks-only; ngspice runs) | 44 | 19 s (135 s) | 1,356 | 4,518 | 15 s | 2,808 MB | 7.9 | 30.0 | 30 |
+| setuphold_check | 10 | 111 s (124 s) | 7,690 | 37,497 | 106 s | 772 MB | 8.0 | 18.1 | 12: over |
+| standby, power, lone1, devices, write_1phase | 11 | standby 678 s, power 469 s, lone1 20 s | | | | 2,822 MB | 7.8 | 19.8 | 25 |
+| write_twin | 10 | 51 s (57 s) | 4,149 | 11,358 | 45 s | 820 MB | 7.6 | 8.4 | 14 |
+| hnm | 2,000 | 0.24 s (0.4 s) | | | | 35 MB | 7.5 | 8.3 | 10 |
+| faults (six; one standby transient, five corners of block runs) | 44 | 10.0 s (549 s) | 1,766 | 4,958 | 8.4 s | 2,821 MB | 2.0 | 16.1 | 13: over |
+| all of bidport | 5,347 | | | | | | | 282.2 | 300 |
 
 Time points, iterations and transient are a run's medians. Not counted by `make runtimes`
 (not ngspice runs): the self-test's flow (some 2.5 minutes on two threads) and the Icarus
-benches (seconds). The model bench makes 15 full runs where 11 conditions are asked: the locked
-model_access_error runs at each corner's own supply, and signoff runs "ss_cold" and "ss_cold at
-1.5 V" apart, so four reference reads are made twice (some 8 core-minutes). What took the time
+benches (seconds). What took the time
 down from CI's run of 818bffe (539.8 core-minutes, 77.5 minutes; `docs/failures.md` entries 41
 and 43 to 51): the curves out of the sign-off (`make curves`), the setup and hold check (10
 runs of 40 cycles) in place of the sweep (`make setuphold-sweep`), the model's reference read
 (4 cycles) in place of read bench runs, forced time points by sines in place of breakpoints,
 the operating point's `.ic` on each cell's A with gmin stepping from the start, and the macro
-bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 148 minutes of
+bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 141 minutes of
 core time over two; CI's 120 would need the aim of 200 core-minutes.
