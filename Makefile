@@ -31,7 +31,6 @@
 #                   routed and timed at the slow and fast corners (flow/bist_flow.sh)
 SHELL := /bin/bash
 CONFIG = signoff/bidport.toml
-COLUMN_CONFIG = signoff/bp_column.toml
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
@@ -134,7 +133,7 @@ runtimes:
 # The drawn layouts, in LAYOUTS' order (a parent after the cells it places): Magic in batch
 # runs layout/NAME.tcl, which writes build/gds/NAME.gds. The old GDS goes first, so that a
 # script that stops early leaves none and the target fails.
-LAYOUTS = bp_column
+LAYOUTS = bp_column bp_wldrv bp_predec bp_dec4to16 bp_core
 MAGIC_RC = $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/gds
@@ -194,14 +193,25 @@ BIST_RTL ?= rtl/bp_bist.sv
 bist-flow:
 	@BIST_RTL=$(BIST_RTL) bash flow/bist_flow.sh
 
-# Both sign-off runs always run, each ending on its verdict line (SIGNOFF ...) in the log;
-# the test fails if either fails. The layout comes first: the column's configuration
-# checks build/gds/bp_column.gds.
+# Every sign-off run always runs, each ending on its verdict line (SIGNOFF ...) in the log; the
+# test fails if any fails. The layout comes first: the leaves' and the core's configurations
+# check build/gds. The drawn cells' own configurations start when the macro's reaches its
+# faults (build/signoff/bidport/faults appears), which run on about two of the eight cores for
+# some nine minutes, or when the macro's run ends, whichever comes first; each writes
+# build/signoff-NAME.log, printed after the macro's.
+LEAF_CONFIGS = signoff/bp_column.toml signoff/bp_wldrv.toml signoff/bp_predec.toml signoff/bp_core.toml
 test: layout check-stim setuphold-check-deck
-	$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) --no-print-directory runtimes; rc_rt=$$?; \
-	$(SIGNOFF) run $(COLUMN_CONFIG); rc_col=$$?; \
-	echo "test: signoff/bidport.toml exited $$rc, make runtimes $$rc_rt, signoff/bp_column.toml $$rc_col"; \
-	[ $$rc -eq 0 ] && [ $$rc_rt -eq 0 ] && [ $$rc_col -eq 0 ]
+	@rm -f build/bidport.done build/signoff-*.log build/signoff-*.rc
+	@( while [ ! -d build/signoff/bidport/faults ] && [ ! -e build/bidport.done ]; do sleep 10; done; \
+	   for c in $(LEAF_CONFIGS); do n=$$(basename $$c .toml); \
+	     $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; done ) & \
+	$(SIGNOFF) run $(CONFIG); rc=$$?; touch build/bidport.done; wait; \
+	$(MAKE) --no-print-directory runtimes; rc_rt=$$?; \
+	rc_leaf=0; for c in $(LEAF_CONFIGS); do n=$$(basename $$c .toml); cat build/signoff-$$n.log; \
+	  r=$$(cat build/signoff-$$n.rc 2>/dev/null || echo missing); echo "test: $$c exited $$r"; \
+	  [ "$$r" = 0 ] || rc_leaf=1; done; \
+	echo "test: signoff/bidport.toml exited $$rc, make runtimes $$rc_rt"; \
+	[ $$rc -eq 0 ] && [ $$rc_rt -eq 0 ] && [ $$rc_leaf -eq 0 ]
 
 # ---- Step check of the macro benches (design-review findings 19 and 21) ----
 #   make stepcheck          every macro bench below, at most SC_JOBS runs at once

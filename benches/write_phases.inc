@@ -1,5 +1,5 @@
 * write_phases.inc: the sampled write deck's bounded phase sources into row 0's bp_wldrv and column 0's WDB gate (docs/benches.md, write fixtures)
-.param wp_en_r=1.0 wp_en_tr=1.2 wp_en_f=12.85 wp_en_tf=0.01
+.param wp_en_r=1.0 wp_en_tr=1.2 wp_en_f=12.90 wp_en_tf=0.01
 .param wp_w1_r=1.9 wp_w1_f=9.95 wp_w2_r=10.8 wp_w2_f=13.1 wp_dq=0.3
 .subckt write_phases WWL W1 W2 WDB0 WDB1 WDB2 WDB3 WDB4 WDB5 WDB6 WDB7 WDB8 WDB9 WDB10 WDB11 WDB12 WDB13 WDB14 WDB15 VDD
 * WEN into all three inputs of row 0's NAND3 (in the macro the predecode inputs are high
@@ -7,7 +7,9 @@
 * WLB through three PMOS, so WWL falls faster than the macro's (slack at least 22.6 ps; with
 * the predecode inputs tied high it was 0.34 ps); the 1.2 ns rising edge through the series
 * stack keeps WWL's rise no faster (slack at least 6.1 ps; 0.8 ns gave 1.6 ps, a trial run of the
-* twin). WWL crosses half at 2.08 to 2.21 ns.
+* twin). WWL crosses half at 2.08 to 2.21 ns. EN falls at 12.90 ns: on the drawn bp_wldrv the
+* macro's WWL falls later, and with EN at 12.85 ns this deck's guard was 4.8 ps longer than the
+* macro's (ff_hot, 85 C; docs/failures.md).
 ven en 0 pwl(0 0 {wp_en_r*1n} 0 {(wp_en_r+wp_en_tr)*1n} {vdd} {wp_en_f*1n} {vdd} {(wp_en_f+wp_en_tf)*1n} 0
 + {(20+wp_en_r)*1n} 0 {(20+wp_en_r+wp_en_tr)*1n} {vdd} {(20+wp_en_f)*1n} {vdd} {(20+wp_en_f+wp_en_tf)*1n} 0)
 xwd en en en WWL VDD 0 bp_wldrv

@@ -16,6 +16,15 @@ XMPP WLB P  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 
 XMPG WLB G  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Driver: PMOS hvt 5 um drives 25 fF up within the read budget; NMOS 1.5 um pulls WL below
 * threshold quickly after EN falls (W2 and PCHB wait for it).
-XMPD WL  WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5    l=0.15 ad=1.45  as=1.45  pd=10.6 ps=10.6
-XMND WL  WLB VSS VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Folded for the 3.08 um row, one instance a finger as drawn (layout/bp_wldrv.tcl): the PMOS
+* as five 1 um fingers, the NMOS as three 0.5 um under them (the 1 um fingers' nwell leaves
+* 0.6 um of NMOS below it).
+XMPD1 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMPD2 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMPD3 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMPD4 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMPD5 WL WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMND1 WL WLB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMND2 WL WLB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMND3 WL WLB VSS VSS sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends bp_wldrv

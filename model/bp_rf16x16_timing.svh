@@ -2,7 +2,7 @@
 // t_access and t_q_min: the model bench's block runs (benches/model_bench.py: bp_ctrl and the
 // read bp_dec4to16, the extracted bp_column, bp_dio, at the macro's loads), by
 // `signoff sim signoff/bidport.toml model --corner C --at blocks_only=1`, at each corner's
-// temperature, on the sources of commit 59148d455fe4;
+// temperature, on the sources of commit d018d7908cd5 (uncommitted changes to cells, benches or layout);
 // guard 6 %: t_access is the block runs' times 1.06, t_q_min times 0.94
 // (model/timing.py, GUARD; design-review finding 23).
 // Setup and hold: model/setuphold_figures.csv (make setuphold-sweep).
@@ -30,48 +30,48 @@ function automatic real tab_vdd(input integer c, input integer s); // V
 endfunction
 function automatic real tab_t_access(input integer c, input integer s); // ns, CLK 50 % to Q valid
   case (c * 3 + s)
-    0: return 2.1316;  // tt, 1.5 V
-    1: return 1.4261;  // tt, corner supply
-    2: return 1.2450;  // tt, 1.95 V
-    3: return 2.7686;  // ss_cold, 1.5 V
-    4: return 2.7686;  // ss_cold, corner supply
-    5: return 1.4738;  // ss_cold, 1.95 V
-    6: return 1.8595;  // ff_hot, 1.5 V
-    7: return 1.1785;  // ff_hot, corner supply
-    8: return 1.1785;  // ff_hot, 1.95 V
-    9: return 2.1813;  // fs_cold, 1.5 V
-    10: return 2.1813;  // fs_cold, corner supply
-    11: return 1.2498;  // fs_cold, 1.95 V
-    12: return 2.0665;  // sf_hot, 1.5 V
-    13: return 1.2504;  // sf_hot, corner supply
-    14: return 1.2504;  // sf_hot, 1.95 V
+    0: return 2.3580;  // tt, 1.5 V
+    1: return 1.5727;  // tt, corner supply
+    2: return 1.3666;  // tt, 1.95 V
+    3: return 3.1145;  // ss_cold, 1.5 V
+    4: return 3.1145;  // ss_cold, corner supply
+    5: return 1.6311;  // ss_cold, 1.95 V
+    6: return 1.8626;  // ff_hot, 1.5 V
+    7: return 1.2045;  // ff_hot, corner supply
+    8: return 1.2045;  // ff_hot, 1.95 V
+    9: return 2.3808;  // fs_cold, 1.5 V
+    10: return 2.3808;  // fs_cold, corner supply
+    11: return 1.3605;  // fs_cold, 1.95 V
+    12: return 2.2903;  // sf_hot, 1.5 V
+    13: return 1.3730;  // sf_hot, corner supply
+    14: return 1.3730;  // sf_hot, 1.95 V
     default: return -1.0;
   endcase
 endfunction
 function automatic real tab_t_q_min(input integer c, input integer s); // ns, CLK 50 % to Q's first change
   case (c * 3 + s)
-    0: return 0.7853;  // tt, 1.5 V
-    1: return 0.5545;  // tt, corner supply
-    2: return 0.4901;  // tt, 1.95 V
-    3: return 1.0394;  // ss_cold, 1.5 V
-    4: return 1.0394;  // ss_cold, corner supply
-    5: return 0.5867;  // ss_cold, 1.95 V
-    6: return 0.6353;  // ff_hot, 1.5 V
-    7: return 0.4402;  // ff_hot, corner supply
-    8: return 0.4402;  // ff_hot, 1.95 V
-    9: return 0.8284;  // fs_cold, 1.5 V
-    10: return 0.8284;  // fs_cold, corner supply
+    0: return 0.7859;  // tt, 1.5 V
+    1: return 0.5534;  // tt, corner supply
+    2: return 0.4903;  // tt, 1.95 V
+    3: return 1.0404;  // ss_cold, 1.5 V
+    4: return 1.0404;  // ss_cold, corner supply
+    5: return 0.5870;  // ss_cold, 1.95 V
+    6: return 0.6358;  // ff_hot, 1.5 V
+    7: return 0.4408;  // ff_hot, corner supply
+    8: return 0.4408;  // ff_hot, 1.95 V
+    9: return 0.8287;  // fs_cold, 1.5 V
+    10: return 0.8287;  // fs_cold, corner supply
     11: return 0.5045;  // fs_cold, 1.95 V
     12: return 0.7443;  // sf_hot, 1.5 V
-    13: return 0.4818;  // sf_hot, corner supply
-    14: return 0.4818;  // sf_hot, 1.95 V
+    13: return 0.4824;  // sf_hot, corner supply
+    14: return 0.4824;  // sf_hot, 1.95 V
     default: return -1.0;
   endcase
 endfunction
 localparam real SETUP_D = 0.2000;  // ns
 localparam real SETUP_WA = 0.0000;  // ns
 localparam real SETUP_WE = 0.0000;  // ns
-localparam real SETUP_RA = 0.5000;  // ns
+localparam real SETUP_RA = 1.0000;  // ns
 localparam real SETUP_RE = 0.3000;  // ns
 localparam real HOLD_D = 0.1000;  // ns
 localparam real HOLD_WA = 0.3000;  // ns

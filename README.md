@@ -58,8 +58,10 @@ is listed in `signoff/pending`, which CI prints.
 | bp_wdrv | inverter write driver, WBL = not WDB |
 | bp_rsense | precharge PMOS, half-latch keeper (0.42/1), trip-high sense inverter |
 | bp_column | 16 bp_cell, bp_rsense, bp_wdrv and one bp_srcctl: the drawn block (`layout/bp_column.tcl`) |
-| bp_wldrv | one row's word-line driver: NAND3 of the enable and two predecoded lines, hvt PMOS driver |
-| bp_dec4to16 | static 4-to-16 decoder: predecode and 16 bp_wldrv, for WWL and RWL |
+| bp_wldrv | one row's word-line driver: NAND3 of the enable and two predecoded lines, driver of five 1 um hvt PMOS fingers and three 0.5 um NMOS fingers; drawn (`layout/bp_wldrv.tcl`) |
+| bp_predec | 2-to-4 predecode of both address pairs: input inverters and eight NOR2; drawn (`layout/bp_predec.tcl`) |
+| bp_dec4to16 | static 4-to-16 decoder, for WWL and RWL: bp_predec and 16 bp_wldrv, drawn as one strip at the row pitch (`layout/bp_dec4to16.tcl`) |
+| bp_core | the 16 columns between the write and the read decoder strips: the drawn core (`layout/bp_core.tcl`) |
 | bp_dio | D register, WDB = W2 and not D, Q latch (kit standard cells) |
 | bp_ctrl | input registers and latches, clock phases W1, W2 (self-timed), LAT, PCHB (kit standard cells) |
 | bp_rf16x16 | the macro |
@@ -93,6 +95,44 @@ every port is labelled on metal in the top cell. The GDS and the extraction go t
 
 `docs/bp_column.png` is the whole column (the array over the periphery), `docs/bp_cell_pair.png`
 rows 0 and 1; both drawn by `docs/layout_png.py` (`make layout-png`) from the GDS.
+
+The core, `layout/bp_core.tcl`, places the 16 columns abutted (x 0 to 115.20 um) between two
+decoder strips: the write strip at the array's left edge drives WWL0 to WWL15, the read strip,
+the same cell mirrored left to right, at its right edge drives RWL0 to RWL15, each row's strip
+on the array's row. Each word line is the columns' metal 3 across all 16 columns, so the far
+column's word line is the one the core's row measures. In each 1.50 um gap the script draws the
+rails in metal 1 and, a row, a via on the strip's output bar with a metal 3 stub to the row's
+WWL or RWL track; metal 4 lines join each column's source control (SCWWL, SCVSL) to its row's
+WWL and VSL; W1 and PCHB go down the gaps to the bottom edge, where every port is labelled (the
+columns' WDB and SO, the strips' address and enable inputs, VDD and VSS). There is no other
+wire and no router. The strip, `layout/bp_dec4to16.tcl`, is a bus zone of eleven metal 2 lines
+(VSS, VDD, EN, P0 to P3, G0 to G3) beside 16 bp_wldrv, rows mirrored in pairs about shared rails
+as the columns' are, with each row's EN, P and G joined to its lines by metal 1 jumpers, and
+bp_predec below the rows, beside the columns' periphery. The 16 drivers are one drawn cell in
+one orientation but the mirror, so every row's word line sees the same driver.
+
+| drawn cell | size, drawn edges (um) | area a bit | own configuration |
+|---|---|---|---|
+| bp_wldrv | 7.24 x 3.08 | | `signoff/bp_wldrv.toml` |
+| bp_predec | 13.57 x 11.40 | | `signoff/bp_predec.toml` |
+| bp_dec4to16, the strip | 15.04 x 61.28 | | DRC and LVS in `signoff/bp_core.toml` |
+| bp_column | 7.20 x 61.28 (441.2 um2) | 27.6 um2 | `signoff/bp_column.toml` |
+| bp_core | 148.28 x 61.28 (9,087 um2) | 35.5 um2 | `signoff/bp_core.toml` |
+
+The sign-off's own bounding boxes hold the implants past the drawn edges: bp_column 458.6 um2,
+bp_core 9,128.1 um2, bp_wldrv 27.5 um2, bp_predec 154.6 um2. The strips and gaps take 22 % of the
+core. `cells/bp_core.spice` is the core's schematic (LVS); `cells/bp_rf16x16.spice` holds the
+same blocks flat, since the benches probe them by name. In every macro bench the decoders are
+the strip's extraction (bp_predec, the drivers and the wire between them), the columns
+bp_column's.
+
+![bp_core](docs/bp_core.png)
+
+![write strip, rows 0 to 3](docs/bp_strip_rows.png)
+
+`docs/bp_core.png` is the whole core (write strip, 16 columns, read strip), labels hidden;
+`docs/bp_strip_rows.png` the write strip's rows 0 to 3 (the bus lines, the drivers, the gap)
+beside column 0.
 
 ## Results
 

@@ -73,6 +73,64 @@ The largest step, tmax, is 0.05 ns as in the macro's lone '1' bench (a coarser s
 SO's read edge); a row's or `--at` value overrides it, and a run at tmax/4 shows that the
 figures do not depend on it (design-review finding 19).
 
+## wldrv
+
+One bp_wldrv alone driving a read word line across 16 columns: the leaf's own sign-off bench
+(`signoff/bp_wldrv.toml`, architecture, "The core drawn"), on the driver's extraction. P and G
+are high, as the predecode has settled before the enable; EN rises at 1 ns as a 0.78 ns ramp
+(10-90 % 0.62 ns, REN's slowest rise in `benches/model_clk_wl.sp` with REN probed and the strip
+extracted, ss_cold, 0 C, 1.5 V) and falls at 6 ns. The supply is 10 Ohm from the source, as in the macro benches. The
+word line leaves the driver's metal2 bar through the core's gap, one via2 and 1.50 um of
+metal3, then crosses 16 columns, each 7.20 um of metal3 0.40 wide (0.85 Ohm at the kit's
+47 mOhm/sq), the column's own wire on RWLk (2.31 fF, every capacitor on the net in the drawn
+column's extraction, its couplings to lines that stay still in a read taken to ground) and the
+cell's MR1 gate (nfet_01v8 0.55/0.15, drain on a precharged RBL of its own source, source low).
+
+| figure | meaning |
+|---|---|
+| t_en_wl_ns | EN 50 % rising to the far end's WL 50 % rising (row wldrv_delay: at most 0.55 ns, the read budget's 1.3 ns CLK to RWL less bp_ctrl's 0.746 ns CLK to REN) |
+| t_en_wl_fall_ns | EN 50 % falling to the far end's WL 50 % falling |
+
+Steps are 5 ps at most.
+
+## predec
+
+bp_predec alone at its loads (`signoff/bp_predec.toml`; architecture, "The core drawn"), run on
+its extraction. Each output carries four NAND3 inputs of bp_wldrv (one nfet 1.5/0.15 and one hvt
+pfet 0.84/0.15 an input, from cells/bp_wldrv.spice, their channels on their rails: in the
+unselected, low state the NAND3's stack nodes sit near VSS and its PMOS is on, as here) and the
+strip's own wiring of its bus line as capacitors (Magic's flat extraction of the strip less its
+leaves' own, net by net), with EN's coupling to ground, since EN stays low while the
+address changes. The inputs are driven through 1 kOhm with 0.2 ns edges, all four together, as
+the registers drive them. (A1,A0) and (A3,A2) both step through 0 1 3 2 0 3 0 1 2 1 every 4 ns
+from 6 ns: each bit rises and falls alone, two bits rise and fall together, and two change in
+opposite directions.
+
+| figure | meaning |
+|---|---|
+| t_addr_ns | over every step of both halves: from the first input's 50 % crossing to the last 50 % crossing of an output that changes (the newly selected rising, the deselected falling); 99 if one does not change within 4 ns |
+| t_sel_ns, t_desel_ns | the same, the selected outputs' rise and the deselected outputs' fall apart |
+| peak_mv | the highest peak, within a step's 4 ns, of an output that is unselected before and after it |
+| pattern_errors | outputs not settled 0.1 ns before the next step: the selected under 90 %, another over 10 % of vdd |
+
+The step is 10 ps at most (the delays are some 100 ps).
+
+## core_read
+
+The far column's farthest cell read through the read decoder, on the drawn core
+(`signoff/bp_core.toml`, the core's extraction). Column 0 is the far end of the read word lines
+from the read strip, cell 15 the far end of RBL from the sense. RAQ = 15 is set; REN rises as
+bp_ctrl raises it, and PCHB goes high (precharge off) ahead of it as bp_ctrl times it. Every
+cell of row 15 holds '0', so that all 16 read bitlines fall under RWL15; rows 0 to 14 hold '1',
+so no other stack pulls RBL down. It prints t_ren_so_ns, REN 50 % rising to SO0 50 % rising (99
+if SO0 does not rise), and beside it t_ren_rwl_ns and t_rwl_so_ns, split at RWL15's 50 %. The
+edges come from the model bench's block run with the strip extracted (`benches/model_clk_wl.sp`
+run again with REN measured, 1.5 V, each corner at its temperature, 2026-12-26): REN's 10-90 %
+rise 0.39 to 0.62 ns (ss_cold), PCHB's 0.09 to 0.12 ns, PCHB's 50 % ahead of REN's by 0.30
+(ff_hot) to 0.52 ns; the deck takes the slowest edges (0.63 and 0.13 ns) and a shorter lead
+(0.25 ns) at every corner. Row core_read: at most 1.75 ns, the read budget's CLK to RWL and RWL
+to SO (2.5 ns) less bp_ctrl's CLK to REN (0.75 ns at ss_cold).
+
 ## lone1
 
 A lone '1' under 15 zeros on one bp_column with its bp_dio bit. Words 0 to 14 are written '0'

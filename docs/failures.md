@@ -64,3 +64,7 @@ own faults are here too, marked as such.
 | 56 | Cell, attempt 3 of 3, taken (vmin_1v35): MA as two 0.85/0.15 fingers (1.7 um), MN1 0.85/0.15 in the same diffusion, MP1 0.42/0.5 in place of 0.42/1; the cell stays 7.20 x 3.08 um (the A and B buses moved up 0.04 um over the taller fingers). At 1.35 V no sample fails: 0 of 400 on the fingered schematic (fs_cold and ss_cold), 0 of 1,000 on the extracted column at all five corners; the write time on the extracted column at fs_cold: mean 4.44 ns, sigma 0.94 ns, 97th percentile 6.12 ns, largest 8.51 ns (one sample; W1 ends 9.4 ns after WWL's rise), at ss_cold mean 3.51 ns and largest 6.44 ns. Write deck at fs_cold, 0 C, 1.35 V, nominal: plateau 648 mV, INV2's trip 507 mV, DC margin 141 mV, '1' written in 4.56 ns (627 mV, 512 mV, 115 mV and 6.23 ns before). At 1.5 V: write_1_over_0 2.11 ns worst (fs_cold, 0 C, sample 143), write_unassisted_fails 200 of 200, write_0_over_1 0 of 2,000, write_margin 149.4 mV, hold_margin_mean at least 380.2 mV, sigma at most 5.72 mV, write_bound_* least slack 4.6 ps (t_write1) and 1.38 ps (t_write0), one_phase_lift_collapse 55.5 mV, lone_one_margin 927.3 mV (`signoff sim signoff/bidport.toml vmin write hnm write_twin write_1phase lone1` and `vmin --schematic --corner fs_cold,ss_cold` in a copy of the tree, 2026-12-25) | | the cell as drawn; the whole sign-off in CI (README, Results) |
 | 57 | Sign-off time: CI's run of 1974be6 (issue 15's cell) took 46.2 minutes of `.ci/run` against the 45 on 8 cores, and 295.4 of its 300 core-minutes (`make runtimes`); CI's run of c5a6492 had taken 44.2 minutes and 288.3 core-minutes | the cell's second MA finger: 16 more transistors a column, 4,240 in the macro in place of 3,984, and a whole-macro run costs its time points times its devices (the macro bench 82.2 core-minutes against 78.0, at 10,996 time points a run against 10,944); with a run-to-run spread of some 6 % between CI runs (c5a6492 and 3376db2, the same runs: 288.3 and 272.2 core-minutes), the 45 minutes held by 0.8 before had no room for it | not fixed: listed in `signoff/pending` (signoff_wall_time) with the cuts not yet tried |
 | 58 | Plots (own fault, `make plots`): the read plot stopped with `signoff sim ... read --corner tt` exiting 1, and the script took the first prepared deck it found, of three (the plain read and the two with RA's lead of the ra_setup rows) | `signoff sim` exits 1 where a row held at another corner is forced to tt and misses (ra_setup_inside_fails); the script asked for the exit status, and for any deck | `docs/plots.py` takes the prepared decks whatever the exit status and plots the one plain run at tt, 1.5 V, 27 C, failing unless there is exactly one |
+| 59 | Layout (bp_core, Magic's full DRC of the first assembly, 2026-12-26): 270 li.3 errors (local interconnect spacing under 0.17 um), two at each of the 15 junctions between abutted columns on each of the 9 VSS rails | bp_cell's ptap li stops 0.04 um short of each side edge, so two abutted columns leave 0.08 um between their li; the column alone is clean, and no check had abutted it | `layout/bp_core.tcl` closes each gap with li on every VSS rail (the same net); Magic's full rules and the kit's KLayout deck then find nothing in the core. The column could take its ptap li to its edges instead |
+| 60 | Bench (write_twin, design-review finding 24): with the drawn bp_wldrv's extraction in both halves, write_bound_guard was missed at ff_hot, 85 C, 1.5 V: the sampled deck's guard (WWL below 0.45 V to WBL0 rising) 0.379 ns against the macro's 0.374 ns, slack -4.8 ps (0.6 ps at ff_hot, 0 C; 22.6 ps with the schematic driver in the same tree, `--schematic`) | the drawn driver's own wiring: some 1.25 fF on each EN input (to G, P, the rails and WLB) and 2.5 fF on WLB. Sixteen EN inputs slow the macro's WEN, whose fall lifts WLB through the one 0.84 um PMOS of EN, so the macro's WWL reached 0.45 V 75 ps later than on the schematic driver; the bounded EN falls in 10 ps on all three inputs, and its WWL only 20 ps later | the bounded EN falls at 12.90 ns in place of 12.85 (`benches/write_phases.inc`); every write_bound_* row met at the ten conditions, least slacks: guard 44.8 ps (ff_hot, 85 C), '0' window 0.511 ns (ss_cold, 0 C; 0.561 ns at 12.85), W1 overlap 0.728 ns, WWL rise 4.1 ps (ss_cold, 0 C), WWL fall 26.9 ps (fs_cold, 85 C), '1' write 8.87 ps (sf_hot, 0 C), '0' write 1.36 ps (ff_hot, 85 C) (`signoff sim signoff/bidport.toml write_twin -j 3`, 2026-12-26) |
+| 61 | Predecoder (bp_predec alone at its loads, predec bench, 2026-12-26): as split from bp_dec4to16 (same devices), an unselected output rose to 334 mV at tt on the first drawing's extraction and to 330 mV at ff_hot on the schematic (row predec_glitch, at most 200 mV); G2 and P2 at the step from code 3 to 0, both bits falling | a true bit falls at once while the other bit's complement rises one inverter later: for that long both NOR2 inputs are low. In P2 and G2 the complement's PMOS sat next to VDD, already on, so the stack's middle node stood at VDD and dumped its charge into the output as the true bit's PMOS opened | in every NOR2 the complement's PMOS next to the output (P2, G2 swapped): 121 to 144 mV worst on the schematic at ff_hot and sf_hot; the inverters' PMOS 1.68 um in place of 0.84 (a complement rises sooner): 73 mV (`signoff sim` of the bench at the five corners on schematic variants) |
+| 62 | Predecoder, delay (same runs): drawn with the fixes of entry 61 and 1.68 um NOR2 PMOS, the extracted predecoder took 0.92 ns at ss_cold against the 0.898 ns that bp_ctrl allows from the registered write address to WEN's rise (0.444 ns against 0.490 at tt, 0.348 against 0.383 at ff_hot); the schematic had taken 0.78 ns | the drawn outputs' wiring and the strip's bus line (some 11 fF a line, 3.4 fF of it to each neighbour and 5.5 fF from P0 to EN) on the NOR2's series hvt PMOS; the slowest step is the complement's fall (inverter NMOS 0.42 um) then the NOR2's rise | NOR2 PMOS 2.52 um (the pfet row 2.52 um high, the channel's tracks at 0.34 um pitch to keep the block under the rows): 0.712 ns at ss_cold, but the unselected peak rose to 164 mV at ff_hot (extracted); the inverters' PMOS then 2.52 um: 0.726, 0.364, 0.291, 0.519, 0.330 ns at ss_cold, tt, ff_hot, fs_cold, sf_hot (slack 0.17, 0.13, 0.09, 0.16, 0.12 ns) and 110.9 mV worst peak (`signoff run signoff/bp_predec.toml`) |
