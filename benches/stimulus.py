@@ -147,15 +147,16 @@ RA_LEAD = {"read": SETUP * 1e9}
 # ends at 16.35 ns (W2 ends 12.63 to 16.15 ns at the five corners, 1.5 and 1.95 V, 50 %; the
 # deck counts latch edges outside it), and its Q windows run from CLK's rise in the measured
 # cycles, over CLK's edge and LAT's opening, to past Q's edges: the fall at t_access (1.12 to
-# 2.65 ns), the glitch of the 0 after 0 read, the rise at t_q_min (0.46 to 1.12 ns). Begun at
+# 2.65 ns, 3.0 ns at ss_cold, 1.5 V on the drawn decoders, hence 3.5 and the read's 3.6), the
+# glitch of the 0 after 0 read, the rise at t_q_min (0.46 to 1.12 ns). Begun at
 # 0.3 ns, they left the step coarse across CLK's edge, and t_q_min at ff_hot, 1.95 V moved
 # from 0.47 to 0.48 ns at a fixed 0.1 ns step (make stepcheck-model).
 LATCH, WORDLINES = (10.2, 18.2), (0.2, 2.8)
 FINE, RAMP = 0.05, 0.1   # ns: the step of the fine windows; the envelopes' edges
 FORCED = {"macro": [(*WORDLINES, 0.1, None), (*LATCH, 0.1, None)],
-          "read": [(0.2, 3.0, FINE, range(1, 5)), (*LATCH, 0.1, None)],
+          "read": [(0.2, 3.6, FINE, range(1, 5)), (*LATCH, 0.1, None)],
           "power": [(*LATCH, 0.1, None)],
-          "model_read": [(10.2, 16.35, 0.1, None), (0.0, 2.9, FINE, (1, 2)), (0.0, 1.3, FINE, (3,))]}
+          "model_read": [(10.2, 16.35, 0.1, None), (0.0, 3.5, FINE, (1, 2)), (0.0, 1.3, FINE, (3,))]}
 
 
 def envelope(node, windows):

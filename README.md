@@ -13,11 +13,13 @@ NMOS) while the row is written, and grounds it in read and standby. The write ta
 phases in one cycle: W1 (CLK high) writes every '0' of the row to '1' with the lift, W2
 (CLK low, self-timed) writes the '0' bits back with the source grounded.
 
-Every block is on transistors and signed off at every corner, with the mismatch rows. One
-column (bp_column: 16 cells, precharge, keeper, sense, write driver and one row's source
-control) is drawn in Magic from the kit's device generators (`layout/bp_column.tcl`), DRC and
-LVS clean in its own sign-off configuration (`signoff/bp_column.toml`), and every macro bench
-simulates its extraction with the rest of the macro on the schematic. A timed
+Every block is on transistors and signed off at every corner, with the mismatch rows. The
+core is drawn in Magic from the kit's device generators: the column (bp_column: 16 cells,
+precharge, keeper, sense, write driver and one row's source control), the word-line driver
+bp_wldrv and the predecoder bp_predec as leaves, the decoder strip at the row pitch, and the
+core (16 columns between the write and the read strip), each DRC and LVS clean in its own
+sign-off configuration; every macro bench simulates the columns' and the strips' extraction
+with bp_ctrl and bp_dio on the schematic. A timed
 SystemVerilog model (`model/bp_rf16x16.sv`) takes its access times from block runs at each
 corner and its setup and hold checks from a bench that judges each input by what the macro
 does; it is held to the transistors at every corner. A March C- self-test controller
@@ -246,14 +248,18 @@ that failed is on the pending list `signoff/pending`; that is where the project 
 - `make` runs the main job: the 50 MHz function bench of the whole macro at tt (about 15
   minutes on one core; figure in the run-time table) and prints its pattern check
   (`errors = 0`). It draws the column first (`make layout`).
-- `make layout` draws the column (`layout/bp_column.tcl`, Magic in batch) into
-  `build/gds/bp_column.gds`; the sign-off extracts it.
-- `make test` runs the tests, the same command that `.ci/run` calls: the column's layout,
-  the stimulus files and generated decks are what their generators write, the setup and hold
-  check's deck (`make setuphold-check-deck`), the whole sign-off of the macro `signoff run
+- `make layout` draws the column, bp_wldrv, bp_predec, the strip and the core
+  (`layout/*.tcl`, Magic in batch, some 10 seconds) into `build/gds/`; the sign-off extracts
+  them.
+- `make test` runs the tests, the same command that `.ci/run` calls: the layout, the stimulus
+  files and generated decks are what their generators write, the setup and hold check's deck
+  (`make setuphold-check-deck`), the whole sign-off of the macro `signoff run
   signoff/bidport.toml`, then each run's profile against the budget (`make runtimes`), and the
-  drawn column's own `signoff run signoff/bp_column.toml` (DRC, LVS, extraction, the column
-  bench and the planted layout fault); it fails if either sign-off or `make runtimes` fails.
+  drawn cells' own configurations `signoff/bp_column.toml`, `bp_wldrv.toml`, `bp_predec.toml`
+  and `bp_core.toml` (DRC, LVS, extraction, each one's row and the planted layout faults),
+  started when the macro's run reaches its faults; it fails if any sign-off or `make runtimes`
+  fails.
+- `make layout-png` draws the layout views in `docs/` from the GDS (`docs/layout_png.py`).
 - `make runtimes` reads the last sign-off run's folders: per bench the runs, the time a run
   (ngspice's own), time points, iterations, transient time, peak memory, how many runs shared
   the machine, and the core-minutes against the architecture's budget; it fails on a run with

@@ -401,7 +401,7 @@ takes.
 | deck | cycles | forced windows, ns after CLK starts to rise | trtol and its reason |
 |---|---|---|---|
 | macro | 35, to 710 ns; grid 1 ns | 0.2 to 2.8 (the word lines) and 10.2 to 18.2 (LAT's fall, PCHB's turn-on, WEN's fall and W2's end at every corner from 1.5 to 1.95 V, and the check), every cycle | 3: at the default 7 the word-line peaks moved by 26 to 48 % between 0.25 and 0.0625 ns steps (finding 19) |
-| read | 5, to 110 ns (last check 108 ns); grid 10 ps | 0.2 to 3.0 in cycles 1 to 4 (Q's edges, 0.6 to 2.7 ns) at 0.05 ns, and 10.2 to 18.2 every cycle | 7: at a 0.2 ns step everywhere the access read 4 % long and t_q_min 8 % (finding 19) |
+| read | 5, to 110 ns (last check 108 ns); grid 10 ps | 0.2 to 3.6 in cycles 1 to 4 (Q's edges, 0.6 to 3.0 ns) at 0.05 ns, and 10.2 to 18.2 every cycle | 7: at a 0.2 ns step everywhere the access read 4 % long and t_q_min 8 % (finding 19) |
 | power | 18, to 370 ns; grid 1 ns | 10.2 to 18.2, every cycle | 3: on the extracted column at the default the power read 385.1 uW at 1 ns against 376.7 uW at 0.25 ns (tt, 1.8 V; 2.2 %), the charge of the drawn lines' fast edges integrated over steps that tmax set; at trtol = 3, 372.52 and 372.56 uW |
 | standby | 106, to 2130 ns; grid 1 ns | none (tmax 1 ns) | 1: at the default the all-ones current read 33.6, 33.2 and 29.8 nA (ff_hot, 1.95 V) at 1, 0.25 and 0.0625 ns steps, as the coupling of B's fall into R was resolved by the step; at trtol = 1 it reads 33.7 nA at 1 and 0.25 ns and the drift within 0.5 % (finding 19, make stepcheck-standby), for about twice the run time |
 

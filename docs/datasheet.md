@@ -46,7 +46,7 @@ step-checked.
 | WA0..WA3 | in | write address | 0 / 0.3 |
 | D0..D15 | in | write data | 0.2 / 0.1 |
 | RE | in | read enable: RE = 1 at the edge reads word RA onto Q | 0.3 / 0.1 |
-| RA0..RA3 | in | read address | 0.5 / 0.1 |
+| RA0..RA3 | in | read address | 1.0 / 0.1 |
 | Q0..Q15 | out | read data, latched: valid from t_access after a read edge until t_q_min after the next one; held in cycles with RE = 0 | |
 | VDD, VSS | | supply, 1.5 to 1.95 V; ground | |
 
@@ -57,13 +57,17 @@ point within 50 ps of its time with early inputs, RBL above the sense trip in an
 come from the setup and hold sweep (`make setuphold-sweep`, `benches/setuphold_deck.py`), each
 input's edge stepped towards CLK over successive cycles, both directions, at every corner, 1.5
 and 1.95 V; the table holds the worst of its ten runs, rounded up to 0.05 ns, as
-`model/setuphold_figures.csv` keeps them. Its run: CI's run of commit 818bffe (2026-12-25), in
-which the sweep was still part of the sign-off: pattern errors 0 at all ten runs, each figure
-the offset nearest CLK that passed at its worst run; RA's 0.5 ns is
-set at ss_cold,
-1.5 V by the selected read word line more than 50 ps late (0.3 ns: 153 ps late, with Q still
-right; the data fail only from 0.1 ns). A sweep at tt, 1.5 V alone through `make
-setuphold-sweep` (2026-12-25) gave the same figures there. A hold or setup of 0 means that the
+`model/setuphold_figures.csv` keeps them. Its run: `make setuphold-sweep` of 2026-12-26 on the
+drawn decoders (the tree committed as 8c9ee55; the file names its base d018d79 with the changes
+then uncommitted), each figure the offset nearest CLK that passed at its worst run. RA's 1.0 ns
+(0.5 ns before the decoders were drawn) is set at ss_cold, 1.5 V by the selected read word line
+more than 50 ps late, with Q still right: on the drawn decoders a late RA reaches the
+predecode outputs later against REN. The run has not been taken apart further; the candidates
+are the predecoder's larger input devices (its glitch and delay fixes) on bp_ctrl's RA latches
+(dlxtp_1) and the strip's bus wire (some 11 fF a predecode line). One reference cycle of
+the fs_cold, 1.5 V run failed its pattern check (the write word line 51.5 ps early against the
+50 ps criterion, after the failing WE hold cycles): the sweep records it, and the check below
+passes at that corner. A hold or setup of 0 means that the
 sweep's offset at the edge passed. Every sign-off checks the table: the setup and hold check
 (row setuphold_check) changes each input, both directions, exactly at its setup and 0.1 ns
 earlier, and exactly at its hold and 0.1 ns later, at every corner, 1.5 and 1.95 V, and must
