@@ -138,11 +138,18 @@ beside column 0.
 
 ## Results
 
-Figures from CI's whole sign-off run of 2026-12-25 (`bash .ci/run` on a clean clone of commit
-1974be6, which runs `make test`: `signoff run signoff/bidport.toml` and
-`signoff run signoff/bp_column.toml`; the tables are `build/signoff/*/spec/table.md`); CI's run
-of 44395be (the signed model rows split by supply, the design unchanged) gave every figure of the
-table again, worst case by worst case. Issue 15
+Figures from CI's whole sign-off run of 2026-12-26 (`bash .ci/run` on a clean clone of commit
+14f8929, which runs `make test`: `signoff run signoff/bidport.toml` and the drawn cells' own
+configurations; the tables are `build/signoff/*/spec/table.md`). Issue 16 drew the decoders,
+and every macro bench now simulates the strip's extraction: against CI's run of 44395be on
+the schematic decoders, CLK to RWL15 at ss_cold, 1.5 V, 0 C grew from 0.89 to 1.20 ns (REN now
+drives the strip's EN wire and the drivers' own wiring; `docs/failures.md` entry 63), so
+read_access rose from 2.66 to 3.00 ns and the model's table and RA's setup (0.5 to 1.0 ns)
+were taken again; power rose from 382.8 to 414.6 uW, over its 400 uW (entry 64, listed in
+`signoff/pending`); the word-line glitches rose from 62.5 and 72.5 to 69.4 and 82.5 mV;
+write_1_over_0 fell from 2.11 to 2.01 ns and write_margin rose from 149.4 to 156.2 mV, with
+the drawn driver's extraction in the sampled deck and its bounded EN 50 ps later (entry 60);
+neither move was taken apart further. Standby moved by 0.01 uA. Issue 15
 re-centred the cell for 1.35 V (`docs/failures.md`, entries 53 to 56): MA as two 0.85 um fingers
 in place of one of 0.8 um, MN1 0.85/0.15 in place of 0.55/0.15, MP1 0.42/0.5 in place of
 0.42/1; the cell and the row pitch stay 7.20 x 3.08 um. Against CI's run of c5a6492, before it:
@@ -163,19 +170,19 @@ row holds tt; "worst" is over every corner, temperature and sample that the row 
 
 | row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
 |---|---|---|---|---|---|
-| read_access (<= 6 ns; stretch read_access_4ns <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 2.27 ns (ss_cold, 0 C) | 2.09 ns (0 C), 1.99 ns (85 C) | 2.66 ns (ss_cold, 0 C) | met |
+| read_access (<= 6 ns; stretch read_access_4ns <= 4 ns) | 5 corners, 1.5 V, 0 and 85 C | 2.27 ns (ss_cold, 0 C) | 2.32 ns (0 C), 2.17 ns (85 C) | 3.00 ns (ss_cold, 0 C; 2.66 ns on the schematic decoders) | met |
 | lone_one_margin (>= 200 mV) | ff_hot and sf_hot, 1.95 V, 85 C | 939 mV (ff_hot) | | 927 mV (ff_hot); sf_hot 1005 mV | met |
 | function_50mhz (0 words wrong) | every corner | 0 | 0 | 0 at all 5 corners | met |
-| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 382.8 uW | | met (96 % of the limit; 370.6 uW before issue 15) |
-| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 2.65 uA | | 2.66 uA (all zeros; all ones 0.041 uA) | met |
-| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 2.28 ns (fs_cold, 0 C, sample 117) | 0.94 ns (worst sample) | 2.11 ns (fs_cold, 0 C, sample 143; 2.94 ns before issue 15) | met |
+| power_50mhz (<= 400 uW) | tt, 1.8 V, 27 C | 326 uW | 414.6 uW | | **missed** (listed in `signoff/pending`; 382.8 uW on the schematic decoders) |
+| standby_current (<= 6 uA) | ff_hot, 1.95 V, 85 C, larger of all zeros and all ones | 2.65 uA | | 2.67 uA (all zeros; all ones 0.052 uA) | met |
+| write_1_over_0 (<= 5 ns) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 2.28 ns (fs_cold, 0 C, sample 117) | 0.92 ns (worst sample) | 2.01 ns (fs_cold, 0 C, sample 155; 2.11 ns on the schematic decoders) | met |
 | write_unassisted_fails (share >= 0.005) | fs_cold, 0 C, 1.5 V, source control tied to ground, 200 samples | 1 | | 200 of 200 fail (share 1) | met |
 | write_0_over_1 (0 samples wrong) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 in all 2,000 | met |
 | hold_margin_mean (>= 120 mV) | 200 samples, 5 corners, 1.5 V, 0 and 85 C | 382 mV (sf_hot, 85 C) | 465 mV (0 C), 439 mV (85 C) | 380 mV (sf_hot, 85 C) | met |
 | hold_margin_sigma (<= 25 mV, stretch) | as above | 6.2 mV | 5.5 mV (0 C), 5.3 mV (85 C) | 5.7 mV (ss_cold, 0 C) | met |
 | hold_margin_4sigma (goal, >= 120 mV) | mean - 4 sigma | 359 mV | | 359 mV (sf_hot, 85 C) | met |
 | vmin_1v35 (0 failures, stretch) | 200 samples, 5 corners, 1.35 V | 3 samples fail (fs_cold) | 0 | 0 at all five corners (before issue 15: 25 samples failed at fs_cold, 2 at ss_cold) | met (stretch) |
-| model_access_error (<= 15 %) | every corner at its supply: the committed model in Icarus against a fresh macro read (the reference read, `benches/model_read.sp`) | | 4.85 % (1.8 V: 1.426 against 1.36 ns) | 4.85 % (tt); ss_cold 3.90 %, fs_cold 3.86 %, ff_hot 3.79 %, sf_hot 3.73 %: the model is now later than the transistors everywhere, by its 6 % guard less the block runs' early reading | met |
+| model_access_error (<= 15 %) | every corner at its supply: the committed model in Icarus against a fresh macro read (the reference read, `benches/model_read.sp`) | | 4.87 % (1.8 V) | 4.87 % (tt); ss_cold 3.83 %, fs_cold 3.52 %, ff_hot 3.35 %, sf_hot 3.23 %: the model is later than the transistors everywhere, by its 6 % guard less the block runs' early reading | met |
 | model_behaviour (0 failed checks) | model_tb in Icarus, 70 checks | | 0 | | met |
 | bist_function (0 failed checks) | March C- controller around the model in Icarus, four harnesses, 750 checks | | 0 | | met |
 | bist_setup_slack, bist_hold_slack (>= 0 ns) | the controller routed by the stock OpenROAD flow, slow and fast Liberty corners, 5 % derate | | | setup 1.946 ns (slow; fast 8.60), hold 0.153 ns (fast; slow 1.36) | met |
@@ -185,21 +192,21 @@ The project's own rows (`signoff/bidport.toml`), same runs:
 
 | row (limit) | conditions | schematic, worst | drawn: tt | drawn: worst (where) | status |
 |---|---|---|---|---|---|
-| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 52.7 mV, 60.2 mV | 62.5 mV, 72.5 mV (sf_hot) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
+| wwl_glitch, rwl_glitch (<= 200 mV) | macro bench, every corner | 8.0 mV, 5.1 mV (ff_hot) | 58.1 mV, 69.2 mV | 69.4 mV, 82.5 mV (ff_hot; 62.5 and 72.5 mV at sf_hot on the schematic decoders) | met: the drawn word lines couple (`docs/review.md`, finding 8) |
 | read_pattern (0 words) | read bench, 5 corners, 1.5 V, 0 and 85 C | 0 | 0 | 0 | met |
 | q_hold_time (>= 0.1 ns, stretch) | ff_hot, 1.95 V | 0.49 ns | | 0.49 ns (0.50 ns in CI's run of 818bffe, one step of the read bench's 10 ps grid) | met |
 | power_pattern, standby_pattern, lone1_pattern (0) | as their benches | 0 | 0 | 0 | met |
-| standby_flat (<= 2 %) | ff_hot, 1.95 V | 1.36 % | | 1.32 % | met |
-| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | 121.6 mV (sample 140) | | 149.4 mV (sample 122; 121.2 mV before issue 15) | met |
-| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 1.40 ns (fs_cold, 0 C) | 0.73 ns (0 C), 0.56 ns (85 C) | 1.42 ns (fs_cold, 0 C) | met |
-| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | 0.55 ns, 0.17 ns, 0.15 ns, 4.0 ps, 0.2 ps | 1.19 ns, 2.20 ns, 0.115 ns, 6.3 ps, 29.6 ps (0 C) | 0.99 ns (ss_cold, 0 C), 0.39 ns (ss_cold, 0 C), 0.027 ns (ff_hot, 85 C), 6.1 ps (fs_cold, 0 C), 20.8 ps (fs_cold, 85 C) | met |
-| write_bound_t_write1, _t_write0 (slack >= 0) | as above: the sampled deck's write time less the macro's | | 38.4 ps, 2.4 ps (0 C) | 4.6 ps (ff_hot, 0 C), 1.38 ps (ff_hot, 85 C) | met |
+| standby_flat (<= 2 %) | ff_hot, 1.95 V | 1.36 % | | 1.10 % | met |
+| write_margin (>= 100 mV) | fs_cold, 0 C, 1.5 V, 200 samples | 121.6 mV (sample 140) | | 156.2 mV (sample 114; 149.4 mV on the schematic decoders) | met |
+| write_1_over_0_nominal (<= 5 ns) | 5 corners, 1.5 V, 0 and 85 C, no mismatch | 1.40 ns (fs_cold, 0 C) | 0.72 ns (0 C), 0.55 ns (85 C) | 1.40 ns (fs_cold, 0 C) | met |
+| write_bound_w1_overlap, _w0_window, _guard, _wwl_rise, _wwl_fall (slack >= 0) | nominal twin, 5 corners, 1.5 V, 0 and 85 C | 0.55 ns, 0.17 ns, 0.15 ns, 4.0 ps, 0.2 ps | 1.01 ns, 2.29 ns, 0.122 ns, 6.0 ps, 39.8 ps (0 C) | 0.725 ns (ss_cold, 0 C), 0.512 ns (ss_cold, 0 C), 44.5 ps (ff_hot, 85 C), 3.9 ps (ss_cold, 0 C), 27.1 ps (fs_cold, 85 C), the drawn driver in both halves (finding 24) | met |
+| write_bound_t_write1, _t_write0 (slack >= 0) | as above: the sampled deck's write time less the macro's | | 21.4 ps, 2.4 ps (0 C) | 8.8 ps (sf_hot, 0 C), 1.36 ps (ff_hot, 85 C) | met |
 | write_pattern (0 cells) | 200 samples, as write_1_over_0 | 0 | 0 | 0 | met |
 | one_phase_lift_collapse (<= 100 mV, stretch) | tt, 1.5 and 1.8 V | 33 mV, 46 mV | 43 mV, 55 mV | | met: the lift collapses with one phase |
 | device_* (stretch, printed) | one device, each corner | | nfet 680 mV, pfet 730 mV | `docs/devices.md` | printed |
-| model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.117 % | 0.134 % (ff_hot; the table was written before issue 15 changed the cell) | met |
-| model_access_late, model_q_min_early, each with its _1v5 and _1v95 rows (>= 0 ns) | the committed model against the reference read, every corner at its own supply and at 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.092 ns, 0.070 ns (1.5 V); 0.050 ns, 0.050 ns (1.95 V) | 0.043 ns (ff_hot, 1.95 V: 1.178 against 1.135 ns), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
-| forced_step_macro, forced_step_read, forced_step_power (<= 0.1 ns), forced_step_read_q (<= 0.05 ns), forced_step_setuphold (<= 0.045 ns) | the largest time step inside each bench's forced windows, at the runs of its rows above (design-review finding 21) | | macro 0.087 ns; read 0.088 and 0.044 ns (0 C); power 0.087 ns; setup and hold check 0.040 ns (1.5 V) | macro 0.087 ns; read 0.089 ns, across Q's edges 0.044 ns; setup and hold check 0.041 ns | met |
+| model_table_drift (<= 2 %) | model bench's block runs alone, every corner, 1.5 V, the corner's supply and 1.95 V, against the committed table, both with the 6 % guard | | 0.0043 % | 0.0077 % (ff_hot; the table was written again on the drawn decoders, `make model-table`) | met |
+| model_access_late, model_q_min_early, each with its _1v5 and _1v95 rows (>= 0 ns) | the committed model against the reference read, every corner at its own supply and at 1.5 and 1.95 V: its t_access less the transistors', the transistors' t_q_min less its | | 0.073 ns, 0.047 ns (1.8 V); 0.093 ns, 0.069 ns (1.5 V); 0.052 ns, 0.050 ns (1.95 V) | 0.039 ns (ff_hot, 1.95 V), 0.040 ns (fs_cold, 1.95 V) | met: the model is never optimistic |
+| forced_step_macro, forced_step_read, forced_step_power (<= 0.1 ns), forced_step_read_q (<= 0.05 ns), forced_step_setuphold (<= 0.045 ns) | the largest time step inside each bench's forced windows, at the runs of its rows above (design-review finding 21) | | macro 0.087 ns; read 0.088 and 0.044 ns (0 C); power 0.087 ns; setup and hold check 0.040 ns (1.5 V) | macro 0.087 ns; read 0.089 ns, across Q's edges 0.045 ns; setup and hold check 0.041 ns | met |
 | setuphold_check (0 cycles failed, new) | setup and hold check, every corner, 1.5 and 1.95 V: each input at the model's setup and hold and 0.1 ns beyond, both directions | | 0 (1.5 and 1.95 V) | 0 at all ten | met |
 | setuphold_check_pattern (0 checks, new) | as above | | 0 | 0 | met |
 | ra_setup_confirm (0 words) | read bench, ss_cold, 1.5 V, RA 0.5 ns before CLK | | | 0 (t_access 2.67 ns) | met |
@@ -221,11 +228,24 @@ and VSL 2.2 fF a column. Its rows:
 | column_pattern (0 cells) | every corner | 0 | 0 | met |
 | planted fault column_rbl_via_missing (`tests/faults/`) | bp_cell drawn without the via between MR1's drain and RBL | | caught by LVS | caught |
 
+The drawn leaves' and the core's own configurations (kind analog, the same five corners), same
+CI run, each **SIGNOFF PASS**, DRC (the kit's KLayout deck and Magic's full rules) and LVS
+clean:
+
+| configuration | LVS | row (limit) | conditions | tt | worst (where) | status |
+|---|---|---|---|---|---|---|
+| `signoff/bp_wldrv.toml` | 14 devices, 6 ports | wldrv_delay (<= 0.55 ns: the read budget's 1.3 ns CLK to RWL less bp_ctrl's 0.746 ns CLK to REN) | EN 50 % to the far end's WL 50 %, 16 columns' read word line as an RC ladder, EN a 0.78 ns ramp, 5 corners, 1.5 V, 0 and 85 C | 0.384 ns (0 C), 0.359 ns (85 C) | 0.467 ns (ss_cold, 0 C) | met |
+| `signoff/bp_predec.toml` | 40 devices, 14 ports | predec_delay_CORNER (each corner's time from the registered address to WEN in bp_ctrl) | address change to the outputs' last 50 % crossing, four NAND3 inputs and the bus line on each output, the corner's supply | 0.364 ns (limit 0.49) | 0.726 ns (ss_cold; limit 0.89) | met |
+| | | predec_glitch (<= 200 mV), predec_pattern (0) | unselected outputs' peaks; outputs settled | | 111 mV (ff_hot); 0 | met |
+| `signoff/bp_core.toml` | 3,024 devices, 46 ports | core_read (<= 1.75 ns: 2.5 ns of CLK to RWL and RWL to SO less 0.75 ns of CLK to REN) | column 0's cell 15 read through the read strip, REN 50 % to SO0 50 %, the core's extraction, 5 corners, 1.5 V, 0 and 85 C | 1.19 ns (0 C), 1.16 ns (85 C) | 1.49 ns (ss_cold, 0 C) | met |
+| | | planted fault core_wl_open (`tests/faults/`) | the read strip's WL0 left without its via and stub | | caught by LVS | caught |
+
 The step of each macro bench is checked by `make stepcheck` (design-review findings 19 and 21;
 results in `docs/review.md`). Plots (`make plots`, `docs/plots.py`): `docs/write_tt_1v5.png` (the
 two-phase write at tt, on the write deck's bounded sources) and `docs/read_tt_1v5.png` (reads
 of both data edges at tt, on the extracted column), both drawn again from the committed benches
-after CI's run of 1974be6; the layout views `docs/bp_column.png` and `docs/bp_cell_pair.png`
+after CI's run of 1974be6, and not run again on the drawn decoders; the layout views
+`docs/bp_column.png`, `docs/bp_cell_pair.png`, `docs/bp_core.png` and `docs/bp_strip_rows.png`
 come from `make layout-png`. The datasheet's curves left the sign-off (issue 14; they gate
 nothing): `make curves` runs curve_write_vdd, curve_read_vdd and curve_standby_temp
 (`signoff/curves.toml`) with `signoff sim`. Its write and read curves were run again on commit
@@ -363,39 +383,34 @@ in `docs/datasheet.md`.
 
 ## Run time
 
-Measured in CI's run of 2026-12-26 (commit 44395be) on this machine's 8 cores: `bash .ci/run`
-took 44.3 minutes, of which `signoff run signoff/bidport.toml` took some 43.8 (spec 34.6,
-faults 9.2) and `signoff run signoff/bp_column.toml` under a minute. Budget (architecture,
-"Sign-off time, measured again"): 300 core-minutes, **met** (282.2), and 45 minutes of
-`.ci/run`, **met** with 0.7 minutes to spare; the aim of 250 and 40 is not met. In CI's run of
-1974be6 (issue 15's cell, 4,240 transistors in the macro in place of 3,984) the same sign-off
-took 46.2 minutes and 295.4 core-minutes: the model bench made 15 macro reads where 11
-conditions were asked, since the locked model_access_error runs at each corner's own supply
-and signoff runs "ss_cold" and "ss_cold at 1.5 V" apart. The signed model rows now run at each
-corner's own supply (model_access_late, model_q_min_early: the same runs as
-model_access_error) and at 1.5 or 1.95 V where that is not the corner's own (the _1v5 and _1v95
-rows), so every corner is still held at 1.5 and 1.95 V, in 11 reads (model bench 30.0
-core-minutes against 36.2). The faults take 9.2 minutes of the wall time on about two cores:
-the planted standby fault's one whole-macro run (549 s) sets it. A run's time moves by some 6 %
-between CI runs with nothing changed in it (CI's runs of c5a6492 and 3376db2, 288.3 and 272.2
-core-minutes), so the 45 minutes hold with little room. `make runtimes` in the run of 44395be
-(each figure from the deck's own run profile, `rusage all`; "at once" is the median number of
-runs that shared the machine during a run; every run on one thread; no run waited between its
-deck's write and its start):
+Measured in CI's run of 2026-12-26 (commit 14f8929) on this machine's 8 cores: `bash .ci/run`
+took 46.9 minutes, of which `signoff run signoff/bidport.toml` took some 46.8 (spec 37.8,
+faults 9.0); the drawn cells' own configurations ran during the faults, on the cores that they
+leave idle. Budget (architecture, "Sign-off time, measured again"): 300 core-minutes and 45
+minutes of `.ci/run`, both **missed** since the decoders were drawn (309.5 core-minutes; listed
+in `signoff/pending`); CI's run of 44395be, on the schematic decoders, took 44.3 minutes and
+282.2 core-minutes. Every bench that holds a decoder now simulates the strip's extraction
+(264 devices and 637 capacitors a strip, in place of 168 devices): the macro bench took 988 s a
+run against 921 s at the same time points, the setup and hold check 179 against 111 s. A run's
+time moves by some 6 % between CI runs with nothing changed in it (CI's runs of c5a6492 and
+3376db2, 288.3 and 272.2 core-minutes; 8c9ee55 and 14f8929, the same benches but two forced
+windows, 311.3 and 309.5). `make runtimes` in the run of 14f8929 (each figure from the deck's
+own run profile, `rusage all`; "at once" is the median number of runs that shared the machine
+during a run; every run on one thread; no run waited between its deck's write and its start):
 
 | bench | runs | time a run, median (longest) | time points | iterations | transient | peak memory | at once | core-minutes | budget |
 |---|---|---|---|---|---|---|---|---|---|
-| macro (35 cycles) | 5 | 921 s (983 s) | 10,996 | 45,969 | 889 s | 2,810 MB | 7.8 | 77.5 | 80 |
-| write | 2,210 | 1.12 s (2.2 s) | 407 | 1,337 | 0.54 s | 170 MB | 7.7 | 42.7 | 47 |
-| vmin | 1,000 | 1.76 s (2.7 s) | 518 | 1,567 | 0.51 s | 136 MB | 7.9 | 29.6 | 29: over |
-| read (10 locked, 2 RA, 1 Q hold) | 13 | 147 s (157 s) | 1,326 | 5,656 | 108 s | 2,805 MB | 8.0 | 31.9 | 40 |
-| model (11 full runs, 5 blocks-only; ngspice runs) | 44 | 19 s (135 s) | 1,356 | 4,518 | 15 s | 2,808 MB | 7.9 | 30.0 | 30 |
-| setuphold_check | 10 | 111 s (124 s) | 7,690 | 37,497 | 106 s | 772 MB | 8.0 | 18.1 | 12: over |
-| standby, power, lone1, devices, write_1phase | 11 | standby 678 s, power 469 s, lone1 20 s | | | | 2,822 MB | 7.8 | 19.8 | 25 |
-| write_twin | 10 | 51 s (57 s) | 4,149 | 11,358 | 45 s | 820 MB | 7.6 | 8.4 | 14 |
-| hnm | 2,000 | 0.24 s (0.4 s) | | | | 35 MB | 7.5 | 8.3 | 10 |
-| faults (six; one standby transient, five corners of block runs) | 44 | 10.0 s (549 s) | 1,766 | 4,958 | 8.4 s | 2,821 MB | 2.0 | 16.1 | 13: over |
-| all of bidport | 5,347 | | | | | | | 282.2 | 300 |
+| macro (35 cycles) | 5 | 988 s (1,029 s) | 11,030 | 46,551 | 953 s | 2,929 MB | 7.8 | 81.3 | 80: over |
+| write | 2,210 | 1.17 s (2.4 s) | 401 | 1,301 | 0.57 s | 174 MB | 7.7 | 44.8 | 47 |
+| vmin | 1,000 | 1.78 s (3.3 s) | 518 | 1,567 | 0.53 s | 136 MB | 7.9 | 30.7 | 29: over |
+| read (10 locked, 2 RA, 1 Q hold) | 13 | 163 s (173 s) | 1,369 | 5,858 | 120 s | 2,923 MB | 8.0 | 35.3 | 40 |
+| model (11 full runs, 5 blocks-only; ngspice runs) | 44 | 22 s (147 s) | 1,417 | 4,856 | 18 s | 2,927 MB | 7.9 | 33.0 | 30: over |
+| setuphold_check | 10 | 179 s (188 s) | 7,726 | 37,922 | 173 s | 890 MB | 8.0 | 29.9 | 12: over |
+| standby, power, lone1, devices, write_1phase | 11 | standby 589 s, power 480 s, lone1 20 s | | | | 2,941 MB | 8.0 | 18.5 | 25 |
+| write_twin | 10 | 62 s (67 s) | 4,149 | 11,332 | 57 s | 893 MB | 7.7 | 10.2 | 14 |
+| hnm | 2,000 | 0.26 s (0.5 s) | | | | 35 MB | 7.5 | 9.1 | 10 |
+| faults (six; one standby transient, five corners of block runs) | 44 | 9.2 s (537 s) | 1,807 | 5,132 | 7.6 s | 2,940 MB | 2.0 | 16.8 | 13: over |
+| all of bidport | 5,347 | | | | | | | 309.5 | 300: over |
 
 Time points, iterations and transient are a run's medians. Not counted by `make runtimes`
 (not ngspice runs): the self-test's flow (some 2.5 minutes on two threads) and the Icarus
@@ -405,5 +420,5 @@ and 43 to 51): the curves out of the sign-off (`make curves`), the setup and hol
 runs of 40 cycles) in place of the sweep (`make setuphold-sweep`), the model's reference read
 (4 cycles) in place of read bench runs, forced time points by sines in place of breakpoints,
 the operating point's `.ic` on each cell's A with gmin stepping from the start, and the macro
-bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 141 minutes of
+bench's pattern in 35 cycles in place of 48. On 2 cores the same work is some 155 minutes of
 core time over two; CI's 120 would need the aim of 200 core-minutes.

@@ -29,13 +29,14 @@ step-checked.
 | supply VDD | 1.5 | 1.8 | 1.95 | V |
 | temperature | 0 | 27 | 85 | C |
 | clock | | 50 | 50 | MHz |
-| read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.09 (1.5 V, 0 C) | 2.66 (ss_cold, 0 C) | ns |
+| read access, CLK to valid Q, 1.5 V, 20 fF (extracted) | | 2.32 (1.5 V, 0 C) | 3.00 (ss_cold, 0 C) | ns |
 | Q hold, CLK to Q's first change in a read (extracted) | 0.49 (ff_hot, 1.95 V) | | | ns |
-| write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.11 (fs_cold, 0 C) | ns |
-| power, one read and one write a cycle, alternating data, 50 MHz (extracted) | | 382.8 (1.8 V, 27 C) | | uW |
-| standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C (schematic cell) | | | 2.66 | uA |
+| write '1' over '0', worst of 200 mismatch samples, 1.5 V (schematic cell) | | | 2.01 (fs_cold, 0 C) | ns |
+| power, one read and one write a cycle, alternating data, 50 MHz (extracted; the limit is 400) | | 414.6 (1.8 V, 27 C) | | uW |
+| standby, whole macro, clock stopped, ff_hot, 1.95 V, 85 C | | | 2.67 | uA |
 | hold noise margin, mean - 4 sigma of 200 samples, 1.5 V | 359 | | | mV |
-| drawn column, bp_column (16 cells and its periphery) | | 458.6 | | um2 |
+| drawn column, bp_column (16 cells and its periphery), bounding box | | 458.6 | | um2 |
+| drawn core, bp_core (16 columns and both decoders), 148.28 x 61.28 um drawn | | 9,087 (35.5 a bit) | | um2 |
 
 ## Pins
 
@@ -99,44 +100,45 @@ Rules of use:
   to 1.35 V (below, "Minimum supply").
 
 Read access and Q hold as the timed model's table holds them (`model/bp_rf16x16_timing.svh`,
-written by `make model-table` on commit 59148d4): the model bench's block runs at 1.5 V, the
-corner's own supply and 1.95 V, each taken with the table's guard of 6 % (t_access times 1.06,
-t_q_min times 0.94), so that the model is never optimistic (design-review findings 22 and 23).
-The committed table's drift from fresh block runs is at most 0.134 % in CI's run of 1974be6.
+written by `make model-table` on the drawn decoders, 2026-12-26, the tree committed as 8c9ee55):
+the model bench's block runs at 1.5 V, the corner's own supply and 1.95 V, each taken with the
+table's guard of 6 % (t_access times 1.06, t_q_min times 0.94), so that the model is never
+optimistic (design-review findings 22 and 23).
 
 | corner (temperature) | t_access 1.5 V | t_q_min 1.5 V | corner supply | t_access there | t_q_min there | t_access 1.95 V | t_q_min 1.95 V |
 |---|---|---|---|---|---|---|---|
-| tt (27 C) | 2.13 | 0.79 | 1.8 V | 1.43 | 0.55 | 1.25 | 0.49 |
-| ss_cold (0 C) | 2.77 | 1.04 | 1.5 V | 2.77 | 1.04 | 1.47 | 0.59 |
-| ff_hot (85 C) | 1.86 | 0.64 | 1.95 V | 1.18 | 0.44 | 1.18 | 0.44 |
-| fs_cold (0 C) | 2.18 | 0.83 | 1.5 V | 2.18 | 0.83 | 1.25 | 0.50 |
-| sf_hot (85 C) | 2.07 | 0.74 | 1.95 V | 1.25 | 0.48 | 1.25 | 0.48 |
+| tt (27 C) | 2.36 | 0.79 | 1.8 V | 1.57 | 0.55 | 1.37 | 0.49 |
+| ss_cold (0 C) | 3.11 | 1.04 | 1.5 V | 3.11 | 1.04 | 1.63 | 0.59 |
+| ff_hot (85 C) | 1.86 | 0.64 | 1.95 V | 1.20 | 0.44 | 1.20 | 0.44 |
+| fs_cold (0 C) | 2.38 | 0.83 | 1.5 V | 2.38 | 0.83 | 1.36 | 0.50 |
+| sf_hot (85 C) | 2.29 | 0.74 | 1.95 V | 1.37 | 0.48 | 1.37 | 0.48 |
 
-Against the whole macro's reference read (extracted column) at every corner, 1.5 and 1.95 V,
-the table's t_access is 0.043 to 0.104 ns later than the transistors' and its t_q_min 0.040 to
-0.086 ns earlier (rows model_access_late and model_q_min_early), 3.7 to 4.9 % off at each
-corner's supply (row model_access_error).
+Against the whole macro's reference read (extracted column and decoders) at every corner, 1.5
+and 1.95 V, the table's t_access is 0.039 to 0.115 ns later than the transistors' and its
+t_q_min 0.040 to 0.085 ns earlier (rows model_access_late and model_q_min_early with their
+_1v5 and _1v95 rows), 3.2 to 4.9 % off at each corner's supply (row model_access_error), in
+CI's run of 14f8929.
 
 ## The specification's rows
 
-Limits are the specification's (locked); figures from CI's run of 1974be6. "Where" names the corner,
+Limits are the specification's (locked); figures from CI's run of 14f8929 (the drawn decoders). "Where" names the corner,
 temperature and sample of the worst figure.
 
 | row | limit | figure (where) | netlist | status |
 |---|---|---|---|---|
-| write_1_over_0: write '1' over '0', worst of 200 samples, 1.5 V, 0 and 85 C | <= 5 ns | 2.11 ns (fs_cold, 0 C, sample 143) | schematic cell, extracted wire loads | met |
+| write_1_over_0: write '1' over '0', worst of 200 samples, 1.5 V, 0 and 85 C | <= 5 ns | 2.01 ns (fs_cold, 0 C, sample 155) | schematic cell, extracted wire loads and driver | met |
 | write_unassisted_fails: the same with the source control tied to ground, fs_cold, 0 C | share >= 0.005 | 1 (200 of 200 fail) | schematic | met |
 | write_0_over_1: '0' over '1' in the macro's cycle, 200 samples | 0 samples wrong | 0 of 2,000 | schematic | met |
-| read_access: clock to valid data, 1.5 V, 0 and 85 C | <= 6 ns | 2.66 ns (ss_cold, 0 C) | extracted column | met |
-| read_access_4ns (stretch) | <= 4 ns | 2.66 ns | extracted column | met |
+| read_access: clock to valid data, 1.5 V, 0 and 85 C | <= 6 ns | 3.00 ns (ss_cold, 0 C) | extracted column and decoders | met |
+| read_access_4ns (stretch) | <= 4 ns | 3.00 ns | extracted column and decoders | met |
 | hold_margin_mean: hold noise margin, mean of 200 samples, 1.5 V | >= 120 mV | 380 mV (sf_hot, 85 C) | schematic | met |
 | hold_margin_sigma | <= 25 mV | 5.7 mV (ss_cold, 0 C) | schematic | met |
 | hold_margin_4sigma (goal): mean - 4 sigma | >= 120 mV | 359 mV (sf_hot, 85 C) | schematic | met |
-| standby_current: whole macro, 1.95 V, ff, 85 C | <= 6 uA | 2.66 uA (all zeros; all ones 0.041 uA) | schematic (array and periphery) | met |
+| standby_current: whole macro, 1.95 V, ff, 85 C | <= 6 uA | 2.67 uA (all zeros; all ones 0.052 uA) | extracted column and decoders | met |
 | lone_one_margin: RBL above the sense trip for 20 ns, 1.95 V, 85 C | >= 200 mV | 927 mV (ff_hot); sf_hot 1005 mV | extracted column | met |
-| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 382.8 uW | extracted column | met |
-| function_50mhz: checkerboard and inverse on all words, reads overlapping writes, every corner | 0 words wrong | 0 at all five | extracted column | met |
-| model_access_error: the timed model against the transistors, every corner | <= 15 % | 4.85 % (tt, 1.8 V; the model later) | model against extracted column | met |
+| power_50mhz: one read and one write a cycle, alternating data, 1.8 V, tt, 27 C | <= 400 uW | 414.6 uW (382.8 uW on the schematic decoders) | extracted column and decoders | **missed** (`signoff/pending`) |
+| function_50mhz: checkerboard and inverse on all words, reads overlapping writes, every corner | 0 words wrong | 0 at all five | extracted column and decoders | met |
+| model_access_error: the timed model against the transistors, every corner | <= 15 % | 4.87 % (tt, 1.8 V; the model later) | model against extracted column and decoders | met |
 | model_behaviour: X rules of the model | 0 failed checks | 0 of 78 | model | met |
 | bist_function: March C- around the model | 0 failed checks | 0 of 750 checks | controller and model | met |
 | bist_setup_slack: routed controller, slow and fast corners, 5 % derate | >= 0 ns | 1.946 ns (slow corner; fast 8.60 ns) | OpenROAD | met |
@@ -210,6 +212,20 @@ standby at ss_cold.
 The drawn column: 16 cells over the precharge, keeper, sense, write driver and one row's
 source control, 7.20 um wide (`layout/bp_column.tcl`; `docs/layout_png.py`).
 
+![bp_core](bp_core.png)
+
+The drawn core, 148.28 x 61.28 um (9,087 um2, 35.5 um2 a bit against the column's 27.6): the
+write decoder strip at the left drives WWL0 to WWL15, the read strip, mirrored, at the right
+drives RWL0 to RWL15, each word line the columns' metal 3 across all 16 columns; the ports are
+on the bottom edge (`layout/bp_core.tcl`). Each drawn cell has its own sign-off configuration
+(CI's run of 14f8929):
+
+| cell | size (um) | DRC, LVS | its row | figure, worst (where) | limit |
+|---|---|---|---|---|---|
+| bp_wldrv | 7.24 x 3.08 | clean; 14 devices | EN to the far end's WL, 16 columns' load, 1.5 V | 0.467 ns (ss_cold, 0 C) | 0.55 ns |
+| bp_predec | 13.57 x 11.40 | clean; 40 devices | address to outputs at the corner's supply; unselected peaks | 0.726 ns (ss_cold; its limit 0.89), peaks 111 mV (ff_hot) | each corner's allowance; 200 mV |
+| bp_core | 148.28 x 61.28 | clean; 3,024 devices, 46 ports | REN to SO0, column 0's cell 15 through the read strip, 1.5 V | 1.49 ns (ss_cold, 0 C) | 1.75 ns |
+
 ## The timed model
 
 `model/bp_rf16x16.sv`, for simulating the chip around the macro in Icarus (`iverilog -g2012`):
@@ -259,8 +275,9 @@ by the read access limit (6 ns) and Q hold (0.1 ns) rows (`flow/io_budget.py`).
 
 ## Open
 
-`signoff/pending` lists everything not met: the listed miss ra_setup_inside_fails (a read with
-RA 0.2 ns inside its setup still reads right, 0.15 ns slower: the setup figure is set by the
-word line's time, not by the data, review finding 16), and the sign-off's wall time: CI's run
-of 1974be6 took 46.2 minutes of `.ci/run` on 8 cores against 45, and 295.4 of its 300
-core-minutes (the README's "Run time").
+`signoff/pending` lists everything not met: power_50mhz, 414.6 uW at tt, 1.8 V against the
+specification's 400 uW since the decoders were drawn (382.8 uW on the schematic decoders; the
+drawn strips' enable and predecode wire and the predecoder's sizes, `docs/failures.md` entry
+64); the listed miss ra_setup_inside_fails (a read with RA 0.2 ns inside its setup still reads
+right: the setup figure is set by the word line's time, not by the data, review finding 16);
+and the sign-off's time (the README's "Run time").

@@ -69,3 +69,4 @@ own faults are here too, marked as such.
 | 61 | Predecoder (bp_predec alone at its loads, predec bench, 2026-12-26): as split from bp_dec4to16 (same devices), an unselected output rose to 334 mV at tt on the first drawing's extraction and to 330 mV at ff_hot on the schematic (row predec_glitch, at most 200 mV); G2 and P2 at the step from code 3 to 0, both bits falling | a true bit falls at once while the other bit's complement rises one inverter later: for that long both NOR2 inputs are low. In P2 and G2 the complement's PMOS sat next to VDD, already on, so the stack's middle node stood at VDD and dumped its charge into the output as the true bit's PMOS opened | in every NOR2 the complement's PMOS next to the output (P2, G2 swapped): 121 to 144 mV worst on the schematic at ff_hot and sf_hot; the inverters' PMOS 1.68 um in place of 0.84 (a complement rises sooner): 73 mV (`signoff sim` of the bench at the five corners on schematic variants) |
 | 62 | Predecoder, delay (same runs): drawn with the fixes of entry 61 and 1.68 um NOR2 PMOS, the extracted predecoder took 0.92 ns at ss_cold against the 0.898 ns that bp_ctrl allows from the registered write address to WEN's rise (0.444 ns against 0.490 at tt, 0.348 against 0.383 at ff_hot); the schematic had taken 0.78 ns | the drawn outputs' wiring and the strip's bus line (some 11 fF a line, 3.4 fF of it to each neighbour and 5.5 fF from P0 to EN) on the NOR2's series hvt PMOS; the slowest step is the complement's fall (inverter NMOS 0.42 um) then the NOR2's rise | NOR2 PMOS 2.52 um (the pfet row 2.52 um high, the channel's tracks at 0.34 um pitch to keep the block under the rows): 0.712 ns at ss_cold, but the unselected peak rose to 164 mV at ff_hot (extracted); the inverters' PMOS then 2.52 um: 0.726, 0.364, 0.291, 0.519, 0.330 ns at ss_cold, tt, ff_hot, fs_cold, sf_hot (slack 0.17, 0.13, 0.09, 0.16, 0.12 ns) and 110.9 mV worst peak (`signoff run signoff/bp_predec.toml`) |
 | 63 | Macro timing on the drawn decoders (the strip's extraction in every macro bench, 2026-12-26): model_table_drift 2.2 to 11.1 % against its 2 % (`signoff sim signoff/bidport.toml model --at blocks_only=1`), and setuphold_check 2 cycles failed at ss_cold, 1.5 V (RA at its 0.5 ns setup and 0.1 ns beyond: the read word line 148 and 242 ps late against 50 ps; `signoff sim signoff/bidport.toml setuphold_check --corner ss_cold --at vdd=1.5`) | the drawn strip is slower than its schematic: CLK to RWL15 at ss_cold, 1.5 V, 0 C 1.20 ns against 0.89 ns on the schematic decoders (the block run of the tree before, d018d79), and on the drawn strip CLK to REN is 0.75 ns with a 0.62 ns rise (the strip's EN wire, some 27 fF, and 16 drivers' EN inputs with their own wiring on REN); a late RA reaches the predecode outputs later against REN (not taken apart further) | the table written again from block runs on the drawn decoders (`make model-table`): drift 0 at the five corners by construction, t_access at ss_cold, 1.5 V 3.11 ns in place of 2.77; the sweep run again (`make setuphold-sweep`): RA's setup 1.0 ns in place of 0.5, and the ra rows at 1.0 and 0.8 ns; the check then met at ss_cold, fs_cold and sf_hot, 1.5 V. The core's and the driver's rows take the slower REN (0.63 ns rise, bounds 1.75 and 0.55 ns). Left open: bp_ctrl's REN and RA drive could be sized for the drawn load |
+| 64 | Power (locked power_50mhz, CI's run of 8c9ee55, the strip extracted in the power bench): 414.6 uW at tt, 1.8 V, 27 C against the 400 uW limit (382.8 uW on the schematic decoders, CI's run of 44395be) | the drawn decoders switch some 200 fF more a cycle (0.64 pJ at 1.8 V): both enables pulse every cycle, each strip's EN with some 27 fF of bus wire and 16 drivers' EN inputs with their own wiring, the predecode lines with some 11 fF of bus wire each, and the predecoder's input inverters and NOR2 with 2.52 um PMOS for its glitch and delay rows (entries 61 and 62); how the 31.8 uW divide was not run | not fixed: listed in `signoff/pending` (bidport:spec:power_50mhz) with the candidates, the strip's EN and bus wire and the predecoder's sizes against its glitch row |

@@ -32,11 +32,11 @@ as the fix needs), **open** (the run exists and is not met yet; the row is in
 | 17 | Icarus does not run `$setup`/`$hold` | the timed model's behavioural checks: each input's last change kept, compared with the setup at CLK rising and the hold after it, the captured value made X; model_tb's cases at each input's setup and hold plus and minus 20 ps, placed from the rows' figures (not from the table), every expected value checked with `$isunknown` | model_tb: 29 setup and hold checks of D, WA, WE, RA and RE, 0 fail (70 checks in all); the planted `tests/faults/model_setup_halved.patch` (SETUP_RA 0.5 to 0.25 ns in the generated table) makes model_tb count 3 failures (run on a patched copy). The self-test's bench (`tests/bist_tb.sv`, `make bist`) delays the controller's macro-facing outputs by the earliest and by the latest clock to output that the flow holds them to (`flow/io_budget.py`: the hold rows' maxima; the period less the setup rows' maxima) and counts any X on a compared Q as a failure, so that an X which the controller's compare would take as a match still fails: 750 checks, 0 fail (`signoff sim signoff/bidport.toml bist`). Its first runs counted up to 400 of 400 reads X with outputs exactly at the budget's edges: the model's checks compared `$realtime` differences by rounding, and now allow half a 1 ps tick (`docs/failures.md` entry 36); 1 ps outside the window every compared read is X (256 failures), 1 ps inside none | shown |
 | 18 | The model row tests a freshly generated table, not the committed one | the model bench (`benches/model_bench.py`): block runs at the corner at 1.5 V and the corner's supply, the committed table's drift from them (row model_table_drift, at most 2 %, every corner, the block runs alone), then the committed model in Icarus against a fresh macro read run at both supplies (model_access_error, the worse of the two) | drift 0 % at all five corners; access error 1.8 % (tt), 2.2 % (ss_cold), 2.5 % (ff_hot), 2.5 % (fs_cold), 1.7 % (sf_hot), the model 1 to 2.5 % earlier than the macro everywhere (`signoff sim signoff/bidport.toml model`, 2026-12-25). The planted `tests/faults/read_path_slip.patch` (bp_dio's output buffer inv_1) moved the fresh entries 14.4 % from the committed table at ss_cold (t_q_min 1.106 to 1.291 ns). Since issue 14 (findings 22 and 23) the block runs give three supplies (1.5 V, the corner's and 1.95 V), each entry taken with the table's 6 % guard, fresh entries too before the drift is taken, and the fresh macro read is the reference read (`benches/model_read.sp`): CI's run of c5a6492: drift at most 0.009 % (sf_hot); model_access_error 3.7 to 4.9 % (tt, 1.8 V: 1.426 against 1.36 ns), the model now later than the transistors at every corner. The planted read-path slip is still caught (model_table_drift fails on it in the same run) | shown |
 | 19 | A whole-macro transient with coarse time steps can flip a latch numerically | `make stepcheck` (Makefile): each macro bench at tt and at the corner of its worst figure, at its largest step (tmax, a deck parameter) and at a quarter of it, one thread a run, on the cell with MN2 folded; the report compares every figure the deck prints (counts equal, others within 2 %). Runs of 2026-12-24 in `build/stepcheck/` | macro (tt 1.8 V; sf_hot 1.95 V, 85 C), trtol = 1, 1 against 0.25 ns: 0 of 48 words wrong at both; WWL peak 5.73 against 5.70 mV (tt), 7.19 against 7.18 mV (sf_hot); RWL peak 3.67 against 3.73 mV (tt), 4.51 against 4.57 mV (sf_hot). At the default trtol the word-line peaks moved by up to 48 % between 0.25 and 0.0625 ns (`docs/failures.md` entry 15), so the bench now runs at trtol = 1. A trial at trtol = 3 (tt, run in a copy of the tree) also agreed at 1 and 0.25 ns, with some 40 % fewer time points, but read the peaks at 6.40 and 4.30 mV, 12 to 17 % above trtol = 1: the few-mV peaks are good to about 15 %, some 25 times under their 200 mV limit. read (tt and ss_cold, 1.5 V, 0 C), 0.05 against 0.0125 ns: 0 words wrong; t_access 1.80 against 1.77 ns (tt), 2.27 against 2.27 ns (ss_cold); t_q_min 0.87 against 0.86 ns, 1.13 against 1.12 ns; at the former 0.2 ns step the access read 4 % and t_q_min 8 % long (entry 14), so its step is now 0.05 ns. power (tt, 1.8 and 1.5 V), 1 against 0.25 ns: 326.2 against 325.5 uW and 221.6 against 221.4 uW, 0 words wrong. standby (ff_hot 1.95 V, 85 C; tt 1.95 V), trtol = 1, 1 against 0.25 ns: all zeros 2.652 uA at both (ff_hot), all ones 33.68 against 33.68 nA, drift 1.36 against 1.36 %, 0 cells wrong; at the default trtol the all-ones current moved with the step (entry 16), so the bench now runs at trtol = 1 (these four runs were made by the same `signoff sim` command in a copy of the tree holding this deck). lone1 (ff_hot and tt, 1.95 V), 0.05 against 0.0125 ns: margin 938.6 against 938.6 mV (ff_hot), 1008.3 against 1004.2 mV (tt), RWL to SO 0.307 against 0.309 ns, 0 cells wrong. On the extracted column (runs of 2026-12-24, `make stepcheck-read stepcheck-lone1 STEPCHECK=build/stepcheck_ext`): read, 0.05 against 0.0125 ns: 0 words wrong; t_access 2.12 against 2.10 ns (tt, 1.5 V, 0 C), 2.70 against 2.69 ns (ss_cold, 0 C); t_q_min 0.87 against 0.86 ns, 1.13 against 1.12 ns. lone1, 0.05 against 0.0125 ns: margin 927.36 against 927.36 mV (ff_hot, 1.95 V, 85 C), 997.19 against 997.20 mV (tt, 1.95 V), RWL to SO 0.382 against 0.382 ns and 0.442 against 0.444 ns, 0 cells wrong. The read bench now ends at 110 ns (its last check is at 108 ns); these runs went to 130 ns. The column bench of `signoff/bp_column.toml`, 0.05 against 0.0125 ns, on the schematic: RWL to SO within 0.6 %, margin within 0.1 % (ss_cold and ff_hot, 1.5 and 1.95 V). Macro at trtol = 3 on the extracted column (`make stepcheck-macro STEPCHECK=build/stepcheck_t3`), 1 against 0.25 ns: tt, 1.8 V: 0 of 48 words wrong at both, WWL peak 48.35 against 48.13 mV, RWL 54.94 against 54.57 mV, 8,011 and 9,169 time points (trtol = 1: 13,888 points, 48.42 and 53.65 mV); sf_hot, 1.95 V, 85 C: 0 of 48 wrong at both, WWL peak 56.50 against 56.50 mV, RWL 67.67 against 67.67 mV, 8,229 and 9,519 time points. power on the extracted column (tt, 1.8 V; `signoff sim signoff/bidport.toml power --corner tt --at tmax=...`): at the default trtol 385.1 against 376.7 uW at 1 and 0.25 ns (2.2 %, failed: `docs/failures.md` entry 23); at trtol = 3, the bench's setting now, 372.52 against 372.56 uW, 0 words wrong (trtol = 1: 372.11 and 371.96 uW); at 1.5 V, default trtol, 253.80 against 253.79 uW. The four macro runs above still had the former 7 fF hand-added load on each word line in `cells/bp_rf16x16.spice`, taken out after them as doubled by the extraction; the sign-off's own figures are CI's (README) Since issue 14 the step check compares each changed deck against a fixed 0.1 ns step (finding 21, row below) | shown |
-| 20 | The 250 core-minute budget cannot be met by the listed cuts | `make runtimes` (`tests/runtimes.py`, part of `make test`): from each deck's own run profile (`rusage all`), per bench the runs, the wall time a run, time points, iterations, transient time, peak memory, runs at once and core-minutes beside the architecture's budget line; it fails on a run with no profile. The cuts: the curves out of the sign-off (`make curves`), the setup and hold check in place of the sweep, the model's reference read (cycles 3, 4, 1, 2 of the read bench), forced time points by sines in place of breakpoints, the operating point's `.ic` on each cell's A with gmin stepping from the start, the macro pattern in 35 cycles (`docs/failures.md` entries 43 to 51) | CI's run of c5a6492 on 8 cores: 288.3 core-minutes (budget 300; aim 250): macro 78.0, write 36.8, vmin 24.1, read 34.3, model 38.6, setup and hold check 25.4, standby, power, lone1, devices, write_1phase and ctrl 18.4, write_twin 9.2, hnm 7.9, faults 15.4; over their lines: model (budget 30), the setup and hold check (12) and faults (13). `.ci/run` took 44.2 minutes (budget 45; aim 40); CI's run of 3376db2, the same runs and time points, 272.2 core-minutes and 42.0 minutes. On issue 15's cell (4,240 transistors in the macro): CI's run of 1974be6, 295.4 core-minutes and 46.2 minutes; CI's run of 44395be, with the signed model rows split by supply (11 reference reads in place of 15), 282.2 core-minutes and 44.3 minutes | shown: 300 and 45 met, the aim of 250 and 40 not |
+| 20 | The 250 core-minute budget cannot be met by the listed cuts | `make runtimes` (`tests/runtimes.py`, part of `make test`): from each deck's own run profile (`rusage all`), per bench the runs, the wall time a run, time points, iterations, transient time, peak memory, runs at once and core-minutes beside the architecture's budget line; it fails on a run with no profile. The cuts: the curves out of the sign-off (`make curves`), the setup and hold check in place of the sweep, the model's reference read (cycles 3, 4, 1, 2 of the read bench), forced time points by sines in place of breakpoints, the operating point's `.ic` on each cell's A with gmin stepping from the start, the macro pattern in 35 cycles (`docs/failures.md` entries 43 to 51) | CI's run of c5a6492 on 8 cores: 288.3 core-minutes (budget 300; aim 250): macro 78.0, write 36.8, vmin 24.1, read 34.3, model 38.6, setup and hold check 25.4, standby, power, lone1, devices, write_1phase and ctrl 18.4, write_twin 9.2, hnm 7.9, faults 15.4; over their lines: model (budget 30), the setup and hold check (12) and faults (13). `.ci/run` took 44.2 minutes (budget 45; aim 40); CI's run of 3376db2, the same runs and time points, 272.2 core-minutes and 42.0 minutes. On issue 15's cell (4,240 transistors in the macro): CI's run of 1974be6, 295.4 core-minutes and 46.2 minutes; CI's run of 44395be, with the signed model rows split by supply (11 reference reads in place of 15), 282.2 core-minutes and 44.3 minutes; with the decoders drawn and extracted (issue 16), CI's run of 14f8929, 309.5 core-minutes and 46.9 minutes, both over (in `signoff/pending`) | open: 300 and 45 met on the schematic decoders (44395be), missed since the decoders were drawn |
 | 21 | Coarse steps away from the measured edges reopen finding 19 | forced windows in each changed macro deck (`benches/stimulus.py`, FORCED): sines on capacitors, gated by the windows' envelopes, hold every step inside them to 0.1 ns or less (0.05 ns across Q's edges) through their charges' truncation error, with tmax 1 ns elsewhere, in place of breakpoints (`docs/failures.md` entries 44 and 49); windows 10.2 to 18.2 ns after CLK in every cycle (LAT's fall, PCHB's turn-on, WEN's fall and W2's end at every corner from 1.5 to 1.95 V, and the check; 16.35 ns in the model's reference read, which counts latch edges outside its windows), across the word lines (macro, 0.2 to 2.8 ns) and across Q's edges (read cycles 1 to 4; the reference read's measured cycles from CLK's rise); each deck prints its largest step inside the windows (fine_step_ns; q_step_ns across the read's Q edges), held by rows forced_step_macro, forced_step_read, forced_step_read_q and forced_step_power at the runs the benches make (and forced_step_setuphold, 0.045 ns, on the setup and hold check), and the model bench fails a reference read over 0.1 or 0.05 ns. `make stepcheck` against tmax 0.1 ns with the windows kept, at tt and the worst corner, one thread a run, eight runs at once (2026-12-25, build/stepcheck of the merged tree) | macro (35 cycles), tt, 1.8 V: WWL peak 56.10 against 56.08 mV, RWL 60.46 against 60.46 mV, 0 of 35 reads wrong at both, 9,354 against 11,835 time points; sf_hot, 1.95 V, 85 C: 65.86 against 65.86 mV, 74.54 against 74.54 mV, 0 wrong, 9,459 against 11,996 points. read (the runs of its RA 0.3 ns row, which the step check then compared), tt, 1.5 V, 0 C: t_access 2.12 against 2.13 ns, t_q_min 0.87 at both; ss_cold: 2.81 and 1.12 ns at both; 0 wrong. power, tt: 370.56 against 372.75 uW (1.8 V), 252.79 against 253.26 uW (1.5 V), 0 wrong. model reference read (the transistors' figures): tt, 1.5 V: t_access 2.04 and t_q_min 0.855 ns at both; ff_hot, 1.95 V: 1.135 at both, t_q_min 0.49 against 0.485 ns (with Q windows from 0.3 ns and a 10 ps grid it read 0.47 and then 0.49 against 0.48 ns, one grid step: the windows now start at CLK's rise and the grid is 5 ps). Largest step inside the windows 0.087 to 0.088 ns in every deck. standby and lone1 are unchanged and were not run again | shown |
 | 22 | A reference read cut to the cycles that set t_access loses t_q_min, and two corners' tables do not follow the supply | the reference read `benches/model_read.sp`: the read bench's cycle 3, unmeasured, then its cycles 4, 1 and 2, each after the cycle it follows there (`benches/stimulus.py`, model_read), 88.6 ns; the table at 1.5 V, the corner's supply and 1.95 V at every corner, linear between neighbouring entries; model_tb's Q window at six supplies from 1.5 to 2.0 V (78 checks); rows model_access_late and model_q_min_early (at least 0 ns) at every corner, 1.5 and 1.95 V | CI's run of c5a6492: model_access_late 0.043 ns at least (ff_hot, 1.95 V: the model 1.178 against 1.135 ns) and 0.109 ns at most (ss_cold, 1.5 V); model_q_min_early 0.040 ns at least (fs_cold, 1.95 V) and 0.086 ns at most (ss_cold, 1.5 V); t_q_min is set in cycle 2 (ss_cold, 1.5 V: 1.125 ns against the model's 1.039); model_tb 0 failures | shown |
 | 23 | A guard band in the committed table would fail model_table_drift | one guard, 6 % (`model/timing.py`, GUARD): the table's t_access is the block runs' times 1.06, its t_q_min times 0.94, and the model bench takes its fresh entries with the same guard before the drift; 6 % covers the block runs' earliest reading against the reference read (3.3 %, ff_hot, 1.95 V) and the 2 % drift | CI's run of c5a6492: model_table_drift at most 0.009 % at every corner (limit unchanged, 2 %); model_access_error 4.85 % at most (limit 15 %); the planted read-path slip fails model_table_drift (faults 6 of 6 caught in the same run) | shown |
-| 24 | A drawn decoder voids finding 14's write bounds | bp_wldrv drawn once as a leaf, used in the decoder strip and the sampled write deck, the twin and the bound rows run again with it (the next drawn block's issue) | not built: no decoder is drawn; the write_bound_* rows hold on the schematic bp_wldrv in both halves (CI's run of c5a6492) | later |
+| 24 | A drawn decoder voids finding 14's write bounds | bp_wldrv drawn once as a leaf (`layout/bp_wldrv.tcl`) with its own layout key in `signoff/bidport.toml`: the sampled write deck and the twin's bounded half simulate its extraction, the twin's macro half the strip's (the same drawn driver, with the strip's wire); the twin and the bound rows run again before the key went in (`docs/failures.md`, entry 60: the guard was missed by 4.8 ps at ff_hot, 85 C, and the bounded EN now falls 50 ps later) | CI's runs of 8c9ee55 and 14f8929 (the same figures), the strip extracted in both decoders: write_bound_* met at every corner, 1.5 V, 0 and 85 C; least slacks W1 overlap 0.725 ns (ss_cold, 0 C), '0' window 0.512 ns (ss_cold, 0 C), guard 44.5 ps (ff_hot, 85 C), WWL rise 3.9 ps (ss_cold, 0 C), WWL fall 27.1 ps (fs_cold, 85 C), '1' write 8.8 ps (sf_hot, 0 C), '0' write 1.36 ps (ff_hot, 85 C) | shown |
 
 ## Second review (cases from reading the plan)
 
