@@ -78,7 +78,8 @@ and bp_dio (`write_drive.inc`) and prints the intervals that the cell sees by th
 (`write_intervals.inc`): W1's overlap with WWL, the '0' write's window from WBL0 falling to WWL
 below 0.45 V, the guard from there to WBL0 rising, and WWL's edges; the project rows
 write_bound_* hold the macro's to the bounded ones at every corner, 0 and 85 C (design-review
-finding 14). Notes: `docs/devices.md` (one-device figures), `docs/review.md` (review table),
+finding 14). Notes: `docs/benches.md` (each bench: what it simulates, its figures, the reasons
+for its settings), `docs/devices.md` (one-device figures), `docs/review.md` (review table),
 `docs/failures.md` (design failures, each with cause and fix).
 
 ## Layout
