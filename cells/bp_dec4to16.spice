@@ -2,7 +2,7 @@
 * write port WAQ, WEN -> WWL; read port RAQ, REN -> RWL
 * bp_predec, then a bp_wldrv a row: NAND3 (EN, Pj, Gk) and the word-line driver
 * EN arrives last (bp_ctrl raises it after the predecode settles): EN -> WL is two stages
-* load of one WL: 16 cell gates (nfet 0.55/0.15) and about 45 um of wire, about 25 fF
+* load of one WL: 115 um of metal 3 over 16 columns and their cells' gates (the columns' extraction)
 .subckt bp_dec4to16 A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 XPRE A0 A1 A2 A3 P0 P1 P2 P3 G0 G1 G2 G3 VDD VSS bp_predec
 * row i = 4k + j

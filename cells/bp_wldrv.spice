@@ -3,7 +3,7 @@
 * EN is the last input to arrive (bp_ctrl raises it only after the predecode has settled), so the
 * path EN -> WL is two stages. Every PMOS is pfet_01v8_hvt: in standby (EN = 0, WL low) the
 * driver PMOS is off with VDD across it, and minimum-length pfet_01v8 leaks about 49 nA/um at
-* ff_hot. Load of one WL in the macro: 16 cell gates and about 45 um of wire, about 25 fF.
+* ff_hot. Load of one WL in the macro: 115 um of metal 3 over 16 columns and their cells' gates.
 * Junctions: 0.29 um of diffusion beside each gate (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)).
 .subckt bp_wldrv EN P G WL VDD VSS
 * NAND3 NMOS 1.5 um each: a fast fall of WLB on the rising edge of EN.
@@ -14,7 +14,7 @@ XMNG SB  G  VSS VSS sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 
 XMPE WLB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPP WLB P  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPG WLB G  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Driver: PMOS hvt 5 um drives 25 fF up within the read budget; NMOS 1.5 um pulls WL below
+* Driver: PMOS hvt 5 um drives the word line up within the read budget (row wldrv_delay); NMOS 1.5 um pulls WL below
 * threshold quickly after EN falls (W2 and PCHB wait for it).
 * Folded for the 3.08 um row, one instance a finger as drawn (layout/bp_wldrv.tcl): the PMOS
 * as five 1 um fingers, the NMOS as three 0.5 um under them (the 1 um fingers' nwell leaves
